@@ -1,0 +1,35 @@
+akabiastree dc: operating point with every output held at 0.6 V
+
+.include ip/akb_core.spice
+.include ip/akabiastree.spice
+
+* supply and reference tap
+Vdd vdd 0 {vdd}
+Vtap tap 0 {vref}
+Rsrc tap vref 10k
+
+Xdut vref out0 out1 out2 out3 vdd 0 akabiastree
+
+* output holds and loads
+Vo0 out0 0 0.6
+Vo1 out1 0 0.6
+Vo2 out2 0 0.6
+Vo3 out3 0 0.6
+Cl0 out0 0 1p
+Cl1 out1 0 1p
+Cl2 out2 0 1p
+Cl3 out3 0 1p
+
+* replica resistor at V = vref
+Vrep rep 0 {vref}
+Xrep rep 0 akb_rset
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let vinn = v(xdut.vr)
+let vinp = v(vref)
+wrdata dc.txt i(vo0) i(vo1) i(vo2) i(vo3) i(vrep) vinn vinp
+.endc
+.end

@@ -1,0 +1,32 @@
+akabiastree step: VREF stepped up and back down by 10 mV
+
+.include ip/akb_core.spice
+.include ip/akabiastree.spice
+
+Vdd vdd 0 {vdd}
+Vtap tap 0 pwl(0 {vref} 5u {vref} 5.01u {vref+0.01} 25u {vref+0.01} 25.01u {vref} 45u {vref})
+Rsrc tap vref 10k
+
+Xdut vref out0 out1 out2 out3 vdd 0 akabiastree
+
+Vo0 out0 0 0.6
+Vo1 out1 0 0.6
+Vo2 out2 0 0.6
+Vo3 out3 0 0.6
+Cl0 out0 0 1p
+Cl1 out1 0 1p
+Cl2 out2 0 1p
+Cl3 out3 0 1p
+
+* Gear keeps trapezoidal ringing out of the held outputs.
+.options method=gear
+
+.control
+set wr_vecnames
+set wr_singlescale
+save v(tap) v(xdut.vr)
+tran 5n 45u 0 20n
+let vr = v(xdut.vr)
+wrdata step.txt v(tap) vr
+.endc
+.end

@@ -1,0 +1,34 @@
+* akb_bias: beta-multiplier bias core with start-up
+
+.subckt akb_bias VBP VDD VSS
+* pmos mirror
+* one bias unit per branch, so the op-amp's units copy VBP at 1:1
+XMmir_u1 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMmir_u2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* nmos pair
+* L = 4 for output resistance against the supply
+XMref VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* K = 4 as four repeated units of XMref
+XMk_u1 VBP VBN VS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMk_u2 VBP VBN VS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMk_u3 VBP VBN VS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMk_u4 VBP VBN VS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* l sets 5.0 uA in a bias unit at V_SD = 0.8 V, tt
+XRs VS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=76
+
+* start-up
+* pull-up: two long standard-VT devices keep SU high in the dead state for under 0.5 uA
+XMpull_u1 SUP VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpull_u2 SU VSS SUP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* sense: a copy of XMref pulls SU to VSS once the core conducts
+XMsense SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The injector ties VBP to VBN while SU is high. Once the core is on its gate sits well below its source.
+XMinj VBP SU VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire load estimate
+Cw_VBP VBP VSS 10f
+Cw_VBN VBN VSS 5f
+Cw_VS VS VSS 5f
+Cw_SU SU VSS 3f
+.ends akb_bias

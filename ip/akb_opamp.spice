@@ -1,0 +1,48 @@
+* akb_opamp: two-stage Miller op-amp that holds VR at VREF
+
+.subckt akb_opamp INP INN OUT VBP VDD VSS
+* tail
+* two bias units for 10 uA
+XMtail_u0 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtail_u1 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input pair
+* 1000 um2 a side for offset. The wells sit on VDD because the body effect
+* raises |V_T| and keeps the pair saturated above the load's V_GS at ff_hot.
+XMinn DIODE INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+XMinp STAGE1 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=1 ad=29 as=29 pd=200.58 ps=200.58
+
+* mirror load
+* 252 um2 for offset, long L holds gm3 near 0.66 gm1
+XMload_d DIODE DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=18 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMload_o STAGE1 DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=18 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+
+* second stage
+* W/L six times the load's for 30 uA, so STAGE1 sits at the diode's voltage; short L keeps STAGE1 light
+XMgain OUT STAGE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=23 l=5 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58
+* six bias units for 30 uA
+XMsrc_u0 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsrc_u1 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsrc_u2 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsrc_u3 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsrc_u4 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsrc_u5 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* compensation
+* Rz is about 5.3 kOhm, 1.3/gm6 at tt. That puts the zero in the left half-plane
+* near the output pole, and Rz tracks the core's resistor as 1/gm6 does.
+XRz OUT ZERO VSS sky130_fd_pr__res_high_po w=1.41 l=22
+* 9 pF in total, from gm1 = 63 uS, for about 0.8 MHz unity gain in the loop
+XCc_u0 STAGE1 ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc_u1 STAGE1 ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc_u2 STAGE1 ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc_u3 STAGE1 ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCc_u4 STAGE1 ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* wire load estimate
+Cw_TAIL TAIL VSS 20f
+Cw_DIODE DIODE VSS 15f
+Cw_STAGE1 STAGE1 VSS 20f
+Cw_ZERO ZERO VSS 20f
+Cw_OUT OUT VSS 15f
+.ends akb_opamp

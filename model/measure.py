@@ -1,0 +1,310 @@
+"""Bench figures from the tables that the decks write with ngspice's wrdata."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+# wrdata tables
+
+def read_table(path):
+    """Columns of a wrdata file (wr_vecnames, wr_singlescale), keyed by lower-case name.
+
+    The first column is the scale and is returned as "scale". A name that
+    appears twice in a row is a complex vector (real, imaginary).
+    """
+    if not os.path.isfile(path):
+        raise MeasureError(f"missing table {path}")
+    with open(path) as handle:
+        lines = [line for line in handle.read().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data rows")
+
+    names = [name.lower() for name in lines[0].split()]
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number: {line.strip()}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+
+    table = {"scale": data[:, 0]}
+    column = 1
+    while column < len(names):
+        name = names[column]
+        if column + 1 < len(names) and names[column + 1] == name:
+            table[name] = data[:, column] + 1j * data[:, column + 1]
+            column += 2
+        else:
+            table[name] = data[:, column]
+            column += 1
+    return table
+
+
+def column(table, name):
+    try:
+        return table[name.lower()]
+    except KeyError:
+        raise MeasureError(f"no vector {name} in table") from None
+
+
+def output_currents(table):
+    """Currents delivered by OUT0..OUT3 into their holding sources Vo0..Vo3."""
+    return [column(table, f"i(vo{k})") for k in range(4)]
+
+
+def replica_current(table):
+    """Current of the bench's replica resistor at V = vref, from its source Vrep."""
+    current = -column(table, "i(vrep)")
+    if np.any(current <= 0):
+        raise MeasureError("replica current is not positive")
+    return current
+
+
+# dc
+
+def dc_figures(table):
+    outputs = np.array([current[-1] for current in output_currents(table)])
+    reference = replica_current(table)[-1]
+    error = 100.0 * np.max(np.abs(outputs / reference - 1.0))
+    offset = 1000.0 * (column(table, "vinn")[-1] - column(table, "vinp")[-1])
+    first, last = outputs[0], outputs[3]
+    mismatch = 100.0 * (first - last) / (0.5 * (first + last))
+    return {"err_pct": error, "vos_mv": offset, "d_pct": mismatch}
+
+
+# power_up
+
+def settle_time(time, signal, final, band=0.01):
+    """Time from which the signal stays within band (relative) of its final value."""
+    outside = np.nonzero(np.abs(signal - final) > band * abs(final))[0]
+    if outside.size == 0:
+        return time[0]
+    last = outside[-1]
+    if last + 1 >= time.size:
+        return time[-1]
+    return time[last + 1]
+
+
+def window_mean(time, signal, window):
+    """Mean of the signal over the last window of the run."""
+    late = time >= time[-1] - window
+    if np.count_nonzero(late) < 2:
+        raise MeasureError("too few samples in the final window")
+    return np.trapezoid(signal[late], time[late]) / (time[late][-1] - time[late][0])
+
+
+def power_up_figures(table, window=5e-6):
+    time = column(table, "scale")
+    outputs = output_currents(table)
+    reference = replica_current(table)[-1]
+    finals = np.array([window_mean(time, current, window) for current in outputs])
+
+    error = 100.0 * np.max(np.abs(finals / reference - 1.0))
+
+    # a dead or half-started output must never read as settled
+    if np.any(finals < 0.5 * reference):
+        settle = time[-1]
+    else:
+        settle = max(settle_time(time, current, final) for current, final in zip(outputs, finals))
+
+    supply = -column(table, "i(vdd)")
+    quiescent = window_mean(time, supply - sum(outputs), window)
+
+    figures = {"err_pct": error, "settle_us": settle * 1e6, "iq_ua": quiescent * 1e6}
+    for k, final in enumerate(finals):
+        figures[f"out{k}_ua"] = final * 1e6
+    figures["replica_ua"] = reference * 1e6
+    return figures
+
+
+# bias_start
+
+def bias_start_ratio(on_current, time, current, design_current, at=20e-6):
+    if time[-1] < at:
+        raise MeasureError("the run ends before the sampling time")
+    if on_current < 0.1 * design_current:
+        return 0.0
+    return float(np.interp(at, time, current)) / on_current
+
+
+def bias_start_figures(op_table, tran_table):
+    on_current = column(op_table, "i(vcore)")[-1]
+    design_current = column(op_table, "design")[-1]
+    time = column(tran_table, "scale")
+    current = column(tran_table, "i(vcore)")
+    return {"ratio": bias_start_ratio(on_current, time, current, design_current)}
+
+
+# compliance
+
+def compliance_deviation(voltage, current, low=0.2, high=0.95, nominal=0.6):
+    """Worst change of the current over low..high V against its value at nominal, in %."""
+    if voltage[0] > low + 1e-9 or voltage[-1] < high - 1e-9:
+        raise MeasureError("the sweep does not cover the compliance range")
+    reference = float(np.interp(nominal, voltage, current))
+    if reference <= 0:
+        raise MeasureError("output current at the nominal voltage is not positive")
+    inside = (voltage >= low - 1e-9) & (voltage <= high + 1e-9)
+    return 100.0 * float(np.max(np.abs(current[inside] / reference - 1.0)))
+
+
+def compliance_figures(tables):
+    if len(tables) != 4:
+        raise MeasureError("compliance needs one sweep for each of the four outputs")
+    worst = 0.0
+    for k, table in enumerate(tables):
+        voltage = column(table, "scale")
+        current = column(table, f"i(vo{k})")
+        worst = max(worst, compliance_deviation(voltage, current))
+    return {"dev_pct": worst}
+
+
+# loop
+
+def loop_figures(frequency, gain):
+    """Phase margin, unity-gain frequency and DC gain of a loop gain L(f).
+
+    L is the return ratio with the sign that makes it positive at DC for a
+    negative-feedback loop. A loop that is positive feedback at DC has no margin.
+    """
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    gain_db = 20.0 * math.log10(magnitude[0])
+    if magnitude[0] <= 1.0:
+        raise MeasureError("loop gain below one at the lowest frequency")
+    below = np.nonzero(magnitude < 1.0)[0]
+    if below.size == 0:
+        raise MeasureError("loop gain never falls below one")
+    upper = below[0]
+    lower = upper - 1
+    x = np.log10(frequency[[lower, upper]])
+    y = np.log10(magnitude[[lower, upper]])
+    crossing = x[0] + (0.0 - y[0]) * (x[1] - x[0]) / (y[1] - y[0])
+    unity = 10.0 ** crossing
+    phase_at_unity = float(np.interp(crossing, x, phase[[lower, upper]]))
+    if abs(phase[0]) > 90.0:
+        margin = 0.0
+    else:
+        margin = 180.0 + phase_at_unity
+    return {"pm_deg": margin, "ugf_hz": unity, "gain_db": gain_db}
+
+
+def return_ratio(voltage_ratio, current_ratio):
+    """Return ratio from one voltage and one current injection at the same junction.
+
+    voltage_ratio is -v(return side) / v(loop input side) with the series source
+    driven; current_ratio is i(into the return side) / i(into the loop input side)
+    with the shunt current driven, both currents leaving the junction.
+    """
+    return (voltage_ratio * current_ratio - 1.0) / (voltage_ratio + current_ratio + 2.0)
+
+
+def loop_table_figures(voltage_table, current_table):
+    frequency = column(voltage_table, "scale")
+    if not np.allclose(frequency, column(current_table, "scale")):
+        raise MeasureError("the two injection runs have different frequencies")
+    voltage_ratio = -column(voltage_table, "v(vr)") / column(voltage_table, "v(inn)")
+    # Vinject runs from INN to VR: -i(vinject) leaves VR towards INN
+    into_input = -column(current_table, "i(vinject)")
+    into_return = 1.0 - into_input
+    return loop_figures(frequency, return_ratio(voltage_ratio, into_return / into_input))
+
+
+# step
+
+def overshoot(time, signal, start, stop):
+    """Overshoot in % of a step that begins at start, settled by stop."""
+    before = float(np.interp(start, time, signal))
+    after = float(np.interp(stop, time, signal))
+    step = after - before
+    if step == 0.0:
+        raise MeasureError("no step")
+    window = (time >= start) & (time <= stop)
+    if step > 0:
+        peak = np.max(signal[window]) - after
+    else:
+        peak = after - np.min(signal[window])
+    return max(0.0, 100.0 * peak / abs(step))
+
+
+def step_edges(time, drive):
+    """Times of the up and down edges of a drive that steps up, then back down."""
+    before = drive[0]
+    top = np.max(drive)
+    step = top - before
+    if step <= 0:
+        raise MeasureError("the drive has no up step")
+    half = before + 0.5 * step
+    rising = np.nonzero(drive > half)[0]
+    up = time[rising[0]]
+    falling = np.nonzero((drive < half) & (time > up))[0]
+    if falling.size == 0:
+        raise MeasureError("the drive has no down step")
+    return up, time[falling[0]], step
+
+
+def step_figures(table):
+    time = column(table, "scale")
+    signal = column(table, "vr")
+    up, down, expected = step_edges(time, column(table, "v(tap)"))
+    end = time[-1]
+    for start, stop in ((up, down), (down, end)):
+        moved = abs(float(np.interp(stop, time, signal)) - float(np.interp(start, time, signal)))
+        if moved < 0.5 * expected:
+            raise MeasureError(f"VR moved {moved * 1e3:.3f} mV for a {expected * 1e3:.1f} mV step")
+    worst = max(overshoot(time, signal, up, down), overshoot(time, signal, down, end))
+    return {"overshoot_pct": worst}
+
+
+# command line
+
+def figures(bench, folder):
+    path = lambda name: os.path.join(folder, name)
+    if bench == "dc":
+        return dc_figures(read_table(path("dc.txt")))
+    if bench == "power_up":
+        return power_up_figures(read_table(path("power_up.txt")))
+    if bench == "bias_start":
+        return bias_start_figures(read_table(path("bias_op.txt")), read_table(path("bias_tran.txt")))
+    if bench == "compliance":
+        return compliance_figures([read_table(path(f"compliance{k}.txt")) for k in range(4)])
+    if bench == "loop":
+        return loop_table_figures(read_table(path("loop_voltage.txt")), read_table(path("loop_current.txt")))
+    if bench == "step":
+        return step_figures(read_table(path("step.txt")))
+    raise MeasureError(f"unknown bench {bench}")
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: measure.py BENCH", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        results = figures(argv[1], folder)
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"measure.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,369 @@
+"""Known answers for the bench figures in model/measure.py."""
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def write_table(path, names, columns):
+    rows = np.column_stack(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    return str(path)
+
+
+# tables
+
+def test_read_table_names_and_values():
+    table = measure.read_table(os.path.join(CASES, "dc_known.txt"))
+    assert table["i(vo0)"][0] == pytest.approx(20.2e-6)
+    assert table["i(vrep)"][0] == pytest.approx(-20e-6)
+    assert table["vinp"][0] == pytest.approx(0.3)
+
+
+def test_read_table_complex_pairs():
+    table = measure.read_table(os.path.join(CASES, "ac_pair.txt"))
+    assert table["v(vr)"][1] == pytest.approx(-500 - 500j)
+    assert table["v(inn)"][0] == pytest.approx(1 + 0j)
+
+
+@pytest.mark.parametrize("name", ["dc_garbled.txt", "dc_short_row.txt", "no_such_table.txt"])
+def test_read_table_rejects_bad_input(name):
+    with pytest.raises(MeasureError):
+        measure.read_table(os.path.join(CASES, name))
+
+
+def test_read_table_rejects_header_only(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text(" time v(vr)\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(str(path))
+
+
+def test_missing_vector_fails():
+    table = measure.read_table(os.path.join(CASES, "ac_pair.txt"))
+    with pytest.raises(MeasureError):
+        measure.column(table, "i(vo0)")
+
+
+# dc
+
+def test_dc_known_answer():
+    figures = measure.dc_figures(measure.read_table(os.path.join(CASES, "dc_known.txt")))
+    assert figures["err_pct"] == pytest.approx(1.0)
+    assert figures["vos_mv"] == pytest.approx(1.5)
+    assert figures["d_pct"] == pytest.approx(100 * 0.4 / 20.0)
+
+
+def dc_table(outputs, reference=20e-6, inn=0.3, inp=0.3):
+    table = {f"i(vo{k})": np.array([value]) for k, value in enumerate(outputs)}
+    table["i(vrep)"] = np.array([-reference])
+    table["vinn"] = np.array([inn])
+    table["vinp"] = np.array([inp])
+    return table
+
+
+def test_dc_worst_in_both_orders():
+    low_first = measure.dc_figures(dc_table([19.0e-6, 20.1e-6, 20.0e-6, 20.2e-6]))
+    low_last = measure.dc_figures(dc_table([20.2e-6, 20.0e-6, 20.1e-6, 19.0e-6]))
+    assert low_first["err_pct"] == pytest.approx(5.0)
+    assert low_last["err_pct"] == pytest.approx(5.0)
+
+
+def test_dc_mismatch_and_offset_signs():
+    forward = measure.dc_figures(dc_table([20.1e-6, 20e-6, 20e-6, 19.9e-6], inn=0.299, inp=0.3))
+    reverse = measure.dc_figures(dc_table([19.9e-6, 20e-6, 20e-6, 20.1e-6], inn=0.301, inp=0.3))
+    assert forward["d_pct"] == pytest.approx(1.0)
+    assert reverse["d_pct"] == pytest.approx(-1.0)
+    assert forward["vos_mv"] == pytest.approx(-1.0)
+    assert reverse["vos_mv"] == pytest.approx(1.0)
+
+
+def test_dc_factor_of_two_is_seen():
+    figures = measure.dc_figures(dc_table([40e-6, 20e-6, 20e-6, 20e-6]))
+    assert figures["err_pct"] == pytest.approx(100.0)
+
+
+def test_dc_dead_replica_fails():
+    with pytest.raises(MeasureError):
+        measure.dc_figures(dc_table([20e-6] * 4, reference=0.0))
+
+
+# power_up
+
+def power_up_table(tau, quiescent=50e-6, dead=None, reference=20e-6, length=60e-6):
+    time = np.linspace(0, length, 6001)
+    ramp = np.clip(time / 10e-6, 0, 1)
+    currents = []
+    for k in range(4):
+        current = reference * (1 - np.exp(-time / tau[k]))
+        if dead == k:
+            current = 0.02 * current
+        currents.append(current)
+    supply = sum(currents) + quiescent * ramp
+    table = {"scale": time, "i(vrep)": -reference * np.ones_like(time), "i(vdd)": -supply}
+    for k in range(4):
+        table[f"i(vo{k})"] = currents[k]
+    return table
+
+
+def test_settle_known_answer():
+    figures = measure.power_up_figures(power_up_table([2e-6, 2e-6, 3e-6, 2e-6]))
+    assert figures["settle_us"] == pytest.approx(3.0 * math.log(100), abs=0.02)
+    assert figures["iq_ua"] == pytest.approx(50.0, rel=1e-6)
+    assert figures["err_pct"] < 0.01
+    assert figures["out2_ua"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["replica_ua"] == pytest.approx(20.0)
+
+
+def test_settle_worst_in_both_orders():
+    first = measure.power_up_figures(power_up_table([4e-6, 1e-6, 1e-6, 1e-6]))
+    last = measure.power_up_figures(power_up_table([1e-6, 1e-6, 1e-6, 4e-6]))
+    assert first["settle_us"] == pytest.approx(4.0 * math.log(100), abs=0.02)
+    assert last["settle_us"] == pytest.approx(first["settle_us"])
+
+
+def test_settle_falling_signal():
+    time = np.linspace(0, 10e-6, 1001)
+    signal = 1.0 + np.exp(-time / 1e-6)
+    # within 1% of 1.0 once exp(-t/tau) <= 0.01
+    assert measure.settle_time(time, signal, 1.0) == pytest.approx(1e-6 * math.log(100), abs=2e-8)
+
+
+def test_final_value_ignores_last_sample_glitch():
+    table = power_up_table([1e-6] * 4)
+    for k in range(4):
+        table[f"i(vo{k})"][-1] *= 0.995
+    figures = measure.power_up_figures(table)
+    assert figures["err_pct"] < 0.01
+    assert figures["settle_us"] < 10
+
+
+def test_dead_output_never_reads_settled():
+    figures = measure.power_up_figures(power_up_table([1e-6] * 4, dead=2))
+    assert figures["settle_us"] == pytest.approx(60.0)
+    assert figures["err_pct"] > 90
+
+
+# bias_start
+
+def test_bias_ratio_known_answer():
+    time = np.linspace(0, 30e-6, 301)
+    current = 10e-6 * (1 - np.exp(-time / 2e-6))
+    ratio = measure.bias_start_ratio(10e-6, time, current, design_current=10e-6)
+    assert ratio == pytest.approx(1 - math.exp(-10), rel=1e-6)
+
+
+def test_bias_ratio_half_started_core():
+    time = np.linspace(0, 30e-6, 301)
+    current = 5e-6 * np.ones_like(time)
+    assert measure.bias_start_ratio(10e-6, time, current, 10e-6) == pytest.approx(0.5)
+
+
+def test_bias_ratio_dead_operating_point_reads_zero():
+    time = np.linspace(0, 30e-6, 301)
+    leakage = 1e-12 * np.ones_like(time)
+    assert measure.bias_start_ratio(1e-12, time, leakage, 10e-6) == 0.0
+
+
+def test_bias_ratio_short_run_fails():
+    time = np.linspace(0, 10e-6, 11)
+    with pytest.raises(MeasureError):
+        measure.bias_start_ratio(10e-6, time, np.ones_like(time), 10e-6)
+
+
+# compliance
+
+def test_compliance_known_answer():
+    voltage = np.linspace(0.2, 0.95, 76)
+    current = 20e-6 * (1 + 0.01 * (voltage - 0.6))
+    assert measure.compliance_deviation(voltage, current) == pytest.approx(0.4)
+
+
+def test_compliance_worst_in_both_orders():
+    voltage = np.linspace(0.2, 0.95, 76)
+    good = 20e-6 * np.ones_like(voltage)
+    bad = 20e-6 * np.where(voltage > 0.9, 0.97, 1.0)
+    tables = [{"scale": voltage, f"i(vo{k})": good} for k in range(4)]
+    first = list(tables)
+    first[0] = {"scale": voltage, "i(vo0)": bad}
+    last = list(tables)
+    last[3] = {"scale": voltage, "i(vo3)": bad}
+    assert measure.compliance_figures(first)["dev_pct"] == pytest.approx(3.0)
+    assert measure.compliance_figures(last)["dev_pct"] == pytest.approx(3.0)
+
+
+def test_compliance_short_sweep_fails():
+    voltage = np.linspace(0.3, 0.95, 66)
+    with pytest.raises(MeasureError):
+        measure.compliance_deviation(voltage, 20e-6 * np.ones_like(voltage))
+
+
+def test_compliance_needs_four_outputs():
+    voltage = np.linspace(0.2, 0.95, 76)
+    with pytest.raises(MeasureError):
+        measure.compliance_figures([{"scale": voltage, "i(vo0)": np.ones_like(voltage)}])
+
+
+# loop
+
+def two_pole(frequency, dc_gain, first, second):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_loop_single_pole_known_answer():
+    frequency = np.logspace(0, 9, 3601)
+    gain = 1000.0 / (1 + 1j * frequency / 1e3)
+    figures = measure.loop_figures(frequency, gain)
+    unity = 1e3 * math.sqrt(1000.0 ** 2 - 1)
+    assert figures["gain_db"] == pytest.approx(60.0, abs=1e-3)
+    assert figures["ugf_hz"] == pytest.approx(unity, rel=2e-3)
+    assert figures["pm_deg"] == pytest.approx(180 - math.degrees(math.atan(unity / 1e3)), abs=0.05)
+
+
+def test_loop_two_pole_against_fine_search():
+    frequency = np.logspace(0, 9, 3601)
+    gain = two_pole(frequency, 1e4, 100.0, 1e6)
+    figures = measure.loop_figures(frequency, gain)
+    fine = np.logspace(5, 7, 200001)
+    magnitude = np.abs(two_pole(fine, 1e4, 100.0, 1e6))
+    unity = fine[np.argmin(np.abs(magnitude - 1))]
+    margin = 180 - math.degrees(math.atan(unity / 100.0) + math.atan(unity / 1e6))
+    assert figures["ugf_hz"] == pytest.approx(unity, rel=5e-3)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.2)
+    assert 45 < figures["pm_deg"] < 60
+
+
+def test_loop_positive_feedback_has_no_margin():
+    frequency = np.logspace(0, 9, 3601)
+    gain = -two_pole(frequency, 1e4, 100.0, 1e6)
+    assert measure.loop_figures(frequency, gain)["pm_deg"] == 0.0
+
+
+def injection_tables(frequency, amplifier, source_impedance, load_impedance):
+    """Both injection runs on a loop of gain -A behind Zs, loaded by Zl at INN."""
+    ratio = source_impedance / load_impedance
+    voltage_ratio = amplifier + ratio
+    current_ratio = (1 + amplifier) / ratio
+    voltage = {"scale": frequency, "v(vr)": -voltage_ratio, "v(inn)": np.ones_like(voltage_ratio)}
+    into_input = 1.0 / (1.0 + current_ratio)
+    current = {"scale": frequency, "i(vinject)": -into_input}
+    return voltage, current
+
+
+def test_loop_double_injection_removes_loading():
+    frequency = np.logspace(0, 9, 3601)
+    amplifier = two_pole(frequency, 1e4, 100.0, 1e6)
+    source = 2e3 * np.ones_like(frequency)
+    load = 1.0 / (2j * math.pi * frequency * 3e-12)
+    voltage, current = injection_tables(frequency, amplifier, source, load)
+    loaded = amplifier * load / (source + load)
+    expected = measure.loop_figures(frequency, loaded)
+    figures = measure.loop_table_figures(voltage, current)
+    assert figures["pm_deg"] == pytest.approx(expected["pm_deg"], abs=1e-6)
+    assert figures["ugf_hz"] == pytest.approx(expected["ugf_hz"], rel=1e-9)
+    single = measure.loop_figures(frequency, -voltage["v(vr)"] / voltage["v(inn)"])
+    assert abs(single["pm_deg"] - expected["pm_deg"]) > 1e-3
+
+
+def test_loop_sign_from_bench_vectors():
+    frequency = np.logspace(0, 9, 901)
+    amplifier = two_pole(frequency, 1e3, 1e3, 1e8)
+    voltage, current = injection_tables(frequency, amplifier, 1e3 * np.ones_like(frequency), 1e12 * np.ones_like(frequency))
+    assert measure.loop_table_figures(voltage, current)["pm_deg"] > 80
+    voltage, current = injection_tables(frequency, -amplifier, 1e3 * np.ones_like(frequency), 1e12 * np.ones_like(frequency))
+    assert measure.loop_table_figures(voltage, current)["pm_deg"] == 0.0
+
+
+def test_loop_without_crossing_fails():
+    frequency = np.logspace(0, 3, 31)
+    with pytest.raises(MeasureError):
+        measure.loop_figures(frequency, 1000.0 * np.ones_like(frequency, dtype=complex))
+    with pytest.raises(MeasureError):
+        measure.loop_figures(frequency, 0.5 * np.ones_like(frequency, dtype=complex))
+
+
+# step
+
+def second_order_step(time, start, size, damping, natural):
+    elapsed = np.clip(time - start, 0, None)
+    damped = natural * math.sqrt(1 - damping ** 2)
+    envelope = np.exp(-damping * natural * elapsed)
+    shape = 1 - envelope * (np.cos(damped * elapsed) + damping / math.sqrt(1 - damping ** 2) * np.sin(damped * elapsed))
+    return size * np.where(time >= start, shape, 0.0)
+
+
+def step_table(up_damping, down_damping):
+    time = np.linspace(0, 45e-6, 45001)
+    natural = 2 * math.pi * 1e6
+    tap = 0.3 + 0.01 * ((time >= 5e-6) & (time < 25e-6))
+    vr = 0.3 + second_order_step(time, 5e-6, 0.01, up_damping, natural)
+    vr = vr - second_order_step(time, 25e-6, 0.01, down_damping, natural)
+    return {"scale": time, "v(tap)": tap, "vr": vr}
+
+
+def expected_overshoot(damping):
+    return 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+
+
+def test_step_known_answer_both_orders():
+    worse_up = measure.step_figures(step_table(0.5, 0.8))["overshoot_pct"]
+    worse_down = measure.step_figures(step_table(0.8, 0.5))["overshoot_pct"]
+    assert worse_up == pytest.approx(expected_overshoot(0.5), abs=0.1)
+    assert worse_down == pytest.approx(expected_overshoot(0.5), abs=0.1)
+
+
+def test_step_dead_loop_fails():
+    table = step_table(0.5, 0.5)
+    table["vr"] = 0.3 + 0.001 * (table["v(tap)"] - 0.3)
+    with pytest.raises(MeasureError):
+        measure.step_figures(table)
+
+
+def test_step_edges_found():
+    table = step_table(0.7, 0.7)
+    up, down, size = measure.step_edges(table["scale"], table["v(tap)"])
+    assert up == pytest.approx(5e-6, abs=2e-9)
+    assert down == pytest.approx(25e-6, abs=2e-9)
+    assert size == pytest.approx(0.01)
+
+
+# command line
+
+def test_command_line_needs_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.main(["measure.py", "dc"]) == 2
+
+
+def test_command_line_missing_table_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "dc"]) == 1
+
+
+def test_command_line_prints_figures(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with open(os.path.join(CASES, "dc_known.txt")) as source:
+        (tmp_path / "dc.txt").write_text(source.read())
+    assert measure.main(["measure.py", "dc"]) == 0
+    printed = capsys.readouterr().out
+    assert "err_pct = 1\n" in printed
+    assert "vos_mv = 1.5\n" in printed
+
+
+def test_command_line_unknown_bench(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "noise"]) == 1
