@@ -4,7 +4,7 @@ CONFIG := signoff/akabiastree.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all sim test signoff crossings clean
+.PHONY: all sim test signoff plots headroom clean
 
 all: test signoff
 
@@ -19,3 +19,14 @@ signoff:
 
 clean:
 	rm -rf build spec
+
+plots:
+	signoff sim $(CONFIG) power_up --corner tt
+	signoff sim $(CONFIG) loop --corner ff_hot
+	signoff sim $(CONFIG) compliance --corner ss_cold_rlow
+	$(PYTHON) doc/plots.py
+
+headroom:
+	for corner in tt ss_cold ss_cold_rlow ff_hot; do \
+		signoff sim $(CONFIG) headroom --corner $$corner --schematic | head -n 1; \
+	done
