@@ -25,6 +25,11 @@ compensated by 9 pF of cap_mim_m3_1 in series with a 5.3 kOhm res_high_po
 nulling resistor, the same poly as the bias core's resistor, so the zero
 follows 1/gm6 over corners. A beta-multiplier core with a start-up injector
 biases the op-amp's tail (10 uA) and second-stage source (30 uA) through VBP.
+The injector ties VBP to the NMOS gates while a sense node is high, and a copy
+of the core's NMOS pulls that node low once the core conducts. The injector
+then carries under 1 pA, but the sense node's long-channel pull-up draws 0.16
+to 0.42 uA at all times (block-level runs of the first cut at the four
+corners, schematic; that bench was not kept).
 
 The mirror's cascode bias VBC comes from a weak pfet_01v8_lvt diode fed by an
 NMOS mirror from a copy device (3 of the 16 master units) whose gate is MIN.

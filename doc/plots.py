@@ -22,6 +22,16 @@ def run_table(bench, corner, name):
     return measure.read_table(os.path.join(RUNS, f"akabiastree.sim.{bench}", "spec", bench, corner, name))
 
 
+def finish(figure, axis, xlabel, ylabel, title, out):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    if axis.get_legend_handles_labels()[0]:
+        axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
 def power_up(corner, out):
     table = run_table("power_up", corner, "power_up.txt")
     time = table["scale"] * 1e6
@@ -29,21 +39,13 @@ def power_up(corner, out):
     for k in range(4):
         axis.plot(time, table[f"i(vo{k})"] * 1e6, label=f"OUT{k}")
     axis.axhline(-table["i(vrep)"][-1] * 1e6, color="gray", linestyle="--", linewidth=0.8, label="VREF/R")
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("output current (uA)")
-    axis.set_title(f"Power-up from a 10 us supply ramp, {corner}, schematic", fontsize=9)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axis, "time (us)", "output current (uA)",
+           f"Power-up from a 10 us supply ramp, {corner}, schematic", out)
 
 
 def loop(corner, out):
-    voltage = run_table("loop", corner, "loop_voltage.txt")
-    current = run_table("loop", corner, "loop_current.txt")
-    frequency = voltage["scale"]
-    voltage_ratio = -voltage["v(vr)"] / voltage["v(inn)"]
-    into_input = -current["i(vinject)"]
-    gain = measure.return_ratio(voltage_ratio, (1.0 - into_input) / into_input)
+    frequency, gain = measure.loop_gain(run_table("loop", corner, "loop_voltage.txt"),
+                                        run_table("loop", corner, "loop_current.txt"))
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5, 4), dpi=100)
     top.semilogx(frequency, 20 * np.log10(np.abs(gain)))
     top.axhline(0, color="gray", linewidth=0.8)
@@ -51,10 +53,7 @@ def loop(corner, out):
     top.set_title(f"Reference loop return ratio, {corner}, schematic", fontsize=9)
     bottom.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))))
     bottom.axhline(-180, color="gray", linewidth=0.8)
-    bottom.set_ylabel("phase (deg)")
-    bottom.set_xlabel("frequency (Hz)")
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, bottom, "frequency (Hz)", "phase (deg)", "", out)
 
 
 def compliance(corner, out):
@@ -65,12 +64,8 @@ def compliance(corner, out):
         current = table[f"i(vo{k})"]
         nominal = np.interp(0.6, voltage, current)
         axis.plot(voltage, 100 * (current / nominal - 1), label=f"OUT{k}")
-    axis.set_xlabel("output voltage (V)")
-    axis.set_ylabel("change from 0.6 V (%)")
-    axis.set_title(f"Output compliance, {corner}, schematic", fontsize=9)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axis, "output voltage (V)", "change from 0.6 V (%)",
+           f"Output compliance, {corner}, schematic", out)
 
 
 def main():

@@ -212,7 +212,8 @@ def return_ratio(voltage_ratio, current_ratio):
     return (voltage_ratio * current_ratio - 1.0) / (voltage_ratio + current_ratio + 2.0)
 
 
-def loop_table_figures(voltage_table, current_table):
+def loop_gain(voltage_table, current_table):
+    """Frequency and return ratio of the loop bench's two injection runs."""
     frequency = column(voltage_table, "scale")
     if not np.allclose(frequency, column(current_table, "scale")):
         raise MeasureError("the two injection runs have different frequencies")
@@ -220,7 +221,11 @@ def loop_table_figures(voltage_table, current_table):
     # Vinject runs from INN to VR: -i(vinject) leaves VR towards INN
     into_input = -column(current_table, "i(vinject)")
     into_return = 1.0 - into_input
-    return loop_figures(frequency, return_ratio(voltage_ratio, into_return / into_input))
+    return frequency, return_ratio(voltage_ratio, into_return / into_input)
+
+
+def loop_table_figures(voltage_table, current_table):
+    return loop_figures(*loop_gain(voltage_table, current_table))
 
 
 # step
