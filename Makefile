@@ -18,7 +18,7 @@ signoff:
 	signoff run $(CONFIG)
 
 clean:
-	rm -rf build spec
+	rm -rf build
 
 plots:
 	signoff sim $(CONFIG) power_up --corner tt
@@ -28,5 +28,5 @@ plots:
 
 headroom:
 	for corner in tt ss_cold ss_cold_rlow ff_hot; do \
-		signoff sim $(CONFIG) headroom --corner $$corner --schematic | head -n 1; \
+		signoff sim $(CONFIG) headroom --corner $$corner --schematic || exit 1; \
 	done
