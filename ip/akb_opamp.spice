@@ -13,13 +13,16 @@ XMinn DIODE INN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=1 ad=29 as=29
 XMinp STAGE1 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * mirror load
-* 252 um2 for offset, long L holds gm3 near 0.66 gm1
-XMload_d DIODE DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=18 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMload_o STAGE1 DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=14 l=18 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* W/L = 8 runs the load near weak inversion, so its V_GS (0.49 V at fs, 85 C,
+* 1.62 V) leaves the pair at least 0.17 V over V_DSAT. 800 um2 for offset,
+* because gm3 is 1.4 to 1.7 gm1 there.
+XMload_d DIODE DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=10 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XMload_o STAGE1 DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=10 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * second stage
-* W/L six times the load's for 30 uA, so STAGE1 sits at the diode's voltage; short L keeps STAGE1 light
-XMgain OUT STAGE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=23 l=5 nf=1 ad=6.67 as=6.67 pd=46.58 ps=46.58
+* W/L = 70 carries 30 uA at the diode's V_GS, so STAGE1 balances. At L = 2 its V_T
+* is 30 mV above the load's, hence nine times the load's W/L and not six.
+XMgain OUT STAGE1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=140 l=2 nf=1 ad=40.6 as=40.6 pd=280.58 ps=280.58
 * six bias units for 30 uA
 XMsrc_u0 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsrc_u1 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -29,8 +32,9 @@ XMsrc_u4 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.1
 XMsrc_u5 OUT VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * compensation
-* Rz is about 5.3 kOhm, 1.3/gm6 at tt. That puts the zero in the left half-plane
-* near the output pole, and Rz tracks the core's resistor as 1/gm6 does.
+* Rz is about 5.3 kOhm, 3.3/gm6 at tt now that the second stage runs near weak
+* inversion. The zero sits in the left half-plane near 5 MHz and is worth about
+* 7 deg of margin against l = 10.
 XRz OUT ZERO VSS sky130_fd_pr__res_high_po w=1.41 l=22
 * 9 pF in total, from gm1 = 63 uS, for about 0.8 MHz unity gain in the loop
 XCc_u0 STAGE1 ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
