@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Table of the crossing runs that `make crossings` leaves under build/crossings."""
+
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+CONFIG = Path("crossings/akabiastree_crossings.toml")
+RUNS = Path("build/crossings")
+
+# figure, bench, limit test, text of the limit
+CHECKS = [
+    ("err_pct", "dc", lambda value: value <= 1.5, "<= 1.5"),
+    ("vos_mv", "dc", lambda value: abs(value) <= 0.6, "|x| <= 0.6"),
+    ("gain_db", "loop", lambda value: value >= 60.0, ">= 60"),
+    ("pm_deg", "loop", lambda value: value >= 55.0, ">= 55"),
+    ("dev_pct", "compliance", lambda value: value <= 1.0, "<= 1"),
+]
+BENCHES = ["dc", "loop", "compliance", "headroom"]
+LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+
+
+def corners():
+    with CONFIG.open("rb") as handle:
+        return [corner["name"] for corner in tomllib.load(handle)["corner"]]
+
+
+def printed(path):
+    """Every `name = number` line of a log; a missing log gives nothing."""
+    values = {}
+    if not path.is_file():
+        return values
+    for line in path.read_text(errors="replace").splitlines():
+        match = LINE.match(line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return values
+
+
+def bench_values(corner, bench):
+    """Figures of one run, or None when the run did not finish cleanly."""
+    status = RUNS / corner / f"{bench}.rc"
+    if not status.is_file() or status.read_text().strip() != "0":
+        return None
+    folder = RUNS / corner / bench / "spec" / bench / corner
+    log = "run.log" if bench == "headroom" else "post.log"
+    return printed(folder / log)
+
+
+def row(corner):
+    runs = {bench: bench_values(corner, bench) for bench in BENCHES}
+    cells, failures = [], []
+
+    for name, bench, holds, limit in CHECKS:
+        value = (runs[bench] or {}).get(name)
+        if value is None or not math.isfinite(value):
+            cells.append("MISSING")
+            failures.append(f"{name} missing")
+        elif holds(value):
+            cells.append(f"{value:.4g}")
+        else:
+            cells.append(f"**{value:.4g}**")
+            failures.append(f"{name} {value:.4g} against {limit}")
+
+    # the pair, the op-amp, bias and follower, then every device
+    margins = {name[3:]: value for name, value in (runs["headroom"] or {}).items() if name.startswith("hd_")}
+    pair = [margins.get("opamp_pair_inn"), margins.get("opamp_pair_inp")]
+    core = {name: value for name, value in margins.items() if not name.startswith("mirror")}
+    if not core or None in pair:
+        cells += ["MISSING"] * 3
+        failures.append("headroom missing")
+    else:
+        cells.append(f"{min(pair):.3f}")
+        for group in (core, margins):
+            device = min(group, key=group.get)
+            cells.append(f"{group[device]:.3f} {device}")
+        for name, value in margins.items():
+            if value < 0.0:
+                failures.append(f"{name} out of saturation ({value:.3f} V)")
+
+    cells.append("; ".join(failures) if failures else "met")
+    return cells, failures
+
+
+def main():
+    names = corners()
+    if sys.argv[1:] == ["--corners"]:
+        print(" ".join(names))
+        return 0
+
+    header = ["crossing", "err_pct", "vos_mv", "gain_db", "pm_deg", "dev_pct",
+              "pair margin V", "least margin V, op-amp, bias, follower",
+              "least margin V", "result"]
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    failed = 0
+    for corner in names:
+        cells, failures = row(corner)
+        failed += bool(failures)
+        lines.append("| " + " | ".join([corner] + cells) + " |")
+    lines.append("")
+    lines.append(f"{len(names) - failed} of {len(names)} crossings met every check")
+
+    text = "\n".join(lines) + "\n"
+    RUNS.mkdir(parents=True, exist_ok=True)
+    (RUNS / "table.md").write_text(text)
+    print(text, end="")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
