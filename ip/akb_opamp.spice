@@ -14,7 +14,7 @@ XMinp STAGE1 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=100 l=10 nf=1 ad=29 as=2
 
 * mirror load
 * W/L = 8 runs the load near weak inversion, so its V_GS (0.49 V at fs, 85 C,
-* 1.62 V) leaves the pair at least 0.17 V over V_DSAT. 800 um2 for offset,
+* 1.62 V) leaves the pair at least 0.19 V over V_DSAT. 800 um2 for offset,
 * because gm3 is 1.4 to 1.7 gm1 there.
 XMload_d DIODE DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=10 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 XMload_o STAGE1 DIODE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=10 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58

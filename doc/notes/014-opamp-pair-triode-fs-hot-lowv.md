@@ -16,7 +16,7 @@ diode's voltage (the L = 2 device has a V_T about 30 mV above the load's, so
 the ratio is nine and not six). The load's area was set by the offset (see
 the next note).
 
-After the change, on the schematic, the pair keeps at least 0.17 V over
+After the change, on the schematic, the pair keeps at least 0.19 V over
 V_DSAT at every locked corner (headroom bench), the loop gain is 73.5 dB at
-fs_hot_lowv (`loop` bench), dc.err_pct is 0.080% and the offset is
--1.38 to +1.79 mV at mean +/- 3 sigma over 50 samples (`dc` bench).
+fs_hot_lowv (`loop` bench), and at that corner dc.err_pct is 0.080% and the offset
+is -1.38 to +1.79 mV at mean +/- 3 sigma over 50 samples (`dc` bench).
