@@ -16,7 +16,7 @@ PACKAGES := $(VENV)/installed
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 endif
 
-.PHONY: all sim test signoff plots headroom clean
+.PHONY: all sim test signoff plots headroom crossings clean
 
 all: test signoff
 
@@ -44,6 +44,22 @@ plots: $(PACKAGES)
 	$(RUN) python3 doc/plots.py
 
 headroom: $(PACKAGES)
-	for corner in tt ss_cold ss_cold_rlow ff_hot; do \
+	for corner in tt ss_cold ss_cold_rlow ff_hot fs_hot_lowv; do \
 		$(RUN) signoff sim $(CONFIG) headroom --corner $$corner --schematic || exit 1; \
 	done
+
+# Crossings outside CI, nominal, schematic. Every run goes on after a failure,
+# and the table counts a run that did not finish as a failure.
+CROSSINGS_CONFIG := crossings/akabiastree_crossings.toml
+
+crossings: $(PACKAGES)
+	rm -rf build/crossings
+	for corner in $$($(PYTHON) crossings/table.py --corners); do \
+		mkdir -p build/crossings/$$corner; \
+		for bench in dc loop compliance headroom; do \
+			$(RUN) signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --schematic --samples 0 -j 1 \
+				--out build/crossings/$$corner/$$bench > build/crossings/$$corner/$$bench.log 2>&1; \
+			echo $$? > build/crossings/$$corner/$$bench.rc; \
+		done; \
+	done
+	$(RUN) python3 crossings/table.py
