@@ -12,7 +12,9 @@ UNIT_W, UNIT_L = 5.6, 11.2
 UNITS = 16
 COPY_UNITS = 3
 # cascodes, VBC diode, NMOS turn-around
-CAS_W, CAS_L, CAS_NF = 180.0, 1.5, 12
+# The lvt cascode cannot reach V_DSAT under 0.11 V at its V_SG at fs_hot_lowv, so
+# its size only moves headroom between master and cascode while VBC stays.
+CAS_W, CAS_L, CAS_NF = 200.0, 2.5, 16
 DIODE_W, DIODE_L = 1.05, 2.0
 SINK_W, SINK_L = 4.0, 4.0
 # array of 7 rows of 12 slots, one dummy at each row end and in the spare slot
@@ -49,13 +51,13 @@ def main(out):
         "* long L, low V_DSAT under VBC at ss_cold",
         mos("XMsinkd", "NC", "NC", "VSS", "VSS", NFET, SINK_W, SINK_L),
         mos("XMsink", "VBC", "NC", "VSS", "VSS", NFET, SINK_W, SINK_L),
-        "* weak diode: sets V_SD of master and outputs near V_DSAT + 0.1 V at every corner",
+        "* weak diode: with the cascodes' V_SG, sets V_SD of master and outputs",
         mos("XMbias", "VBC", "VBC", "VDD", "VDD", PFET, DIODE_W, DIODE_L),
         "",
         "* master",
         f"* {UNITS} units of {UNIT_W:g}/{UNIT_L:g} ({area:.0f} um2) for 0.3% matching, V_SG 0.98 V at ss_cold_rlow",
         *units("XMmain", "DM", UNITS),
-        "* wide for V_DSAT below 0.12 V at ff_hot, L = 1.5 for gain against the 0.7 V V_SD step to the outputs",
+        "* W and L give V_SG,C that splits V_SG,M - V_DSAT,M evenly between master and cascode at fs_hot_lowv",
         mos("XMcasm", "MIN", "VBC", "DM", "VDD", PFET, CAS_W, CAS_L, CAS_NF),
         "",
     ]
@@ -73,14 +75,6 @@ def main(out):
         f"* row ends of the {ROWS} by {COLUMNS} unit array and its spare slot",
         *[mos(f"XMdummy_u{i:02d}", "VDD", "VDD", "VDD", "VDD", PFET, UNIT_W, UNIT_L)
           for i in range(1, dummies + 1)],
-        "",
-        "* wire load estimate",
-        "Cw_MIN MIN VSS 80f",
-        "Cw_VBC VBC VSS 40f",
-        "Cw_NC NC VSS 5f",
-        "Cw_DM DM VSS 15f",
-        *[f"Cw_D{k} D{k} VSS 15f" for k in range(4)],
-        *[f"Cw_OUT{k} OUT{k} VSS 10f" for k in range(4)],
         ".ends akb_mirror",
     ]
     Path(out).write_text("\n".join(lines) + "\n")
