@@ -75,10 +75,15 @@ def replica_current(table):
 
 # dc
 
+def worst_error(outputs, reference):
+    """Largest relative error of the outputs against the reference current, in %."""
+    return 100.0 * float(np.max(np.abs(np.asarray(outputs) / reference - 1.0)))
+
+
 def dc_figures(table):
     outputs = np.array([current[-1] for current in output_currents(table)])
     reference = replica_current(table)[-1]
-    error = 100.0 * np.max(np.abs(outputs / reference - 1.0))
+    error = worst_error(outputs, reference)
     offset = 1000.0 * (column(table, "vinn")[-1] - column(table, "vinp")[-1])
     first, last = outputs[0], outputs[3]
     mismatch = 100.0 * (first - last) / (0.5 * (first + last))
@@ -170,6 +175,29 @@ def compliance_figures(tables):
         current = column(table, f"i(vo{k})")
         worst = max(worst, compliance_deviation(voltage, current))
     return {"dev_pct": worst}
+
+
+# mirror
+
+def feed_current(table, tolerance=1e-3):
+    """Master feed of the mirror bench, once its servo holds the resistor at vref."""
+    held = column(table, "vfeed")[-1]
+    wanted = column(table, "vset")[-1]
+    if abs(held - wanted) > tolerance:
+        raise MeasureError(f"the feed servo left the resistor at {held:.4f} V against {wanted:.4f} V")
+    current = column(table, "i(vfeed)")[-1]
+    if current <= 0:
+        raise MeasureError("feed current is not positive")
+    return current
+
+
+def mirror_figures(op_table, sweep_tables):
+    feed = feed_current(op_table)
+    outputs = [current[-1] for current in output_currents(op_table)]
+    figures = compliance_figures(sweep_tables)
+    figures["feed_ua"] = feed * 1e6
+    figures["copy_pct"] = worst_error(outputs, feed)
+    return figures
 
 
 # loop
@@ -286,6 +314,9 @@ def figures(bench, folder):
         return bias_start_figures(read_table(path("bias_op.txt")), read_table(path("bias_tran.txt")))
     if bench == "compliance":
         return compliance_figures([read_table(path(f"compliance{k}.txt")) for k in range(4)])
+    if bench == "mirror":
+        return mirror_figures(read_table(path("mirror_op.txt")),
+                              [read_table(path(f"mirror{k}.txt")) for k in range(4)])
     if bench == "loop":
         return loop_table_figures(read_table(path("loop_voltage.txt")), read_table(path("loop_current.txt")))
     if bench == "step":
