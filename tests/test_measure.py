@@ -218,6 +218,84 @@ def test_compliance_needs_four_outputs():
         measure.compliance_figures([{"scale": voltage, "i(vo0)": np.ones_like(voltage)}])
 
 
+# mirror
+
+MIRROR_KNOWN = os.path.join(CASES, "mirror_known")
+
+
+def mirror_tables(folder=MIRROR_KNOWN):
+    op = measure.read_table(os.path.join(folder, "mirror_op.txt"))
+    sweeps = [measure.read_table(os.path.join(folder, f"mirror{k}.txt")) for k in range(4)]
+    return op, sweeps
+
+
+def mirror_op(outputs, feed=20e-6, held=0.3, wanted=0.3):
+    table = {f"i(vo{k})": np.array([value]) for k, value in enumerate(outputs)}
+    table["i(vfeed)"] = np.array([feed])
+    table["vfeed"] = np.array([held])
+    table["vset"] = np.array([wanted])
+    return table
+
+
+def test_mirror_known_answer():
+    figures = measure.mirror_figures(*mirror_tables())
+    # OUT2 droops 1.5% at 0.2 V; OUT0's 0.8% slope is smaller
+    assert figures["dev_pct"] == pytest.approx(1.5)
+    assert figures["feed_ua"] == pytest.approx(20.0)
+    assert figures["copy_pct"] == pytest.approx(0.2)
+
+
+def test_mirror_worst_in_both_orders():
+    voltage = np.linspace(0.2, 0.95, 76)
+    flat = 20e-6 * np.ones_like(voltage)
+    droop = 20e-6 * np.where(voltage < 0.25, 0.96, 1.0)
+    op = mirror_op([20e-6] * 4)
+    for worst in (0, 3):
+        sweeps = [{"scale": voltage, f"i(vo{k})": droop if k == worst else flat} for k in range(4)]
+        assert measure.mirror_figures(op, sweeps)["dev_pct"] == pytest.approx(4.0)
+
+
+def test_mirror_copy_error_both_signs():
+    _, sweeps = mirror_tables()
+    high = measure.mirror_figures(mirror_op([20e-6, 20e-6, 20e-6, 20.06e-6]), sweeps)
+    low = measure.mirror_figures(mirror_op([19.94e-6, 20e-6, 20e-6, 20e-6]), sweeps)
+    assert high["copy_pct"] == pytest.approx(0.3)
+    assert low["copy_pct"] == pytest.approx(0.3)
+
+
+def test_mirror_feed_is_not_doubled_or_halved():
+    _, sweeps = mirror_tables()
+    figures = measure.mirror_figures(mirror_op([20e-6] * 4, feed=10e-6), sweeps)
+    assert figures["feed_ua"] == pytest.approx(10.0)
+    assert figures["copy_pct"] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("feed", [0.0, -20e-6])
+def test_mirror_dead_or_reversed_feed_fails(feed):
+    _, sweeps = mirror_tables()
+    with pytest.raises(MeasureError):
+        measure.mirror_figures(mirror_op([20e-6] * 4, feed=feed), sweeps)
+
+
+def test_mirror_servo_off_target_fails():
+    _, sweeps = mirror_tables()
+    with pytest.raises(MeasureError):
+        measure.mirror_figures(mirror_op([20e-6] * 4, held=0.25), sweeps)
+
+
+def test_mirror_needs_four_sweeps():
+    op, sweeps = mirror_tables()
+    with pytest.raises(MeasureError):
+        measure.mirror_figures(op, sweeps[:3])
+
+
+def test_mirror_reversed_output_current_fails():
+    op, sweeps = mirror_tables()
+    sweeps[1] = {"scale": sweeps[1]["scale"], "i(vo1)": -sweeps[1]["i(vo1)"]}
+    with pytest.raises(MeasureError):
+        measure.mirror_figures(op, sweeps)
+
+
 # loop
 
 def two_pole(frequency, dc_gain, first, second):
@@ -362,6 +440,36 @@ def test_command_line_prints_figures(monkeypatch, tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "err_pct = 1\n" in printed
     assert "vos_mv = 1.5\n" in printed
+
+
+def copy_mirror_case(folder):
+    for name in os.listdir(MIRROR_KNOWN):
+        with open(os.path.join(MIRROR_KNOWN, name)) as source:
+            (folder / name).write_text(source.read())
+
+
+def test_command_line_mirror(monkeypatch, tmp_path, capsys):
+    copy_mirror_case(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "mirror"]) == 0
+    printed = capsys.readouterr().out
+    assert "dev_pct = 1.5\n" in printed
+    assert "feed_ua = 20\n" in printed
+
+
+def test_command_line_mirror_missing_sweep_fails(monkeypatch, tmp_path):
+    copy_mirror_case(tmp_path)
+    (tmp_path / "mirror2.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "mirror"]) == 1
+
+
+def test_command_line_mirror_garbled_sweep_fails(monkeypatch, tmp_path):
+    copy_mirror_case(tmp_path)
+    with open(os.path.join(CASES, "mirror_garbled.txt")) as source:
+        (tmp_path / "mirror1.txt").write_text(source.read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "mirror"]) == 1
 
 
 def test_command_line_unknown_bench(monkeypatch, tmp_path):
