@@ -4,7 +4,7 @@ CONFIG := signoff/akabiastree.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all sim test signoff plots headroom clean
+.PHONY: all sim test signoff plots headroom layout clean
 
 all: test signoff
 
@@ -19,6 +19,15 @@ signoff:
 
 clean:
 	rm -rf build
+
+# Magic exits 0 even when the script stops on an error, so the GDS is
+# removed first and looked for afterwards.
+layout:
+	rm -f build/layout/akb_mirror.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/akb_mirror.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/akb_mirror.gds || { tail -20 build/layout/magic.log; exit 1; }
 
 plots:
 	signoff sim $(CONFIG) power_up --corner tt
