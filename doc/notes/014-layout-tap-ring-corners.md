@@ -3,8 +3,9 @@
 The first rings around the mirror array, the cascode row and the sink pair
 were drawn with the kit's `sky130::guard_ring`, with mcon on all four sides.
 `signoff run signoff/akb_mirror.toml --only drc,lvs,pex` (no corner, drawn
-layout) then failed at every ring corner: 20 mcon spacing errors (ct.2 and
-mcon.2), 22 metal1 width errors (m1.1, met1.1) and one metal1 spacing error.
+layout) then failed at every ring corner. KLayout's deck reported 20 mcon
+spacing errors (ct.2), 22 metal1 width errors (m1.1) and one metal1 spacing
+error (m1.2), and Magic flagged the same corners (mcon.2, met1.1, met1.2).
 The mcon strips of two sides meet at the corner, and their metal1 leaves
 slivers narrower than 0.14 um where the two sides overlap.
 
