@@ -3,6 +3,8 @@
 CONFIG := signoff/akabiastree.toml
 CORNER ?= tt
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 
 .PHONY: all sim test signoff plots headroom layout clean
 
