@@ -1,9 +1,9 @@
 # akb_mirror: PMOS mirror array, cascode row and VBC bias, drawn with the kit's device generators
 
 # cascodes (total width, length, fingers)
-set cascode_width 180
-set cascode_length 1.5
-set cascode_fingers 12
+set cascode_width 200
+set cascode_length 2.5
+set cascode_fingers 16
 
 # other devices
 set unit_width 5.6
@@ -72,8 +72,9 @@ proc gate_rail {x0 x1 y} {
 # A tap along a horizontal or vertical centre line. Diffusion, li and metal1
 # run to the ends, and the contacts stop short of them, so that lines which
 # cross or meet keep their licon and mcon spacing.
-proc tap_line {x0 y0 x1 y1 diffusion contact} {
-    set layers [list $diffusion 0.085 -0.085 li 0.085 -0.085 m1 0.145 -0.145 $contact 0.085 0.4 mcon 0.085 0.5]
+proc tap_line {x0 y0 x1 y1 diffusion contact {metal 1}} {
+    set layers [list $diffusion 0.085 -0.085 li 0.085 -0.085 $contact 0.085 0.4]
+    if {$metal} {lappend layers m1 0.145 -0.145 mcon 0.085 0.5}
     foreach {layer half end} $layers {
         if {$y0 == $y1} {
             rect $layer [expr {$x0 + $end}] [expr {$y0 - $half}] [expr {$x1 - $end}] [expr {$y0 + $half}]
@@ -96,30 +97,22 @@ proc label_port {name layer x y index} {
     port make $index
 }
 
-# device cells, each centred on its origin
+# one kit device in a cell of its own, centred on its origin
 proc device {cell kind parameters} {
     load $cell
     box values 0 0 0 0
     sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $parameters]
 }
 
-set finger [expr {double($cascode_width) / $cascode_fingers}]
-device akb_mirror_unit pfet_01v8_lvt [dict create w $unit_width l $unit_length nf 1 guard 0]
-device akb_mirror_cascode pfet_01v8_lvt [dict create w $finger l $cascode_length nf $cascode_fingers guard 0]
-device akb_mirror_diode pfet_01v8_lvt [dict create w $diode_width l $diode_length nf 1 guard 0]
-device akb_mirror_sink nfet_01v8_lvt [dict create w $sink_width l $sink_length nf 2 guard 0]
-
-load akb_mirror
-
 # device features, from each centre
+set finger [expr {double($cascode_width) / $cascode_fingers}]
 set strip_x [expr {$unit_length / 2.0 + 0.145}]
 set contact_y [expr {$unit_width / 2.0 + 0.32}]
 set contact_half [expr {$unit_length / 2.0 - 0.02}]
 set unit_half_x [expr {$unit_length / 2.0 + 0.29}]
 set unit_half_y [expr {$unit_width / 2.0 + 0.485}]
 set cascode_pitch [expr {$cascode_length + 0.29}]
-set cascode_span [expr {$cascode_fingers * $cascode_pitch + 0.29}]
-set cascode_half_y [expr {$finger / 2.0 + 0.485}]
+set fold_pitch [expr {$finger + 1.3 + $tap_gap}]
 set diode_half_x [expr {$diode_length / 2.0 + 0.29}]
 set diode_strip [expr {$diode_length / 2.0 + 0.145}]
 set sink_pitch [expr {$sink_length + 0.29}]
@@ -131,9 +124,31 @@ set sink_contact_half [expr {$sink_pitch / 2.0 + $sink_length / 2.0 - 0.02}]
 # floor plan: cascode row centred on y = 0, the array above it in the same n-well
 set rows [llength $placement]
 set columns [llength [lindex $placement 0]]
-set rail_y [expr {$finger / 2.0 + 0.32}]
 set ring_left [expr {-$unit_half_x - $ring_gap}]
 set ring_right [expr {($columns - 1) * $pitch_x + $unit_half_x + $ring_gap}]
+
+# Each cascode is folded into as few rows of fingers as lets the cascode row,
+# the diode and the sink pair fit under the array. An n-tap stripe runs
+# between folds, so that no p-diffusion is more than 15 um from a tap.
+set trailer [expr {2.0 + 2 * $diode_half_x + 4.0 + 2 * ($ring_gap + $sink_half_x)}]
+set folds $cascode_fingers
+for {set count 1} {$count < $cascode_fingers} {incr count} {
+    if {$cascode_fingers % $count} continue
+    set span [expr {$cascode_fingers / $count * $cascode_pitch + 0.29}]
+    if {5 * $span + 8.0 + $trailer <= $ring_right - $ring_left - $ring_gap} {
+        set folds $count
+        break
+    }
+}
+set fold_fingers [expr {$cascode_fingers / $folds}]
+set cascode_span [expr {$fold_fingers * $cascode_pitch + 0.29}]
+set cascode_half_y [expr {($folds - 1) * $fold_pitch / 2.0 + $finger / 2.0 + 0.485}]
+set fold_y {}
+for {set fold 0} {$fold < $folds} {incr fold} {
+    lappend fold_y [expr {($fold - ($folds - 1) / 2.0) * $fold_pitch}]
+}
+set rail_y [expr {[lindex $fold_y end] + $finger / 2.0 + 0.32}]
+
 set ring_shared [expr {$cascode_half_y + $ring_gap}]
 set ring_bottom [expr {-$cascode_half_y - $ring_gap}]
 set array_y [expr {$ring_shared + $ring_gap + $unit_half_y}]
@@ -168,8 +183,8 @@ for {set index 0} {$index < 5} {incr index} {
     lassign [lindex $cascodes $index] source drain
     set x [expr {-$unit_half_x + $cascode_span / 2.0 + $index * ($cascode_span + 2.0)}]
     lappend cascode_x $x
-    dict set trunk $source [list [expr {$x - 2.0}] [expr {$finger / 4.0}]]
-    dict set trunk $drain [list [expr {$x + 2.0}] [expr {-$finger / 4.0}]]
+    dict set trunk $source [expr {$x - 2.0}]
+    dict set trunk $drain [expr {$x + 2.0}]
 }
 set diode_x [expr {$x + $cascode_span / 2.0 + 2.0 + $diode_half_x}]
 set diode_y [expr {$rail_y - $diode_width / 2.0 - 0.32}]
@@ -179,11 +194,11 @@ set sink_ring_left [expr {$ring_middle + 2.0}]
 set sink_x [expr {$sink_ring_left + $ring_gap + $sink_half_x}]
 set sink_y 0.0
 set sink_ring_bottom [expr {$sink_y - $sink_half_y - $ring_gap}]
-dict set trunk NC [list [expr {$sink_x - $sink_pitch / 2.0}] [expr {$sink_y + $sink_contact}]]
+dict set trunk NC [expr {$sink_x - $sink_pitch / 2.0}]
 
 # The MIN trunk lands on the top gate rail of every matched row, so it must
 # not sit over a dummy or in the gap beside one.
-set min_x [lindex [dict get $trunk MIN] 0]
+set min_x [dict get $trunk MIN]
 foreach letters [lrange $placement 1 end-1] {
     foreach column [list [expr {int(floor($min_x / $pitch_x))}] [expr {int(ceil($min_x / $pitch_x))}]] {
         if {[lindex $letters $column] in {X {}}} {error "MIN trunk at x = $min_x um misses the gate rails"}
@@ -193,8 +208,16 @@ foreach letters [lrange $placement 1 end-1] {
 # Drain straps run on to any trunk beyond the array.
 set strap_right [expr {($columns - 1) * $pitch_x + $unit_half_x}]
 foreach net {D0 D1 DM D2 D3 NC} {
-    set strap_right [expr {max($strap_right, [lindex [dict get $trunk $net] 0] + 0.5)}]
+    set strap_right [expr {max($strap_right, [dict get $trunk $net] + 0.5)}]
 }
+
+# device cells
+device akb_mirror_unit pfet_01v8_lvt [dict create w $unit_width l $unit_length nf 1 guard 0]
+device akb_mirror_cascode pfet_01v8_lvt [dict create w $finger l $cascode_length nf $fold_fingers guard 0]
+device akb_mirror_diode pfet_01v8_lvt [dict create w $diode_width l $diode_length nf 1 guard 0]
+device akb_mirror_sink nfet_01v8_lvt [dict create w $sink_width l $sink_length nf 2 guard 0]
+
+load akb_mirror
 
 # matched array
 set row_nets {}
@@ -245,24 +268,38 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 }
 
-# cascodes: sources on the upper strap, drains on the lower one
-foreach x $cascode_x {
-    place akb_mirror_cascode $x 0
-    set y_source [expr {$finger / 4.0}]
-    set y_drain [expr {-$finger / 4.0}]
-    for {set strip 0} {$strip <= $cascode_fingers} {incr strip} {
-        set x_strip [expr {$x + ($strip - $cascode_fingers / 2.0) * $cascode_pitch}]
-        if {$strip % 2 == 0} {via1 $x_strip $y_source} else {via1 $x_strip $y_drain}
+# cascodes: in each fold, sources on the upper strap and drains on the lower one
+set rail_left [expr {[lindex $cascode_x 0] - $cascode_span / 2.0 + 0.29}]
+set rail_right [expr {[lindex $cascode_x end] + $cascode_span / 2.0 - 0.29}]
+foreach y $fold_y {
+    foreach x $cascode_x {
+        place akb_mirror_cascode $x $y
+        foreach {strip_start y_strap} [list 0 [expr {$y + $finger / 4.0}] 1 [expr {$y - $finger / 4.0}]] {
+            for {set strip $strip_start} {$strip <= $fold_fingers} {incr strip 2} {
+                via1 [expr {$x + ($strip - $fold_fingers / 2.0) * $cascode_pitch}] $y_strap
+            }
+            rect m2 [expr {$x - $cascode_span / 2.0 + 0.11}] [expr {$y_strap - 0.18}] \
+                [expr {$x + $cascode_span / 2.0 - 0.11}] [expr {$y_strap + 0.18}]
+        }
     }
-    set x0 [expr {$x - $cascode_span / 2.0 + 0.11}]
-    set x1 [expr {$x + $cascode_span / 2.0 - 0.11}]
-    rect m2 $x0 [expr {$y_source - 0.18}] $x1 [expr {$y_source + 0.18}]
-    rect m2 $x0 [expr {$y_drain - 0.18}] $x1 [expr {$y_drain + 0.18}]
+    gate_rail $rail_left $rail_right [expr {$y + $finger / 2.0 + 0.32}]
+}
+
+# between folds, li-only tap stripes, and VBC in metal1 across them between the cascodes
+foreach lower [lrange $fold_y 0 end-1] upper [lrange $fold_y 1 end] {
+    set y [expr {($lower + $upper) / 2.0}]
+    tap_line $ring_left $y $ring_middle $y nsd nsc 0
+}
+if {$folds > 1} {
+    foreach left [lrange $cascode_x 0 end-1] {
+        set x [expr {$left + $cascode_span / 2.0 + 1.0}]
+        rect m1 [expr {$x - 0.15}] [expr {[lindex $fold_y 0] + $finger / 2.0 + 0.2}] [expr {$x + 0.15}] [expr {$rail_y + 0.115}]
+    }
 }
 
 # VBC diode, its gate and drain on the cascode gate rail, its source on the ring
 place akb_mirror_diode $diode_x $diode_y
-gate_rail [expr {[lindex $cascode_x 0] - $cascode_span / 2.0 + 0.29}] $vbc_x $rail_y
+gate_rail $rail_right $vbc_x $rail_y
 rect m1 [expr {$diode_x - $diode_strip - 0.115}] $diode_y [expr {$diode_x - $diode_strip + 0.115}] $rail_y
 rect m1 [expr {$diode_x + $diode_strip - 0.115}] [expr {$diode_y - 0.115}] $ring_middle [expr {$diode_y + 0.115}]
 via1 $vbc_x $rail_y
@@ -294,20 +331,24 @@ rect nwell [expr {$ring_left - 0.4}] [expr {$ring_bottom - 0.4}] [expr {$ring_mi
 # metal3 trunks from the row straps down to the cascodes and the sink pair
 set trunk_top [expr {[unit_y 1] + 2.5}]
 foreach net {D0 D1 DM D2 D3 NC} {
-    lassign [dict get $trunk $net] x y_end
-    rect m3 [expr {$x - 0.2}] $y_end [expr {$x + 0.2}] $trunk_top
-    via2 $x $y_end
+    set x [dict get $trunk $net]
+    if {$net eq "NC"} {
+        set landings [list [expr {$sink_y + $sink_contact}]]
+        via1 $x [lindex $landings 0]
+    } else {
+        set landings [lmap y $fold_y {expr {$y + $finger / 4.0}}]
+    }
+    rect m3 [expr {$x - 0.2}] [lindex $landings 0] [expr {$x + 0.2}] $trunk_top
+    foreach y $landings {via2 $x $y}
     dict for {row nets} $row_nets {
         if {$net in $nets} {via2 $x [track_y $row $net]}
     }
 }
-lassign [dict get $trunk NC] x y_end
-via1 $x $y_end
 
-# MIN trunk from the top gate rails to the master cascode's drain and the pin
-lassign [dict get $trunk MIN] x y_end
+# MIN trunk from the top gate rails to the master cascode's drains and the pin
+set x [dict get $trunk MIN]
 rect m3 [expr {$x - 0.2}] $pin_y [expr {$x + 0.2}] [expr {[unit_y 1] + $contact_y + 0.2}]
-via2 $x $y_end
+foreach y $fold_y {via2 $x [expr {$y - $finger / 4.0}]}
 for {set row 1} {$row < $rows - 1} {incr row} {
     set y_rail [expr {[unit_y $row] + $contact_y}]
     via1 $x $y_rail
@@ -316,15 +357,15 @@ for {set row 1} {$row < $rows - 1} {incr row} {
 
 # outputs down to pins under the cascode row
 foreach net {OUT0 OUT1 OUT2 OUT3} {
-    lassign [dict get $trunk $net] x y_end
-    rect m3 [expr {$x - 0.2}] $pin_y [expr {$x + 0.2}] $y_end
-    via2 $x $y_end
+    set x [dict get $trunk $net]
+    rect m3 [expr {$x - 0.2}] $pin_y [expr {$x + 0.2}] [expr {[lindex $fold_y end] - $finger / 4.0}]
+    foreach y $fold_y {via2 $x [expr {$y - $finger / 4.0}]}
 }
 
 # ports
 set index 1
 foreach net {MIN OUT0 OUT1 OUT2 OUT3} {
-    label_port $net metal3 [lindex [dict get $trunk $net] 0] [expr {$pin_y + 0.2}] $index
+    label_port $net metal3 [dict get $trunk $net] [expr {$pin_y + 0.2}] $index
     incr index
 }
 set x [expr {($ring_left + $ring_right) / 2.0}]
