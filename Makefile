@@ -16,7 +16,10 @@ PACKAGES := $(VENV)/installed
 RUN := PATH="$(CURDIR)/$(VENV)/bin:$$PATH"
 endif
 
-.PHONY: all sim test signoff plots headroom crossings clean
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+.PHONY: all sim test signoff plots headroom crossings layout clean
 
 all: test signoff
 
@@ -36,6 +39,15 @@ signoff: $(PACKAGES)
 
 clean:
 	rm -rf build
+
+# Magic exits 0 even when the script stops on an error, so the GDS is
+# removed first and looked for afterwards.
+layout:
+	rm -f build/layout/akb_mirror.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		layout/akb_mirror.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/akb_mirror.gds || { tail -20 build/layout/magic.log; exit 1; }
 
 plots: $(PACKAGES)
 	$(RUN) signoff sim $(CONFIG) power_up --corner tt
