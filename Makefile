@@ -57,21 +57,18 @@ plots: $(PACKAGES)
 
 headroom: $(PACKAGES)
 	for corner in tt ss_cold ss_cold_rlow ff_hot fs_hot_lowv; do \
-		$(RUN) signoff sim $(CONFIG) headroom --corner $$corner --schematic || exit 1; \
+		$(RUN) signoff sim $(CONFIG) headroom --corner $$corner --schematic \
+			--out build/headroom/$$corner || exit 1; \
 	done
+	$(RUN) python3 doc/headroom_table.py > build/headroom/table.rst
 
-# Crossings outside CI, nominal, schematic. Every run goes on after a failure,
-# and the table counts a run that did not finish as a failure.
-CROSSINGS_CONFIG := crossings/akabiastree_crossings.toml
+# Crossings outside CI, nominal, schematic: the whole IP's benches and the
+# mirror's own, JOBS crossings at a time, each run on one thread in a folder of
+# its own. Every run goes on after a failure, and the table counts a run that
+# did not finish as a failure.
+JOBS ?= 6
 
 crossings: $(PACKAGES)
 	rm -rf build/crossings
-	for corner in $$($(PYTHON) crossings/table.py --corners); do \
-		mkdir -p build/crossings/$$corner; \
-		for bench in dc loop compliance headroom; do \
-			$(RUN) signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --schematic --samples 0 -j 1 \
-				--out build/crossings/$$corner/$$bench > build/crossings/$$corner/$$bench.log 2>&1; \
-			echo $$? > build/crossings/$$corner/$$bench.rc; \
-		done; \
-	done
+	$(PYTHON) crossings/table.py --corners | tr ' ' '\n' | $(RUN) xargs -P $(JOBS) -I CORNER sh crossings/run.sh CORNER
 	$(RUN) python3 crossings/table.py

@@ -7,7 +7,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-CONFIG = Path("crossings/akabiastree_crossings.toml")
+CONFIG = Path("crossings/corners.toml")
 RUNS = Path("build/crossings")
 
 # figure, bench, limit test, text of the limit
@@ -17,8 +17,9 @@ CHECKS = [
     ("gain_db", "loop", lambda value: value >= 60.0, ">= 60"),
     ("pm_deg", "loop", lambda value: value >= 55.0, ">= 55"),
     ("dev_pct", "compliance", lambda value: value <= 1.0, "<= 1"),
+    ("dev_pct", "mirror", lambda value: value <= 1.0, "<= 1"),
 ]
-BENCHES = ["dc", "loop", "compliance", "headroom"]
+BENCHES = ["dc", "loop", "compliance", "mirror", "headroom"]
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -60,12 +61,12 @@ def row(corner):
         value = (runs[bench] or {}).get(name)
         if value is None or not math.isfinite(value):
             cells.append("MISSING")
-            failures.append(f"{name} missing")
+            failures.append(f"{bench} {name} missing")
         elif holds(value):
             cells.append(f"{value:.4g}")
         else:
             cells.append(f"**{value:.4g}**")
-            failures.append(f"{name} {value:.4g} against {limit}")
+            failures.append(f"{bench} {name} {value:.4g} against {limit}")
 
     # the pair, the op-amp, bias and follower, then every device
     margins = {name[3:]: value for name, value in (runs["headroom"] or {}).items() if name.startswith("hd_")}
@@ -93,7 +94,7 @@ def main():
         print(" ".join(names))
         return 0
 
-    header = ["crossing", "err_pct", "vos_mv", "gain_db", "pm_deg", "dev_pct",
+    header = ["crossing"] + [f"{bench} {name}" for name, bench, _, _ in CHECKS] + [
               "pair margin V", "least margin V, op-amp, bias, follower",
               "least margin V", "result"]
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
