@@ -1,6 +1,7 @@
 # akabiastree: simulation, sign-off and tests
 
 CONFIG := signoff/akabiastree.toml
+GDS := build/layout/akb_mirror.gds
 CORNER ?= tt
 PYTHON ?= python3
 VENV := .venv
@@ -28,30 +29,35 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-sim: $(PACKAGES)
+sim: $(PACKAGES) $(GDS)
 	$(RUN) signoff sim $(CONFIG) power_up --corner $(CORNER)
 
 test: $(PACKAGES)
 	$(RUN) python3 -m pytest -q tests
 
-signoff: $(PACKAGES)
+signoff: $(PACKAGES) $(GDS)
 	$(RUN) signoff run $(CONFIG)
 
 clean:
 	rm -rf build
 
-# Magic exits 0 even when the script stops on an error, so the GDS is
-# removed first and looked for afterwards.
-layout:
-	rm -f build/layout/akb_mirror.gds
-	mkdir -p build/layout
+# The drawn mirror, which every simulation of the whole IP reads. Magic exits
+# 0 even when the script stops on an error, so the GDS is removed first and
+# looked for afterwards. `make layout` always draws it again.
+$(GDS): layout/akb_mirror.tcl
+	rm -f $@
+	mkdir -p $(dir $@)
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 		layout/akb_mirror.tcl < /dev/null > build/layout/magic.log 2>&1
-	test -s build/layout/akb_mirror.gds || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
-plots: $(PACKAGES)
+layout:
+	rm -f $(GDS)
+	$(MAKE) $(GDS)
+
+plots: $(PACKAGES) $(GDS)
 	$(RUN) signoff sim $(CONFIG) power_up --corner tt
-	$(RUN) signoff sim $(CONFIG) loop --corner ff_hot
+	$(RUN) signoff sim $(CONFIG) loop --corner fs_hot_lowv
 	$(RUN) signoff sim $(CONFIG) compliance --corner ss_cold_rlow
 	$(RUN) python3 doc/plots.py
 

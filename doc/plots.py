@@ -40,7 +40,7 @@ def power_up(corner, out):
         axis.plot(time, table[f"i(vo{k})"] * 1e6, label=f"OUT{k}")
     axis.axhline(-table["i(vrep)"][-1] * 1e6, color="gray", linestyle="--", linewidth=0.8, label="VREF/R")
     finish(figure, axis, "time (us)", "output current (uA)",
-           f"Power-up from a 10 us supply ramp, {corner}, schematic", out)
+           f"Power-up from a 10 us supply ramp, {corner}, mirror extracted", out)
 
 
 def loop(corner, out):
@@ -50,7 +50,7 @@ def loop(corner, out):
     top.semilogx(frequency, 20 * np.log10(np.abs(gain)))
     top.axhline(0, color="gray", linewidth=0.8)
     top.set_ylabel("loop gain (dB)")
-    top.set_title(f"Reference loop return ratio, {corner}, schematic", fontsize=9)
+    top.set_title(f"Reference loop return ratio, {corner}, mirror extracted", fontsize=9)
     bottom.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))))
     bottom.axhline(-180, color="gray", linewidth=0.8)
     finish(figure, bottom, "frequency (Hz)", "phase (deg)", "", out)
@@ -65,13 +65,13 @@ def compliance(corner, out):
         nominal = np.interp(0.6, voltage, current)
         axis.plot(voltage, 100 * (current / nominal - 1), label=f"OUT{k}")
     finish(figure, axis, "output voltage (V)", "change from 0.6 V (%)",
-           f"Output compliance, {corner}, schematic", out)
+           f"Output compliance, {corner}, mirror extracted", out)
 
 
 def main():
     folder = os.path.join(ROOT, "doc")
     power_up("tt", os.path.join(folder, "power_up_tt.png"))
-    loop("ff_hot", os.path.join(folder, "loop_ff_hot.png"))
+    loop("fs_hot_lowv", os.path.join(folder, "loop_fs_hot_lowv.png"))
     compliance("ss_cold_rlow", os.path.join(folder, "compliance_ss_cold_rlow.png"))
 
 

@@ -34,28 +34,40 @@ of the plan is `doc/design_review.rst`.
 
 ## Results
 
-From `signoff run signoff/akabiastree.toml`, as CI runs it. Every figure is
-from the schematic netlists: the mirror is not drawn yet, so the rows that ask
-for the extracted mirror run on its schematic for now.
+From `signoff run signoff/akabiastree.toml` and `signoff run
+signoff/akb_mirror.toml` as CI runs them (2026-12-25), at the five locked
+corners: tt, ss_cold, ss_cold_rlow, ff_hot and fs_hot_lowv (fs, 85 C,
+1.62 V, low R). The mirror array is drawn (`layout/akb_mirror.tcl`), and
+every whole-IP bench runs on its extracted netlist with the other four blocks
+as schematics: the Netlist column says "mirror extracted" for those rows.
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
-| function_tt (power_up.err_pct) | 1.5% | 0.065% | tt | schematic |
-| function (power_up.err_pct) | 1.5% | 0.13% | ff_hot | schematic |
-| accuracy (dc.err_pct) | 1.5% | 0.13% | ff_hot | schematic |
-| offset (dc.vos_mv, mean +/- 3 sigma, 50 samples) | +/-6 mV | 1.71 mV | ff_hot | schematic |
-| matching (dc.d_pct, sigma, 50 samples) | 0.6% | 0.33% | ss_cold | schematic |
-| compliance (compliance.dev_pct) | 1% | 0.065% | ss_cold | schematic |
-| compliance_hot_low_supply (project's own) | 1% | 0.057% | ff, 85 C, 1.62 V | schematic |
-| phase_margin (loop.pm_deg) | 55 deg min | 70.0 deg | ff_hot | schematic |
-| step (step.overshoot_pct) | 13% | 4.4% | ff_hot | schematic |
-| startup (power_up.settle_us) | 20 us | 11.0 us | ss_cold | schematic |
-| bias_startup (bias_start.ratio) | 0.99 to 1.01 | 1.000 | every corner | schematic |
-| quiescent (power_up.iq_ua) | 130 uA | 79 uA | tt | schematic |
-| offset_stretch (stretch) | +/-3 mV | 1.71 mV | ff_hot | schematic |
+| function_tt (power_up.err_pct) | 1.5% | 0.048% | tt | mirror extracted |
+| function (power_up.err_pct) | 1.5% | 0.076% | fs_hot_lowv | mirror extracted |
+| accuracy (dc.err_pct) | 1.5% | 0.076% | fs_hot_lowv | mirror extracted |
+| offset (dc.vos_mv, mean +/- 3 sigma, 50 samples) | +/-6 mV | 1.79 mV | fs_hot_lowv | mirror extracted |
+| matching (dc.d_pct, sigma, 50 samples) | 0.6% | 0.25% | ss_cold | mirror extracted |
+| compliance (compliance.dev_pct) | 1% | 0.054% | fs_hot_lowv | mirror extracted |
+| compliance_hot_low_supply (project's own) | 1% | 0.052% | ff, 85 C, 1.62 V | mirror extracted |
+| loop_gain (loop.gain_db, project's own) | 60 dB min | 73.5 dB | fs_hot_lowv | mirror extracted |
+| phase_margin (loop.pm_deg) | 55 deg min | 75.5 deg | fs_hot_lowv | mirror extracted |
+| step (step.overshoot_pct) | 13% | 2.7% | ff_hot | mirror extracted |
+| startup (power_up.settle_us) | 20 us | 11.6 us | ss_cold | mirror extracted |
+| bias_startup (bias_start.ratio) | 0.99 to 1.01 | 1.000 | every corner | mirror extracted |
+| quiescent (power_up.iq_ua) | 130 uA | 79 uA | tt | mirror extracted |
+| offset_stretch (stretch) | +/-3 mV | 1.79 mV | fs_hot_lowv | mirror extracted |
+| mirror_compliance (mirror.dev_pct, mirror alone) | 1% | 0.054% | fs_hot_lowv | extracted |
+| mirror_area (stretch, akb_mirror.area_um2) | none | 17357 um2 | | layout |
 | model_agreement (model.agree_pct) | 0.3% | not built | | model |
 | model_yield, model_noise (stretch) | none | not built | | model |
-| mirror_area (stretch) | none | not drawn | | layout |
+
+The drawn mirror has zero DRC errors in KLayout's deck and Magic's full
+rules and matches its schematic in LVS; its layout fault
+(`tests/faults/drain_on_neighbour_strap.patch`) is caught by LVS, and the
+start-up fault (`tests/faults/no_startup.patch`) by the row bias_startup.
+signoff's own table labels the whole-IP rows "schematic", because four of the
+five blocks are; its notes name those four as simulated without a layout.
 
 What is not built or not met is listed, with its reason, in
 `signoff/pending`, which CI prints.
@@ -77,10 +89,15 @@ make sim     # power_up bench at tt: the four output currents and the error
 make test    # known-answer tests of the measurement code
 ```
 
-`make test` needs numpy, scipy and pytest (`pip install -r requirements.txt`);
-`.ci/run` makes a virtual environment with them, runs `make test` and then
-`signoff run` on every configuration in `signoff/`. `make plots` and
-`make headroom` remake the datasheet's plots and headroom table.
+`make test` and `make sim` use numpy, scipy and pytest from the Python on the
+PATH where it has them, and otherwise make a virtual environment `.venv` from
+`requirements.txt` first. `make layout` draws the mirror array with Magic
+into `build/layout/akb_mirror.gds`, which both configurations read.
+`.ci/run` installs what it needs, runs `make test` and `make layout`, and
+then `signoff run` on every configuration in `signoff/`. `make plots` and
+`make headroom` remake the datasheet's plots and headroom table, and
+`make crossings` runs the benches at the crossings outside the locked
+corners (outside CI; `crossings/results.md`).
 
 ## Files
 
@@ -89,6 +106,8 @@ make test    # known-answer tests of the measurement code
 | `ip/` | one subcircuit a file: the leaf cells, `akb_core` (the loop with INN and VR apart) and the top `akabiastree`; `gen_mirror.py` types out `akb_mirror.spice` |
 | `benches/` | ngspice decks, one for each bench of the configuration; `gen_headroom.py` types out `headroom.sp` |
 | `model/measure.py` | bench figures from the decks' tables |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/akb_mirror.tcl` | Magic script that draws the mirror array from the kit's device generators |
+| `crossings/` | corners outside the lock, their configurations, run script, table script and results |
+| `signoff/` | the two configurations (whole IP, mirror alone), the locked limits and the pending list |
 | `tests/` | known-answer tests (`cases/` holds their inputs) and the planted faults |
 | `doc/` | datasheet, design review, plots and design notes |
