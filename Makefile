@@ -4,6 +4,8 @@ CONFIG := signoff/akabiastree.toml
 GDS := build/layout/akb_mirror.gds
 CORNER ?= tt
 PYTHON ?= python3
+# a Python with the klayout module, for the picture of the drawn mirror
+PYTHON_EXE ?= python3
 VENV := .venv
 
 # numpy, scipy and pytest from the Python on PATH where it has them, else
@@ -60,6 +62,7 @@ plots: $(PACKAGES) $(GDS)
 	$(RUN) signoff sim $(CONFIG) loop --corner fs_hot_lowv
 	$(RUN) signoff sim $(CONFIG) compliance --corner ss_cold_rlow
 	$(RUN) python3 doc/plots.py
+	$(PYTHON_EXE) doc/plot_layout.py
 
 headroom: $(PACKAGES)
 	for corner in tt ss_cold ss_cold_rlow ff_hot fs_hot_lowv; do \
