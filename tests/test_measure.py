@@ -1,4 +1,4 @@
-"""Known answers for the bench figures in model/measure.py."""
+"""Known answers for the bench figures in benches/measure.py."""
 
 import math
 import os
@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402

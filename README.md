@@ -105,7 +105,7 @@ corners (outside CI; `crossings/results.md`).
 |---|---|
 | `ip/` | one subcircuit a file: the leaf cells, `akb_core` (the loop with INN and VR apart) and the top `akabiastree`; `gen_mirror.py` types out `akb_mirror.spice` |
 | `benches/` | ngspice decks, one for each bench of the configuration; `gen_headroom.py` types out `headroom.sp` |
-| `model/measure.py` | bench figures from the decks' tables |
+| `benches/measure.py` | bench figures from the decks' tables |
 | `layout/akb_mirror.tcl` | Magic script that draws the mirror array from the kit's device generators |
 | `crossings/` | corners outside the lock, their configurations, run script, table script and results |
 | `signoff/` | the two configurations (whole IP, mirror alone), the locked limits and the pending list |

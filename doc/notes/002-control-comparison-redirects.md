@@ -3,4 +3,4 @@
 A start-up time of 6.7 us came out of an early bias bench. In an ngspice
 `.control` line, `>` and `>=` redirect output and do not compare, so the 1%
 band test silently wrote a file. The fix was `gt` and `ge`. The sign-off
-benches now leave every comparison to model/measure.py, which has tests.
+benches now leave every comparison to benches/measure.py, which has tests.
