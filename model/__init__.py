@@ -1,0 +1,1 @@
+"""Model of the reference's errors and noise, from block benches at one corner."""
