@@ -1,0 +1,82 @@
+"""Run our own decks on the corner's models and cells, as a command bench does."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from model import ModelError
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+FAILURE = re.compile(r"error|singular|timestep too small|no convergence|cannot", re.IGNORECASE)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise ModelError(f"{name} is not set: run the model through signoff")
+    return value
+
+
+def deck(title, body):
+    """A deck on the corner's header and cells, with the top cells from ip/."""
+    root = Path(__file__).resolve().parent.parent
+    lines = [
+        title,
+        f".include {environment('SIGNOFF_HEADER')}",
+        f".include {environment('SIGNOFF_NETLIST')}",
+        f".include {root / 'ip' / 'akb_core.spice'}",
+        f".include {root / 'ip' / 'akabiastree.spice'}",
+        body.strip(),
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(text, folder, name, minutes=10):
+    """Run a deck in batch mode on one thread and return its log.
+
+    ngspice goes on after many errors, so the log is searched as well as
+    the exit status.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(text)
+    environment_here = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment_here,
+                                capture_output=True, text=True, timeout=minutes * 60)
+    except FileNotFoundError:
+        raise ModelError("ngspice is not on PATH")
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"{name}: ngspice ran past {minutes} minutes")
+    output = result.stdout + result.stderr
+    log.write_text(output)
+    if result.returncode != 0:
+        raise ModelError(f"{name}: ngspice exited with {result.returncode} (see {log})")
+    for line in output.splitlines():
+        if FAILURE.search(line) and not line.lstrip().startswith("*"):
+            raise ModelError(f"{name}: {line.strip()} (see {log})")
+    return output
+
+
+def values(output, names):
+    """The `name = number` lines of a log; every name asked for must be there once."""
+    found = {}
+    for line in output.splitlines():
+        match = VALUE.match(line)
+        if not match or match.group(1).lower() not in names:
+            continue
+        key = match.group(1).lower()
+        if key in found:
+            raise ModelError(f"{key} printed twice")
+        try:
+            found[key] = float(match.group(2))
+        except ValueError:
+            raise ModelError(f"{key} = {match.group(2)} is not a number")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ModelError(f"no value printed for {', '.join(missing)}")
+    return found
