@@ -1,6 +1,9 @@
 """What the model needs at one corner, as the block benches measure it."""
 
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, fields
+
+from model import ModelError
 
 
 @dataclass(frozen=True)
@@ -19,7 +22,7 @@ class Parameters:
 
     # mirror alone, fed V_REF / R_SET, outputs at 0.6 V
     copy_error: tuple        # I_OUTk / I_feed - 1, OUT0 to OUT3
-    g_out: tuple             # S, dI_OUTk/dV_OUTk at 0.6 V (negative for a source into the pin)
+    g_out: tuple             # S, dI_OUTk/dV_OUTk at 0.6 V, current out of the pin, so below zero
     gm_i_unit: float         # 1/V, the units' gm/I, from two feeds 1% apart
     unit_area: float         # um2, W L of one unit
     units: int               # units in the master and in each output
@@ -29,3 +32,19 @@ class Parameters:
     gm_i_load: float         # 1/V
     pair_area: float         # um2, W L of one pair device
     load_area: float         # um2, W L of one load device
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            numbers = value if isinstance(value, tuple) else (value,)
+            if field.name == "corner":
+                continue
+            if field.name in ("copy_error", "g_out") and len(numbers) != 4:
+                raise ModelError(f"{field.name} needs four outputs, got {len(numbers)}")
+            for number in numbers:
+                if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
+                    raise ModelError(f"{field.name} = {value!r} is not a finite number")
+        for name in ("vref", "r_set", "gain", "gm_follower", "gm_i_unit", "unit_area", "units",
+                     "gm_i_pair", "gm_i_load", "pair_area", "load_area"):
+            if getattr(self, name) <= 0:
+                raise ModelError(f"{name} = {getattr(self, name)} must be above zero")
