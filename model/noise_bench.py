@@ -1,0 +1,174 @@
+"""Output current noise of the whole IP, and a check that the kit's resistor is noisy."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from model import ModelError
+from model.spice import deck, environment, run, values
+
+BOLTZMANN = 1.380649e-23
+NOMINAL_RESISTOR = 15e3
+RESISTOR_RATIO = (0.5, 2.0)
+
+# .noise can only report a node voltage, so Hsense turns OUT0's current into
+# one at 1 V/A. It reads the 0.6 V holding source and drives a node of its
+# own, so the IP sees the same circuit as in the dc bench.
+#
+# The noise input source must carry an AC value. Without one ngspice drops
+# the analysis with a mere warning, and only the missing plot shows it.
+OUTPUT_BODY = """
+* supply and reference tap
+Vdd vdd 0 {vdd}
+Vtap tap 0 {vref} ac 1
+Rsrc tap vref 10k
+
+Xdut vref out0 out1 out2 out3 vdd 0 akabiastree
+
+* output holds
+Vo0 out0 0 0.6
+Vo1 out1 0 0.6
+Vo2 out2 0 0.6
+Vo3 out3 0 0.6
+
+* OUT0 current as a voltage, 1 V/A
+Hsense sense 0 Vo0 1
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let out0_current = i(vo0)
+print out0_current
+noise v(sense) Vtap dec 20 1 1g
+setplot noise1
+wrdata output_noise.txt onoise_spectrum
+.endc
+"""
+
+RESISTOR_BODY = """
+* 20 uA into the reference resistor
+Ibias 0 p 20u ac 1
+Xrset p 0 akb_rset
+
+.control
+set wr_vecnames
+set wr_singlescale
+noise v(p) Ibias dec 5 100 100k
+setplot noise1
+wrdata resistor_noise.txt onoise_spectrum
+ac dec 5 100 100k
+let impedance = mag(v(p))
+wrdata resistor_impedance.txt impedance
+.endc
+"""
+
+
+# wrdata tables
+
+def read_table(path, name):
+    """Scale and one real column of a wrdata table, both finite and not negative."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"missing table {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise ModelError(f"{path}: no data rows")
+
+    header = [field.lower() for field in lines[0].split()]
+    if len(header) != 2 or header[1] != name.lower():
+        raise ModelError(f"{path}: header is {' '.join(header)}, expected a scale and {name}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != 2:
+            raise ModelError(f"{path}:{number}: {len(fields)} fields, expected 2")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ModelError(f"{path}:{number}: not a number: {line.strip()}") from None
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: non-finite value")
+    if np.any(data < 0):
+        raise ModelError(f"{path}: negative value")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise ModelError(f"{path}: frequency does not rise")
+    return data[:, 0], data[:, 1]
+
+
+# figures
+
+def rms(frequency, density, low=10.0, high=100e6):
+    """Root of the density squared integrated from low to high (trapezoid on a linear axis).
+
+    The band's edges are interpolated on log axes, because the sweep's points
+    need not fall on them exactly.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise ModelError(f"sweep {frequency[0]:g} to {frequency[-1]:g} Hz misses {low:g} to {high:g} Hz")
+
+    inside = (frequency > low) & (frequency < high)
+    edges = np.interp(np.log([low, high]), np.log(frequency), np.log(np.maximum(power, 1e-300)))
+    band = np.concatenate([[low], frequency[inside], [high]])
+    band_power = np.concatenate([[math.exp(edges[0])], power[inside], [math.exp(edges[1])]])
+    return math.sqrt(np.trapezoid(band_power, band))
+
+
+def density_at(frequency, density, point):
+    """Density at one frequency, interpolated on log axes."""
+    if not frequency[0] <= point <= frequency[-1]:
+        raise ModelError(f"{point:g} Hz is outside the sweep")
+    return math.exp(np.interp(math.log(point), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+
+
+def thermal_ratio(density, impedance, temperature):
+    """Voltage noise density squared over 4kTR, with R the small-signal |Z| at each point."""
+    kelvin = temperature + 273.15
+    return np.asarray(density) ** 2 / (4 * BOLTZMANN * kelvin * np.asarray(impedance))
+
+
+# benches
+
+def output_noise(folder):
+    """Frequency (Hz) and OUT0's current noise density (A/sqrt(Hz)) at the corner that signoff sets."""
+    folder = Path(folder)
+    output = run(deck("akabiastree output current noise", OUTPUT_BODY), folder, "output_noise")
+
+    # A loop that did not start would show a quiet, wrong spectrum.
+    current = values(output, ["out0_current"])["out0_current"]
+    nominal = float(environment("SIGNOFF_VREF")) / NOMINAL_RESISTOR
+    if not 0.5 * nominal < current < 2 * nominal:
+        raise ModelError(f"OUT0 carries {current:g} A at the noise bench's operating point")
+
+    return read_table(folder / "output_noise.txt", "onoise_spectrum")
+
+
+def resistor_noise(folder):
+    """Simulated noise of akb_rset at 20 uA over the thermal 4kTR, at the corner's temperature.
+
+    The median over 100 Hz to 100 kHz is returned, far below the pole of the
+    resistor's own capacitance.
+    """
+    folder = Path(folder)
+    run(deck("akb_rset noise against 4kTR", RESISTOR_BODY), folder, "resistor_noise")
+    frequency, density = read_table(folder / "resistor_noise.txt", "onoise_spectrum")
+    scale, impedance = read_table(folder / "resistor_impedance.txt", "impedance")
+    if len(scale) != len(frequency) or not np.allclose(scale, frequency):
+        raise ModelError("resistor noise and impedance sweeps differ")
+    if np.any(impedance <= 0):
+        raise ModelError("resistor impedance is not positive")
+
+    ratio = thermal_ratio(density, impedance, float(environment("SIGNOFF_TEMP")))
+    return float(np.median(ratio))
+
+
+def require_noisy_resistor(ratio):
+    """Fail when the resistor model's noise is far from 4kTR, because the IP's estimate would then read low."""
+    low, high = RESISTOR_RATIO
+    if not low <= ratio <= high:
+        raise ModelError(f"res_high_po noise is {ratio:.3g} of 4kTR, outside {low} to {high}")

@@ -1,0 +1,118 @@
+"""Known answers for the noise bench's tables and figures in model/noise_bench.py."""
+
+import math
+import os
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import ModelError  # noqa: E402
+from model import noise_bench  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+def known():
+    return noise_bench.read_table(os.path.join(CASES, "noise_known.txt"), "onoise_spectrum")
+
+
+# tables
+
+def test_read_table_known():
+    frequency, density = known()
+    assert list(frequency) == [1, 10, 1e3, 1e6, 1e7, 1e8, 1e9]
+    assert density[0] == pytest.approx(5e-12)
+    assert density[4] == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("name", ["noise_garbled.txt", "noise_negative.txt", "noise_nan.txt",
+                                  "noise_short_row.txt", "noise_no_such_table.txt"])
+def test_read_table_rejects_bad_input(name):
+    with pytest.raises(ModelError):
+        noise_bench.read_table(os.path.join(CASES, name), "onoise_spectrum")
+
+
+def test_read_table_rejects_header_only(tmp_path):
+    path = tmp_path / "output_noise.txt"
+    path.write_text(" frequency         onoise_spectrum\n")
+    with pytest.raises(ModelError):
+        noise_bench.read_table(path, "onoise_spectrum")
+
+
+def test_read_table_rejects_empty_file(tmp_path):
+    path = tmp_path / "output_noise.txt"
+    path.write_text("")
+    with pytest.raises(ModelError):
+        noise_bench.read_table(path, "onoise_spectrum")
+
+
+def test_read_table_rejects_other_vector():
+    with pytest.raises(ModelError):
+        noise_bench.read_table(os.path.join(CASES, "noise_known.txt"), "inoise_spectrum")
+
+
+def test_read_table_rejects_falling_frequency(tmp_path):
+    path = tmp_path / "output_noise.txt"
+    path.write_text(" frequency onoise_spectrum\n 1.0e+01 1.0e-12\n 1.0e+00 1.0e-12\n")
+    with pytest.raises(ModelError):
+        noise_bench.read_table(path, "onoise_spectrum")
+
+
+# figures
+
+def test_rms_known_answer():
+    # The trapezoid is exact here because the band's edges are table points.
+    frequency, density = known()
+    power = (16 + 9) / 2 * 990 + (9 + 4) / 2 * 999e3 + (4 + 1) / 2 * 9e6 + (1 + 9) / 2 * 9e7
+    assert noise_bench.rms(frequency, density) == pytest.approx(1e-12 * math.sqrt(power), rel=1e-9)
+
+
+def test_rms_flat_band_between_points():
+    frequency, density = [1.0, 1e9], [2e-12, 2e-12]
+    assert noise_bench.rms(frequency, density, 10, 1e6) == pytest.approx(2e-12 * math.sqrt(1e6 - 10))
+
+
+def test_rms_rejects_short_sweep():
+    frequency, density = known()
+    with pytest.raises(ModelError):
+        noise_bench.rms(frequency[2:], density[2:])
+
+
+def test_density_at_table_point_and_between():
+    frequency, density = known()
+    assert noise_bench.density_at(frequency, density, 1e3) == pytest.approx(3e-12)
+    assert noise_bench.density_at(frequency, density, 100) == pytest.approx(math.sqrt(12) * 1e-12)
+    with pytest.raises(ModelError):
+        noise_bench.density_at(frequency, density, 1e10)
+
+
+# resistor check
+
+def test_thermal_ratio_of_ideal_resistor():
+    kelvin = 300.15
+    density = math.sqrt(4 * 1.380649e-23 * kelvin * 15e3)
+    assert noise_bench.thermal_ratio(density, 15e3, 27.0) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("ratio", [0.0, 0.49, 2.01, float("nan")])
+def test_noiseless_or_odd_resistor_fails(ratio):
+    with pytest.raises(ModelError):
+        noise_bench.require_noisy_resistor(ratio)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 1.0, 2.0])
+def test_noisy_resistor_passes(ratio):
+    noise_bench.require_noisy_resistor(ratio)
+
+
+# outside signoff
+
+def test_benches_need_signoff_environment(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ModelError):
+        noise_bench.output_noise(tmp_path)
+    with pytest.raises(ModelError):
+        noise_bench.resistor_noise(tmp_path)
