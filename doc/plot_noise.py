@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model import ModelError  # noqa: E402
-from model import noise_bench  # noqa: E402
+from model import noise, noise_bench  # noqa: E402
 
 LOW, HIGH = 10.0, 100e6
 
@@ -30,7 +30,7 @@ def main():
 
     try:
         frequency, density = noise_bench.read_table(arguments.table, "onoise_spectrum")
-        total = noise_bench.rms(frequency, density, LOW, HIGH)
+        total = noise.rms(frequency, density, LOW, HIGH)
     except ModelError as error:
         sys.exit(f"plot_noise: {error}")
 

@@ -101,24 +101,6 @@ def read_table(path, name):
 
 # figures
 
-def rms(frequency, density, low=10.0, high=100e6):
-    """Root of the density squared integrated from low to high (trapezoid on a linear axis).
-
-    The band's edges are interpolated on log axes, because the sweep's points
-    need not fall on them exactly.
-    """
-    frequency = np.asarray(frequency, dtype=float)
-    power = np.asarray(density, dtype=float) ** 2
-    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
-        raise ModelError(f"sweep {frequency[0]:g} to {frequency[-1]:g} Hz misses {low:g} to {high:g} Hz")
-
-    inside = (frequency > low) & (frequency < high)
-    edges = np.interp(np.log([low, high]), np.log(frequency), np.log(np.maximum(power, 1e-300)))
-    band = np.concatenate([[low], frequency[inside], [high]])
-    band_power = np.concatenate([[math.exp(edges[0])], power[inside], [math.exp(edges[1])]])
-    return math.sqrt(np.trapezoid(band_power, band))
-
-
 def density_at(frequency, density, point):
     """Density at one frequency, interpolated on log axes."""
     if not frequency[0] <= point <= frequency[-1]:

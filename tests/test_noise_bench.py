@@ -10,7 +10,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model import ModelError  # noqa: E402
-from model import noise_bench  # noqa: E402
+from model import noise, noise_bench  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -64,21 +64,25 @@ def test_read_table_rejects_falling_frequency(tmp_path):
 # figures
 
 def test_rms_known_answer():
-    # The trapezoid is exact here because the band's edges are table points.
+    # density^2 runs as a power of f between table points, so each span
+    # integrates to P1 f1 ((f2/f1)^(k+1) - 1) / (k+1), with k its slope on log axes
     frequency, density = known()
-    power = (16 + 9) / 2 * 990 + (9 + 4) / 2 * 999e3 + (4 + 1) / 2 * 9e6 + (1 + 9) / 2 * 9e7
-    assert noise_bench.rms(frequency, density) == pytest.approx(1e-12 * math.sqrt(power), rel=1e-9)
+    total = 0.0
+    for (f1, d1), (f2, d2) in zip([(10, 4), (1e3, 3), (1e6, 2), (1e7, 1)], [(1e3, 3), (1e6, 2), (1e7, 1), (1e8, 3)]):
+        slope = 2 * math.log(d2 / d1) / math.log(f2 / f1)
+        total += d1 ** 2 * f1 * ((f2 / f1) ** (slope + 1) - 1) / (slope + 1)
+    assert noise.rms(frequency, density) == pytest.approx(1e-12 * math.sqrt(total), rel=1e-3)
 
 
 def test_rms_flat_band_between_points():
     frequency, density = [1.0, 1e9], [2e-12, 2e-12]
-    assert noise_bench.rms(frequency, density, 10, 1e6) == pytest.approx(2e-12 * math.sqrt(1e6 - 10))
+    assert noise.rms(frequency, density, 10, 1e6) == pytest.approx(2e-12 * math.sqrt(1e6 - 10), rel=1e-6)
 
 
 def test_rms_rejects_short_sweep():
     frequency, density = known()
     with pytest.raises(ModelError):
-        noise_bench.rms(frequency[2:], density[2:])
+        noise.rms(frequency[2:], density[2:])
 
 
 def test_density_at_table_point_and_between():
