@@ -1,5 +1,6 @@
 """Run our own decks on the corner's models and cells, as a command bench does."""
 
+import math
 import os
 import re
 import subprocess
@@ -73,9 +74,12 @@ def values(output, names):
         if key in found:
             raise ModelError(f"{key} printed twice")
         try:
-            found[key] = float(match.group(2))
+            number = float(match.group(2))
         except ValueError:
             raise ModelError(f"{key} = {match.group(2)} is not a number")
+        if not math.isfinite(number):
+            raise ModelError(f"{key} = {match.group(2)} is not finite")
+        found[key] = number
     missing = [name for name in names if name not in found]
     if missing:
         raise ModelError(f"no value printed for {', '.join(missing)}")

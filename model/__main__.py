@@ -1,0 +1,83 @@
+"""python3 -m model: block benches, the model and the whole IP at the run's corner."""
+
+import sys
+
+import numpy as np
+
+from model import ModelError, blocks, spice
+
+# The kit's res_high_po must give its thermal noise within this share of
+# 4kT/R, else the .noise run is not trusted.
+RESISTOR_NOISE_TOLERANCE = 0.1
+
+
+def agreement(model_errors, transistor_errors):
+    """Worst |model - transistors| over the outputs, in %."""
+    model_errors = np.asarray(model_errors, dtype=float)
+    transistor_errors = np.asarray(transistor_errors, dtype=float)
+    if model_errors.shape != (4,) or transistor_errors.shape != (4,):
+        raise ModelError("expected four output errors from the model and from the transistors")
+    if not (np.all(np.isfinite(model_errors)) and np.all(np.isfinite(transistor_errors))):
+        raise ModelError("an output error is not finite")
+    return 100.0 * float(np.max(np.abs(model_errors - transistor_errors)))
+
+
+def worst(values):
+    """The entry of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    return float(values[np.argmax(np.abs(values))])
+
+
+def figures(folder):
+    from model import loop, mismatch, noise, noise_bench
+
+    parameters = blocks.measure_parameters(folder)
+    transistors = blocks.transistor_errors(folder)
+
+    frequency, density = noise_bench.output_noise(folder)
+    ratio = noise_bench.resistor_noise(folder)
+    if not abs(ratio - 1.0) <= RESISTOR_NOISE_TOLERANCE:
+        raise ModelError(f"res_high_po noise is {ratio:.3g} times 4kT/R")
+
+    errors = loop.errors(parameters)
+    return {
+        "agree_pct": agreement(errors, transistors),
+        "yield_pct": mismatch.yield_pct(parameters),
+        "noise_na_rms": 1e9 * noise.rms(frequency, density),
+        "gain": parameters.gain,
+        "vg0_v": parameters.vg0,
+        "vos_mv": 1e3 * (loop.solve_vr(parameters) - parameters.vref),
+        "vgs_follower_v": parameters.vgs_follower,
+        "r_set_ohm": parameters.r_set,
+        "copy_error_pct": 100.0 * worst(parameters.copy_error),
+        "g_out_ns": 1e9 * worst(parameters.g_out),
+        "gm_i_unit": parameters.gm_i_unit,
+        "gm_i_pair": parameters.gm_i_pair,
+        "gm_i_load": parameters.gm_i_load,
+        "sigma_vos_mv": 1e3 * mismatch.sigma_offset(parameters),
+        "sigma_copy_pct": 100.0 * mismatch.sigma_copy(parameters),
+        "model_err_pct": 100.0 * float(np.max(np.abs(errors))),
+        "transistor_err_pct": 100.0 * float(np.max(np.abs(transistors))),
+    }
+
+
+def main():
+    try:
+        folder = spice.environment("SIGNOFF_DIR")
+        results = figures(folder)
+        for name, value in results.items():
+            if not np.isfinite(value):
+                raise ModelError(f"{name} is not finite")
+    except Exception as error:
+        reason = " ".join(str(error).split()) or type(error).__name__
+        if not isinstance(error, ModelError):
+            reason = f"{type(error).__name__}: {reason}"
+        print(f"model: {reason}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
