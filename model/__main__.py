@@ -1,10 +1,14 @@
 """python3 -m model: block benches, the model and the whole IP at the run's corner."""
 
+import argparse
 import sys
 
 import numpy as np
 
-from model import ModelError, blocks, spice
+from model import ModelError, blocks, loop, mismatch, noise, noise_bench, spice
+
+# sign-off draws; `make montecarlo` asks for a million
+DRAWS = 100_000
 
 # The kit's res_high_po must give its thermal noise within this share of
 # 4kT/R, else the .noise run is not trusted.
@@ -28,9 +32,7 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def figures(folder):
-    from model import loop, mismatch, noise, noise_bench
-
+def figures(folder, draws=DRAWS):
     parameters = blocks.measure_parameters(folder)
     transistors = blocks.transistor_errors(folder)
 
@@ -42,7 +44,7 @@ def figures(folder):
     errors = loop.errors(parameters)
     return {
         "agree_pct": agreement(errors, transistors),
-        "yield_pct": mismatch.yield_pct(parameters),
+        "yield_pct": mismatch.yield_pct(parameters, count=draws),
         "noise_na_rms": 1e9 * noise.rms(frequency, density),
         "gain": parameters.gain,
         "vg0_v": parameters.vg0,
@@ -56,15 +58,21 @@ def figures(folder):
         "gm_i_load": parameters.gm_i_load,
         "sigma_vos_mv": 1e3 * mismatch.sigma_offset(parameters),
         "sigma_copy_pct": 100.0 * mismatch.sigma_copy(parameters),
+        "sigma_err_pct": 100.0 * mismatch.sigma_error(parameters),
         "model_err_pct": 100.0 * float(np.max(np.abs(errors))),
         "transistor_err_pct": 100.0 * float(np.max(np.abs(transistors))),
     }
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model")
+    parser.add_argument("--draws", type=int, default=DRAWS, help="Monte Carlo draws for the yield")
+    arguments = parser.parse_args(argv)
     try:
+        if arguments.draws < 1000:
+            raise ModelError(f"--draws {arguments.draws} is too few for a yield")
         folder = spice.environment("SIGNOFF_DIR")
-        results = figures(folder)
+        results = figures(folder, arguments.draws)
         for name, value in results.items():
             if not np.isfinite(value):
                 raise ModelError(f"{name} is not finite")

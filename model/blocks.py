@@ -181,6 +181,7 @@ def mirror_units(path):
 @dataclass(frozen=True)
 class OpampDevices:
     pair: Device
+    partner: Device      # the pair device on INP
     load: Device
     pair_bulk: str       # where the pair's body sits: "source", "vdd" or "vss"
     load_bulk: str
@@ -222,10 +223,17 @@ def opamp_devices(path):
     tail_units = [device for device in bias_units if tail in device.channel]
     if not tail_units:
         raise ModelError("no tail units on VBP")
-    return OpampDevices(pair, load,
+    return OpampDevices(pair, other, load,
                         bulk_role(pair, tail, supply, ground),
                         bulk_role(load, ground, supply, ground),
                         len(tail_units), len(bias_units))
+
+
+def pair_area(devices):
+    """One area that gives both pair devices' sigma: 2 / (1/a1 + 1/a2), so that
+    a pair drawn unequal is not read as two copies of its INN device."""
+    areas = [device.size("w") * device.size("l") for device in (devices.pair, devices.partner)]
+    return 2.0 / sum(1.0 / area for area in areas)
 
 
 # corner
@@ -564,7 +572,7 @@ def measure_parameters(folder):
         units=units.count,
         gm_i_pair=gm_i_pair,
         gm_i_load=gm_i_load,
-        pair_area=devices.pair.size("w") * devices.pair.size("l"),
+        pair_area=pair_area(devices),
         load_area=devices.load.size("w") * devices.load.size("l"),
     )
 

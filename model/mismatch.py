@@ -22,14 +22,6 @@ def sigma_vt(device, area):
     return COEFFICIENT[device] / math.sqrt(area)
 
 
-def gm_over_i(current_low, current_high, vgs_low, vgs_high):
-    """gm/I from two operating points: d ln I / d V_GS."""
-    change = abs(vgs_high - vgs_low)
-    if change == 0 or current_low <= 0 or current_high <= 0:
-        raise ValueError("two distinct operating points with positive currents are needed")
-    return abs(math.log(current_high / current_low)) / change
-
-
 def sigma_offset(p):
     """Input offset of the op-amp: both pair devices, and both load devices
     referred to the input by gm_load / gm_pair at the same current."""
@@ -46,6 +38,12 @@ def sigma_array(p):
 def sigma_copy(p):
     """One output against the master."""
     return math.sqrt(2.0) * sigma_array(p)
+
+
+def sigma_error(p):
+    """One output's I R / V_REF - 1: the offset through the loop, and its copy error."""
+    through_loop = 1.0 / (1.0 + (1.0 + 1.0 / (p.gm_follower * p.r_set)) / p.gain)
+    return math.hypot(through_loop * sigma_offset(p) / p.vref, sigma_copy(p))
 
 
 def draw(p, count, seed):

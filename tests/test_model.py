@@ -11,7 +11,7 @@ from scipy import integrate, stats
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model import ModelError, loop, mismatch, noise  # noqa: E402
+from model import ModelError, blocks, loop, mismatch, noise  # noqa: E402
 from model.parameters import Parameters  # noqa: E402
 
 
@@ -112,18 +112,30 @@ def test_gm_over_i_on_synthetic_tables():
     vgs = 0.5
     current = 1e-6 * math.exp(vgs / 0.04)
     vgs_high = vgs + 0.04 * math.log(1.01)
-    assert mismatch.gm_over_i(current, 1.01 * current, vgs, vgs_high) == pytest.approx(25.0, rel=1e-9)
+    assert blocks.log_slope(current, 1.01 * current, vgs, vgs_high, "case") == pytest.approx(25.0, rel=1e-9)
 
     # square law: gm/I = 2 / V_ov, and 1% steps read it within 0.3%
     overdrive = np.linspace(0.1, 0.4, 3001)
     table = 1e-4 * overdrive ** 2
     low = 1000
     high = int(np.searchsorted(table, 1.01 * table[low]))
-    estimate = mismatch.gm_over_i(table[low], table[high], overdrive[low], overdrive[high])
+    estimate = blocks.log_slope(table[low], table[high], overdrive[low], overdrive[high], "case")
     assert estimate == pytest.approx(2.0 / overdrive[low], rel=3e-3)
 
-    with pytest.raises(ValueError):
-        mismatch.gm_over_i(1e-6, 1.01e-6, 0.5, 0.5)
+    with pytest.raises(ModelError):
+        blocks.log_slope(1e-6, 1.01e-6, 0.5, 0.5, "case")
+
+
+def test_sigma_of_one_output_error():
+    # huge gain: the offset's share is sigma_os / V_REF
+    p = parameters()
+    expected = math.hypot(mismatch.sigma_offset(p) / 0.3, mismatch.sigma_copy(p))
+    assert mismatch.sigma_error(p) == pytest.approx(expected, rel=1e-6)
+
+    # A = 100 and gm_f R = 1.5 scale the offset's share by 1 / (1 + (1 + 1/1.5) / 100)
+    p = parameters(gain=100.0, gm_follower=1e-4, pair_area=1e12, load_area=1e12)
+    share = mismatch.sigma_offset(p) / 0.3 / (1.0 + (1.0 + 1.0 / 1.5) / 100.0)
+    assert mismatch.sigma_error(p) == pytest.approx(math.hypot(share, mismatch.sigma_copy(p)), rel=1e-9)
 
 
 def test_yield_with_offset_alone():

@@ -3,7 +3,6 @@
 import math
 import os
 import sys
-import types
 
 import numpy as np
 import pytest
@@ -110,6 +109,17 @@ def test_opamp_without_a_diode_load_is_refused(tmp_path):
     path.write_text(text)
     with pytest.raises(ModelError, match="diode-connected load"):
         blocks.opamp_devices(path)
+
+
+def test_unequal_pair_counts_both_devices(tmp_path):
+    assert blocks.pair_area(blocks.opamp_devices(case("model_opamp.spice"))) == pytest.approx(250.0)
+
+    # INP typed 10/1: the equivalent area follows the small device
+    path = tmp_path / "unequal.spice"
+    path.write_text(read_case("model_opamp.spice").replace(
+        "XMinp STAGE1 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=5",
+        "XMinp STAGE1 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1"))
+    assert blocks.pair_area(blocks.opamp_devices(path)) == pytest.approx(2.0 / (1 / 250.0 + 1 / 10.0))
 
 
 def test_ip_netlists_parse():
@@ -248,44 +258,39 @@ def parameters():
         units=16, gm_i_pair=14.6, gm_i_load=18.9, pair_area=1000.0, load_area=800.0)
 
 
-def stand_ins(monkeypatch, ratio=1.0):
-    """Stand-ins for the model's own modules, so that the command can be tried without them."""
-    loop = types.ModuleType("model.loop")
-    loop.errors = lambda p, vos=0.0, mismatch=None: np.array([0.001, 0.0015, 0.0005, 0.001])
-    loop.solve_vr = lambda p, vos=0.0: 0.3001
-    mismatch = types.ModuleType("model.mismatch")
-    mismatch.sigma_offset = lambda p: 0.4e-3
-    mismatch.sigma_copy = lambda p: 0.002
-    mismatch.yield_pct = lambda p, count=100_000, seed=1, limit=0.015: 99.5
-    noise = types.ModuleType("model.noise")
-    noise.rms = lambda frequency, density, low=10.0, high=100e6: 2e-9
-    noise_bench = types.ModuleType("model.noise_bench")
-    noise_bench.output_noise = lambda folder: (np.array([10.0, 1e8]), np.array([1e-13, 1e-13]))
-    noise_bench.resistor_noise = lambda folder: ratio
-    for name, module in (("loop", loop), ("mismatch", mismatch), ("noise", noise), ("noise_bench", noise_bench)):
-        monkeypatch.setitem(sys.modules, f"model.{name}", module)
-        monkeypatch.setattr(model, name, module, raising=False)
+def quiet_noise(monkeypatch, ratio=1.0):
+    """The noise bench's two runs, typed in: a flat 0.1 pA/sqrt(Hz) and the resistor's ratio."""
+    frequency = np.geomspace(1.0, 1e9, 200)
+    monkeypatch.setattr(command.noise_bench, "output_noise", lambda folder: (frequency, np.full(200, 1e-13)))
+    monkeypatch.setattr(command.noise_bench, "resistor_noise", lambda folder: ratio)
 
 
 def test_command_prints_its_figures(monkeypatch, signoff_environment, capsys):
-    stand_ins(monkeypatch)
-    monkeypatch.setattr(blocks, "measure_parameters", lambda folder: parameters())
-    monkeypatch.setattr(blocks, "transistor_errors", lambda folder: [0.0012, 0.0012, 0.0004, 0.001])
-    assert command.main() == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["agree_pct"]) == pytest.approx(0.03)
-    assert float(printed["yield_pct"]) == pytest.approx(99.5)
-    assert float(printed["noise_na_rms"]) == pytest.approx(2.0)
-    assert float(printed["vos_mv"]) == pytest.approx(0.1)
-    assert float(printed["g_out_ns"]) == pytest.approx(-18.0)
-    assert float(printed["model_err_pct"]) == pytest.approx(0.15)
-    assert float(printed["transistor_err_pct"]) == pytest.approx(0.12)
-    assert float(printed["sigma_copy_pct"]) == pytest.approx(0.2)
+    quiet_noise(monkeypatch)
+    p = parameters()
+    model_errors = model.loop.errors(p)
+    monkeypatch.setattr(blocks, "measure_parameters", lambda folder: p)
+    monkeypatch.setattr(blocks, "transistor_errors", lambda folder: model_errors + [0.0003, 0.0, -0.0001, 0.0])
+    assert command.main([]) == 0
+    printed = {name: float(value) for name, value in
+               (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert printed["agree_pct"] == pytest.approx(0.03, rel=1e-4)
+    assert printed["yield_pct"] == pytest.approx(model.mismatch.yield_pct(p), rel=1e-6)
+    assert printed["noise_na_rms"] == pytest.approx(0.1 * math.sqrt(100e6 - 10) / 1000, rel=1e-3)
+    assert printed["vos_mv"] == pytest.approx(1e3 * (model.loop.solve_vr(p) - 0.3), rel=1e-5)
+    assert printed["g_out_ns"] == pytest.approx(-18.0)
+    assert printed["model_err_pct"] == pytest.approx(100 * max(abs(model_errors)), rel=1e-5)
+    assert printed["sigma_copy_pct"] == pytest.approx(100 * model.mismatch.sigma_copy(p), rel=1e-5)
+
+
+def test_command_refuses_too_few_draws(signoff_environment, capsys):
+    assert command.main(["--draws", "10"]) == 1
+    assert "too few" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("fault", ["simulation", "crash", "resistor_noise"])
 def test_command_fails_with_one_line(monkeypatch, signoff_environment, capsys, fault):
-    stand_ins(monkeypatch, ratio=1.5 if fault == "resistor_noise" else 1.0)
+    quiet_noise(monkeypatch, ratio=1.5 if fault == "resistor_noise" else 1.0)
     monkeypatch.setattr(blocks, "measure_parameters", lambda folder: parameters())
 
     def transistors(folder):
@@ -296,7 +301,7 @@ def test_command_fails_with_one_line(monkeypatch, signoff_environment, capsys, f
         return [0.0] * 4
 
     monkeypatch.setattr(blocks, "transistor_errors", transistors)
-    assert command.main() == 1
+    assert command.main([]) == 1
     captured = capsys.readouterr()
     assert captured.out == ""
     assert len(captured.err.strip().splitlines()) == 1
