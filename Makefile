@@ -22,7 +22,7 @@ endif
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all sim test signoff plots headroom crossings layout clean
+.PHONY: all sim test signoff plots headroom crossings montecarlo layout clean
 
 all: test signoff
 
@@ -61,7 +61,10 @@ plots: $(PACKAGES) $(GDS)
 	$(RUN) signoff sim $(CONFIG) power_up --corner tt
 	$(RUN) signoff sim $(CONFIG) loop --corner fs_hot_lowv
 	$(RUN) signoff sim $(CONFIG) compliance --corner ss_cold_rlow
+	$(RUN) signoff sim $(CONFIG) model --corner tt -j 1
 	$(RUN) python3 doc/plots.py
+	$(RUN) python3 doc/plot_noise.py build/signoff/akabiastree.sim.model/spec/model/tt/output_noise.txt \
+		doc/noise_tt.png --corner tt
 	$(PYTHON_EXE) doc/plot_layout.py
 
 headroom: $(PACKAGES)
@@ -81,3 +84,22 @@ crossings: $(PACKAGES)
 	rm -rf build/crossings
 	$(PYTHON) crossings/table.py --corners | tr ' ' '\n' | $(RUN) xargs -P $(JOBS) -I CORNER sh crossings/run.sh CORNER
 	$(RUN) python3 crossings/table.py
+
+# Long Monte Carlo outside CI: a million model draws at every corner, and 300
+# transistor samples of the dc bench and of the devices alone at tt. Every run
+# goes on after a failure; the table script fails on any that did not finish.
+MONTECARLO_CONFIG := montecarlo/akabiastree_montecarlo.toml
+
+montecarlo: $(PACKAGES) $(GDS)
+	rm -rf build/montecarlo
+	mkdir -p build/montecarlo
+	for corner in tt ss_cold ss_cold_rlow ff_hot fs_hot_lowv; do \
+		$(RUN) signoff sim $(MONTECARLO_CONFIG) model_long --corner $$corner -j 1 \
+			--out build/montecarlo/model/$$corner > build/montecarlo/model_$$corner.log 2>&1; \
+		echo $$? > build/montecarlo/model_$$corner.rc; \
+	done
+	$(RUN) signoff sim $(CONFIG) dc --corner tt --samples 300 -j $(JOBS) \
+		--out build/montecarlo/dc > build/montecarlo/dc.log 2>&1; echo $$? > build/montecarlo/dc.rc
+	$(RUN) signoff sim $(MONTECARLO_CONFIG) devices --corner tt --samples 300 -j $(JOBS) \
+		--out build/montecarlo/devices > build/montecarlo/devices.log 2>&1; echo $$? > build/montecarlo/devices.rc
+	$(RUN) python3 montecarlo/compare.py

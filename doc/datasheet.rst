@@ -63,15 +63,41 @@ Pins
      - ground
      - 0 V
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - VREF
+     - 0.3 V from the bandgap, up to 10 kOhm of source resistance
+   * - Output voltage
+     - 0.2 to 0.95 V on each of OUT0 to OUT3
+   * - Output load
+     - 1 pF each in the benches
+   * - Process
+     - sky130A at the corners tt, ss, ff, fs and sf, with res and cap low or high
+
+The locked corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap
+high), ss_cold_rlow (the same with res low), ff_hot (1.98 V, 85 C, res and cap
+low) and fs_hot_lowv (fs, 1.62 V, 85 C, res and cap low). The skew and supply
+crossings outside them are in the design review.
+
 Figures
 -------
 
-From ``signoff run signoff/akabiastree.toml`` (2026-12-25, as CI runs it; the
-mirror extracted from its layout, the other blocks schematic; 50 fixed-seed
-mismatch samples for the offset and matching rows) and ``signoff run
-signoff/akb_mirror.toml`` for the mirror alone. The worst value over the five
-locked corners (tt, ss_cold, ss_cold_rlow, ff_hot, fs_hot_lowv) is given with
-its corner.
+The worst value over the five locked corners, with its corner. "CI" is
+``signoff run signoff/akabiastree.toml`` as CI ran it on 2026-12-25, with the
+mirror extracted from its layout and the other blocks as schematics; "CI,
+mirror" is ``signoff run signoff/akb_mirror.toml``, the mirror alone,
+extracted. Offset and matching take 50 fixed-seed mismatch samples at every
+corner.
 
 .. list-table::
    :header-rows: 1
@@ -80,72 +106,110 @@ its corner.
      - Limit
      - Worst
      - Corner
-     - Netlist
+     - Source
+     - Run
    * - Output current error, after power-up (power_up.err_pct)
      - 1.5%
      - 0.076%
      - fs_hot_lowv
-     - mirror extracted
+     - extracted mirror
+     - CI
    * - Output current error, outputs at 0.6 V (dc.err_pct)
      - 1.5%
      - 0.076%
      - fs_hot_lowv
-     - mirror extracted
-   * - Op-amp offset in the loop, mean +/- 3 sigma (dc.vos_mv)
+     - extracted mirror
+     - CI
+   * - Op-amp offset in the loop, mean +/- 3 sigma, 50 samples (dc.vos_mv)
      - 6 mV (stretch 3 mV)
      - 1.79 mV
      - fs_hot_lowv
-     - mirror extracted
-   * - OUT0 against OUT3, one sigma (dc.d_pct)
+     - extracted mirror
+     - CI
+   * - OUT0 against OUT3, one sigma, 50 samples (dc.d_pct)
      - 0.6%
      - 0.25%
      - ss_cold
-     - mirror extracted
+     - extracted mirror
+     - CI
    * - Compliance, 0.2 to 0.95 V (compliance.dev_pct)
      - 1%
      - 0.054%
      - fs_hot_lowv
-     - mirror extracted
+     - extracted mirror
+     - CI
    * - Compliance at 85 C, 1.62 V, low R (project row)
      - 1%
      - 0.052%
      - ff devices
-     - mirror extracted
-   * - Mirror alone, compliance, fed V_REF/R (mirror.dev_pct)
+     - extracted mirror
+     - CI
+   * - Mirror alone, compliance, fed V_REF / R (mirror.dev_pct)
      - 1%
      - 0.054%
      - fs_hot_lowv
      - extracted
+     - CI, mirror
    * - Loop phase margin (loop.pm_deg)
      - 55 deg
      - 75.5 deg
      - fs_hot_lowv
-     - mirror extracted
+     - extracted mirror
+     - CI
    * - Loop DC gain (loop.gain_db, project row)
      - 60 dB
      - 73.5 dB
      - fs_hot_lowv
-     - mirror extracted
+     - extracted mirror
+     - CI
    * - Overshoot of VR for a 10 mV step (step.overshoot_pct)
      - 13%
      - 2.7%
      - ff_hot
-     - mirror extracted
+     - extracted mirror
+     - CI
    * - Settling after a 10 us supply ramp (power_up.settle_us)
      - 20 us
      - 11.6 us
      - ss_cold
-     - mirror extracted
+     - extracted mirror
+     - CI
    * - Bias core current at 20 us over its on state (bias_start.ratio)
      - 0.99 to 1.01
      - 1.000
      - every corner
-     - mirror extracted
+     - extracted mirror
+     - CI
    * - Quiescent current less the outputs (power_up.iq_ua)
      - 130 uA at tt
      - 79 uA
      - tt
-     - mirror extracted
+     - extracted mirror
+     - CI
+   * - Model against transistors, worst output (model.agree_pct)
+     - 0.3%
+     - 0.00004%
+     - ff_hot
+     - model
+     - CI
+   * - Model yield, 100,000 draws (model.yield_pct)
+     - none (stretch)
+     - 99.79%
+     - ss_cold
+     - model
+     - CI
+   * - Output current noise, 10 Hz to 100 MHz, an estimate (model.noise_na_rms)
+     - none (stretch)
+     - 23.9 nA rms
+     - fs_hot_lowv
+     - model (.noise, extracted mirror)
+     - CI
+   * - Mirror array area (akb_mirror.area_um2)
+     - none (stretch)
+     - 17357 um2
+     - 
+     - layout
+     - CI, mirror
 
 The loop's unity gain lies between 0.61 MHz (ss_cold) and 1.01 MHz (ff_hot),
 and its DC gain between 73.5 dB (fs_hot_lowv) and 77.7 dB (ff_hot). During
@@ -162,6 +226,147 @@ from 10.4 us at tt.
 The plots come from ``make plots``: power_up at tt, loop at fs_hot_lowv (the
 least gain and phase margin) and compliance at ss_cold_rlow, each with the
 mirror extracted.
+
+Model of errors and noise
+-------------------------
+
+The model (``python3 -m model``, the ``model`` bench) solves the loop at each
+corner from parameters that its own block decks measure at that corner:
+
+::
+
+    V_G = V_R + V_GS,f(I)                 I = V_R / R
+    V_R = V_REF + V_os - (V_G - V_G0) / A
+    I_k = V_R / R (1 + e_k) + g_out (V_k - 0.6 V)
+
+A and V_G0 come from the op-amp in open loop with the follower's gate as its
+load, linearised at the output that the loop needs. Because A is near 80 dB,
+V_G0 is an intercept rather than a voltage that the op-amp could reach.
+V_GS,f and R come from the follower into R_SET,
+and the copy error e_k, g_out and the units' gm/I from the mirror alone, fed
+through the follower. gm/I is read from two operating points 1% apart, never
+from a device probe, because the extracted mirror's devices are renumbered.
+The device sigmas are the kit's coefficients over each device's area
+(pfet_01v8_lvt 10.89 mV um, nfet_01v8_lvt 5.46 mV um), scaled by that gm/I.
+The yield draws the op-amp's offset and each output's copy error, with the
+four outputs sharing the master's draw.
+
+At nominal mismatch the model meets the transistors to within 0.00004%,
+because every parameter is taken at the circuit's own operating point: the
+row shows that the blocks' split loses nothing. The long Monte Carlo
+(``doc/montecarlo.rst``, 300 transistor samples at tt) checks the sigmas:
+the offset's agrees within 9%, while the mirror's reads 1.41 times the
+transistors', because the kit's mismatch for the 5.6/11.2 unit is below the
+coefficient's. The yield is therefore on the safe side.
+
+The noise is an estimate from ``.noise`` on the whole IP with the mirror
+extracted, OUT0's current read through a 1 V/A current-controlled source on
+its holding source. Before it is trusted, the command checks that the kit's
+res_high_po makes its thermal noise (within 10% of 4kT/R; it reads 1.000).
+At tt the density falls from 26 pA/sqrt(Hz) at 10 Hz (flicker) to 3.5
+pA/sqrt(Hz) at 100 kHz and 1.4 pA/sqrt(Hz) at 10 MHz, then rises again to
+2.4 pA/sqrt(Hz) at 100 MHz. The band 10 Hz to 1 MHz holds 2.9 nA rms and 10 Hz
+to 10 MHz 5.1 nA, so most of the 20.2 nA lies in the top decade (the model
+bench's table at tt from ``make plots``).
+
+From the CI run of 2026-12-25 (``doc/model_table.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_cold_rlow
+     - ff_hot
+     - fs_hot_lowv
+   * - agree_pct, model against transistors (%)
+     - 2.8e-06
+     - 1.4e-06
+     - 1.6e-06
+     - 3.7e-05
+     - 3.1e-05
+   * - yield_pct, 100,000 draws (%)
+     - 99.977
+     - 99.793
+     - 99.929
+     - 100.000
+     - 100.000
+   * - noise_na_rms, 10 Hz to 100 MHz, estimate (nA)
+     - 20.2
+     - 16.8
+     - 18.5
+     - 23.6
+     - 23.9
+   * - op-amp DC gain A
+     - 10365
+     - 9059
+     - 9543
+     - 10648
+     - 6603
+   * - op-amp output at balanced inputs V_G0 (V)
+     - 1.141
+     - 1.375
+     - 1.332
+     - 0.797
+     - 1.076
+   * - in-loop offset V_R - V_REF (mV)
+     - 0.024
+     - 0.047
+     - 0.038
+     - -0.004
+     - 0.027
+   * - follower V_GS at V_REF / R (V)
+     - 0.591
+     - 0.651
+     - 0.666
+     - 0.543
+     - 0.600
+   * - R_SET (kOhm)
+     - 14.99
+     - 16.46
+     - 12.33
+     - 13.31
+     - 13.21
+   * - mirror copy error, worst output (%)
+     - 0.039
+     - 0.010
+     - 0.004
+     - 0.072
+     - 0.067
+   * - output conductance, worst output (nS)
+     - -18.5
+     - -22.8
+     - -23.6
+     - -17.3
+     - -19.0
+   * - gm/I: mirror unit, pair, load (1/V)
+     - 6.2, 14.6, 18.9
+     - 7.9, 20.2, 23.8
+     - 7.1, 17.9, 22.0
+     - 5.1, 11.2, 15.4
+     - 4.9, 10.6, 15.4
+   * - sigma of the op-amp offset (mV)
+     - 0.602
+     - 0.584
+     - 0.592
+     - 0.615
+     - 0.627
+   * - sigma of one output against the master (%)
+     - 0.301
+     - 0.385
+     - 0.345
+     - 0.248
+     - 0.240
+   * - sigma of one output's error (%)
+     - 0.362
+     - 0.432
+     - 0.397
+     - 0.322
+     - 0.318
+
+
+.. image:: noise_tt.png
 
 Operating point and headroom
 ----------------------------
@@ -319,9 +524,3 @@ its LVS matches.
 The other blocks are not drawn. As an estimate from device areas only,
 marked so: about 3900 um2 of gate and 4500 um2 of MIM in the op-amp, and under
 500 um2 in the bias core, follower and resistor.
-
-Not yet covered
----------------
-
-The Python model of errors and noise and the circuit fault that must move a
-model figure are not built. They are listed in ``signoff/pending``.

@@ -142,38 +142,38 @@ because its device probes need the schematic.
        fs_hot_lowv with A = 126 and a 2.66 mV in-loop offset it predicts
        0.16% against the transistors' 0.96%.
      - high
-     - Planned: V_R = V_REF + V_os - (V_G - V_G0) / A with
-       V_G = V_R + V_GS,f, so the gain enters once.
-     - planned run: row model_agreement at every corner, fs_hot_lowv
-       included; a known-answer test with A = 126 and a 2.7 mV in-loop
-       offset
-     - not built: the model waits for its issue; listed in
-       ``signoff/pending``
+     - V_R = V_REF + V_os - (V_G - V_G0) / A with V_G = V_R + V_GS,f
+       (``model/loop.py``), so the gain enters once; A and V_G0 are taken at
+       the output that the loop needs, and V_os holds only the draws.
+     - row model_agreement at every corner, fs_hot_lowv included; the
+       known-answer test with A = 126 and a 2.7 mV in-loop offset
+       (0.9%, which catches both 0.16% and twice 0.9%)
+     - met; agree_pct at most 0.00004% (ff_hot); the test passes
    * - R11
      - gm/I from device probes voids the model's run once the mirror is
        extracted, because extracted devices are renumbered.
      - high
-     - Planned: gm/I from two operating points with the master's feed 1%
-       apart, no device probe in any sign-off bench. Today the only deck
-       with device probes, ``headroom``, feeds no row; signoff does not run
-       it ("not run, as no row uses them"), and ``make headroom`` runs it
-       with ``--schematic``.
-     - planned run: row model_agreement with the mirror's layout key set
-     - not built; the mirror's layout key is set now, and every row that
-       runs passes on the extracted mirror
+     - gm/I from two operating points 1% apart: the mirror's feed for its
+       units, and the kit's device alone as a diode for the pair and load.
+       No sign-off bench probes a device; ``headroom``, which does, feeds no
+       row and runs with ``--schematic`` only.
+     - row model_agreement with the mirror's layout key set
+     - met at every corner with the mirror extracted
    * - R12
      - A fault with fails = "spec:offset" reruns that row alone, so the model
        never runs under it.
      - high
-     - Planned: a circuit slip (a pair device at a tenth of its W and L)
-       caught through a model figure, by a project goal on the model's yield
-       or a fault command on the model bench.
-     - planned run: the faults check, with the review table naming the
-       figure each fault moves
-     - not built. The faults that stand: ``no_startup`` moves
-       bias_start.ratio (row bias_startup); ``drain_on_neighbour_strap``
-       moves the layout's device sizes (OUT0 84 um of unit width against
-       89.6, OUT1 95.2), caught by LVS
+     - ``pair_zero_dropped.patch`` types a pair device 10/1 for 100/10. Its
+       entry ``pair_zero_dropped_model`` runs the model bench at tt
+       (``tests/faults/model_yield.py``) and fails on the model's yield under
+       99%; a second entry holds the row offset.
+     - the faults check
+     - caught twice: the model's yield_pct falls from 99.98% to 0% at tt
+       (its in-loop offset to -25.6 mV); the row offset reads -44.7 mV at
+       3 sigma at ff_hot (mean shifted about -26 mV). The other faults move:
+       ``no_startup`` bias_start.ratio (4.6e-7, row bias_startup);
+       ``drain_on_neighbour_strap`` the drawn unit counts (OUT0 84 um of unit
+       width against 89.6, OUT1 95.2), caught by LVS
    * - R13
      - At fs_hot_lowv the first cut's pair was in triode (-41 and -51 mV),
        the master cascode had 57 mV and an output cascode 78 mV at 0.95 V;

@@ -59,18 +59,29 @@ as schematics: the Netlist column says "mirror extracted" for those rows.
 | offset_stretch (stretch) | +/-3 mV | 1.79 mV | fs_hot_lowv | mirror extracted |
 | mirror_compliance (mirror.dev_pct, mirror alone) | 1% | 0.054% | fs_hot_lowv | extracted |
 | mirror_area (stretch, akb_mirror.area_um2) | none | 17357 um2 | | layout |
-| model_agreement (model.agree_pct) | 0.3% | not built | | model |
-| model_yield, model_noise (stretch) | none | not built | | model |
+| model_agreement (model.agree_pct) | 0.3% | 0.00004% | ff_hot | model against mirror extracted |
+| model_yield (stretch, 100,000 draws) | none | 99.79% | ss_cold | model |
+| model_noise (stretch, 10 Hz to 100 MHz, an estimate) | none | 23.9 nA rms | fs_hot_lowv | model, .noise with the mirror extracted |
 
 The drawn mirror has zero DRC errors in KLayout's deck and Magic's full
-rules and matches its schematic in LVS; its layout fault
-(`tests/faults/drain_on_neighbour_strap.patch`) is caught by LVS, and the
-start-up fault (`tests/faults/no_startup.patch`) by the row bias_startup.
+rules and matches its schematic in LVS. Every planted fault is caught: the
+layout fault (`tests/faults/drain_on_neighbour_strap.patch`) by LVS, the
+start-up fault (`tests/faults/no_startup.patch`) by the row bias_startup, and
+a pair device typed 10/1 (`tests/faults/pair_zero_dropped.patch`) by the
+model's yield at tt (`tests/faults/model_yield.py`, 0% against 99%) and by
+the row offset.
+
+The model (`python3 -m model`, run by the `model` bench at every corner)
+takes the op-amp's gain and output, the follower, the mirror's copy error,
+output conductance and gm/I, and the pair's and load's gm/I from block decks
+of its own, and solves the loop's equations. Its figures and the long Monte
+Carlo are in the datasheet and in `doc/montecarlo.rst`.
 signoff's own table labels the whole-IP rows "schematic", because four of the
 five blocks are; its notes name those four as simulated without a layout.
 
-What is not built or not met is listed, with its reason, in
-`signoff/pending`, which CI prints.
+What is not built or not met would be listed, with its reason, in
+`signoff/pending`, which CI prints. It is empty: both configurations end in
+`SIGNOFF PASS`.
 
 ## Sign-off
 
@@ -86,7 +97,7 @@ On a fresh machine with the kit, ngspice and `signoff`:
 
 ```
 make sim     # power_up bench at tt: the four output currents and the error
-make test    # known-answer tests of the measurement code
+make test    # known-answer tests of the measurement code and the model
 ```
 
 `make test` and `make sim` use numpy, scipy and pytest from the Python on the
@@ -106,6 +117,8 @@ corners (outside CI; `crossings/results.md`).
 | `ip/` | one subcircuit a file: the leaf cells, `akb_core` (the loop with INN and VR apart) and the top `akabiastree`; `gen_mirror.py` types out `akb_mirror.spice` |
 | `benches/` | ngspice decks, one for each bench of the configuration; `gen_headroom.py` types out `headroom.sp` |
 | `benches/measure.py` | bench figures from the decks' tables |
+| `model/` | the model of errors and noise: its equations, mismatch, noise, its block decks and the `python3 -m model` command |
+| `montecarlo/` | the long Monte Carlo's configuration, device deck and table script |
 | `layout/akb_mirror.tcl` | Magic script that draws the mirror array from the kit's device generators |
 | `crossings/` | corners outside the lock, their configurations, run script, table script and results |
 | `signoff/` | the two configurations (whole IP, mirror alone), the locked limits and the pending list |
