@@ -72,7 +72,7 @@ headroom: $(PACKAGES)
 		$(RUN) signoff sim $(CONFIG) headroom --corner $$corner --schematic \
 			--out build/headroom/$$corner || exit 1; \
 	done
-	$(RUN) python3 doc/headroom_table.py > build/headroom/table.rst
+	$(RUN) python3 doc/tables.py headroom > build/headroom/table.rst
 
 # Crossings outside CI, nominal, schematic: the whole IP's benches and the
 # mirror's own, JOBS crossings at a time, each run on one thread in a folder of

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -9,6 +10,29 @@ import numpy as np
 
 class MeasureError(Exception):
     pass
+
+
+# printed figures
+
+PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def read_printed(path):
+    """The `name = number` lines of a run's log, by name; lines of other forms are skipped."""
+    try:
+        with open(path, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                pass
+    return values
 
 
 # wrdata tables

@@ -2,10 +2,13 @@
 """Table of the crossing runs that `make crossings` leaves under build/crossings."""
 
 import math
-import re
 import sys
 import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import measure  # noqa: E402
 
 CONFIG = Path("crossings/corners.toml")
 RUNS = Path("build/crossings")
@@ -20,7 +23,6 @@ CHECKS = [
     ("dev_pct", "mirror", lambda value: value <= 1.0, "<= 1"),
 ]
 BENCHES = ["dc", "loop", "compliance", "mirror", "headroom"]
-LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 def corners():
@@ -30,17 +32,10 @@ def corners():
 
 def printed(path):
     """Every `name = number` line of a log; a missing log gives nothing."""
-    values = {}
-    if not path.is_file():
-        return values
-    for line in path.read_text(errors="replace").splitlines():
-        match = LINE.match(line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return values
+    try:
+        return measure.read_printed(path)
+    except measure.MeasureError:
+        return {}
 
 
 def bench_values(corner, bench):

@@ -269,7 +269,7 @@ pA/sqrt(Hz) at 100 kHz and 1.4 pA/sqrt(Hz) at 10 MHz, then rises again to
 to 10 MHz 5.1 nA, so most of the 20.2 nA lies in the top decade (the model
 bench's table at tt from ``make plots``).
 
-From the CI run of 2026-12-25 (``doc/model_table.py``):
+From the CI run of 2026-12-25 (the table is ``python3 doc/tables.py model``):
 
 .. list-table::
    :header-rows: 1
@@ -373,7 +373,7 @@ Operating point and headroom
 
 From ``make headroom`` (the ``headroom`` bench at the five locked corners,
 ``signoff sim ... --schematic``, nominal, outputs at 0.6 V unless the row
-says otherwise; the table is ``doc/headroom_table.py``'s output). The bench
+says otherwise; the table is ``python3 doc/tables.py headroom``). The bench
 probes devices, so it runs on the schematic. Headroom is V_DS - V_DSAT of one
 device of each kind, in volts.
 

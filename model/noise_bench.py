@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import ModelError
+from model import ModelError, blocks
 from model.spice import deck, environment, run, values
 
 BOLTZMANN = 1.380649e-23
@@ -69,34 +69,19 @@ wrdata resistor_impedance.txt impedance
 
 def read_table(path, name):
     """Scale and one real column of a wrdata table, both finite and not negative."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"missing table {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise ModelError(f"{path}: no data rows")
-
-    header = [field.lower() for field in lines[0].split()]
-    if len(header) != 2 or header[1] != name.lower():
-        raise ModelError(f"{path}: header is {' '.join(header)}, expected a scale and {name}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != 2:
-            raise ModelError(f"{path}:{number}: {len(fields)} fields, expected 2")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise ModelError(f"{path}:{number}: not a number: {line.strip()}") from None
-
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: non-finite value")
-    if np.any(data < 0):
-        raise ModelError(f"{path}: negative value")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    measure = blocks.load_measure()
+    try:
+        table = measure.read_table(str(path))
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from None
+    if sorted(table) != sorted(["scale", name.lower()]):
+        raise ModelError(f"{path}: columns are {' '.join(table)}, expected a scale and {name}")
+    frequency, values = table["scale"], table[name.lower()]
+    if np.iscomplexobj(values) or np.any(frequency < 0) or np.any(values < 0):
+        raise ModelError(f"{path}: negative or complex value")
+    if np.any(np.diff(frequency) <= 0):
         raise ModelError(f"{path}: frequency does not rise")
-    return data[:, 0], data[:, 1]
+    return frequency, values
 
 
 # figures

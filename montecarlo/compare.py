@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Tables of the long Monte Carlo runs that `make montecarlo` leaves under build/montecarlo."""
 
-import math
-import re
 import sys
 from pathlib import Path
 
@@ -17,7 +15,6 @@ from model import mismatch  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_cold_rlow", "ff_hot", "fs_hot_lowv"]
 RUNS = ROOT / "build" / "montecarlo"
-LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 SAMPLES = 300
 
 # the model's sigma agrees with the transistors' when their ratio lies in here;
@@ -39,15 +36,7 @@ class Missing(Exception):
 def printed(path):
     if not path.is_file():
         raise Missing(f"{path} is missing")
-    values = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = LINE.match(line)
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                pass
-    return values
+    return measure.read_printed(path)
 
 
 def status(name):
