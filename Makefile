@@ -22,7 +22,7 @@ endif
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all sim test signoff plots headroom crossings montecarlo layout clean
+.PHONY: all sim test signoff model plots headroom crossings montecarlo layout clean
 
 all: test signoff
 
@@ -33,6 +33,9 @@ $(VENV)/installed: requirements.txt
 
 sim: $(PACKAGES) $(GDS)
 	$(RUN) signoff sim $(CONFIG) power_up --corner $(CORNER)
+
+model: $(PACKAGES) $(GDS)
+	$(RUN) signoff sim $(CONFIG) model --corner $(CORNER) -j 1
 
 test: $(PACKAGES)
 	$(RUN) python3 -m pytest -q tests

@@ -98,6 +98,7 @@ On a fresh machine with the kit, ngspice and `signoff`:
 ```
 make sim     # power_up bench at tt: the four output currents and the error
 make test    # known-answer tests of the measurement code and the model
+make model   # the model's figures and parameters at tt (CORNER=ff_hot for another)
 ```
 
 `make test` and `make sim` use numpy, scipy and pytest from the Python on the
