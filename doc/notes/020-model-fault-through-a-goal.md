@@ -11,5 +11,5 @@ The goal is gone. The fault's entry now runs a command of its own,
 `tests/faults/model_yield.py`, which runs the model bench at tt in the
 faulted copy and fails when the printed yield falls under 99%. On the clean
 design it reads 99.977%; with the slip the model's in-loop offset is
--25.6 mV and the yield 0%. A second entry holds the row offset, which the
-same slip misses at -44.7 mV (3 sigma, ff_hot).
+-25.6 mV and the yield 0%. A second entry holds the row offset, which the slip
+takes to -44.7 mV (3 sigma, ff_hot) against 6 mV.
