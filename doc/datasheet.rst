@@ -242,9 +242,9 @@ corner from parameters that its own block decks measure at that corner:
 A and V_G0 come from the op-amp in open loop with the follower's gate as its
 load, linearised at the output that the loop needs. Because A is near 80 dB,
 V_G0 is an intercept rather than a voltage that the op-amp could reach.
-V_GS,f and R come from the follower into R_SET,
-and the copy error e_k, g_out and the units' gm/I from the mirror alone, fed
-through the follower. gm/I is read from two operating points 1% apart, never
+One deck feeds the mirror through the follower into R_SET, with its
+resistor servoed to V_REF and to 1% above it: it gives V_GS,f, gm_f and R,
+and the copy error e_k, g_out and the units' gm/I. gm/I is read from two operating points 1% apart, never
 from a device probe, because the extracted mirror's devices are renumbered.
 The device sigmas are the kit's coefficients over each device's area
 (pfet_01v8_lvt 10.89 mV um, nfet_01v8_lvt 5.46 mV um), scaled by that gm/I.

@@ -10,10 +10,6 @@ from model import ModelError, blocks, loop, mismatch, noise, noise_bench, spice
 # sign-off draws; `make montecarlo` asks for a million
 DRAWS = 100_000
 
-# The kit's res_high_po must give its thermal noise within this share of
-# 4kT/R, else the .noise run is not trusted.
-RESISTOR_NOISE_TOLERANCE = 0.1
-
 
 def agreement(model_errors, transistor_errors):
     """Worst |model - transistors| over the outputs, in %."""
@@ -37,9 +33,7 @@ def figures(folder, draws=DRAWS):
     transistors = blocks.transistor_errors(folder)
 
     frequency, density = noise_bench.output_noise(folder)
-    ratio = noise_bench.resistor_noise(folder)
-    if not abs(ratio - 1.0) <= RESISTOR_NOISE_TOLERANCE:
-        raise ModelError(f"res_high_po noise is {ratio:.3g} times 4kT/R")
+    noise_bench.require_noisy_resistor(noise_bench.resistor_noise(folder))
 
     errors = loop.errors(parameters)
     return {

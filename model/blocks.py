@@ -1,5 +1,6 @@
 """The model's parameters, measured by small decks of the blocks at the run's corner."""
 
+import functools
 import importlib.util
 import math
 import re
@@ -281,8 +282,9 @@ def log_slope(low_current, high_current, low_voltage, high_voltage, what):
     return math.log(high_current / low_current) / step
 
 
-# mirror alone
+# mirror alone, fed through the follower into R_SET
 
+# The same deck gives the follower's figures: its drain sits on MIN as in the IP.
 MIRROR_BODY = """
 Vdd vdd 0 {{vdd}}
 Xmirror min out0 out1 out2 out3 vdd 0 akb_mirror
@@ -305,18 +307,21 @@ op
 let feed = i(vfeed)
 let feed_vr = v(vr)
 let feed_vset = v(set)
+let feed_vg = v(gate)
 let min_v = v(min)
 let out0 = i(vo0)
 let out1 = i(vo1)
 let out2 = i(vo2)
 let out3 = i(vo3)
-print feed feed_vr feed_vset min_v out0 out1 out2 out3
+print feed feed_vr feed_vset feed_vg min_v out0 out1 out2 out3
 {steps}
 alter vset = {vset_high}
 op
 let feed_high = i(vfeed)
+let feed_vr_high = v(vr)
+let feed_vg_high = v(gate)
 let min_v_high = v(min)
-print feed_high min_v_high
+print feed_high feed_vr_high feed_vg_high min_v_high
 .endc
 """
 
@@ -334,11 +339,19 @@ alter vo{k} = {hold}
 
 
 @dataclass(frozen=True)
+class FollowerFigures:
+    r_set: float
+    vgs: float
+    gm: float
+
+
+@dataclass(frozen=True)
 class MirrorFigures:
     copy_error: tuple
     g_out: tuple
     gm_i_unit: float
     min_voltage: float
+    follower: FollowerFigures
 
 
 def mirror_figures(folder, here):
@@ -347,7 +360,8 @@ def mirror_figures(folder, here):
     steps = "".join(OUTPUT_STEP_LINES.format(k=k, low=spice_text(low), high=spice_text(high), hold=hold)
                     for k in range(4))
     body = MIRROR_BODY.format(hold=hold, steps=steps, vset_high=spice_text(FEED_STEP * here.vref))
-    names = ["feed", "feed_vr", "feed_vset", "min_v", "feed_high", "min_v_high"]
+    names = ["feed", "feed_vr", "feed_vset", "feed_vg", "min_v",
+             "feed_high", "feed_vr_high", "feed_vg_high", "min_v_high"]
     names += [f"out{k}{end}" for k in range(4) for end in ("", "_low", "_high")]
     found = run(folder, "model_mirror", "akb_mirror alone, fed as in the IP", body, names)
     return mirror_from_values(found, here.vdd)
@@ -361,62 +375,17 @@ def mirror_from_values(found, vdd):
     copy_error = tuple(found[f"out{k}"] / feed - 1.0 for k in range(4))
     g_out = tuple((found[f"out{k}_high"] - found[f"out{k}_low"]) / (2 * OUTPUT_STEP) for k in range(4))
     gm_i = log_slope(feed, found["feed_high"], vdd - found["min_v"], vdd - found["min_v_high"], "mirror units")
-    return MirrorFigures(copy_error, g_out, gm_i, found["min_v"])
+    return MirrorFigures(copy_error, g_out, gm_i, found["min_v"], follower_from_values(found))
 
 
-# follower into R_SET
-
-FOLLOWER_BODY = """
-* The drain is held where the mirror deck put MIN, because at L = 1 the
-* follower's V_GS still moves with its V_DS.
-Vdrain drain 0 {drain}
-Xfollower gate drain vr 0 akb_follower
-Vsense vr top 0
-Xrset top 0 akb_rset
-
-Vset set 0 {{vref}}
-Eservo gate 0 set vr 1e6
-
-.control
-set numdgt=12
-op
-let fol_vr = v(vr)
-let fol_vg = v(gate)
-let fol_i = i(vsense)
-print fol_vr fol_vg fol_i
-alter vset = {vset_high}
-op
-let fol_vr_high = v(vr)
-let fol_vg_high = v(gate)
-let fol_i_high = i(vsense)
-print fol_vr_high fol_vg_high fol_i_high
-.endc
-"""
-
-
-@dataclass(frozen=True)
-class FollowerFigures:
-    r_set: float
-    vgs: float
-    gm: float
-
-
-def follower_figures(folder, here, drain):
-    body = FOLLOWER_BODY.format(drain=spice_text(drain), vset_high=spice_text(FEED_STEP * here.vref))
-    names = ["fol_vr", "fol_vg", "fol_i", "fol_vr_high", "fol_vg_high", "fol_i_high"]
-    found = run(folder, "model_follower", "akb_follower into akb_rset", body, names)
-    return follower_from_values(found, here.vref)
-
-
-def follower_from_values(found, vref):
-    check(abs(found["fol_vr"] - vref) <= SERVO_TOLERANCE,
-          f"follower servo left the resistor at {found['fol_vr']:.4f} V")
-    current, current_high = found["fol_i"], found["fol_i_high"]
+def follower_from_values(found):
+    """R_SET, V_GS and gm of the follower from the feed's two operating points."""
+    current, current_high = found["feed"], found["feed_high"]
     check(current > 0 and current_high > current, "follower current did not rise with its gate")
-    vgs = found["fol_vg"] - found["fol_vr"]
-    vgs_high = found["fol_vg_high"] - found["fol_vr_high"]
+    vgs = found["feed_vg"] - found["feed_vr"]
+    vgs_high = found["feed_vg_high"] - found["feed_vr_high"]
     check(vgs_high > vgs, "follower V_GS did not rise with its current")
-    return FollowerFigures(found["fol_vr"] / current, vgs, (current_high - current) / (vgs_high - vgs))
+    return FollowerFigures(found["feed_vr"] / current, vgs, (current_high - current) / (vgs_high - vgs))
 
 
 # op-amp open loop
@@ -553,7 +522,7 @@ def measure_parameters(folder):
     devices = opamp_devices(here.netlist)
 
     mirror = mirror_figures(folder, here)
-    follower = follower_figures(folder, here, mirror.min_voltage)
+    follower = mirror.follower
     opamp = opamp_figures(folder, here, mirror.min_voltage, here.vref + follower.vgs)
     gm_i_pair, gm_i_load = pair_load_figures(folder, devices, tail_current(opamp.supply, devices))
 
@@ -579,6 +548,7 @@ def measure_parameters(folder):
 
 # the transistors
 
+@functools.cache
 def load_measure():
     spec = importlib.util.spec_from_file_location("bench_measure", ROOT / "benches" / "measure.py")
     module = importlib.util.module_from_spec(spec)

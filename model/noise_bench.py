@@ -10,7 +10,7 @@ from model.spice import deck, environment, run, values
 
 BOLTZMANN = 1.380649e-23
 NOMINAL_RESISTOR = 15e3
-RESISTOR_RATIO = (0.5, 2.0)
+RESISTOR_RATIO = (0.9, 1.1)
 
 # .noise can only report a node voltage, so Hsense turns OUT0's current into
 # one at 1 V/A. It reads the 0.6 V holding source and drives a node of its
@@ -85,13 +85,6 @@ def read_table(path, name):
 
 
 # figures
-
-def density_at(frequency, density, point):
-    """Density at one frequency, interpolated on log axes."""
-    if not frequency[0] <= point <= frequency[-1]:
-        raise ModelError(f"{point:g} Hz is outside the sweep")
-    return math.exp(np.interp(math.log(point), np.log(frequency), np.log(np.maximum(density, 1e-300))))
-
 
 def thermal_ratio(density, impedance, temperature):
     """Voltage noise density squared over 4kTR, with R the small-signal |Z| at each point."""

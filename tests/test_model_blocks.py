@@ -138,6 +138,9 @@ def test_mirror_figures_known_answer(monkeypatch, signoff_environment):
     assert figures.g_out == pytest.approx((-20e-9,) * 4)
     assert figures.gm_i_unit == pytest.approx(math.log(1.01) / 0.0016)
     assert figures.min_voltage == pytest.approx(1.0)
+    assert figures.follower.r_set == pytest.approx(15e3)
+    assert figures.follower.vgs == pytest.approx(0.6)
+    assert figures.follower.gm == pytest.approx(0.2e-6 / 0.001)
 
 
 @pytest.mark.parametrize("damage", ["garbled", "missing", "twice", "nan", "empty"])
@@ -159,17 +162,17 @@ def test_mirror_figures_refuse_a_bad_output(monkeypatch, signoff_environment, da
 
 
 def test_mirror_feed_servo_must_hold():
-    found = {"feed": 2e-5, "feed_vr": 0.25, "feed_vset": 0.3, "min_v": 1.0, "feed_high": 2.02e-5,
-             "min_v_high": 0.998}
+    found = {"feed": 2e-5, "feed_vr": 0.25, "feed_vset": 0.3, "feed_vg": 0.85, "min_v": 1.0,
+             "feed_high": 2.02e-5, "feed_vr_high": 0.2525, "feed_vg_high": 0.854, "min_v_high": 0.998}
     found.update({f"out{k}{end}": 2e-5 for k in range(4) for end in ("", "_low", "_high")})
     with pytest.raises(ModelError, match="servo"):
         blocks.mirror_from_values(found, 1.8)
 
 
 def test_follower_known_answer():
-    found = {"fol_vr": 0.3, "fol_vg": 0.9, "fol_i": 20e-6,
-             "fol_vr_high": 0.303, "fol_vg_high": 0.904, "fol_i_high": 20.2e-6}
-    figures = blocks.follower_from_values(found, 0.3)
+    found = {"feed_vr": 0.3, "feed_vg": 0.9, "feed": 20e-6,
+             "feed_vr_high": 0.303, "feed_vg_high": 0.904, "feed_high": 20.2e-6}
+    figures = blocks.follower_from_values(found)
     assert figures.r_set == pytest.approx(15e3)
     assert figures.vgs == pytest.approx(0.6)
     assert figures.gm == pytest.approx(0.2e-6 / 0.001)

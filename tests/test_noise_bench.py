@@ -85,14 +85,6 @@ def test_rms_rejects_short_sweep():
         noise.rms(frequency[2:], density[2:])
 
 
-def test_density_at_table_point_and_between():
-    frequency, density = known()
-    assert noise_bench.density_at(frequency, density, 1e3) == pytest.approx(3e-12)
-    assert noise_bench.density_at(frequency, density, 100) == pytest.approx(math.sqrt(12) * 1e-12)
-    with pytest.raises(ModelError):
-        noise_bench.density_at(frequency, density, 1e10)
-
-
 # resistor check
 
 def test_thermal_ratio_of_ideal_resistor():
@@ -101,13 +93,13 @@ def test_thermal_ratio_of_ideal_resistor():
     assert noise_bench.thermal_ratio(density, 15e3, 27.0) == pytest.approx(1.0)
 
 
-@pytest.mark.parametrize("ratio", [0.0, 0.49, 2.01, float("nan")])
+@pytest.mark.parametrize("ratio", [0.0, 0.89, 1.11, 2.0, float("nan")])
 def test_noiseless_or_odd_resistor_fails(ratio):
     with pytest.raises(ModelError):
         noise_bench.require_noisy_resistor(ratio)
 
 
-@pytest.mark.parametrize("ratio", [0.5, 1.0, 2.0])
+@pytest.mark.parametrize("ratio", [0.9, 1.0, 1.1])
 def test_noisy_resistor_passes(ratio):
     noise_bench.require_noisy_resistor(ratio)
 
