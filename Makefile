@@ -85,7 +85,7 @@ JOBS ?= 6
 
 crossings: $(PACKAGES)
 	rm -rf build/crossings
-	$(PYTHON) crossings/table.py --corners | tr ' ' '\n' | $(RUN) xargs -P $(JOBS) -I CORNER sh crossings/run.sh CORNER
+	$(RUN) python3 crossings/table.py --corners | tr ' ' '\n' | $(RUN) xargs -P $(JOBS) -I CORNER sh crossings/run.sh CORNER
 	$(RUN) python3 crossings/table.py
 
 # Long Monte Carlo outside CI: a million model draws at every corner, and 300
