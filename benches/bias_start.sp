@@ -7,11 +7,16 @@ akabiastree bias_start: bias core from a 10 us supply ramp, op-amp as its load
 * The dc value serves the op at full supply, the pwl the transient from VDD = 0.
 Vsupply vdd 0 dc {vdd} pwl(0 0 10u {vdd} 30u {vdd})
 Vcore vdd vdd_core 0
-Xdut vbp vdd_core 0 akb_bias
+Xdut vbp vdd_core 0 ena enb akb_bias
+
+* enable rises with the supply through the IP's own buffer
+Ven en_drive 0 dc {vdd} pwl(0 0 10u {vdd} 30u {vdd})
+Ren en_drive en 1k
+Xenable en ena enb vdd 0 akb_enable
 
 * op-amp with both inputs on the tap and the follower's gate as its load
 Vtap tap 0 {vref}
-Xopamp tap tap gate vbp vdd 0 akb_opamp
+Xopamp tap tap gate vbp vdd 0 enb akb_opamp
 Cgate gate 0 0.2p
 
 * No gmin or source stepping and no transient op, so a missed op is an error.

@@ -7,7 +7,11 @@ Vdd vdd 0 {vdd}
 Vtap tap 0 {vref}
 Rsrc tap vref 10k
 
-Xdut vref out0 out1 out2 out3 vdd 0 akabiastree
+* enable, high through its driver's resistance
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+
+Xdut vref en out0 out1 out2 out3 vdd 0 akabiastree
 
 Vo0 out0 0 0.6
 Vo1 out1 0 0.6

@@ -6,7 +6,11 @@ Vdd vdd 0 {vdd}
 Vtap tap 0 {vref}
 Rsrc tap vref 10k
 
-Xcore vref inn vr out0 out1 out2 out3 vdd 0 akb_core
+* enable, high through its driver's resistance
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+
+Xcore vref inn vr en out0 out1 out2 out3 vdd 0 akb_core
 
 * The loop stays closed at DC and VR keeps the INN gate as its load. Two runs,
 * one through the series source and one through the shunt current, give the

@@ -3,12 +3,14 @@ akabiastree power_up: whole IP from a 10 us supply ramp
 .include ip/akb_core.spice
 .include ip/akabiastree.spice
 
-* supply, tap and holds ramp together
+* supply, tap, enable and holds ramp together
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vtap tap 0 pwl(0 0 10u {vref})
 Rsrc tap vref 10k
+Ven en_drive 0 pwl(0 0 10u {vdd})
+Ren en_drive en 1k
 
-Xdut vref out0 out1 out2 out3 vdd 0 akabiastree
+Xdut vref en out0 out1 out2 out3 vdd 0 akabiastree
 
 Vo0 out0 0 pwl(0 0 10u 0.6)
 Vo1 out1 0 pwl(0 0 10u 0.6)

@@ -1,6 +1,6 @@
 * akb_bias: beta-multiplier bias core with start-up
 
-.subckt akb_bias VBP VDD VSS
+.subckt akb_bias VBP VDD VSS ENA ENB
 * pmos mirror
 * one bias unit per branch, so the op-amp's units copy VBP at 1:1
 XMmir_u1 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -25,6 +25,13 @@ XMpull_u2 SU VSS SUP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.1
 XMsense SU VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The injector ties VBP to VBN while SU is high. Once the core is on its gate sits well below its source.
 XMinj VBP SU VBN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* power-down
+* VBP up, VBN down and SU held low, so that the injector stays off. On EN
+* rising all three let go at once and the start-up fires as from a ramp.
+XMpd_vbp VBP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpd_vbn VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpd_su SU ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire load estimate
 Cw_VBP VBP VSS 10f

@@ -1,6 +1,6 @@
 * akb_opamp: two-stage Miller op-amp that holds VR at VREF
 
-.subckt akb_opamp INP INN OUT VBP VDD VSS
+.subckt akb_opamp INP INN OUT VBP VDD VSS ENB
 * tail
 * two bias units for 10 uA
 XMtail_u0 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -42,6 +42,10 @@ XCc_u1 STAGE1 ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCc_u2 STAGE1 ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCc_u3 STAGE1 ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCc_u4 STAGE1 ZERO sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* power-down
+* OUT low turns the follower off
+XMpd_out OUT ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire load estimate
 Cw_TAIL TAIL VSS 20f

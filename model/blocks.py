@@ -287,7 +287,9 @@ def log_slope(low_current, high_current, low_voltage, high_voltage, what):
 # The same deck gives the follower's figures: its drain sits on MIN as in the IP.
 MIRROR_BODY = """
 Vdd vdd 0 {{vdd}}
-Xmirror min out0 out1 out2 out3 vdd 0 akb_mirror
+Vena ena 0 {{vdd}}
+Venb enb 0 0
+Xmirror min out0 out1 out2 out3 vdd 0 ena enb akb_mirror
 
 * feed as in the IP, servoed so that the resistor sits at vref
 Vset set 0 {{vref}}
@@ -397,9 +399,11 @@ def follower_from_values(found):
 # inverting input, until the output sits at the target.
 OPAMP_BODY = """
 Vdd vdd 0 {{vdd}}
-Xbias vbp vdd 0 akb_bias
+Vena ena 0 {{vdd}}
+Venb enb 0 0
+Xbias vbp vdd 0 ena enb akb_bias
 Vsupply vdd supply 0
-Xopamp inp inn out vbp supply 0 akb_opamp
+Xopamp inp inn out vbp supply 0 enb akb_opamp
 
 * the follower's gate as the load
 Vdrain drain 0 {drain}

@@ -24,7 +24,9 @@ Vdd vdd 0 {vdd}
 Vtap tap 0 {vref} ac 1
 Rsrc tap vref 10k
 
-Xdut vref out0 out1 out2 out3 vdd 0 akabiastree
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+Xdut vref en out0 out1 out2 out3 vdd 0 akabiastree
 
 * output holds
 Vo0 out0 0 0.6
