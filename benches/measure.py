@@ -326,6 +326,88 @@ def step_figures(table):
     return {"overshoot_pct": worst}
 
 
+# isolation
+
+def switch_edges(time, drive, threshold):
+    """Times at which a switch drive crosses the threshold, either way."""
+    above = drive > threshold
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    return [float(time[index + 1]) for index in changes]
+
+
+def isolation_deviation(time, currents, edges, settle_window=5e-6, late=5e-6, guard=0.5e-6):
+    """Worst peak and late deviation of the watched lanes' currents, in %.
+
+    Each lane's settled current is its mean over the settle_window before the
+    first edge. The peak is the worst deviation from the first edge on; the
+    late figure is the worst from late after each edge until guard before the
+    next one, whose drive starts moving before it crosses its threshold.
+    """
+    if not edges:
+        raise MeasureError("the disturbed output's switches never moved")
+    edges = sorted(edges)
+    if edges[0] - settle_window < time[0]:
+        raise MeasureError("no settled window before the first edge")
+    if time[-1] < edges[-1] + late:
+        raise MeasureError("the run ends before the last edge has settled")
+    before = (time >= edges[0] - settle_window) & (time < edges[0])
+    after = time >= edges[0]
+    peak = 0.0
+    worst_late = 0.0
+    for current in currents:
+        settled = window_mean(time[before], current[before], settle_window)
+        if settled <= 0:
+            raise MeasureError("a watched lane carries no current before the first edge")
+        deviation = 100.0 * np.abs(current / settled - 1.0)
+        peak = max(peak, float(np.max(deviation[after])))
+        for start, stop in zip(edges, edges[1:] + [np.inf]):
+            late_window = (time >= start + late) & (time < stop - guard)
+            if np.count_nonzero(late_window) == 0:
+                raise MeasureError(f"no samples from {late * 1e6:g} us after the edge at {start * 1e6:g} us")
+            worst_late = max(worst_late, float(np.max(deviation[late_window])))
+    return {"peak_pct": peak, "late_pct": worst_late}
+
+
+def isolation_figures(table, count=4):
+    time = column(table, "scale")
+    drives = [column(table, "v(on0)"), column(table, "v(short0)")]
+    threshold = 0.5 * max(float(np.max(drive)) for drive in drives)
+    edges = sorted(edge for drive in drives for edge in switch_edges(time, drive, threshold))
+    # the supply ramp lifts on0 at the start; it is not a lane edge
+    edges = [edge for edge in edges if edge > time[0] + 20e-6]
+    if len(edges) != count:
+        raise MeasureError(f"{len(edges)} switch edges, the bench makes {count}")
+    currents = [column(table, f"i(vm{k})") for k in (1, 2, 3)]
+    return isolation_deviation(time, currents, edges)
+
+
+# psrr
+
+def supply_sensitivity(frequency, current, dc_current, reference):
+    """Sensitivity of an output current to 1 V on the supply, |i_ac| / I_dc in %/V."""
+    if reference <= 0 or not 0.5 < dc_current / reference < 1.5:
+        raise MeasureError(f"output {dc_current * 1e6:.3g} uA against a replica of {reference * 1e6:.3g} uA: the core is not on")
+    if frequency[0] > 10.0 * (1 + 1e-6) or frequency[-1] < 100e6 * (1 - 1e-6):
+        raise MeasureError("the sweep does not cover 10 Hz to 100 MHz")
+    sensitivity = 100.0 * np.abs(current) / dc_current
+    log_frequency = np.log10(frequency)
+    at = lambda hertz: float(np.interp(math.log10(hertz), log_frequency, sensitivity))
+    band = frequency <= 10e6 * (1 + 1e-6)
+    return {
+        "s1k_pct_v": at(1e3),
+        "s1m_pct_v": at(1e6),
+        "peak_pct_v": float(np.max(sensitivity[band])),
+        "s100m_pct_v": at(100e6),
+    }
+
+
+def psrr_figures(op_table, ac_table):
+    dc_current = column(op_table, "i(vo0)")[-1]
+    reference = replica_current(op_table)[-1]
+    frequency = np.real(column(ac_table, "scale"))
+    return supply_sensitivity(frequency, column(ac_table, "i(vo0)"), dc_current, reference)
+
+
 # command line
 
 def figures(bench, folder):
@@ -345,6 +427,10 @@ def figures(bench, folder):
         return loop_table_figures(read_table(path("loop_voltage.txt")), read_table(path("loop_current.txt")))
     if bench == "step":
         return step_figures(read_table(path("step.txt")))
+    if bench == "isolation":
+        return isolation_figures(read_table(path("isolation.txt")))
+    if bench == "psrr":
+        return psrr_figures(read_table(path("psrr_op.txt")), read_table(path("psrr_ac.txt")))
     raise MeasureError(f"unknown bench {bench}")
 
 

@@ -21,12 +21,20 @@ SINK_W, SINK_L = 4.0, 4.0
 # with a local MIM capacitor to VDD; the cascodes' well filtered to VSS
 RES = "sky130_fd_pr__res_high_po"
 CAP = "sky130_fd_pr__cap_mim_m3_1"
-GATE_RES_W, GATE_RES_L = 0.69, 80.0
-GATE_CAP_W, GATE_CAP_L = 20.0, 20.0
-CASCODE_RES_W, CASCODE_RES_L = 0.69, 80.0
-CASCODE_CAP_W, CASCODE_CAP_L = 20.0, 20.0
-WELL_RES_W, WELL_RES_L = 0.69, 200.0
-WELL_CAP_W, WELL_CAP_L = 50.0, 50.0
+# The units' own gate capacitance (about 6 pF) is most of the gate filter's C, so
+# its MIM stays small. R for 10 MHz supply rejection; longer lets the 1 MHz figure
+# rise again, shorter slows nothing that a row needs but costs its margin.
+GATE_RES_W, GATE_RES_L = 0.69, 250.0
+GATE_CAP_W, GATE_CAP_L = 10.0, 10.0
+# C against the off cascode's gate-drain kick when its output is reconnected;
+# R keeps that kick off VBC (40 um let the other lanes move 2%)
+CASCODE_RES_W, CASCODE_RES_L = 0.69, 120.0
+CASCODE_CAP_W, CASCODE_CAP_L = 30.0, 30.0
+# Large C holds the shared well still when one cascode's channel swings; short R
+# lets the well follow VDD up to a few MHz, because a lagging well moves the
+# cascodes' sources through the body effect (the 1 MHz row).
+WELL_RES_W, WELL_RES_L = 0.69, 8.0
+WELL_CAP_W, WELL_CAP_L = 80.0, 80.0
 # power-down switches
 PFET_SWITCH = "sky130_fd_pr__pfet_01v8"
 NFET_SWITCH = "sky130_fd_pr__nfet_01v8"

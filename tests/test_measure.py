@@ -475,3 +475,131 @@ def test_command_line_mirror_garbled_sweep_fails(monkeypatch, tmp_path):
 def test_command_line_unknown_bench(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "noise"]) == 1
+
+
+# isolation
+
+def isolation_table(disturbances=(), shifts=(), length=180e-6, vdd=1.8, edges=(60e-6, 90e-6, 120e-6, 150e-6)):
+    """Lanes at 20 uA; disturbances are (lane, edge, size) decaying with 0.2 us, shifts (lane, edge, size) stay."""
+    time = np.linspace(0, length, 180001)
+    on = np.clip(time / 10e-6, 0, 1) * vdd
+    on[(time >= edges[0]) & (time < edges[1])] = 0.0
+    short = np.where((time >= edges[2]) & (time < edges[3]), vdd, 0.0)
+    table = {"scale": time, "v(on0)": on, "v(short0)": short}
+    for lane in (1, 2, 3):
+        table[f"i(vm{lane})"] = 20e-6 * np.ones_like(time)
+    for lane, edge, size in disturbances:
+        after = time >= edge
+        table[f"i(vm{lane})"][after] += 20e-6 * size * np.exp(-(time[after] - edge) / 0.2e-6)
+    for lane, edge, size in shifts:
+        table[f"i(vm{lane})"][time >= edge] += 20e-6 * size
+    return table
+
+
+def test_isolation_known_answer():
+    figures = measure.isolation_figures(isolation_table(
+        disturbances=[(2, 90e-6, -0.015)], shifts=[(3, 120e-6, 0.0005)]))
+    assert figures["peak_pct"] == pytest.approx(1.5, rel=1e-3)
+    assert figures["late_pct"] == pytest.approx(0.05, rel=1e-3)
+
+
+def test_isolation_worst_in_both_orders():
+    first = measure.isolation_figures(isolation_table(
+        disturbances=[(1, 60e-6, 0.02), (3, 120e-6, -0.01)]))
+    last = measure.isolation_figures(isolation_table(
+        disturbances=[(1, 60e-6, -0.01), (3, 120e-6, 0.02)]))
+    assert first["peak_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert last["peak_pct"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_isolation_late_is_taken_before_the_next_edge():
+    # a slow tail from the off edge, still 0.2% at 5 us, is late
+    table = isolation_table()
+    time = table["scale"]
+    after = time >= 60e-6
+    table["i(vm2)"][after] += 20e-6 * 0.002 * np.exp(-(time[after] - 65e-6) / 100e-6)
+    assert measure.isolation_figures(table)["late_pct"] == pytest.approx(0.2, rel=0.01)
+
+
+def test_isolation_missing_edge_fails():
+    table = isolation_table()
+    table["v(short0)"] = np.zeros_like(table["scale"])
+    with pytest.raises(MeasureError):
+        measure.isolation_figures(table)
+
+
+def test_isolation_short_run_fails():
+    with pytest.raises(MeasureError):
+        measure.isolation_figures(isolation_table(length=152e-6))
+
+
+def test_isolation_dead_lane_fails():
+    table = isolation_table()
+    table["i(vm3)"] = np.zeros_like(table["scale"])
+    with pytest.raises(MeasureError):
+        measure.isolation_figures(table)
+
+
+def test_isolation_missing_lane_fails():
+    table = isolation_table()
+    del table["i(vm2)"]
+    with pytest.raises(MeasureError):
+        measure.isolation_figures(table)
+
+
+# psrr
+
+PSRR_KNOWN = os.path.join(CASES, "psrr_known")
+
+
+def test_psrr_known_answer():
+    figures = measure.psrr_figures(measure.read_table(os.path.join(PSRR_KNOWN, "psrr_op.txt")),
+                                   measure.read_table(os.path.join(PSRR_KNOWN, "psrr_ac.txt")))
+    assert figures["s1k_pct_v"] == pytest.approx(100 * (0.001 + 0.5e-5), rel=1e-6)
+    assert figures["s1m_pct_v"] == pytest.approx(100 * (0.001 + 0.005), rel=1e-6)
+    # the peak stops at 10 MHz although the sensitivity keeps rising
+    assert figures["peak_pct_v"] == pytest.approx(100 * (0.001 + 0.05), rel=1e-6)
+    assert figures["s100m_pct_v"] == pytest.approx(100 * (0.001 + 0.5), rel=1e-6)
+
+
+def test_psrr_peak_in_both_orders():
+    frequency = np.logspace(1, 8, 141)
+    low_bump = 1e-3 + 0.04 * np.exp(-np.log10(frequency / 1e5) ** 2 / 0.01)
+    high_bump = 1e-3 + 0.04 * np.exp(-np.log10(frequency / 5e6) ** 2 / 0.01)
+    for shape in (low_bump, high_bump):
+        figures = measure.supply_sensitivity(frequency, 20e-6 * shape * (1 - 1j) / abs(1 - 1j), 20e-6, 20e-6)
+        assert figures["peak_pct_v"] == pytest.approx(4.1, rel=1e-3)
+
+
+def test_psrr_dead_core_fails():
+    frequency = np.logspace(1, 8, 141)
+    with pytest.raises(MeasureError):
+        measure.supply_sensitivity(frequency, 1e-12 * np.ones(141), 1e-10, 20e-6)
+
+
+def test_psrr_short_sweep_fails():
+    frequency = np.logspace(1, 7, 121)
+    with pytest.raises(MeasureError):
+        measure.supply_sensitivity(frequency, 1e-9 * np.ones(121), 20e-6, 20e-6)
+
+
+def test_command_line_psrr(monkeypatch, tmp_path, capsys):
+    for name in os.listdir(PSRR_KNOWN):
+        with open(os.path.join(PSRR_KNOWN, name)) as source:
+            (tmp_path / name).write_text(source.read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "psrr"]) == 0
+    assert "s1m_pct_v = 0.6\n" in capsys.readouterr().out
+
+
+def test_command_line_psrr_missing_ac_fails(monkeypatch, tmp_path):
+    with open(os.path.join(PSRR_KNOWN, "psrr_op.txt")) as source:
+        (tmp_path / "psrr_op.txt").write_text(source.read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "psrr"]) == 1
+
+
+def test_command_line_isolation_garbled_fails(monkeypatch, tmp_path):
+    (tmp_path / "isolation.txt").write_text(" time i(vm1) i(vm2)\n 0 1e-5 x\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "isolation"]) == 1
