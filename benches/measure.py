@@ -152,11 +152,101 @@ def power_up_figures(table, window=5e-6):
     supply = -column(table, "i(vdd)")
     quiescent = window_mean(time, supply - sum(outputs), window)
 
-    figures = {"err_pct": error, "settle_us": settle * 1e6, "iq_ua": quiescent * 1e6}
+    figures = {"err_pct": error, "settle_us": settle * 1e6, "iq_ua": quiescent * 1e6,
+               "overshoot_pct": peak_over_final(time, outputs, finals, time[0])}
     for k, final in enumerate(finals):
         figures[f"out{k}_ua"] = final * 1e6
     figures["replica_ua"] = reference * 1e6
     return figures
+
+
+def peak_over_final(time, outputs, finals, start):
+    """Largest overshoot of any output over its final value after start, in %."""
+    after = time >= start
+    if np.count_nonzero(after) < 2:
+        raise MeasureError("too few samples after the start")
+    if np.any(np.asarray(finals) <= 0):
+        raise MeasureError("an output's final current is not positive")
+    peaks = [np.max(current[after]) / final - 1.0 for current, final in zip(outputs, finals)]
+    return max(0.0, 100.0 * max(peaks))
+
+
+# enable
+
+def enable_edges(time, enable):
+    """Times at which EN falls through half its high level, then rises through it again."""
+    half = 0.5 * np.max(enable)
+    if enable[0] < half:
+        raise MeasureError("EN does not start high")
+    low = np.nonzero(enable < half)[0]
+    if low.size == 0:
+        raise MeasureError("EN never falls")
+    fall = time[low[0]]
+    high = np.nonzero((enable >= half) & (time > fall))[0]
+    if high.size == 0:
+        raise MeasureError("EN never rises again")
+    return fall, time[high[0]]
+
+
+def window_between(time, signal, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("too few samples in a window")
+    return np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def off_time(time, outputs, on_values, fall, rise, fraction=0.01):
+    """Time from EN falling until every output stays under fraction of its on value.
+
+    An output that is still above it when EN rises again gives the whole off window.
+    """
+    window = (time >= fall) & (time < rise)
+    above = np.zeros(np.count_nonzero(window), dtype=bool)
+    for current, on_value in zip(outputs, on_values):
+        above |= np.abs(current[window]) > fraction * on_value
+    times = time[window]
+    if not np.any(above):
+        return 0.0
+    last = np.nonzero(above)[0][-1]
+    if last + 1 >= times.size:
+        return rise - fall
+    return times[last + 1] - fall
+
+
+def enable_figures(table, window=2e-6, guard=0.2e-6):
+    """Figures of the enable bench. The windows before each edge stop guard
+    short of it, so that no sample of the edge itself is averaged."""
+    time = column(table, "scale")
+    outputs = output_currents(table)
+    supply = -column(table, "i(vdd)")
+    fall, rise = enable_edges(time, column(table, "v(en)"))
+    if fall - time[0] < window + guard or rise - fall < window + guard or time[-1] - rise < window:
+        raise MeasureError("a phase of the run is shorter than the averaging window")
+
+    def before(signal, edge):
+        return window_between(time, signal, edge - guard - window, edge - guard)
+
+    on_values = np.array([before(current, fall) for current in outputs])
+    if np.any(on_values <= 0):
+        raise MeasureError("an output carries no current before EN falls")
+    off_outputs = [before(current, rise) for current in outputs]
+    finals = np.array([window_between(time, current, time[-1] - window, time[-1]) for current in outputs])
+
+    # an output that did not come back must never read as settled
+    if np.any(finals < 0.5 * on_values):
+        on = time[-1] - rise
+    else:
+        after = time >= rise
+        on = max(settle_time(time[after], current[after], final)
+                 for current, final in zip(outputs, finals)) - rise
+
+    return {
+        "idd_off_ua": 1e6 * before(supply, rise),
+        "iout_off_na": 1e9 * max(abs(value) for value in off_outputs),
+        "on_us": 1e6 * on,
+        "overshoot_pct": peak_over_final(time, outputs, finals, rise),
+        "off_us": 1e6 * off_time(time, outputs, on_values, fall, rise),
+    }
 
 
 # bias_start
@@ -334,6 +424,8 @@ def figures(bench, folder):
         return dc_figures(read_table(path("dc.txt")))
     if bench == "power_up":
         return power_up_figures(read_table(path("power_up.txt")))
+    if bench == "enable":
+        return enable_figures(read_table(path("enable.txt")))
     if bench == "bias_start":
         return bias_start_figures(read_table(path("bias_op.txt")), read_table(path("bias_tran.txt")))
     if bench == "compliance":

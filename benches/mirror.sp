@@ -2,11 +2,10 @@ akb_mirror alone: master fed V_ref/R, each output swept 0.2 to 0.95 V, the other
 
 Vdd vdd 0 {vdd}
 
-* enable lines as akb_enable drives them with EN high
+* enable as akb_enable drives it with EN high
 Vena ena 0 {vdd}
-Venb enb 0 0
 
-Xdut min out0 out1 out2 out3 vdd 0 ena enb akb_mirror
+Xdut min out0 out1 out2 out3 vdd 0 ena akb_mirror
 
 * feed: lvt NMOS into 15 kOhm of res_high_po
 * The gate is servoed so that the resistor sits at vref at every corner, because

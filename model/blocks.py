@@ -288,8 +288,7 @@ def log_slope(low_current, high_current, low_voltage, high_voltage, what):
 MIRROR_BODY = """
 Vdd vdd 0 {{vdd}}
 Vena ena 0 {{vdd}}
-Venb enb 0 0
-Xmirror min out0 out1 out2 out3 vdd 0 ena enb akb_mirror
+Xmirror min out0 out1 out2 out3 vdd 0 ena akb_mirror
 
 * feed as in the IP, servoed so that the resistor sits at vref
 Vset set 0 {{vref}}

@@ -158,6 +158,91 @@ def test_dead_output_never_reads_settled():
     assert figures["err_pct"] > 90
 
 
+def test_power_up_overshoot_known_answer_both_orders():
+    for k in (0, 3):
+        table = power_up_table([1e-6] * 4)
+        time = table["scale"]
+        table[f"i(vo{k})"] = table[f"i(vo{k})"] * (1 + 0.25 * np.exp(-((time - 12e-6) / 0.5e-6) ** 2))
+        figures = measure.power_up_figures(table)
+        assert figures["overshoot_pct"] == pytest.approx(25.0, abs=0.1)
+
+
+def test_power_up_rising_output_has_no_overshoot():
+    assert measure.power_up_figures(power_up_table([2e-6] * 4))["overshoot_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+# enable
+
+def enable_table(tau_on=(1e-6,) * 4, tau_off=(0.2e-6,) * 4, leak=(1e-9, 2e-9, 3e-9, 4e-9),
+                 bump=None, dead=None, idle=0.3e-6, on=20e-6, quiescent=60e-6):
+    time = np.linspace(0, 60e-6, 12001)
+    fall, rise = 5e-6, 25e-6
+    enable = np.where((time >= fall) & (time < rise), 0.0, 1.8)
+    table = {"scale": time, "v(en)": enable}
+    supply = np.zeros_like(time)
+    for k in range(4):
+        off = leak[k] + (on - leak[k]) * np.exp(-np.clip(time - fall, 0, None) / tau_off[k])
+        back = leak[k] + (on - leak[k]) * (1 - np.exp(-np.clip(time - rise, 0, None) / tau_on[k]))
+        current = np.where(time < fall, on, np.where(time < rise, off, back))
+        if bump == k:
+            current = current * (1 + 0.3 * np.exp(-((time - 40e-6) / 0.3e-6) ** 2))
+        if dead == k:
+            current = np.where(time < rise, current, 0.1 * current)
+        table[f"i(vo{k})"] = current
+        supply += current
+    supply += np.where((time >= fall) & (time < rise), idle - sum(leak), quiescent)
+    table["i(vdd)"] = -supply
+    return table
+
+
+def test_enable_known_answer():
+    figures = measure.enable_figures(enable_table(tau_on=(1e-6, 1e-6, 3e-6, 1e-6), tau_off=(0.2e-6, 0.5e-6, 0.2e-6, 0.2e-6)))
+    assert figures["idd_off_ua"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["iout_off_na"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["on_us"] == pytest.approx(3.0 * math.log(100), abs=0.02)
+    assert figures["off_us"] == pytest.approx(0.5 * math.log(100), abs=0.02)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_enable_worst_in_both_orders():
+    first = measure.enable_figures(enable_table(tau_on=(3e-6, 1e-6, 1e-6, 1e-6), leak=(9e-9, 1e-9, 1e-9, 1e-9)))
+    last = measure.enable_figures(enable_table(tau_on=(1e-6, 1e-6, 1e-6, 3e-6), leak=(1e-9, 1e-9, 1e-9, 9e-9)))
+    for figures in (first, last):
+        assert figures["on_us"] == pytest.approx(3.0 * math.log(100), abs=0.02)
+        assert figures["iout_off_na"] == pytest.approx(9.0, rel=1e-3)
+
+
+def test_enable_overshoot_both_orders():
+    for k in (0, 3):
+        figures = measure.enable_figures(enable_table(bump=k))
+        assert figures["overshoot_pct"] == pytest.approx(30.0, abs=0.2)
+
+
+def test_enable_dead_output_never_reads_on():
+    figures = measure.enable_figures(enable_table(dead=1))
+    assert figures["on_us"] == pytest.approx(35.0)
+
+
+def test_enable_output_left_on_gives_whole_off_window():
+    figures = measure.enable_figures(enable_table(leak=(1e-9, 1e-6, 1e-9, 1e-9)))
+    assert figures["off_us"] == pytest.approx(20.0, abs=0.01)
+    assert figures["iout_off_na"] == pytest.approx(1000.0, rel=1e-3)
+
+
+def test_enable_without_a_second_edge_fails():
+    table = enable_table()
+    table["v(en)"] = np.where(table["scale"] < 5e-6, 1.8, 0.0)
+    with pytest.raises(MeasureError):
+        measure.enable_figures(table)
+
+
+def test_enable_starting_low_fails():
+    table = enable_table()
+    table["v(en)"] = 1.8 - table["v(en)"]
+    with pytest.raises(MeasureError):
+        measure.enable_figures(table)
+
+
 # bias_start
 
 def test_bias_ratio_known_answer():
