@@ -21,13 +21,14 @@ SINK_W, SINK_L = 4.0, 4.0
 # with a local MIM capacitor to VDD; the cascodes' well filtered to VSS
 RES = "sky130_fd_pr__res_high_po"
 CAP = "sky130_fd_pr__cap_mim_m3_1"
-# The units' own gate capacitance (about 6 pF) is most of the gate filter's C, so
-# its MIM stays small. R for 10 MHz supply rejection; longer lets the 1 MHz figure
-# rise again, shorter slows nothing that a row needs but costs its margin.
+# Most of the gate filter's C is the 16 units' own gate capacitance, so its MIM
+# stays small. R keeps MIN's swing at 10 MHz off the output gates; at 80 um the
+# 10 MHz supply row failed, and from about 300 um up the 1 MHz figure rises again.
 GATE_RES_W, GATE_RES_L = 0.69, 250.0
 GATE_CAP_W, GATE_CAP_L = 10.0, 10.0
-# C against the off cascode's gate-drain kick when its output is reconnected;
-# R keeps that kick off VBC (40 um let the other lanes move 2%)
+# C holds the cascode gate against the off cascode's gate-drain kick when its
+# output is reconnected, and R keeps the kick off VBC (at 40 um the other lanes
+# moved 2%). Larger C lets the gate follow VDD at 100 MHz into the output.
 CASCODE_RES_W, CASCODE_RES_L = 0.69, 120.0
 CASCODE_CAP_W, CASCODE_CAP_L = 30.0, 30.0
 # Large C holds the shared well still when one cascode's channel swings; short R
