@@ -21,8 +21,20 @@ CHECKS = [
     ("pm_deg", "loop", lambda value: value >= 55.0, ">= 55"),
     ("dev_pct", "compliance", lambda value: value <= 1.0, "<= 1"),
     ("dev_pct", "mirror", lambda value: value <= 1.0, "<= 1"),
+    ("overshoot_pct", "power_up", lambda value: value <= 10.0, "<= 10"),
+    ("settle_us", "power_up", lambda value: value <= 20.0, "<= 20"),
+    ("idd_off_ua", "enable", lambda value: value <= 1.0, "<= 1"),
+    ("iout_off_na", "enable", lambda value: value <= 20.0, "<= 20"),
+    ("on_us", "enable", lambda value: value <= 20.0, "<= 20"),
+    ("overshoot_pct", "enable", lambda value: value <= 10.0, "<= 10"),
+    ("off_us", "enable", lambda value: value <= 5.0, "<= 5"),
+    ("peak_pct", "isolation", lambda value: value <= 2.0, "<= 2"),
+    ("late_pct", "isolation", lambda value: value <= 0.1, "<= 0.1"),
+    ("s1k_pct_v", "psrr", lambda value: value <= 0.2, "<= 0.2"),
+    ("s1m_pct_v", "psrr", lambda value: value <= 5.0, "<= 5"),
+    ("peak_pct_v", "psrr", lambda value: value <= 20.0, "<= 20"),
 ]
-BENCHES = ["dc", "loop", "compliance", "mirror", "headroom"]
+BENCHES = ["dc", "loop", "compliance", "mirror", "headroom", "power_up", "enable", "isolation", "psrr"]
 
 
 def corners():
