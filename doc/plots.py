@@ -68,11 +68,40 @@ def compliance(corner, out):
            f"Output compliance, {corner}, mirror extracted", out)
 
 
+def enable(corner, out):
+    table = run_table("enable", corner, "enable.txt")
+    time = table["scale"] * 1e6
+    figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
+    for k in range(4):
+        axis.plot(time, table[f"i(vo{k})"] * 1e6, label=f"OUT{k}")
+    axis.plot(time, table["v(en)"] / np.max(table["v(en)"]) * 10, color="gray", linestyle="--",
+              linewidth=0.8, label="EN (10 = high)")
+    finish(figure, axis, "time (us)", "output current (uA)",
+           f"EN falling at 5 us and rising at 25 us, {corner}, mirror extracted", out)
+
+
+def psrr(corner, out):
+    operating = run_table("psrr", corner, "psrr_op.txt")
+    table = run_table("psrr", corner, "psrr_ac.txt")
+    frequency = np.real(table["scale"])
+    sensitivity = 100 * np.abs(table["i(vo0)"]) / operating["i(vo0)"][-1]
+    figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
+    axis.loglog(frequency, sensitivity, label="OUT0")
+    for frequency_limit, limit in ((1e3, 0.2), (1e6, 5.0)):
+        axis.plot(frequency_limit, limit, "v", color="red")
+    axis.hlines(20.0, 10, 10e6, color="red", linestyle="--", linewidth=0.8, label="limits")
+    axis.grid(True, which="both", linewidth=0.3)
+    finish(figure, axis, "frequency (Hz)", "sensitivity (%/V)",
+           f"OUT0 current against 1 V on VDD, {corner}, mirror extracted", out)
+
+
 def main():
     folder = os.path.join(ROOT, "doc")
     power_up("tt", os.path.join(folder, "power_up_tt.png"))
     loop("fs_hot_lowv", os.path.join(folder, "loop_fs_hot_lowv.png"))
     compliance("ss_cold_rlow", os.path.join(folder, "compliance_ss_cold_rlow.png"))
+    enable("ss_cold", os.path.join(folder, "enable_ss_cold.png"))
+    psrr("ss_cold", os.path.join(folder, "psrr_ss_cold.png"))
 
 
 if __name__ == "__main__":
