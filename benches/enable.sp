@@ -28,8 +28,9 @@ Cl3 out3 0 1p
 .control
 set wr_vecnames
 set wr_singlescale
-save v(en) i(vdd) i(vo0) i(vo1) i(vo2) i(vo3)
+save v(en) i(vdd) i(vo0) i(vo1) i(vo2) i(vo3) v(xdut.xcore.xmirror.vbc)
 tran 10n 60u 0 50n
-wrdata enable.txt v(en) i(vo0) i(vo1) i(vo2) i(vo3) i(vdd)
+let vbc = v(xdut.xcore.xmirror.vbc)
+wrdata enable.txt v(en) i(vo0) i(vo1) i(vo2) i(vo3) i(vdd) vbc
 .endc
 .end

@@ -246,6 +246,7 @@ def enable_figures(table, window=2e-6, guard=0.2e-6):
         "on_us": 1e6 * on,
         "overshoot_pct": peak_over_final(time, outputs, finals, rise),
         "off_us": 1e6 * off_time(time, outputs, on_values, fall, rise),
+        "vbc_off_v": before(column(table, "vbc"), rise),
     }
 
 
@@ -458,7 +459,7 @@ def isolation_deviation(time, currents, edges, settle_window=5e-6, late=5e-6, gu
     return {"peak_pct": peak, "late_pct": worst_late}
 
 
-def isolation_figures(table, count=4):
+def isolation_figures(table, count=4, watched=(1, 2, 3)):
     time = column(table, "scale")
     drives = [column(table, "v(on0)"), column(table, "v(short0)")]
     threshold = 0.5 * max(float(np.max(drive)) for drive in drives)
@@ -467,7 +468,7 @@ def isolation_figures(table, count=4):
     edges = [edge for edge in edges if edge > time[0] + 20e-6]
     if len(edges) != count:
         raise MeasureError(f"{len(edges)} switch edges, the bench makes {count}")
-    currents = [column(table, f"i(vm{k})") for k in (1, 2, 3)]
+    currents = [column(table, f"i(vm{k})") for k in watched]
     return isolation_deviation(time, currents, edges)
 
 
@@ -521,6 +522,8 @@ def figures(bench, folder):
         return step_figures(read_table(path("step.txt")))
     if bench == "isolation":
         return isolation_figures(read_table(path("isolation.txt")))
+    if bench == "isolation_group":
+        return isolation_figures(read_table(path("isolation.txt")), watched=(3,))
     if bench == "psrr":
         return psrr_figures(read_table(path("psrr_op.txt")), read_table(path("psrr_ac.txt")))
     raise MeasureError(f"unknown bench {bench}")

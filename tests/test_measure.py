@@ -192,6 +192,7 @@ def enable_table(tau_on=(1e-6,) * 4, tau_off=(0.2e-6,) * 4, leak=(1e-9, 2e-9, 3e
         supply += current
     supply += np.where((time >= fall) & (time < rise), idle - sum(leak), quiescent)
     table["i(vdd)"] = -supply
+    table["vbc"] = np.where((time >= fall + 1e-6) & (time < rise), 0.02, 0.5)
     return table
 
 
@@ -202,6 +203,14 @@ def test_enable_known_answer():
     assert figures["on_us"] == pytest.approx(3.0 * math.log(100), abs=0.02)
     assert figures["off_us"] == pytest.approx(0.5 * math.log(100), abs=0.02)
     assert figures["overshoot_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["vbc_off_v"] == pytest.approx(0.02, rel=1e-6)
+
+
+def test_enable_without_cascode_bias_vector_fails():
+    table = enable_table()
+    del table["vbc"]
+    with pytest.raises(MeasureError):
+        measure.enable_figures(table)
 
 
 def test_enable_worst_in_both_orders():
@@ -604,6 +613,16 @@ def test_isolation_late_is_taken_before_the_next_edge():
     after = time >= 60e-6
     table["i(vm2)"][after] += 20e-6 * 0.002 * np.exp(-(time[after] - 65e-6) / 100e-6)
     assert measure.isolation_figures(table)["late_pct"] == pytest.approx(0.2, rel=0.01)
+
+
+def test_isolation_group_watches_its_one_lane():
+    table = isolation_table(disturbances=[(3, 60e-6, 0.04)])
+    for lane in (1, 2):
+        del table[f"i(vm{lane})"]
+    assert measure.isolation_figures(table, watched=(3,))["peak_pct"] == pytest.approx(4.0, rel=1e-3)
+    del table["i(vm3)"]
+    with pytest.raises(MeasureError):
+        measure.isolation_figures(table, watched=(3,))
 
 
 def test_isolation_missing_edge_fails():
