@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Type out ip/akb_mirror.spice: unit arrays of the cascoded PMOS mirror."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -53,8 +54,18 @@ def units(prefix, drain, count, gate="MIN"):
             for i in range(1, count + 1)]
 
 
+# The layout folds each resistor into an even number of equal straight
+# segments no longer than this, so that both ends land at the top of the
+# resistor bank. The schematic carries the same segments, because every
+# segment adds its own contact heads.
+RES_SEGMENT_L = 40.0
+
+
 def resistor(name, plus, minus, w, l):
-    return f"{name} {plus} {minus} VSS {RES} w={w:g} l={l:g}"
+    count = 2 * math.ceil(l / (2 * RES_SEGMENT_L))
+    nodes = [plus, *[f"{minus}_r{i}" for i in range(1, count)], minus]
+    return "\n".join(f"{name}_{i + 1} {nodes[i]} {nodes[i + 1]} VSS {RES} w={w:g} l={l / count:g}"
+                     for i in range(count))
 
 
 def capacitor(name, top, bottom, w, l):

@@ -1,4 +1,4 @@
-# akb_mirror: PMOS mirror array, cascode row and VBC bias, drawn with the kit's device generators
+# akb_mirror: PMOS mirror array, cascode row, VBC bias, power-down switches and lane RCs, drawn with the kit's device generators
 
 # cascodes (total width, length, fingers)
 set cascode_width 200
@@ -12,6 +12,23 @@ set diode_width 1.05
 set diode_length 2
 set sink_width 4
 set sink_length 4
+set switch_width 1
+set switch_length 0.5
+set bias_switch_width 4
+set bias_switch_length 0.5
+
+# lane isolation: res_high_po lengths at one width, MIM sides (w l)
+set resistor_width 0.69
+set gate_resistor_length 80
+set cascode_resistor_length 80
+set well_resistor_length 200
+set gate_capacitor {20 20}
+set cascode_capacitor {20 20}
+set well_capacitor {50 50}
+
+# Each resistor is drawn as an even number of equal segments no longer than
+# this, both ends at the top. ip/gen_mirror.py splits the schematic the same way.
+set resistor_segment 40
 
 # placement map, top row first: M master, 0 to 3 outputs, C copy, X dummy
 set placement {
@@ -26,12 +43,20 @@ set placement {
     {X X X X X X X X X X X X X X}
 }
 set drain_net {M DM 0 D0 1 D1 2 D2 3 D3 C NC X VDD}
-set track {D0 0 D1 1 NC 2 VDD 3 DM 4 D2 5 D3 6}
+set gate_net {M MIN 0 GU0 1 GU1 2 GU2 3 GU3 C MIN X VDD}
+
+# metal2 tracks over each unit row, bottom first: gates outside, drains inside
+set track {GU0 0 GU1 1 GU2 2 D0 3 D1 4 NC 5 VDD 6 DM 7 D2 8 D3 9 GU3 10 MIN 11}
+set track_pitch 0.52
+
+# metal2 lines of the routing channel under the cascodes, top first
+set channel {OUT0 OUT1 OUT2 OUT3 ENA ENB MIN VBC WELL}
+set line_pitch 0.8
 
 set pitch_x 12.4
 set pitch_y 6.9
-set track_pitch 0.66
 set ring_gap 1.0
+set well_gap 2.6
 set output_file build/layout/akb_mirror.gds
 
 # Two n-tap stripes keep every p-diffusion of the array within 15 um of a tap
@@ -45,7 +70,7 @@ proc um {value} {
 }
 
 proc rect {layer x0 y0 x1 y1} {
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
+    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
     paint $layer
 }
 
@@ -57,6 +82,21 @@ proc via1 {x y} {
 proc via2 {x y} {
     box values [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
     sky130::via2_draw
+}
+
+proc via3 {x y} {
+    box values [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
+    sky130::via3_draw
+}
+
+# metal1 up to metal3
+proc stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+proc vertical {layer x y0 y1 {half 0.2}} {
+    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
 }
 
 proc place {cell x y} {
@@ -104,11 +144,15 @@ proc device {cell kind parameters} {
     sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $parameters]
 }
 
+proc segments {length} {
+    global resistor_segment
+    return [expr {2 * int(ceil($length / (2.0 * $resistor_segment)))}]
+}
+
 # device features, from each centre
 set finger [expr {double($cascode_width) / $cascode_fingers}]
 set strip_x [expr {$unit_length / 2.0 + 0.145}]
 set contact_y [expr {$unit_width / 2.0 + 0.32}]
-set contact_half [expr {$unit_length / 2.0 - 0.02}]
 set unit_half_x [expr {$unit_length / 2.0 + 0.29}]
 set unit_half_y [expr {$unit_width / 2.0 + 0.485}]
 set cascode_pitch [expr {$cascode_length + 0.29}]
@@ -120,22 +164,27 @@ set sink_half_x [expr {$sink_pitch + 0.145}]
 set sink_half_y [expr {$sink_width / 2.0 + 0.44}]
 set sink_contact [expr {$sink_width / 2.0 + 0.275}]
 set sink_contact_half [expr {$sink_pitch / 2.0 + $sink_length / 2.0 - 0.02}]
+set switch_strip [expr {$switch_length / 2.0 + 0.145}]
+set bias_switch_strip [expr {$bias_switch_length / 2.0 + 0.145}]
+set resistor_pitch [expr {$resistor_width + 0.48}]
 
-# floor plan: cascode row centred on y = 0, the array above it in the same n-well
+# floor plan: cascode row centred on y = 0 in the WELL n-well, the array above
+# it in the VDD n-well, the bias devices to the right of the cascodes, then the
+# routing channel and the lanes of resistors and capacitors below
 set rows [llength $placement]
 set columns [llength [lindex $placement 0]]
 set ring_left [expr {-$unit_half_x - $ring_gap}]
 set ring_right [expr {($columns - 1) * $pitch_x + $unit_half_x + $ring_gap}]
 
-# Each cascode is folded into as few rows of fingers as lets the cascode row,
-# the diode and the sink pair fit under the array. An n-tap stripe runs
-# between folds, so that no p-diffusion is more than 15 um from a tap.
-set trailer [expr {2.0 + 2 * $diode_half_x + 4.0 + 2 * ($ring_gap + $sink_half_x)}]
+# Each cascode is folded into as few rows of fingers as lets the cascode row
+# and the bias column fit under the array. An n-tap stripe runs between folds,
+# so that no p-diffusion is more than 15 um from a tap.
+set bias_room 30.0
 set folds $cascode_fingers
 for {set count 1} {$count < $cascode_fingers} {incr count} {
     if {$cascode_fingers % $count} continue
     set span [expr {$cascode_fingers / $count * $cascode_pitch + 0.29}]
-    if {5 * $span + 8.0 + $trailer <= $ring_right - $ring_left - $ring_gap} {
+    if {5 * $span + 8.0 + $bias_room <= $ring_right - $ring_left - $ring_gap} {
         set folds $count
         break
     }
@@ -147,12 +196,12 @@ set fold_y {}
 for {set fold 0} {$fold < $folds} {incr fold} {
     lappend fold_y [expr {($fold - ($folds - 1) / 2.0) * $fold_pitch}]
 }
-set rail_y [expr {[lindex $fold_y end] + $finger / 2.0 + 0.32}]
+set rail_offset [expr {$finger / 2.0 + 0.32}]
 
-set ring_shared [expr {$cascode_half_y + $ring_gap}]
-set ring_bottom [expr {-$cascode_half_y - $ring_gap}]
-set array_y [expr {$ring_shared + $ring_gap + $unit_half_y}]
-set pin_y [expr {$ring_bottom - 1.5}]
+set well_top [expr {$cascode_half_y + $ring_gap}]
+set well_bottom [expr {-$well_top}]
+set ring_bottom [expr {$well_top + $well_gap}]
+set array_y [expr {$ring_bottom + $ring_gap + $unit_half_y}]
 
 proc unit_x {column} {
     global pitch_x
@@ -170,52 +219,92 @@ proc unit_y {row} {
 
 proc track_y {row net} {
     global track track_pitch
-    return [expr {[unit_y $row] + ([dict get $track $net] - 3) * $track_pitch}]
+    return [expr {[unit_y $row] + ([dict get $track $net] - 5.5) * $track_pitch}]
 }
 
 set ring_top [expr {[unit_y 0] + $unit_half_y + $ring_gap}]
 
-# cascode row: outputs in order, master cascode in the middle; then the diode and the sink pair
-set cascodes {{D0 OUT0} {D1 OUT1} {DM MIN} {D2 OUT2} {D3 OUT3}}
+# cascode row: outputs in order, master cascode in the middle
+set lanes {0 1 M 2 3}
 set cascode_x {}
-set trunk {}
 for {set index 0} {$index < 5} {incr index} {
-    lassign [lindex $cascodes $index] source drain
-    set x [expr {-$unit_half_x + $cascode_span / 2.0 + $index * ($cascode_span + 2.0)}]
-    lappend cascode_x $x
-    dict set trunk $source [expr {$x - 2.0}]
-    dict set trunk $drain [expr {$x + 2.0}]
+    lappend cascode_x [expr {-$unit_half_x + $cascode_span / 2.0 + $index * ($cascode_span + 2.0)}]
 }
-set diode_x [expr {$x + $cascode_span / 2.0 + 2.0 + $diode_half_x}]
-set diode_y [expr {$rail_y - $diode_width / 2.0 - 0.32}]
-set vbc_x [expr {$diode_x + $diode_half_x + 0.8}]
-set ring_middle [expr {$vbc_x + 1.2}]
-set sink_ring_left [expr {$ring_middle + 2.0}]
-set sink_x [expr {$sink_ring_left + $ring_gap + $sink_half_x}]
-set sink_y 0.0
-set sink_ring_bottom [expr {$sink_y - $sink_half_y - $ring_gap}]
-dict set trunk NC [expr {$sink_x - $sink_pitch / 2.0}]
+set well_right [expr {[lindex $cascode_x end] + $cascode_span / 2.0 + $ring_gap}]
+set lane_half [expr {($cascode_span + 2.0) / 2.0}]
 
-# The MIN trunk lands on the top gate rail of every matched row, so it must
-# not sit over a dummy or in the gap beside one.
-set min_x [dict get $trunk MIN]
-foreach letters [lrange $placement 1 end-1] {
-    foreach column [list [expr {int(floor($min_x / $pitch_x))}] [expr {int(ceil($min_x / $pitch_x))}]] {
-        if {[lindex $letters $column] in {X {}}} {error "MIN trunk at x = $min_x um misses the gate rails"}
+# bias column: PMOS ring on VDD under the array ring, NMOS ring on VSS below it
+set bias_left [expr {$well_right + $well_gap}]
+set pmos_half [expr {$bias_switch_width / 2.0 + 0.485 + $ring_gap}]
+set pmos_y [expr {$ring_bottom - $pmos_half}]
+set pmos_bottom [expr {$ring_bottom - 2 * $pmos_half}]
+set nmos_top [expr {$pmos_bottom - 2.0}]
+set sink_x [expr {$bias_left + $ring_gap + $sink_half_x}]
+set sink_y [expr {$nmos_top - $sink_half_y - $ring_gap}]
+set nmos_bottom [expr {$sink_y - $sink_half_y - $ring_gap}]
+set vbc_x [expr {$sink_x + $sink_pitch}]
+set diode_x [expr {$vbc_x + $diode_strip}]
+set bias_switch_x [expr {$sink_x + $sink_half_x + 4.5}]
+set vbc_switch_x $bias_switch_x
+set nmos_right [expr {$vbc_switch_x + $switch_strip + 0.145 + $ring_gap}]
+set min_switch_x [expr {$bias_switch_x + 4.0}]
+
+# drops from the bias column into the channel
+set min_drop [expr {$min_switch_x - 1.6}]
+set ena_drop [expr {$min_switch_x + 1.3}]
+set well_cap_drop [expr {$sink_x + 6.5}]
+
+# channel and lanes
+set channel_top [expr {min($well_bottom, $nmos_bottom) - 1.5}]
+proc line_y {net} {
+    global channel channel_top line_pitch
+    return [expr {$channel_top - [lsearch $channel $net] * $line_pitch}]
+}
+set lane_top [expr {$channel_top - ([llength $channel] - 1) * $line_pitch - 1.5}]
+set head_y [expr {$lane_top - 1.28}]
+set via3_y [expr {$head_y - 1.8}]
+set cap_top [expr {$via3_y - 1.6}]
+
+# metal3 from y0 onto the net's channel line
+proc drop {net x y0} {
+    set y [line_y $net]
+    vertical m3 $x $y0 $y
+    via2 $x $y
+}
+
+# trunks from the array: net, x, lowest landing
+set trunk {}
+foreach index {0 1 2 3 4} lane $lanes {
+    set x [lindex $cascode_x $index]
+    if {$lane eq "M"} {
+        dict set trunk DM [expr {$x - 2.0}]
+        dict set trunk MIN [expr {$x + 2.0}]
+    } else {
+        dict set trunk D$lane [expr {$x - 2.0}]
+        dict set trunk GU$lane [expr {$x + 6.0}]
     }
 }
+dict set trunk NC [expr {$sink_x - $sink_pitch / 2.0}]
 
-# Drain straps run on to any trunk beyond the array.
 set strap_right [expr {($columns - 1) * $pitch_x + $unit_half_x}]
-foreach net {D0 D1 DM D2 D3 NC} {
-    set strap_right [expr {max($strap_right, [dict get $trunk $net] + 0.5)}]
-}
+set strap_left [expr {-$unit_half_x}]
 
 # device cells
 device akb_mirror_unit pfet_01v8_lvt [dict create w $unit_width l $unit_length nf 1 guard 0]
 device akb_mirror_cascode pfet_01v8_lvt [dict create w $finger l $cascode_length nf $fold_fingers guard 0]
 device akb_mirror_diode pfet_01v8_lvt [dict create w $diode_width l $diode_length nf 1 guard 0]
 device akb_mirror_sink nfet_01v8_lvt [dict create w $sink_width l $sink_length nf 2 guard 0]
+device akb_mirror_bias_switch pfet_01v8 [dict create w $bias_switch_width l $bias_switch_length nf 1 guard 0]
+device akb_mirror_min_switch pfet_01v8 [dict create w $switch_width l $switch_length nf 1 guard 0]
+device akb_mirror_vbc_switch nfet_01v8 [dict create w $switch_width l $switch_length nf 1 guard 0]
+foreach {name length} [list gate $gate_resistor_length cascode $cascode_resistor_length well $well_resistor_length] {
+    set count [segments $length]
+    device akb_mirror_${name}_resistor res_high_po_0p69 [dict create w $resistor_width \
+        l [expr {double($length) / $count}] nx $count guard 0]
+}
+foreach {name size} [list gate $gate_capacitor cascode $cascode_capacitor well $well_capacitor] {
+    device akb_mirror_${name}_capacitor cap_mim_m3_1 [dict create w [lindex $size 0] l [lindex $size 1]]
+}
 
 load akb_mirror
 
@@ -224,14 +313,25 @@ set row_nets {}
 for {set row 0} {$row < $rows} {incr row} {
     set y [unit_y $row]
     set letters [lindex $placement $row]
-    set nets {}
+    set nets {VDD}
     for {set column 0} {$column < $columns} {incr column} {
         set x [unit_x $column]
-        set net [dict get $drain_net [lindex $letters $column]]
+        set letter [lindex $letters $column]
+        set drain [dict get $drain_net $letter]
+        set gate [dict get $gate_net $letter]
         place akb_mirror_unit $x $y
-        via1 [expr {$x - $strip_x}] [track_y $row $net]
+        via1 [expr {$x - $strip_x}] [track_y $row $drain]
         via1 [expr {$x + $strip_x}] [track_y $row VDD]
-        if {$net ni $nets} {lappend nets $net}
+
+        # gate: metal1 from the nearer contact row over the channel to its track
+        set y_track [track_y $row $gate]
+        set y_rail [expr {$y_track > $y ? $y + $contact_y : $y - $contact_y}]
+        vertical m1 $x $y_track $y_rail 0.18
+        via1 $x $y_track
+
+        foreach net [list $drain $gate] {
+            if {$net ni $nets} {lappend nets $net}
+        }
     }
     dict set row_nets $row $nets
 
@@ -243,34 +343,12 @@ for {set row 0} {$row < $rows} {incr row} {
             via1 $ring_left $y_strap
             via1 $ring_right $y_strap
         } else {
-            rect m2 [expr {-$unit_half_x}] [expr {$y_strap - 0.18}] $strap_right [expr {$y_strap + 0.18}]
+            rect m2 $strap_left [expr {$y_strap - 0.18}] $strap_right [expr {$y_strap + 0.18}]
         }
-    }
-
-    # gate rails, one for each run of matched units or of dummies; dummy runs end on the ring
-    set start 0
-    for {set column 1} {$column <= $columns} {incr column} {
-        set dummy [expr {[lindex $letters $start] eq "X"}]
-        if {$column < $columns && ([lindex $letters $column] eq "X") == $dummy} continue
-        set x0 [expr {[unit_x $start] - $contact_half}]
-        set x1 [expr {[unit_x [expr {$column - 1}]] + $contact_half}]
-        foreach side {1 -1} {
-            set y_rail [expr {$y + $side * $contact_y}]
-            gate_rail $x0 $x1 $y_rail
-            if {$dummy && $start == 0} {
-                rect m1 $ring_left [expr {$y_rail - 0.115}] $x0 [expr {$y_rail + 0.115}]
-            }
-            if {$dummy && $column == $columns} {
-                rect m1 $x1 [expr {$y_rail - 0.115}] $ring_right [expr {$y_rail + 0.115}]
-            }
-        }
-        set start $column
     }
 }
 
 # cascodes: in each fold, sources on the upper strap and drains on the lower one
-set rail_left [expr {[lindex $cascode_x 0] - $cascode_span / 2.0 + 0.29}]
-set rail_right [expr {[lindex $cascode_x end] + $cascode_span / 2.0 - 0.29}]
 foreach y $fold_y {
     foreach x $cascode_x {
         place akb_mirror_cascode $x $y
@@ -281,91 +359,219 @@ foreach y $fold_y {
             rect m2 [expr {$x - $cascode_span / 2.0 + 0.11}] [expr {$y_strap - 0.18}] \
                 [expr {$x + $cascode_span / 2.0 - 0.11}] [expr {$y_strap + 0.18}]
         }
+        gate_rail [expr {$x - $cascode_span / 2.0 + 0.29}] [expr {$x + $cascode_span / 2.0 - 0.29}] [expr {$y + $rail_offset}]
     }
-    gate_rail $rail_left $rail_right [expr {$y + $finger / 2.0 + 0.32}]
 }
 
-# between folds, li-only tap stripes, and VBC in metal1 across them between the cascodes
+# between folds, li-only tap stripes on WELL
 foreach lower [lrange $fold_y 0 end-1] upper [lrange $fold_y 1 end] {
     set y [expr {($lower + $upper) / 2.0}]
-    tap_line $ring_left $y $ring_middle $y nsd nsc 0
-}
-if {$folds > 1} {
-    foreach left [lrange $cascode_x 0 end-1] {
-        set x [expr {$left + $cascode_span / 2.0 + 1.0}]
-        rect m1 [expr {$x - 0.15}] [expr {[lindex $fold_y 0] + $finger / 2.0 + 0.2}] [expr {$x + 0.15}] [expr {$rail_y + 0.115}]
-    }
+    tap_line $ring_left $y $well_right $y nsd nsc 0
 }
 
-# VBC diode, its gate and drain on the cascode gate rail, its source on the ring
-place akb_mirror_diode $diode_x $diode_y
-gate_rail $rail_right $vbc_x $rail_y
-rect m1 [expr {$diode_x - $diode_strip - 0.115}] $diode_y [expr {$diode_x - $diode_strip + 0.115}] $rail_y
-rect m1 [expr {$diode_x + $diode_strip - 0.115}] [expr {$diode_y - 0.115}] $ring_middle [expr {$diode_y + 0.115}]
-via1 $vbc_x $rail_y
-
-# NMOS sink pair: left drain NC (diode), middle source VSS, right drain VBC
-place akb_mirror_sink $sink_x $sink_y
-tap_ring $sink_ring_left $sink_ring_bottom [expr {$sink_x + $sink_half_x + $ring_gap}] \
-    [expr {$sink_y + $sink_half_y + $ring_gap}] psd psc
-gate_rail [expr {$sink_x - $sink_contact_half}] [expr {$sink_x + $sink_contact_half}] [expr {$sink_y + $sink_contact}]
-rect m1 [expr {$sink_x - $sink_pitch - 0.115}] [expr {$sink_y + $sink_width / 2.0 - 0.1}] \
-    [expr {$sink_x - $sink_contact_half + 0.1}] [expr {$sink_y + $sink_contact + 0.115}]
-via1 [expr {$sink_x + $sink_pitch}] [expr {$sink_y + 1.0}]
-rect m2 [expr {$vbc_x - 0.15}] [expr {$sink_y + 0.85}] [expr {$vbc_x + 0.15}] $rail_y
-rect m2 [expr {$vbc_x - 0.15}] [expr {$sink_y + 0.85}] [expr {$sink_x + $sink_pitch}] [expr {$sink_y + 1.15}]
-via1 $sink_x [expr {$sink_y - 1.0}]
-via1 $sink_x $sink_ring_bottom
-rect m2 [expr {$sink_x - 0.15}] $sink_ring_bottom [expr {$sink_x + 0.15}] [expr {$sink_y - 1.0}]
-
-# n-taps on VDD and the n-well
-tap_ring $ring_left $ring_shared $ring_right $ring_top nsd nsc
-tap_ring $ring_left $ring_bottom $ring_middle $ring_shared nsd nsc
+# n-tap rings: VDD round the array and the bias PMOS, WELL round the cascodes
+tap_ring $ring_left $ring_bottom $ring_right $ring_top nsd nsc
+tap_ring $bias_left $pmos_bottom $ring_right $ring_bottom nsd nsc
+tap_ring $ring_left $well_bottom $well_right $well_top nsd nsc
 foreach tap $tap_rows {
     set y [expr {([unit_y $tap] + [unit_y [expr {$tap - 1}]]) / 2.0}]
     tap_line $ring_left $y $ring_right $y nsd nsc
 }
-rect nwell [expr {$ring_left - 0.4}] [expr {$ring_shared - 0.4}] [expr {$ring_right + 0.4}] [expr {$ring_top + 0.4}]
-rect nwell [expr {$ring_left - 0.4}] [expr {$ring_bottom - 0.4}] [expr {$ring_middle + 0.4}] [expr {$ring_shared + 0.4}]
+rect nwell [expr {$ring_left - 0.4}] [expr {$ring_bottom - 0.4}] [expr {$ring_right + 0.4}] [expr {$ring_top + 0.4}]
+rect nwell [expr {$bias_left - 0.4}] [expr {$pmos_bottom - 0.4}] [expr {$ring_right + 0.4}] [expr {$ring_bottom + 0.4}]
+rect nwell [expr {$ring_left - 0.4}] [expr {$well_bottom - 0.4}] [expr {$well_right + 0.4}] [expr {$well_top + 0.4}]
 
-# metal3 trunks from the row straps down to the cascodes and the sink pair
-set trunk_top [expr {[unit_y 1] + 2.5}]
-foreach net {D0 D1 DM D2 D3 NC} {
-    set x [dict get $trunk $net]
-    if {$net eq "NC"} {
-        set landings [list [expr {$sink_y + $sink_contact}]]
-        via1 $x [lindex $landings 0]
+# VBC diode: gate and drain joined on the left strip, source to the bias switch
+place akb_mirror_diode $diode_x $pmos_y
+set y_gate [expr {$pmos_y + $diode_width / 2.0 + 0.32}]
+gate_rail [expr {$diode_x - $diode_strip - 0.115}] [expr {$diode_x + $diode_length / 2.0}] $y_gate
+rect m1 [expr {$diode_x - $diode_strip - 0.115}] $pmos_y [expr {$diode_x - $diode_strip + 0.115}] $y_gate
+rect m1 [expr {$diode_x + $diode_strip - 0.115}] [expr {$pmos_y - 0.15}] \
+    [expr {$bias_switch_x - $bias_switch_strip + 0.115}] [expr {$pmos_y + 0.15}]
+stack $vbc_x [expr {$pmos_y - 0.1}]
+
+# power-down switches in the bias PMOS ring: sources down to the ring in metal2
+place akb_mirror_bias_switch $bias_switch_x $pmos_y
+place akb_mirror_min_switch $min_switch_x $pmos_y
+foreach x [list [expr {$bias_switch_x + $bias_switch_strip}] [expr {$min_switch_x + $switch_strip}]] {
+    via1 $x $pmos_y
+    via1 $x $pmos_bottom
+    vertical m2 $x $pmos_bottom $pmos_y 0.13
+}
+stack $bias_switch_x [expr {$pmos_y + $bias_switch_width / 2.0 + 0.32}]
+set y_gate [expr {$pmos_y + $switch_width / 2.0 + 0.32}]
+via1 $min_switch_x $y_gate
+rect m2 [expr {$min_switch_x - 0.13}] [expr {$y_gate - 0.18}] [expr {$ena_drop + 0.14}] [expr {$y_gate + 0.18}]
+via2 $ena_drop $y_gate
+via1 [expr {$min_switch_x - $switch_strip}] $pmos_y
+rect m2 [expr {$min_drop - 0.14}] [expr {$pmos_y - 0.18}] [expr {$min_switch_x - $switch_strip + 0.13}] [expr {$pmos_y + 0.18}]
+via2 $min_drop $pmos_y
+
+# NMOS sink pair: left drain NC (diode), middle source VSS, right drain VBC
+place akb_mirror_sink $sink_x $sink_y
+gate_rail [expr {$sink_x - $sink_contact_half}] [expr {$sink_x + $sink_contact_half}] [expr {$sink_y + $sink_contact}]
+rect m1 [expr {$sink_x - $sink_pitch - 0.115}] [expr {$sink_y + $sink_width / 2.0 - 0.1}] \
+    [expr {$sink_x - $sink_contact_half + 0.1}] [expr {$sink_y + $sink_contact + 0.115}]
+stack $vbc_x [expr {$sink_y + 1.0}]
+via1 $sink_x [expr {$sink_y - 1.0}]
+via1 $sink_x $nmos_bottom
+vertical m2 $sink_x $nmos_bottom [expr {$sink_y - 1.0}] 0.15
+
+# VBC pull-down beside the sink pair: drain to the sink's VBC strip, source to the ring
+place akb_mirror_vbc_switch $vbc_switch_x $sink_y
+rect m1 [expr {$vbc_x - 0.115}] [expr {$sink_y - 0.45}] [expr {$vbc_switch_x - $switch_strip + 0.115}] [expr {$sink_y - 0.15}]
+rect m1 [expr {$vbc_switch_x + $switch_strip - 0.115}] [expr {$sink_y - 0.45}] $nmos_right [expr {$sink_y - 0.15}]
+stack $vbc_switch_x [expr {$sink_y + $switch_width / 2.0 + 0.275}]
+tap_ring $bias_left $nmos_bottom $nmos_right $nmos_top psd psc
+
+# metal3 trunks from the array straps down to the cascodes, the sink pair and the channel
+set array_top [expr {[unit_y 1] + 3.1}]
+dict for {net x} $trunk {
+    if {[string match D* $net]} {
+        set bottom [expr {[lindex $fold_y 0] + $finger / 4.0}]
+        foreach y $fold_y {via2 $x [expr {$y + $finger / 4.0}]}
+    } elseif {$net eq "NC"} {
+        set bottom [expr {$sink_y + $sink_contact}]
+        stack $x $bottom
+    } elseif {$net eq "MIN"} {
+        set bottom [line_y MIN]
+        via2 $x $bottom
+        foreach y $fold_y {via2 $x [expr {$y - $finger / 4.0}]}
     } else {
-        set landings [lmap y $fold_y {expr {$y + $finger / 4.0}}]
+        set bottom [expr {$via3_y - 0.2}]
     }
-    rect m3 [expr {$x - 0.2}] [lindex $landings 0] [expr {$x + 0.2}] $trunk_top
-    foreach y $landings {via2 $x $y}
+    vertical m3 $x $bottom $array_top
     dict for {row nets} $row_nets {
         if {$net in $nets} {via2 $x [track_y $row $net]}
     }
 }
 
-# MIN trunk from the top gate rails to the master cascode's drains and the pin
-set x [dict get $trunk MIN]
-rect m3 [expr {$x - 0.2}] $pin_y [expr {$x + 0.2}] [expr {[unit_y 1] + $contact_y + 0.2}]
-foreach y $fold_y {via2 $x [expr {$y - $finger / 4.0}]}
-for {set row 1} {$row < $rows - 1} {incr row} {
-    set y_rail [expr {[unit_y $row] + $contact_y}]
-    via1 $x $y_rail
-    via2 $x $y_rail
+# outputs from the cascode drains, cascode gates from their rails
+foreach index {0 1 2 3 4} lane $lanes {
+    set x [lindex $cascode_x $index]
+    set top [expr {[lindex $fold_y end] + $rail_offset}]
+    foreach y $fold_y {stack [expr {$x - 6.0}] [expr {$y + $rail_offset}]}
+    if {$lane eq "M"} {
+        drop VBC [expr {$x - 6.0}] $top
+    } else {
+        vertical m3 [expr {$x - 6.0}] [expr {$via3_y - 0.2}] $top
+        set y [expr {[lindex $fold_y end] - $finger / 4.0}]
+        foreach y_fold $fold_y {via2 [expr {$x + 2.0}] [expr {$y_fold - $finger / 4.0}]}
+        drop OUT$lane [expr {$x + 2.0}] $y
+    }
 }
 
-# outputs down to pins under the cascode row
-foreach net {OUT0 OUT1 OUT2 OUT3} {
-    set x [dict get $trunk $net]
-    rect m3 [expr {$x - 0.2}] $pin_y [expr {$x + 0.2}] [expr {[lindex $fold_y end] - $finger / 4.0}]
-    foreach y $fold_y {via2 $x [expr {$y - $finger / 4.0}]}
+# bias column into the channel
+drop VBC $vbc_x [expr {$pmos_y - 0.1}]
+drop ENB $bias_switch_x [expr {$pmos_y + $bias_switch_width / 2.0 + 0.32}]
+drop ENA $ena_drop [expr {$pmos_y + $switch_width / 2.0 + 0.32}]
+drop MIN $min_drop $pmos_y
+set x [expr {$well_right - 1.5}]
+stack $x $well_bottom
+drop WELL $x $well_bottom
+
+# lanes: each output's two resistors under its cascode with the two
+# capacitors over them; the master's lane holds the well resistor
+
+# A resistor of equal segments at pitch, joined at alternate ends. Strip 0 is
+# the first terminal, the last strip the second; both heads are at the top.
+proc resistor {cell length x0 step} {
+    global lane_top head_y resistor_pitch
+    set count [segments $length]
+    set segment [expr {double($length) / $count}]
+    set y [expr {$lane_top - $segment / 2.0 - 2.28}]
+    set centre [expr {$x0 + $step * ($count - 1) / 2.0 * $resistor_pitch}]
+    place $cell $centre $y
+    set strips {}
+    for {set strip 0} {$strip < $count} {incr strip} {
+        lappend strips [expr {$x0 + $step * $strip * $resistor_pitch}]
+    }
+    for {set strip 0} {$strip < $count - 1} {incr strip} {
+        set end [expr {$strip % 2 ? 1 : -1}]
+        set y_head [expr {$y + $end * ($segment / 2.0 + 1.0)}]
+        rect m1 [expr {[lindex $strips $strip] - 0.295}] [expr {$y_head - 0.5}] \
+            [expr {[lindex $strips [expr {$strip + 1}]] + 0.295}] [expr {$y_head + 0.5}]
+    }
+    return [list [lindex $strips 0] [lindex $strips end]]
+}
+
+proc capacitor_half {size} {
+    return [list [expr {[lindex $size 0] / 2.0 + 0.93}] [expr {[lindex $size 1] / 2.0 + 0.2}]]
+}
+
+lassign [capacitor_half $gate_capacitor] half_x half_y
+set y_mesh [expr {$cap_top - $half_y}]
+foreach index {0 1 2 3 4} lane $lanes {
+    set x [lindex $cascode_x $index]
+    if {$lane eq "M"} {
+        lassign [resistor akb_mirror_well_resistor $well_resistor_length \
+            [expr {$x - ([segments $well_resistor_length] - 1) / 2.0 * $resistor_pitch}] 1] vdd well
+        stack $vdd $head_y
+        stack $well $head_y
+        drop WELL $well $head_y
+        vertical m3 $vdd $y_mesh $head_y
+        continue
+    }
+
+    # MIN to GU on the right, VBC to GC on the left; GU and GC are the trunks
+    lassign [resistor akb_mirror_gate_resistor $gate_resistor_length \
+        [expr {$x + 6.0 + ([segments $gate_resistor_length] - 1) * $resistor_pitch}] -1] min gu
+    lassign [resistor akb_mirror_cascode_resistor $cascode_resistor_length \
+        [expr {$x - 6.0 - ([segments $cascode_resistor_length] - 1) * $resistor_pitch}] 1] vbc gc
+    foreach terminal [list $min $gu $vbc $gc] {stack $terminal $head_y}
+    drop MIN $min $head_y
+    drop VBC $vbc $head_y
+    via3 $gu $via3_y
+    via3 $gc $via3_y
+
+    # GU capacitor up to its trunk in metal4
+    lassign [capacitor_half $gate_capacitor] half_x half_y
+    set y_gu [expr {$cap_top - $half_y}]
+    place akb_mirror_gate_capacitor $x $y_gu
+    vertical m4 $gu $y_gu [expr {$via3_y + 0.165}] 0.3
+
+    # GC capacitor below it, round the left side of the GU capacitor in metal4
+    set gap_x [expr {$x - $lane_half}]
+    set y_bridge [expr {$y_gu - $half_y}]
+    lassign [capacitor_half $cascode_capacitor] half_x half_y
+    set y_gc [expr {$y_bridge - 2.0 - $half_y}]
+    place akb_mirror_cascode_capacitor $x $y_gc
+    rect m4 $gap_x [expr {$y_gc - 0.5}] $x [expr {$y_gc + 0.5}]
+    vertical m4 $gap_x $y_gc [expr {$via3_y + 0.3}] 0.3
+    rect m4 [expr {$gap_x - 0.3}] [expr {$via3_y - 0.3}] [expr {$gc + 0.165}] [expr {$via3_y + 0.3}]
+
+    # bottom plates on VDD
+    rect m3 [expr {$x - 1.0}] [expr {$y_gc + $half_y}] [expr {$x + 1.0}] $y_bridge
+}
+
+# VDD mesh across the bottom plates, fed from the bias PMOS ring
+stack $bias_left [expr {$pmos_bottom + 1.0}]
+vertical m3 $bias_left $y_mesh [expr {$pmos_bottom + 1.0}]
+rect m3 [lindex $cascode_x 0] [expr {$y_mesh - 1.0}] [expr {$bias_left + 0.2}] [expr {$y_mesh + 1.0}]
+
+# well capacitor under the bias column: WELL up to the channel, VSS up to the NMOS ring
+lassign [capacitor_half $well_capacitor] half_x half_y
+set x_well_cap [expr {$bias_left + 1.5 + $half_x}]
+set y_well_cap [expr {$cap_top - $half_y}]
+place akb_mirror_well_capacitor $x_well_cap $y_well_cap
+vertical m4 $well_cap_drop $y_well_cap [expr {$via3_y + 0.165}] 0.3
+via3 $well_cap_drop $via3_y
+drop WELL $well_cap_drop $via3_y
+via2 $sink_x $nmos_bottom
+vertical m3 $sink_x [expr {$y_well_cap + $half_y - 0.5}] $nmos_bottom
+
+# channel lines, with the ports on their left ends
+set channel_left [expr {$ring_left - 2.0}]
+set channel_right [expr {$x_well_cap + $half_x}]
+foreach net $channel {
+    set y [line_y $net]
+    rect m2 $channel_left [expr {$y - 0.2}] $channel_right [expr {$y + 0.2}]
 }
 
 # ports
 set index 1
 foreach net {MIN OUT0 OUT1 OUT2 OUT3} {
-    label_port $net metal3 [dict get $trunk $net] [expr {$pin_y + 0.2}] $index
+    label_port $net metal2 [expr {$channel_left + 0.3}] [line_y $net] $index
     incr index
 }
 set x [expr {($ring_left + $ring_right) / 2.0}]
@@ -373,8 +579,13 @@ rect m1 [expr {$x - 0.5}] $ring_top [expr {$x + 0.5}] [expr {$ring_top + 0.6}]
 label_port VDD metal1 $x [expr {$ring_top + 0.4}] $index
 incr index
 set x [expr {$sink_x + $sink_pitch / 2.0}]
-rect m1 [expr {$x - 0.5}] [expr {$sink_ring_bottom - 0.6}] [expr {$x + 0.5}] $sink_ring_bottom
-label_port VSS metal1 $x [expr {$sink_ring_bottom - 0.4}] $index
+rect m1 [expr {$x - 0.5}] [expr {$nmos_bottom - 0.6}] [expr {$x + 0.5}] $nmos_bottom
+label_port VSS metal1 $x [expr {$nmos_bottom - 0.4}] $index
+incr index
+foreach net {ENA ENB} {
+    label_port $net metal2 [expr {$channel_left + 0.3}] [line_y $net] $index
+    incr index
+}
 
 file mkdir [file dirname $output_file]
 gds write $output_file
