@@ -1,4 +1,4 @@
-# akb_mirror: PMOS mirror array, cascode row, VBC bias, power-down switches and lane RCs, drawn with the kit's device generators
+# akb_mirror: PMOS mirror array, cascode row, VBC bias and hold, power-down switch and lane RCs, drawn with the kit's device generators
 
 # cascodes (total width, length, fingers)
 set cascode_width 200
@@ -16,6 +16,8 @@ set switch_width 1
 set switch_length 0.5
 set bias_switch_width 4
 set bias_switch_length 0.5
+set hold_pull_width 0.42
+set hold_pull_length 20
 
 # lane isolation: res_high_po lengths at one width, MIM sides (w l)
 set resistor_width 0.69
@@ -50,7 +52,7 @@ set track {GU0 0 GU1 1 GU2 2 D0 3 D1 4 NC 5 VDD 6 DM 7 D2 8 D3 9 GU3 10 MIN 11}
 set track_pitch 0.52
 
 # metal2 lines of the routing channel under the cascodes, top first
-set channel {OUT0 OUT1 OUT2 OUT3 ENA ENB MIN VBC WELL}
+set channel {OUT0 OUT1 OUT2 OUT3 ENA MIN VBC WELL}
 set line_pitch 0.8
 
 set pitch_x 12.4
@@ -239,7 +241,8 @@ set pmos_half [expr {$bias_switch_width / 2.0 + 0.485 + $ring_gap}]
 set pmos_y [expr {$ring_bottom - $pmos_half}]
 set pmos_bottom [expr {$ring_bottom - 2 * $pmos_half}]
 set nmos_top [expr {$pmos_bottom - 2.0}]
-set sink_x [expr {$bias_left + $ring_gap + $sink_half_x}]
+set hold_x [expr {$bias_left + $ring_gap + $sink_length / 2.0 + 0.29}]
+set sink_x [expr {$hold_x + $sink_length / 2.0 + 0.29 + 1.0 + $sink_half_x}]
 set sink_y [expr {$nmos_top - $sink_half_y - $ring_gap}]
 set nmos_bottom [expr {$sink_y - $sink_half_y - $ring_gap}]
 set vbc_x [expr {$sink_x + $sink_pitch}]
@@ -248,6 +251,9 @@ set bias_switch_x [expr {$sink_x + $sink_half_x + 4.5}]
 set vbc_switch_x $bias_switch_x
 set nmos_right [expr {$vbc_switch_x + $switch_strip + 0.145 + $ring_gap}]
 set min_switch_x [expr {$bias_switch_x + 4.0}]
+set pull_x [expr {$min_switch_x + 2.75 + $hold_pull_length / 2.0 + 0.145}]
+set pull_strip [expr {$hold_pull_length / 2.0 + 0.145}]
+set hold_y [expr {$pmos_y + $bias_switch_width / 2.0 + 0.32}]
 
 # drops from the bias column into the channel
 set min_drop [expr {$min_switch_x - 1.6}]
@@ -266,10 +272,13 @@ set via3_y [expr {$head_y - 1.8}]
 set cap_top [expr {$via3_y - 1.6}]
 
 # metal3 from y0 onto the net's channel line
+set line_end {}
 proc drop {net x y0} {
+    global line_end
     set y [line_y $net]
     vertical m3 $x $y0 $y
     via2 $x $y
+    if {![dict exists $line_end $net] || [dict get $line_end $net] < $x} {dict set line_end $net $x}
 }
 
 # trunks from the array: net, x, lowest landing
@@ -297,6 +306,8 @@ device akb_mirror_sink nfet_01v8_lvt [dict create w $sink_width l $sink_length n
 device akb_mirror_bias_switch pfet_01v8 [dict create w $bias_switch_width l $bias_switch_length nf 1 guard 0]
 device akb_mirror_min_switch pfet_01v8 [dict create w $switch_width l $switch_length nf 1 guard 0]
 device akb_mirror_vbc_switch nfet_01v8 [dict create w $switch_width l $switch_length nf 1 guard 0]
+device akb_mirror_hold_pull pfet_01v8 [dict create w $hold_pull_width l $hold_pull_length nf 1 guard 0]
+device akb_mirror_hold_sense nfet_01v8_lvt [dict create w $sink_width l $sink_length nf 1 guard 0]
 foreach {name length} [list gate $gate_resistor_length cascode $cascode_resistor_length well $well_resistor_length] {
     set count [segments $length]
     device akb_mirror_${name}_resistor res_high_po_0p69 [dict create w $resistor_width \
@@ -390,15 +401,16 @@ rect m1 [expr {$diode_x + $diode_strip - 0.115}] [expr {$pmos_y - 0.15}] \
     [expr {$bias_switch_x - $bias_switch_strip + 0.115}] [expr {$pmos_y + 0.15}]
 stack $vbc_x [expr {$pmos_y - 0.1}]
 
-# power-down switches in the bias PMOS ring: sources down to the ring in metal2
+# bias switch, MIN pull-up and HOLD pull-up in the bias PMOS ring: sources down to the ring in metal2
 place akb_mirror_bias_switch $bias_switch_x $pmos_y
 place akb_mirror_min_switch $min_switch_x $pmos_y
-foreach x [list [expr {$bias_switch_x + $bias_switch_strip}] [expr {$min_switch_x + $switch_strip}]] {
+place akb_mirror_hold_pull $pull_x $pmos_y
+foreach x [list [expr {$bias_switch_x + $bias_switch_strip}] [expr {$min_switch_x + $switch_strip}] [expr {$pull_x + $pull_strip}]] {
     via1 $x $pmos_y
     via1 $x $pmos_bottom
     vertical m2 $x $pmos_bottom $pmos_y 0.13
 }
-stack $bias_switch_x [expr {$pmos_y + $bias_switch_width / 2.0 + 0.32}]
+stack $bias_switch_x $hold_y
 set y_gate [expr {$pmos_y + $switch_width / 2.0 + 0.32}]
 via1 $min_switch_x $y_gate
 rect m2 [expr {$min_switch_x - 0.13}] [expr {$y_gate - 0.18}] [expr {$ena_drop + 0.14}] [expr {$y_gate + 0.18}]
@@ -407,9 +419,15 @@ via1 [expr {$min_switch_x - $switch_strip}] $pmos_y
 rect m2 [expr {$min_drop - 0.14}] [expr {$pmos_y - 0.18}] [expr {$min_switch_x - $switch_strip + 0.13}] [expr {$pmos_y + 0.18}]
 via2 $min_drop $pmos_y
 
+# HOLD over the switches in metal3, from the pull-up's drain to the bias switch's gate
+set x [expr {$pull_x - $pull_strip}]
+stack $x $pmos_y
+vertical m3 $x $pmos_y $hold_y
+rect m3 $bias_switch_x [expr {$hold_y - 0.2}] [expr {$x + 0.2}] [expr {$hold_y + 0.2}]
+
 # NMOS sink pair: left drain NC (diode), middle source VSS, right drain VBC
 place akb_mirror_sink $sink_x $sink_y
-gate_rail [expr {$sink_x - $sink_contact_half}] [expr {$sink_x + $sink_contact_half}] [expr {$sink_y + $sink_contact}]
+gate_rail [expr {$hold_x - $sink_length / 2.0 + 0.02}] [expr {$sink_x + $sink_contact_half}] [expr {$sink_y + $sink_contact}]
 rect m1 [expr {$sink_x - $sink_pitch - 0.115}] [expr {$sink_y + $sink_width / 2.0 - 0.1}] \
     [expr {$sink_x - $sink_contact_half + 0.1}] [expr {$sink_y + $sink_contact + 0.115}]
 stack $vbc_x [expr {$sink_y + 1.0}]
@@ -417,7 +435,16 @@ via1 $sink_x [expr {$sink_y - 1.0}]
 via1 $sink_x $nmos_bottom
 vertical m2 $sink_x $nmos_bottom [expr {$sink_y - 1.0}] 0.15
 
-# VBC pull-down beside the sink pair: drain to the sink's VBC strip, source to the ring
+# HOLD sense left of the sink pair on its gate rail: source to the ring, drain
+# over the sink pair in metal2 to the HOLD line
+set hold_strip [expr {$sink_length / 2.0 + 0.145}]
+place akb_mirror_hold_sense $hold_x $sink_y
+rect m1 $bias_left [expr {$sink_y - 0.45}] [expr {$hold_x - $hold_strip + 0.115}] [expr {$sink_y - 0.15}]
+via1 [expr {$hold_x + $hold_strip}] [expr {$sink_y + 1.6}]
+rect m2 [expr {$hold_x + $hold_strip - 0.13}] [expr {$sink_y + 1.42}] [expr {$vbc_switch_x + 0.14}] [expr {$sink_y + 1.78}]
+via2 $vbc_switch_x [expr {$sink_y + 1.6}]
+
+# VBC hold switch beside the sink pair: drain to the sink's VBC strip, source to the ring
 place akb_mirror_vbc_switch $vbc_switch_x $sink_y
 rect m1 [expr {$vbc_x - 0.115}] [expr {$sink_y - 0.45}] [expr {$vbc_switch_x - $switch_strip + 0.115}] [expr {$sink_y - 0.15}]
 rect m1 [expr {$vbc_switch_x + $switch_strip - 0.115}] [expr {$sink_y - 0.45}] $nmos_right [expr {$sink_y - 0.15}]
@@ -463,7 +490,7 @@ foreach index {0 1 2 3 4} lane $lanes {
 
 # bias column into the channel
 drop VBC $vbc_x [expr {$pmos_y - 0.1}]
-drop ENB $bias_switch_x [expr {$pmos_y + $bias_switch_width / 2.0 + 0.32}]
+vertical m3 $bias_switch_x [expr {$sink_y + $switch_width / 2.0 + 0.275}] $hold_y
 drop ENA $ena_drop [expr {$pmos_y + $switch_width / 2.0 + 0.32}]
 drop MIN $min_drop $pmos_y
 set x [expr {$well_right - 1.5}]
@@ -559,13 +586,16 @@ via3 $well_cap_drop $via3_y
 drop WELL $well_cap_drop $via3_y
 via2 $sink_x $nmos_bottom
 vertical m3 $sink_x [expr {$y_well_cap + $half_y - 0.5}] $nmos_bottom
+set y_gate [expr {$pmos_y - $hold_pull_width / 2.0 - 0.32}]
+stack $pull_x $y_gate
+vertical m3 $pull_x [expr {$y_well_cap + $half_y - 0.5}] $y_gate
 
-# channel lines, with the ports on their left ends
+# Channel lines run from the ports on their left ends to their last drop
+# only, so that an output's line passes under no lane right of its own.
 set channel_left [expr {$ring_left - 2.0}]
-set channel_right [expr {$x_well_cap + $half_x}]
 foreach net $channel {
     set y [line_y $net]
-    rect m2 $channel_left [expr {$y - 0.2}] $channel_right [expr {$y + 0.2}]
+    rect m2 $channel_left [expr {$y - 0.2}] [expr {[dict get $line_end $net] + 0.5}] [expr {$y + 0.2}]
 }
 
 # ports
@@ -582,10 +612,7 @@ set x [expr {$sink_x + $sink_pitch / 2.0}]
 rect m1 [expr {$x - 0.5}] [expr {$nmos_bottom - 0.6}] [expr {$x + 0.5}] $nmos_bottom
 label_port VSS metal1 $x [expr {$nmos_bottom - 0.4}] $index
 incr index
-foreach net {ENA ENB} {
-    label_port $net metal2 [expr {$channel_left + 0.3}] [line_y $net] $index
-    incr index
-}
+label_port ENA metal2 [expr {$channel_left + 0.3}] [line_y ENA] $index
 
 file mkdir [file dirname $output_file]
 gds write $output_file
