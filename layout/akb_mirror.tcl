@@ -226,17 +226,29 @@ proc track_y {row net} {
 
 set ring_top [expr {[unit_y 0] + $unit_half_y + $ring_gap}]
 
-# cascode row: outputs in order, master cascode in the middle
+# cascode row: outputs in order, master cascode in the middle, each over its
+# lane. A lane is as wide as the widest of its cascode, its capacitors with a
+# metal4 line beside them, and its two resistors side by side.
 set lanes {0 1 M 2 3}
+set lane_pitch [expr {$cascode_span + 2.0}]
+foreach size [list $gate_capacitor $cascode_capacitor] {
+    set lane_pitch [expr {max($lane_pitch, [lindex $size 0] + 1.86 + 2.75)}]
+}
+foreach length [list $gate_resistor_length $cascode_resistor_length] {
+    set lane_pitch [expr {max($lane_pitch, 2 * (6.0 + ([segments $length] - 1) * $resistor_pitch) + 3.0)}]
+}
 set cascode_x {}
 for {set index 0} {$index < 5} {incr index} {
-    lappend cascode_x [expr {-$unit_half_x + $cascode_span / 2.0 + $index * ($cascode_span + 2.0)}]
+    lappend cascode_x [expr {-$unit_half_x + $cascode_span / 2.0 + $index * $lane_pitch}]
 }
 set well_right [expr {[lindex $cascode_x end] + $cascode_span / 2.0 + $ring_gap}]
-set lane_half [expr {($cascode_span + 2.0) / 2.0}]
+set lane_half [expr {$lane_pitch / 2.0}]
 
 # bias column: PMOS ring on VDD under the array ring, NMOS ring on VSS below it
 set bias_left [expr {$well_right + $well_gap}]
+foreach size [list $gate_capacitor $cascode_capacitor] {
+    set bias_left [expr {max($bias_left, [lindex $cascode_x end] + [lindex $size 0] / 2.0 + 0.93 + 1.7)}]
+}
 set pmos_half [expr {$bias_switch_width / 2.0 + 0.485 + $ring_gap}]
 set pmos_y [expr {$ring_bottom - $pmos_half}]
 set pmos_bottom [expr {$ring_bottom - 2 * $pmos_half}]
@@ -254,6 +266,7 @@ set min_switch_x [expr {$bias_switch_x + 4.0}]
 set pull_x [expr {$min_switch_x + 2.75 + $hold_pull_length / 2.0 + 0.145}]
 set pull_strip [expr {$hold_pull_length / 2.0 + 0.145}]
 set hold_y [expr {$pmos_y + $bias_switch_width / 2.0 + 0.32}]
+set bias_right [expr {$pull_x + $pull_strip + 0.145 + $ring_gap}]
 
 # drops from the bias column into the channel
 set min_drop [expr {$min_switch_x - 1.6}]
@@ -295,7 +308,11 @@ foreach index {0 1 2 3 4} lane $lanes {
 }
 dict set trunk NC [expr {$sink_x - $sink_pitch / 2.0}]
 
+# Straps run on to any trunk beyond the array.
 set strap_right [expr {($columns - 1) * $pitch_x + $unit_half_x}]
+dict for {net x} $trunk {
+    set strap_right [expr {max($strap_right, $x + 0.5)}]
+}
 set strap_left [expr {-$unit_half_x}]
 
 # device cells
@@ -382,14 +399,14 @@ foreach lower [lrange $fold_y 0 end-1] upper [lrange $fold_y 1 end] {
 
 # n-tap rings: VDD round the array and the bias PMOS, WELL round the cascodes
 tap_ring $ring_left $ring_bottom $ring_right $ring_top nsd nsc
-tap_ring $bias_left $pmos_bottom $ring_right $ring_bottom nsd nsc
+tap_ring $bias_left $pmos_bottom $bias_right $ring_bottom nsd nsc
 tap_ring $ring_left $well_bottom $well_right $well_top nsd nsc
 foreach tap $tap_rows {
     set y [expr {([unit_y $tap] + [unit_y [expr {$tap - 1}]]) / 2.0}]
     tap_line $ring_left $y $ring_right $y nsd nsc
 }
 rect nwell [expr {$ring_left - 0.4}] [expr {$ring_bottom - 0.4}] [expr {$ring_right + 0.4}] [expr {$ring_top + 0.4}]
-rect nwell [expr {$bias_left - 0.4}] [expr {$pmos_bottom - 0.4}] [expr {$ring_right + 0.4}] [expr {$ring_bottom + 0.4}]
+rect nwell [expr {$bias_left - 0.4}] [expr {$pmos_bottom - 0.4}] [expr {$bias_right + 0.4}] [expr {$ring_bottom + 0.4}]
 rect nwell [expr {$ring_left - 0.4}] [expr {$well_bottom - 0.4}] [expr {$well_right + 0.4}] [expr {$well_top + 0.4}]
 
 # VBC diode: gate and drain joined on the left strip, source to the bias switch
@@ -581,6 +598,7 @@ lassign [capacitor_half $well_capacitor] half_x half_y
 set x_well_cap [expr {$bias_left + 1.5 + $half_x}]
 set y_well_cap [expr {$cap_top - $half_y}]
 place akb_mirror_well_capacitor $x_well_cap $y_well_cap
+if {$x_well_cap + $half_x - 1.7 < $pull_x} {error "well capacitor too narrow to reach the HOLD pull-up's gate drop"}
 vertical m4 $well_cap_drop $y_well_cap [expr {$via3_y + 0.165}] 0.3
 via3 $well_cap_drop $via3_y
 drop WELL $well_cap_drop $via3_y
