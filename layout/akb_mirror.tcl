@@ -47,8 +47,11 @@ set placement {
 set drain_net {M DM 0 D0 1 D1 2 D2 3 D3 C NC X VDD}
 set gate_net {M MIN 0 GU0 1 GU1 2 GU2 3 GU3 C MIN X VDD}
 
-# metal2 tracks over each unit row, bottom first: gates outside, drains inside
-set track {GU0 0 GU1 1 GU2 2 D0 3 D1 4 NC 5 VDD 6 DM 7 D2 8 D3 9 GU3 10 MIN 11}
+# metal2 tracks over each unit row, bottom first. No gate track of one output
+# runs beside a gate or drain track of another output: each sits between its
+# own drain track and a quiet net (MIN, NC, DM, VDD), because the straps run
+# the width of the array and would couple the lanes that the gate RCs isolate.
+set track {GU0 0 D0 1 NC 2 GU1 3 D1 4 VDD 5 D2 6 GU2 7 DM 8 GU3 9 D3 10 MIN 11}
 set track_pitch 0.52
 
 # metal2 lines of the routing channel under the cascodes, top first
