@@ -22,12 +22,21 @@ SINK_W, SINK_L = 4.0, 4.0
 # with a local MIM capacitor to VDD; the cascodes' well filtered to VSS
 RES = "sky130_fd_pr__res_high_po"
 CAP = "sky130_fd_pr__cap_mim_m3_1"
-GATE_RES_W, GATE_RES_L = 0.69, 80.0
-GATE_CAP_W, GATE_CAP_L = 20.0, 20.0
-CASCODE_RES_W, CASCODE_RES_L = 0.69, 80.0
-CASCODE_CAP_W, CASCODE_CAP_L = 20.0, 20.0
-WELL_RES_W, WELL_RES_L = 0.69, 200.0
-WELL_CAP_W, WELL_CAP_L = 50.0, 50.0
+# Most of the gate filter's C is the 16 units' own gate capacitance, so its MIM
+# stays small. R keeps MIN's swing at 10 MHz off the output gates; at 80 um the
+# 10 MHz supply row failed, and from about 300 um up the 1 MHz figure rises again.
+GATE_RES_W, GATE_RES_L = 0.69, 250.0
+GATE_CAP_W, GATE_CAP_L = 10.0, 10.0
+# C holds the cascode gate against the off cascode's gate-drain kick when its
+# output is reconnected, and R keeps the kick off VBC (at 40 um the other lanes
+# moved 2%). Larger C lets the gate follow VDD at 100 MHz into the output.
+CASCODE_RES_W, CASCODE_RES_L = 0.69, 120.0
+CASCODE_CAP_W, CASCODE_CAP_L = 30.0, 30.0
+# Large C holds the shared well still when one cascode's channel swings; short R
+# lets the well follow VDD up to a few MHz, because a lagging well moves the
+# cascodes' sources through the body effect (the 1 MHz row).
+WELL_RES_W, WELL_RES_L = 0.69, 8.0
+WELL_CAP_W, WELL_CAP_L = 80.0, 80.0
 # power-down switches
 PFET_SWITCH = "sky130_fd_pr__pfet_01v8"
 NFET_SWITCH = "sky130_fd_pr__nfet_01v8"
