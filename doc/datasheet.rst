@@ -206,7 +206,7 @@ corner.
      - CI
    * - Mirror array area (akb_mirror.area_um2)
      - none (stretch)
-     - 29599 um2
+     - 49741 um2
      - 
      - layout
      - CI, mirror
@@ -513,15 +513,16 @@ at 0.054%. At the skew crossings outside the locked corners, the mirror keeps
 Area
 ----
 
-The drawn mirror is akb_mirror.area_um2 = 29599 um2, its bounding box of
-181.0 by 163.5 um (``signoff run signoff/akb_mirror.toml``, from its LVS). It
+The drawn mirror is akb_mirror.area_um2 = 49741 um2, its bounding box of
+257.0 by 193.5 um (``signoff run signoff/akb_mirror.toml``, from its LVS). It
 holds the unit array (master, OUT0 to OUT3, copy units and dummies, each
 output's units on a gate track of their own), the cascode row in the WELL
 n-well, the VBC diode, hold and sink devices, the MIN pull-up, and under a
-routing channel one lane per output with its two res_high_po resistors and
-two 20 by 20 um MIM capacitors. The master's lane holds the well resistor, and
-the 50 by 50 um well capacitor sits beside the lanes. It is clean in
-KLayout's DRC deck and Magic's full rules, and its LVS matches.
+routing channel one lane per output with its two res_high_po resistors (in
+segments of at most 40 um) under its GU and GC capacitors. The master's lane
+holds the well resistor, and the 80 by 80 um well capacitor sits beside the
+lanes, which take a third of the area. It is clean in KLayout's DRC deck and
+Magic's full rules, and its LVS matches.
 
 .. image:: akb_mirror_layout.png
 

@@ -64,14 +64,16 @@ def units(prefix, drain, count, gate="MIN"):
             for i in range(1, count + 1)]
 
 
-# The layout folds each resistor into an even number of equal straight
-# segments no longer than this, so that both ends land at the top of the
-# resistor bank. The schematic carries the same segments, because every
-# segment adds its own contact heads.
+# The layout folds a resistor longer than this into an even number of equal
+# straight segments, so that both ends land at the top of its lane. The
+# schematic carries the same segments, because every segment adds its own
+# contact heads. A shorter one stays a single device.
 RES_SEGMENT_L = 40.0
 
 
 def resistor(name, plus, minus, w, l):
+    if l <= RES_SEGMENT_L:
+        return f"{name} {plus} {minus} VSS {RES} w={w:g} l={l:g}"
     count = 2 * math.ceil(l / (2 * RES_SEGMENT_L))
     nodes = [plus, *[f"{minus}_r{i}" for i in range(1, count)], minus]
     return "\n".join(f"{name}_{i + 1} {nodes[i]} {nodes[i + 1]} VSS {RES} w={w:g} l={l / count:g}"

@@ -21,15 +21,16 @@ set hold_pull_length 20
 
 # lane isolation: res_high_po lengths at one width, MIM sides (w l)
 set resistor_width 0.69
-set gate_resistor_length 80
-set cascode_resistor_length 80
-set well_resistor_length 200
-set gate_capacitor {20 20}
-set cascode_capacitor {20 20}
-set well_capacitor {50 50}
+set gate_resistor_length 250
+set cascode_resistor_length 120
+set well_resistor_length 8
+set gate_capacitor {10 10}
+set cascode_capacitor {30 30}
+set well_capacitor {80 80}
 
-# Each resistor is drawn as an even number of equal segments no longer than
-# this, both ends at the top. ip/gen_mirror.py splits the schematic the same way.
+# A resistor longer than this is drawn as an even number of equal segments,
+# both ends at the top; a shorter one as a single strip. ip/gen_mirror.py
+# splits the schematic the same way.
 set resistor_segment 40
 
 # placement map, top row first: M master, 0 to 3 outputs, C copy, X dummy
@@ -151,6 +152,7 @@ proc device {cell kind parameters} {
 
 proc segments {length} {
     global resistor_segment
+    if {$length <= $resistor_segment} {return 1}
     return [expr {2 * int(ceil($length / (2.0 * $resistor_segment)))}]
 }
 
@@ -521,7 +523,8 @@ drop WELL $x $well_bottom
 # capacitors over them; the master's lane holds the well resistor
 
 # A resistor of equal segments at pitch, joined at alternate ends. Strip 0 is
-# the first terminal, the last strip the second; both heads are at the top.
+# the first terminal, the last strip the second, both at the top head, except
+# for a single strip, which ends at its bottom head. Returns x and y of each.
 proc resistor {cell length x0 step} {
     global lane_top head_y resistor_pitch
     set count [segments $length]
@@ -539,7 +542,10 @@ proc resistor {cell length x0 step} {
         rect m1 [expr {[lindex $strips $strip] - 0.295}] [expr {$y_head - 0.5}] \
             [expr {[lindex $strips [expr {$strip + 1}]] + 0.295}] [expr {$y_head + 0.5}]
     }
-    return [list [lindex $strips 0] [lindex $strips end]]
+    if {$count == 1} {
+        return [list $x0 $head_y $x0 [expr {$y - $segment / 2.0 - 1.0}]]
+    }
+    return [list [lindex $strips 0] $head_y [lindex $strips end] $head_y]
 }
 
 proc capacitor_half {size} {
@@ -552,30 +558,39 @@ foreach index {0 1 2 3 4} lane $lanes {
     set x [lindex $cascode_x $index]
     if {$lane eq "M"} {
         lassign [resistor akb_mirror_well_resistor $well_resistor_length \
-            [expr {$x - ([segments $well_resistor_length] - 1) / 2.0 * $resistor_pitch}] 1] vdd well
-        stack $vdd $head_y
-        stack $well $head_y
-        drop WELL $well $head_y
-        vertical m3 $vdd $y_mesh $head_y
+            [expr {$x - ([segments $well_resistor_length] - 1) / 2.0 * $resistor_pitch}] 1] vdd y_vdd well y_well
+        if {$y_vdd > $y_well} {
+            lassign [list $vdd $y_vdd $well $y_well] well y_well vdd y_vdd
+        }
+        if {$vdd == $well && $y_mesh > $y_well - 1.5} {error "well resistor's VDD end runs into its WELL end"}
+        stack $vdd $y_vdd
+        stack $well $y_well
+        drop WELL $well $y_well
+        vertical m3 $vdd $y_mesh $y_vdd
         continue
     }
 
     # MIN to GU on the right, VBC to GC on the left; GU and GC are the trunks
+    foreach length [list $gate_resistor_length $cascode_resistor_length] {
+        if {[segments $length] == 1} {error "lane resistors need two segments at least"}
+    }
     lassign [resistor akb_mirror_gate_resistor $gate_resistor_length \
-        [expr {$x + 6.0 + ([segments $gate_resistor_length] - 1) * $resistor_pitch}] -1] min gu
+        [expr {$x + 6.0 + ([segments $gate_resistor_length] - 1) * $resistor_pitch}] -1] min - gu
     lassign [resistor akb_mirror_cascode_resistor $cascode_resistor_length \
-        [expr {$x - 6.0 - ([segments $cascode_resistor_length] - 1) * $resistor_pitch}] 1] vbc gc
+        [expr {$x - 6.0 - ([segments $cascode_resistor_length] - 1) * $resistor_pitch}] 1] vbc - gc
     foreach terminal [list $min $gu $vbc $gc] {stack $terminal $head_y}
     drop MIN $min $head_y
     drop VBC $vbc $head_y
     via3 $gu $via3_y
     via3 $gc $via3_y
 
-    # GU capacitor up to its trunk in metal4
+    # GU capacitor up to its trunk in metal4, clear of the bottom plate's contact
+    # strip that the generator draws in metal4 along the capacitor's right side
     lassign [capacitor_half $gate_capacitor] half_x half_y
     set y_gu [expr {$cap_top - $half_y}]
     place akb_mirror_gate_capacitor $x $y_gu
-    vertical m4 $gu $y_gu [expr {$via3_y + 0.165}] 0.3
+    vertical m4 $x $y_gu [expr {$via3_y + 0.3}] 0.3
+    rect m4 [expr {$x - 0.3}] [expr {$via3_y - 0.3}] [expr {$gu + 0.165}] [expr {$via3_y + 0.3}]
 
     # GC capacitor below it, round the left side of the GU capacitor in metal4
     set gap_x [expr {$x - $lane_half}]
