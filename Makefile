@@ -88,21 +88,36 @@ crossings: $(PACKAGES)
 	$(RUN) python3 crossings/table.py --corners | tr ' ' '\n' | $(RUN) xargs -P $(JOBS) -I CORNER sh crossings/run.sh CORNER
 	$(RUN) python3 crossings/table.py
 
-# Long Monte Carlo outside CI: a million model draws at every corner, and 300
-# transistor samples of the dc bench and of the devices alone at tt. Every run
-# goes on after a failure; the table script fails on any that did not finish.
+# Long Monte Carlo outside CI: the model with a million draws at every corner,
+# and the dc bench's transistor samples at every corner, 300 at tt and ss_cold
+# and 100 at the others. Every run goes on after a failure; the table script
+# fails on any that did not finish. MIRROR=schematic runs the mirror from its
+# schematic while its layout is redrawn.
 MONTECARLO_CONFIG := montecarlo/akabiastree_montecarlo.toml
+MONTECARLO_JOBS ?= 3
+MIRROR ?= extracted
+ifeq ($(MIRROR),schematic)
+MONTECARLO_VIEW := --schematic
+MONTECARLO_GDS :=
+else ifeq ($(MIRROR),extracted)
+MONTECARLO_VIEW :=
+MONTECARLO_GDS := $(GDS)
+else
+$(error MIRROR is extracted or schematic, not $(MIRROR))
+endif
 
-montecarlo: $(PACKAGES) $(GDS)
+montecarlo: $(PACKAGES) $(MONTECARLO_GDS)
 	rm -rf build/montecarlo
 	mkdir -p build/montecarlo
 	for corner in tt ss_cold ss_cold_rlow ff_hot fs_hot_lowv; do \
-		$(RUN) signoff sim $(MONTECARLO_CONFIG) model_long --corner $$corner -j 1 \
+		$(RUN) signoff sim $(MONTECARLO_CONFIG) model_long --corner $$corner -j 1 $(MONTECARLO_VIEW) \
 			--out build/montecarlo/model/$$corner > build/montecarlo/model_$$corner.log 2>&1; \
 		echo $$? > build/montecarlo/model_$$corner.rc; \
 	done
-	$(RUN) signoff sim $(CONFIG) dc --corner tt --samples 300 -j $(JOBS) \
-		--out build/montecarlo/dc > build/montecarlo/dc.log 2>&1; echo $$? > build/montecarlo/dc.rc
-	$(RUN) signoff sim $(MONTECARLO_CONFIG) devices --corner tt --samples 300 -j $(JOBS) \
-		--out build/montecarlo/devices > build/montecarlo/devices.log 2>&1; echo $$? > build/montecarlo/devices.rc
+	for run in tt:300 ss_cold:300 ss_cold_rlow:100 ff_hot:100 fs_hot_lowv:100; do \
+		corner=$${run%:*}; samples=$${run#*:}; \
+		$(RUN) signoff sim $(CONFIG) dc --corner $$corner --samples $$samples -j $(MONTECARLO_JOBS) \
+			$(MONTECARLO_VIEW) --out build/montecarlo/dc_$$corner > build/montecarlo/dc_$$corner.log 2>&1; \
+		echo $$? > build/montecarlo/dc_$$corner.rc; \
+	done
 	$(RUN) python3 montecarlo/compare.py

@@ -244,20 +244,32 @@ load, linearised at the output that the loop needs. Because A is near 80 dB,
 V_G0 is an intercept rather than a voltage that the op-amp could reach.
 One deck feeds the mirror through the follower into R_SET, with its
 resistor servoed to V_REF and to 1% above it: it gives V_GS,f, gm_f and R,
-and the copy error e_k, g_out and the units' gm/I. gm/I is read from two operating points 1% apart, never
-from a device probe, because the extracted mirror's devices are renumbered.
-The device sigmas are the kit's coefficients over each device's area
-(pfet_01v8_lvt 10.89 mV um, nfet_01v8_lvt 5.46 mV um), scaled by that gm/I.
-The yield draws the op-amp's offset and each output's copy error, with the
-four outputs sharing the master's draw.
+and the copy error e_k, g_out and the units' gm/I. gm/I is read from two
+operating points 1% apart, never from a device probe, because the extracted
+mirror's devices are renumbered. The decks are plain files under
+``model/decks``, whose placeholders (the corner's header and cells, operating
+points, seeds and copies) the model fills.
+
+The sigmas come from seeded mismatch runs of the blocks at the same corner,
+with the kit's own mismatch switched on in the model's decks. One ngspice run
+holds 200 copies of the op-amp, each in a unity loop whose ideal level shift
+puts the output where the IP needs it, with VBP held at its nominal value:
+the spread of INN - INP is the offset's sigma. Another holds 40 copies of the
+mirror, each fed the nominal reference current with its outputs at 0.6 V.
+The spread of the four outputs within each copy gives one output's own sigma,
+and the spread of the copies' means gives the master's. The yield draws the
+op-amp's offset, the master's error and each output's own, so that the four
+outputs share the master's draw. With these counts a sigma is read to about
+5% (the offset, 199 degrees of freedom) and 6.5% (one output's own, 117),
+and the master's to about 15%. The mirror's copies take about half of the
+bench's minute on a quiet machine.
 
 At nominal mismatch the model meets the transistors to within 0.00004%,
 because every parameter is taken at the circuit's own operating point: the
-row shows that the blocks' split loses nothing. The long Monte Carlo
-(``doc/montecarlo.rst``, 300 transistor samples at tt) checks the sigmas:
-the offset's agrees within 9%, while the mirror's reads 1.41 times the
-transistors', because the kit's mismatch for the 5.6/11.2 unit is below the
-coefficient's. The yield is therefore on the safe side.
+row shows that the blocks' split loses nothing. The sigmas of OUT0 - OUT3 and
+of the offset are checked against the dc bench's transistor samples at every
+corner in the Long Monte Carlo record, section "The model against the
+transistors".
 
 The noise is an estimate from ``.noise`` on the whole IP with the mirror
 extracted, OUT0's current read through a 1 V/A current-controlled source on

@@ -46,9 +46,11 @@ MODEL = [
     ("R_SET (kOhm)", "r_set_ohm", 1e-3, "{:.2f}"),
     ("mirror copy error, worst output (%)", "copy_error_pct", 1.0, "{:.3f}"),
     ("output conductance, worst output (nS)", "g_out_ns", 1.0, "{:.1f}"),
-    ("gm/I: mirror unit, pair, load (1/V)", ("gm_i_unit", "gm_i_pair", "gm_i_load"), 1.0, "{:.1f}"),
+    ("gm/I of the mirror unit (1/V)", "gm_i_unit", 1.0, "{:.1f}"),
     ("sigma of the op-amp offset (mV)", "sigma_vos_mv", 1.0, "{:.3f}"),
+    ("sigma of one output's own array, of the master (%)", ("sigma_output_pct", "sigma_master_pct"), 1.0, "{:.3f}"),
     ("sigma of one output against the master (%)", "sigma_copy_pct", 1.0, "{:.3f}"),
+    ("sigma of OUT0 - OUT3 (%)", "sigma_d_pct", 1.0, "{:.3f}"),
     ("sigma of one output's error (%)", "sigma_err_pct", 1.0, "{:.3f}"),
 ]
 

@@ -1,70 +1,15 @@
 """Output current noise of the whole IP, and a check that the kit's resistor is noisy."""
 
-import math
 from pathlib import Path
 
 import numpy as np
 
 from model import ModelError, blocks
-from model.spice import deck, environment, run, values
+from model.spice import deck_file, environment, run, values
 
 BOLTZMANN = 1.380649e-23
 NOMINAL_RESISTOR = 15e3
 RESISTOR_RATIO = (0.9, 1.1)
-
-# .noise can only report a node voltage, so Hsense turns OUT0's current into
-# one at 1 V/A. It reads the 0.6 V holding source and drives a node of its
-# own, so the IP sees the same circuit as in the dc bench.
-#
-# The noise input source must carry an AC value. Without one ngspice drops
-# the analysis with a mere warning, and only the missing plot shows it.
-OUTPUT_BODY = """
-* supply and reference tap
-Vdd vdd 0 {vdd}
-Vtap tap 0 {vref} ac 1
-Rsrc tap vref 10k
-
-Ven en_drive 0 {vdd}
-Ren en_drive en 1k
-Xdut vref en out0 out1 out2 out3 vdd 0 akabiastree
-
-* output holds
-Vo0 out0 0 0.6
-Vo1 out1 0 0.6
-Vo2 out2 0 0.6
-Vo3 out3 0 0.6
-
-* OUT0 current as a voltage, 1 V/A
-Hsense sense 0 Vo0 1
-
-.control
-set wr_vecnames
-set wr_singlescale
-op
-let out0_current = i(vo0)
-print out0_current
-noise v(sense) Vtap dec 20 1 1g
-setplot noise1
-wrdata output_noise.txt onoise_spectrum
-.endc
-"""
-
-RESISTOR_BODY = """
-* 20 uA into the reference resistor
-Ibias 0 p 20u ac 1
-Xrset p 0 akb_rset
-
-.control
-set wr_vecnames
-set wr_singlescale
-noise v(p) Ibias dec 5 100 100k
-setplot noise1
-wrdata resistor_noise.txt onoise_spectrum
-ac dec 5 100 100k
-let impedance = mag(v(p))
-wrdata resistor_impedance.txt impedance
-.endc
-"""
 
 
 # wrdata tables
@@ -99,7 +44,7 @@ def thermal_ratio(density, impedance, temperature):
 def output_noise(folder):
     """Frequency (Hz) and OUT0's current noise density (A/sqrt(Hz)) at the corner that signoff sets."""
     folder = Path(folder)
-    output = run(deck("akabiastree output current noise", OUTPUT_BODY), folder, "output_noise")
+    output = run(deck_file("output_noise"), folder, "output_noise")
 
     # A loop that did not start would show a quiet, wrong spectrum.
     current = values(output, ["out0_current"])["out0_current"]
@@ -117,7 +62,7 @@ def resistor_noise(folder):
     resistor's own capacitance.
     """
     folder = Path(folder)
-    run(deck("akb_rset noise against 4kTR", RESISTOR_BODY), folder, "resistor_noise")
+    run(deck_file("resistor_noise"), folder, "resistor_noise")
     frequency, density = read_table(folder / "resistor_noise.txt", "onoise_spectrum")
     scale, impedance = read_table(folder / "resistor_impedance.txt", "impedance")
     if len(scale) != len(frequency) or not np.allclose(scale, frequency):

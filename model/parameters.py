@@ -24,14 +24,11 @@ class Parameters:
     copy_error: tuple        # I_OUTk / I_feed - 1, OUT0 to OUT3
     g_out: tuple             # S, dI_OUTk/dV_OUTk at 0.6 V, current out of the pin, so below zero
     gm_i_unit: float         # 1/V, the units' gm/I, from two feeds 1% apart
-    unit_area: float         # um2, W L of one unit
-    units: int               # units in the master and in each output
 
-    # op-amp input pair and its NMOS load, each at half the tail current
-    gm_i_pair: float         # 1/V
-    gm_i_load: float         # 1/V
-    pair_area: float         # um2, W L of one pair device
-    load_area: float         # um2, W L of one load device
+    # seeded mismatch copies of the op-amp and of the mirror
+    sigma_vos: float         # V, the op-amp's input offset
+    sigma_output: float      # one output's own current error, relative
+    sigma_master: float      # the master's current error, relative
 
     def __post_init__(self):
         for field in fields(self):
@@ -44,7 +41,7 @@ class Parameters:
             for number in numbers:
                 if isinstance(number, bool) or not isinstance(number, (int, float)) or not math.isfinite(number):
                     raise ModelError(f"{field.name} = {value!r} is not a finite number")
-        for name in ("vref", "r_set", "gain", "gm_follower", "gm_i_unit", "unit_area", "units",
-                     "gm_i_pair", "gm_i_load", "pair_area", "load_area"):
+        for name in ("vref", "r_set", "gain", "gm_follower", "gm_i_unit", "sigma_vos", "sigma_output",
+                     "sigma_master"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} = {getattr(self, name)} must be above zero")

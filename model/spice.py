@@ -34,6 +34,41 @@ def deck(title, body):
     return "\n".join(lines) + "\n"
 
 
+# ngspice parameters that the corner's header defines; every other {name} in a
+# deck file is ours to fill
+PLACEHOLDER = re.compile(r"\{([A-Za-z_]\w*)\}")
+CORNER_PARAMETERS = {"vdd", "vref"}
+DECKS = Path(__file__).resolve().parent / "decks"
+
+
+def fill(text, values):
+    """A deck's text with each {name} of values put in; every name must be
+    there, and no other placeholder may be left over."""
+    for name, value in values.items():
+        placeholder = "{" + name + "}"
+        if placeholder not in text:
+            raise ModelError(f"deck has no placeholder {placeholder}")
+        text = text.replace(placeholder, str(value))
+    left = sorted(set(PLACEHOLDER.findall(text)) - CORNER_PARAMETERS)
+    if left:
+        raise ModelError(f"deck placeholders not filled: {', '.join(left)}")
+    return text
+
+
+def deck_file(name, **values):
+    """One of the model's decks, on the corner's header and cells."""
+    path = DECKS / f"{name}.sp"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ModelError(f"cannot read deck {path}: {error}") from None
+    root = Path(__file__).resolve().parent.parent
+    places = {"header": environment("SIGNOFF_HEADER"), "netlist": environment("SIGNOFF_NETLIST"),
+              "core": root / "ip" / "akb_core.spice", "top": root / "ip" / "akabiastree.spice"}
+    values = {**{key: value for key, value in places.items() if "{" + key + "}" in text}, **values}
+    return fill(text, values)
+
+
 def run(text, folder, name, minutes=10):
     """Run a deck in batch mode on one thread and return its log.
 

@@ -19,8 +19,7 @@ def parameters(**changes):
     values = dict(
         corner="case", vref=0.3, r_set=15e3, gain=1e9, vg0=0.9, vgs_follower=0.6, gm_follower=1e6,
         copy_error=(0.0, 0.0, 0.0, 0.0), g_out=(0.0, 0.0, 0.0, 0.0),
-        gm_i_unit=5.0, unit_area=5.6 * 11.2, units=16,
-        gm_i_pair=20.0, gm_i_load=28.0, pair_area=1000.0, load_area=800.0,
+        gm_i_unit=5.0, sigma_vos=0.6e-3, sigma_output=1.7e-3, sigma_master=1.5e-3,
     )
     values.update(changes)
     return Parameters(**values)
@@ -86,7 +85,8 @@ def test_draws_broadcast_over_outputs():
     {"copy_error": (0.0, 0.0, 0.0)},
     {"g_out": (0.0, 0.0, float("inf"), 0.0)},
     {"gm_i_unit": "5"},
-    {"units": -16},
+    {"sigma_vos": 0.0},
+    {"sigma_master": -1e-3},
 ])
 def test_garbled_parameters_fail(changes):
     with pytest.raises(ModelError):
@@ -95,16 +95,56 @@ def test_garbled_parameters_fail(changes):
 
 # mismatch
 
-def test_sigmas_from_the_kit_coefficients():
-    p = parameters()
-    unit = 10.89e-3 / math.sqrt(5.6 * 11.2)
-    assert mismatch.sigma_vt("pfet_01v8_lvt", 5.6 * 11.2) == pytest.approx(unit)
-    assert mismatch.sigma_array(p) == pytest.approx(5.0 * unit / 4.0)
-    assert mismatch.sigma_copy(p) == pytest.approx(math.sqrt(2.0) * 5.0 * unit / 4.0)
+def test_offset_sigma_known_answer():
+    assert mismatch.offset_sigma([1e-3, -1e-3, 1e-3, -1e-3]) == pytest.approx(math.sqrt(4.0 / 3.0) * 1e-3)
 
-    pair = 10.89e-3 / math.sqrt(1000.0)
-    load = 5.46e-3 / math.sqrt(800.0) * 28.0 / 20.0
-    assert mismatch.sigma_offset(p) == pytest.approx(math.sqrt(2 * pair ** 2 + 2 * load ** 2))
+
+@pytest.mark.parametrize("offsets", [[0.3e-3] * 5, [1e-3, -1e-3], [1e-3, float("nan"), 0.0], []])
+def test_offset_sigma_refuses_too_few_equal_or_garbled_copies(offsets):
+    with pytest.raises(ModelError):
+        mismatch.offset_sigma(offsets)
+
+
+def test_mirror_sigmas_known_answer():
+    # rows: own spread +-a about a common shift of +b, -b and 0
+    a, b = 3e-3, 4e-3
+    errors = [[b + a, b - a, b + a, b - a], [-b - a, -b + a, -b - a, -b + a], [0.0] * 4]
+    own, master = mismatch.mirror_sigmas(errors)
+    assert own == pytest.approx(a * math.sqrt(4.0 / 3.0))
+    assert master == pytest.approx(math.sqrt(b ** 2 - a ** 2 / 3.0))
+
+
+def test_mirror_sigmas_ignore_the_nominal_copy_error():
+    errors = np.array([[1e-3, -1e-3, 1e-3, -1e-3], [-1e-3, 1e-3, -1e-3, 1e-3], [2e-3] * 4, [-2e-3] * 4])
+    shifted = errors + np.array([5e-3, -2e-3, 0.0, 1e-3])
+    assert mismatch.mirror_sigmas(shifted) == pytest.approx(mismatch.mirror_sigmas(errors))
+
+
+@pytest.mark.parametrize("own, master", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_mirror_sigmas_tell_own_from_master(own, master):
+    # the model's own draws, read back: unequal sigmas in both orders
+    p = parameters(sigma_output=own, sigma_master=master)
+    _, copy = mismatch.draw(p, 20_000, seed=3)
+    found = mismatch.mirror_sigmas(copy)
+    assert found == pytest.approx((own, master), rel=0.03)
+
+
+@pytest.mark.parametrize("errors", [
+    [[1e-3, -1e-3, 0.0, 0.0]] * 2,
+    [[1e-3, -1e-3, 0.0]] * 5,
+    [[1e-3, -1e-3, 0.0, float("inf")], [0.0] * 4, [1e-3] * 4],
+    [[2e-3] * 4, [-2e-3] * 4, [0.0] * 4],
+    [[1e-3, -1e-3, 1e-3, -1e-3], [-1e-3, 1e-3, -1e-3, 1e-3], [0.0] * 4],
+])
+def test_mirror_sigmas_refuse_garbled_or_untellable_copies(errors):
+    with pytest.raises(ModelError):
+        mismatch.mirror_sigmas(errors)
+
+
+def test_sigmas_carried_to_the_outputs():
+    p = parameters(sigma_output=3e-3, sigma_master=4e-3)
+    assert mismatch.sigma_copy(p) == pytest.approx(5e-3)
+    assert mismatch.sigma_difference(p) == pytest.approx(math.sqrt(2.0) * 3e-3)
 
 
 def test_gm_over_i_on_synthetic_tables():
@@ -129,43 +169,42 @@ def test_gm_over_i_on_synthetic_tables():
 def test_sigma_of_one_output_error():
     # huge gain: the offset's share is sigma_os / V_REF
     p = parameters()
-    expected = math.hypot(mismatch.sigma_offset(p) / 0.3, mismatch.sigma_copy(p))
+    expected = math.hypot(0.6e-3 / 0.3, math.hypot(1.7e-3, 1.5e-3))
     assert mismatch.sigma_error(p) == pytest.approx(expected, rel=1e-6)
 
     # A = 100 and gm_f R = 1.5 scale the offset's share by 1 / (1 + (1 + 1/1.5) / 100)
-    p = parameters(gain=100.0, gm_follower=1e-4, pair_area=1e12, load_area=1e12)
-    share = mismatch.sigma_offset(p) / 0.3 / (1.0 + (1.0 + 1.0 / 1.5) / 100.0)
-    assert mismatch.sigma_error(p) == pytest.approx(math.hypot(share, mismatch.sigma_copy(p)), rel=1e-9)
+    p = parameters(gain=100.0, gm_follower=1e-4, sigma_output=1e-12, sigma_master=1e-12)
+    share = 0.6e-3 / 0.3 / (1.0 + (1.0 + 1.0 / 1.5) / 100.0)
+    assert mismatch.sigma_error(p) == pytest.approx(share, rel=1e-9)
 
 
 def test_yield_with_offset_alone():
     # no mirror mismatch and a huge gain: the error is V_os / V_REF, and the
     # yield is P(|V_os| <= 4.5 mV)
-    p = parameters(gm_i_unit=1e-12, gm_i_load=1e-12, pair_area=45.0)
-    sigma = mismatch.sigma_offset(p)
-    expected = 100.0 * math.erf(0.0045 / (sigma * math.sqrt(2.0)))
+    p = parameters(sigma_vos=2.2e-3, sigma_output=1e-12, sigma_master=1e-12)
+    expected = 100.0 * math.erf(0.0045 / (2.2e-3 * math.sqrt(2.0)))
     assert 90.0 < expected < 99.0
     assert mismatch.yield_pct(p, count=100_000, seed=1) == pytest.approx(expected, abs=0.3)
 
 
-def test_yield_with_copy_error_alone():
+@pytest.mark.parametrize("own, master", [(6e-3, 3e-3), (3e-3, 6e-3)])
+def test_yield_with_copy_error_alone(own, master):
     # every output shares the master's draw m:
     # P = E_m[(Phi((L + m) / s) - Phi((m - L) / s))^4]
-    p = parameters(pair_area=1e12, load_area=1e12, gm_i_unit=12.0)
-    s = mismatch.sigma_array(p)
+    p = parameters(sigma_vos=1e-12, sigma_output=own, sigma_master=master)
     limit = 0.015
 
     def integrand(m):
-        inside = stats.norm.cdf((limit + m) / s) - stats.norm.cdf((m - limit) / s)
-        return stats.norm.pdf(m / s) / s * inside ** 4
+        inside = stats.norm.cdf((limit + m) / own) - stats.norm.cdf((m - limit) / own)
+        return stats.norm.pdf(m / master) / master * inside ** 4
 
-    expected = 100.0 * integrate.quad(integrand, -8 * s, 8 * s)[0]
-    assert 80.0 < expected < 99.0
+    expected = 100.0 * integrate.quad(integrand, -8 * master, 8 * master)[0]
+    assert 80.0 < expected < 99.5
     assert mismatch.yield_pct(p, count=100_000, seed=1) == pytest.approx(expected, abs=0.4)
 
 
 def test_yield_is_fixed_by_its_seed():
-    p = parameters(pair_area=45.0)
+    p = parameters(sigma_vos=2.2e-3)
     assert mismatch.yield_pct(p, count=20_000, seed=7) == mismatch.yield_pct(p, count=20_000, seed=7)
 
 

@@ -11,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 import model  # noqa: E402
-from model import ModelError, blocks  # noqa: E402
+from model import ModelError, blocks, spice  # noqa: E402
 from model import __main__ as command  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -39,101 +39,55 @@ def canned_run(monkeypatch, output):
     monkeypatch.setattr(blocks.spice, "run", lambda text, folder, name, minutes=10: output)
 
 
-# netlists
+# deck files
 
-@pytest.mark.parametrize("text, number", [("5.6", 5.6), ("1.9935k", 1993.5), ("5.6u", 5.6e-6),
-                                          ("2meg", 2e6), ("1e-3", 1e-3), ("15f", 15e-15)])
-def test_spice_number(text, number):
-    assert blocks.spice_number(text) == pytest.approx(number)
-
-
-def test_spice_number_refuses_an_expression():
-    with pytest.raises(ModelError):
-        blocks.spice_number("{2*w}")
+def test_fill_puts_in_every_value_and_keeps_the_corner_parameters():
+    text = "Vdd vdd 0 {vdd}\nVo out 0 {hold}\nI1 a b {feed}\n{copies}\n"
+    filled = spice.fill(text, {"hold": 0.6, "feed": "20u", "copies": "X0 a b c"})
+    assert filled == "Vdd vdd 0 {vdd}\nVo out 0 0.6\nI1 a b 20u\nX0 a b c\n"
 
 
-def test_mirror_units_of_the_schematic():
-    units = blocks.mirror_units(case("model_mirror_schematic.spice"))
-    assert (units.count, units.width, units.length) == (3, 4.2, 8.4)
+def test_fill_refuses_a_missing_or_a_leftover_placeholder():
+    with pytest.raises(ModelError, match="no placeholder {feed}"):
+        spice.fill("Vo out 0 {hold}\n", {"hold": 0.6, "feed": "20u"})
+    with pytest.raises(ModelError, match="not filled: feed"):
+        spice.fill("Vo out 0 {hold}\nI1 a b {feed}\n", {"hold": 0.6})
 
 
-def test_mirror_units_of_an_extracted_netlist():
-    # drain and source swapped, dummies, cascode fingers and a continuation line
-    units = blocks.mirror_units(case("model_mirror_extracted.spice"))
-    assert (units.count, units.width, units.length) == (3, 4.2, 8.4)
+@pytest.mark.parametrize("name, values", [
+    ("mirror", {"hold": 0.6, "low": 0.55, "high": 0.65, "vset_high": 0.303}),
+    ("opamp", {"drain": 1.0, "target": 0.9, "low": 0.89, "high": 0.91}),
+    ("opamp_mismatch", {"seed": 11, "vbp": 1.0, "level": -0.6, "copies": "", "prints": ""}),
+    ("mirror_mismatch", {"seed": 12, "feed": 2e-5, "hold": 0.6, "copies": "", "prints": ""}),
+    ("output_noise", {}),
+    ("resistor_noise", {}),
+])
+def test_model_decks_fill(signoff_environment, name, values):
+    text = spice.deck_file(name, **values)
+    assert ".include header.spice" in text.splitlines()
+    assert ".include cells.spice" in text.splitlines()
+    assert text.rstrip().endswith(".end")
 
 
-def test_merged_unit_is_refused(tmp_path):
-    unit = "XMmain_u01 DM MIN VDD VDD sky130_fd_pr__pfet_01v8_lvt "
-    text = read_case("model_mirror_schematic.spice").replace(unit + "w=4.2", unit + "m=16 w=4.2")
-    path = tmp_path / "merged.spice"
-    path.write_text(text)
-    with pytest.raises(ModelError, match="m = 16"):
-        blocks.mirror_units(path)
+def test_mismatch_decks_seed_ahead_of_the_header_and_switch_mismatch_on(signoff_environment):
+    for name, values in (("opamp_mismatch", {"vbp": 1.0, "level": -0.6}),
+                         ("mirror_mismatch", {"feed": 2e-5, "hold": 0.6})):
+        lines = spice.deck_file(name, seed=7, copies="", prints="", **values).splitlines()
+        assert lines.index(".option seed=7") < lines.index(".include header.spice")
+        assert lines.index(".param MC_MM_SWITCH=1") > lines.index(".include header.spice")
 
 
-def test_units_of_two_sizes_are_refused(tmp_path):
-    unit = "X10 VDD MIN dm VDD sky130_fd_pr__pfet_01v8_lvt ad=1.2 pd=9 as=1.2 ps=9 "
-    text = read_case("model_mirror_extracted.spice").replace(unit + "w=4.2", unit + "w=4.3")
-    path = tmp_path / "sizes.spice"
-    path.write_text(text)
-    with pytest.raises(ModelError, match="differ"):
-        blocks.mirror_units(path)
-
-
-def test_truncated_or_missing_cell_is_refused(tmp_path):
-    path = tmp_path / "truncated.spice"
-    path.write_text(read_case("model_mirror_schematic.spice").replace(".ends akb_mirror", ""))
-    with pytest.raises(ModelError, match="no .ends"):
-        blocks.mirror_units(path)
-    with pytest.raises(ModelError, match="no subcircuit"):
-        blocks.mirror_units(case("model_opamp.spice"))
-    with pytest.raises(ModelError, match="cannot read"):
-        blocks.mirror_units(tmp_path / "absent.spice")
-
-
-def test_opamp_devices():
-    devices = blocks.opamp_devices(case("model_opamp.spice"))
-    assert devices.pair.size("w") * devices.pair.size("l") == pytest.approx(250.0)
-    assert devices.load.size("w") * devices.load.size("l") == pytest.approx(160.0)
-    assert devices.pair.model == "sky130_fd_pr__pfet_01v8_lvt"
-    assert devices.load.model == "sky130_fd_pr__nfet_01v8_lvt"
-    assert (devices.pair_bulk, devices.load_bulk) == ("vdd", "source")
-    assert (devices.tail_units, devices.bias_units) == (3, 7)
-    assert blocks.tail_current(70e-6, devices) == pytest.approx(30e-6)
-
-
-def test_opamp_without_a_diode_load_is_refused(tmp_path):
-    path = tmp_path / "opamp.spice"
-    text = read_case("model_opamp.spice").replace("XMload_d DIODE DIODE VSS", "XMload_d DIODE STAGE1 VSS")
-    path.write_text(text)
-    with pytest.raises(ModelError, match="diode-connected load"):
-        blocks.opamp_devices(path)
-
-
-def test_unequal_pair_counts_both_devices(tmp_path):
-    assert blocks.pair_area(blocks.opamp_devices(case("model_opamp.spice"))) == pytest.approx(250.0)
-
-    # INP typed 10/1: the equivalent area follows the small device
-    path = tmp_path / "unequal.spice"
-    path.write_text(read_case("model_opamp.spice").replace(
-        "XMinp STAGE1 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=5",
-        "XMinp STAGE1 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1"))
-    assert blocks.pair_area(blocks.opamp_devices(path)) == pytest.approx(2.0 / (1 / 250.0 + 1 / 10.0))
-
-
-def test_ip_netlists_parse():
-    units = blocks.mirror_units(os.path.join(ROOT, "ip", "akb_mirror.spice"))
-    devices = blocks.opamp_devices(os.path.join(ROOT, "ip", "akb_opamp.spice"))
-    assert units.count > 0
-    assert 0 < devices.tail_units < devices.bias_units
+def test_absent_deck_fails(signoff_environment):
+    with pytest.raises(ModelError, match="cannot read deck"):
+        spice.deck_file("no_such_deck")
 
 
 # block decks from their printed values
 
 def test_mirror_figures_known_answer(monkeypatch, signoff_environment):
     canned_run(monkeypatch, read_case("model_mirror_known.log"))
-    figures = blocks.mirror_figures(signoff_environment, blocks.Corner("tt", 1.8, 0.3, "cells.spice"))
+    figures = blocks.mirror_figures(signoff_environment, blocks.Corner("tt", 1.8, 0.3))
+    assert figures.feed == pytest.approx(2e-5)
     assert figures.copy_error == pytest.approx((1e-3, 0.0, -1e-3, 5e-4))
     assert figures.g_out == pytest.approx((-20e-9,) * 4)
     assert figures.gm_i_unit == pytest.approx(math.log(1.01) / 0.0016)
@@ -158,7 +112,7 @@ def test_mirror_figures_refuse_a_bad_output(monkeypatch, signoff_environment, da
         output = ""
     canned_run(monkeypatch, output)
     with pytest.raises(ModelError):
-        blocks.mirror_figures(signoff_environment, blocks.Corner("tt", 1.8, 0.3, "cells.spice"))
+        blocks.mirror_figures(signoff_environment, blocks.Corner("tt", 1.8, 0.3))
 
 
 def test_mirror_feed_servo_must_hold():
@@ -182,18 +136,19 @@ def test_opamp_line_through_the_operating_point():
     # a linear op-amp, V_OUT = V_G0 + A (V_INP - V_INN), with INP at V_REF
     vref, gain, vg0, target, step = 0.3, 5000.0, 1.4, 0.89, 0.01
     inn = lambda out: vref - (out - vg0) / gain
-    found = {"amp_out": target, "amp_inn": inn(target), "amp_supply": 40e-6,
+    found = {"amp_out": target, "amp_inn": inn(target), "amp_supply": 40e-6, "amp_vbp": 1.02,
              "amp_out_low": target - step, "amp_inn_low": inn(target - step),
              "amp_out_high": target + step, "amp_inn_high": inn(target + step)}
     figures = blocks.opamp_from_values(found, vref, target)
     assert figures.gain == pytest.approx(gain)
     assert figures.vg0 == pytest.approx(vg0)
+    assert figures.vbp == 1.02
     # V_R = V_REF - (V_G - V_G0) / A gives back the input that held the output there
     assert vref - (found["amp_out"] - figures.vg0) / figures.gain == pytest.approx(found["amp_inn"], abs=1e-12)
 
 
 def test_opamp_that_misses_its_target_is_refused():
-    found = {"amp_out": 1.75, "amp_inn": 0.1, "amp_supply": 40e-6, "amp_out_low": 1.75, "amp_inn_low": 0.1,
+    found = {"amp_out": 1.75, "amp_inn": 0.1, "amp_supply": 40e-6, "amp_vbp": 1.0, "amp_out_low": 1.75, "amp_inn_low": 0.1,
              "amp_out_high": 1.75, "amp_inn_high": 0.1}
     with pytest.raises(ModelError, match="not 0.8900"):
         blocks.opamp_from_values(found, 0.3, 0.89)
@@ -203,6 +158,73 @@ def test_gm_over_i_from_two_points():
     assert blocks.log_slope(1.0, 1.01, 0.5, 0.5004, "unit") == pytest.approx(math.log(1.01) / 0.0004)
     with pytest.raises(ModelError):
         blocks.log_slope(1.0, 1.01, 0.5, 0.5, "unit")
+
+
+# mismatch copies from their printed values
+
+HERE = blocks.Corner("tt", 1.8, 0.3)
+MIRROR = blocks.MirrorFigures(2e-5, (0.0,) * 4, (0.0,) * 4, 6.0, 1.0, blocks.FollowerFigures(15e3, 0.6, 2e-4))
+
+
+def test_opamp_offsets_known_answer(monkeypatch, signoff_environment):
+    canned_run(monkeypatch, read_case("model_opamp_mismatch.log"))
+    offsets = blocks.opamp_offsets(signoff_environment, HERE, 1.02, 0.9, copies=4, seed=11)
+    assert offsets == pytest.approx([1e-3, -5e-4, 0.0, 2e-4])
+
+
+def test_opamp_copies_write_their_deck(monkeypatch, signoff_environment):
+    decks = []
+
+    def capture(text, folder, name, minutes=10):
+        decks.append(text)
+        return read_case("model_opamp_mismatch.log")
+
+    monkeypatch.setattr(blocks.spice, "run", capture)
+    blocks.opamp_offsets(signoff_environment, HERE, 1.02, 0.9, copies=4, seed=11)
+    lines = decks[0].splitlines()
+    assert "X3 inp inn3 out3 vbp level vdd 0 opamp_copy" in lines
+    assert "Vlevel level 0 -0.6" in lines
+    assert "Vbp vbp 0 1.02" in lines
+
+
+@pytest.mark.parametrize("damage", ["seed", "missing", "far", "garbled"])
+def test_opamp_offsets_refuse_a_bad_output(monkeypatch, signoff_environment, damage):
+    output = read_case("model_opamp_mismatch.log")
+    if damage == "seed":
+        output = output.replace("seed = 11", "seed = 1")
+    elif damage == "missing":
+        output = output.replace("vos3 = 2.000000000000e-04\n", "")
+    elif damage == "far":
+        output = output.replace("vos1 = -5.000000000000e-04", "vos1 = -6.000000000000e-01")
+    else:
+        output = output.replace("vos2 = 0.000000000000e+00", "vos2 = 0.0.0")
+    canned_run(monkeypatch, output)
+    with pytest.raises(ModelError):
+        blocks.opamp_offsets(signoff_environment, HERE, 1.02, 0.9, copies=4, seed=11)
+
+
+def test_mirror_copies_known_answer(monkeypatch, signoff_environment):
+    canned_run(monkeypatch, read_case("model_mirror_mismatch.log"))
+    errors = blocks.mirror_copies(signoff_environment, MIRROR, copies=3, seed=12)
+    assert np.asarray(errors) == pytest.approx(np.array([[0.004, -0.002, 0.004, -0.002],
+                                                          [-0.005, 0.001, -0.005, 0.001],
+                                                          [0.0, 0.0, 0.0, 0.0]]), abs=1e-12)
+
+
+@pytest.mark.parametrize("damage", ["seed", "missing", "min", "output"])
+def test_mirror_copies_refuse_a_bad_output(monkeypatch, signoff_environment, damage):
+    output = read_case("model_mirror_mismatch.log")
+    if damage == "seed":
+        output = output.replace("seed = 12", "seed = 1")
+    elif damage == "missing":
+        output = output.replace("copy2_3 = 2.000000000000e-05\n", "")
+    elif damage == "min":
+        output = output.replace("min1 = 1.001000000000e+00", "min1 = -3.630000000000e+02")
+    else:
+        output = output.replace("copy0_0 = 2.008000000000e-05", "copy0_0 = 1.000000000000e-06")
+    canned_run(monkeypatch, output)
+    with pytest.raises(ModelError):
+        blocks.mirror_copies(signoff_environment, MIRROR, copies=3, seed=12)
 
 
 # the transistors
@@ -257,8 +279,8 @@ def test_worst_keeps_the_sign():
 def parameters():
     return model.parameters.Parameters(
         corner="tt", vref=0.3, r_set=15e3, gain=8000.0, vg0=1.2, vgs_follower=0.59, gm_follower=4e-4,
-        copy_error=(4e-4, 4e-4, 4e-4, 4e-4), g_out=(-18e-9,) * 4, gm_i_unit=6.2, unit_area=62.72,
-        units=16, gm_i_pair=14.6, gm_i_load=18.9, pair_area=1000.0, load_area=800.0)
+        copy_error=(4e-4, 4e-4, 4e-4, 4e-4), g_out=(-18e-9,) * 4, gm_i_unit=6.2,
+        sigma_vos=0.57e-3, sigma_output=1.7e-3, sigma_master=1.5e-3)
 
 
 def quiet_noise(monkeypatch, ratio=1.0):
@@ -283,7 +305,9 @@ def test_command_prints_its_figures(monkeypatch, signoff_environment, capsys):
     assert printed["vos_mv"] == pytest.approx(1e3 * (model.loop.solve_vr(p) - 0.3), rel=1e-5)
     assert printed["g_out_ns"] == pytest.approx(-18.0)
     assert printed["model_err_pct"] == pytest.approx(100 * max(abs(model_errors)), rel=1e-5)
-    assert printed["sigma_copy_pct"] == pytest.approx(100 * model.mismatch.sigma_copy(p), rel=1e-5)
+    assert printed["sigma_vos_mv"] == pytest.approx(0.57, rel=1e-5)
+    assert printed["sigma_copy_pct"] == pytest.approx(100 * math.hypot(1.7e-3, 1.5e-3), rel=1e-5)
+    assert printed["sigma_d_pct"] == pytest.approx(100 * math.sqrt(2) * 1.7e-3, rel=1e-5)
 
 
 def test_command_refuses_too_few_draws(signoff_environment, capsys):

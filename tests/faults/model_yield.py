@@ -12,10 +12,11 @@ FOLDER = Path("build/model_yield")
 LINE = re.compile(r"^yield_pct = (\S+)$")
 
 
-def main():
+def main(argv):
+    # more options for signoff sim, such as --schematic
     result = subprocess.run(
-        ["signoff", "sim", "signoff/akabiastree.toml", "model", "--corner", CORNER, "-j", "1", "--out", str(FOLDER)],
-        capture_output=True, text=True)
+        ["signoff", "sim", "signoff/akabiastree.toml", "model", "--corner", CORNER, "-j", "1", "--out", str(FOLDER)]
+        + argv, capture_output=True, text=True)
     log = FOLDER / "spec" / "model" / CORNER / "command.log"
     if result.returncode != 0 or not log.is_file():
         print(f"model bench did not run at {CORNER} (exit {result.returncode})")
@@ -36,4 +37,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
