@@ -89,10 +89,10 @@ crossings: $(PACKAGES)
 	$(RUN) python3 crossings/table.py
 
 # Long Monte Carlo outside CI: the model with a million draws at every corner,
-# and the dc bench's transistor samples at every corner, 300 at tt and ss_cold
-# and 100 at the others. Every run goes on after a failure; the table script
-# fails on any that did not finish. MIRROR=schematic runs the mirror from its
-# schematic while its layout is redrawn.
+# and 300 transistor samples of the dc bench at every corner. Every run goes
+# on after a failure; the table script fails on any that did not finish.
+# MIRROR=schematic runs the mirror from its schematic while its layout is
+# redrawn.
 MONTECARLO_CONFIG := montecarlo/akabiastree_montecarlo.toml
 MONTECARLO_JOBS ?= 3
 MIRROR ?= extracted
@@ -114,9 +114,8 @@ montecarlo: $(PACKAGES) $(MONTECARLO_GDS)
 			--out build/montecarlo/model/$$corner > build/montecarlo/model_$$corner.log 2>&1; \
 		echo $$? > build/montecarlo/model_$$corner.rc; \
 	done
-	for run in tt:300 ss_cold:300 ss_cold_rlow:100 ff_hot:100 fs_hot_lowv:100; do \
-		corner=$${run%:*}; samples=$${run#*:}; \
-		$(RUN) signoff sim $(CONFIG) dc --corner $$corner --samples $$samples -j $(MONTECARLO_JOBS) \
+	for corner in tt ss_cold ss_cold_rlow ff_hot fs_hot_lowv; do \
+		$(RUN) signoff sim $(CONFIG) dc --corner $$corner --samples 300 -j $(MONTECARLO_JOBS) \
 			$(MONTECARLO_VIEW) --out build/montecarlo/dc_$$corner > build/montecarlo/dc_$$corner.log 2>&1; \
 		echo $$? > build/montecarlo/dc_$$corner.rc; \
 	done

@@ -281,7 +281,10 @@ pA/sqrt(Hz) at 100 kHz and 1.4 pA/sqrt(Hz) at 10 MHz, then rises again to
 to 10 MHz 5.1 nA, so most of the 20.2 nA lies in the top decade (the model
 bench's table at tt from ``make plots``).
 
-From the CI run of 2026-12-25 (the table is ``python3 doc/tables.py model``):
+From ``signoff sim signoff/akabiastree.toml model --corner CORNER --schematic
+-j 1`` at each corner, with every block simulated from its schematic while the
+mirror's layout is redrawn (the table is ``python3 doc/tables.py model`` over
+those runs):
 
 .. list-table::
    :header-rows: 1
@@ -293,27 +296,27 @@ From the CI run of 2026-12-25 (the table is ``python3 doc/tables.py model``):
      - ff_hot
      - fs_hot_lowv
    * - agree_pct, model against transistors (%)
-     - 2.8e-06
-     - 1.4e-06
-     - 1.6e-06
+     - 3.0e-06
+     - 1.9e-06
+     - 1.9e-06
      - 3.7e-05
      - 3.1e-05
    * - yield_pct, 100,000 draws (%)
-     - 99.977
-     - 99.793
-     - 99.929
+     - 100.000
+     - 99.986
+     - 99.997
      - 100.000
      - 100.000
    * - noise_na_rms, 10 Hz to 100 MHz, estimate (nA)
-     - 20.2
-     - 16.8
-     - 18.5
+     - 19.9
+     - 16.1
+     - 17.8
      - 23.6
      - 23.9
    * - op-amp DC gain A
      - 10365
      - 9059
-     - 9543
+     - 9544
      - 10648
      - 6603
    * - op-amp output at balanced inputs V_G0 (V)
@@ -341,41 +344,53 @@ From the CI run of 2026-12-25 (the table is ``python3 doc/tables.py model``):
      - 13.31
      - 13.21
    * - mirror copy error, worst output (%)
-     - 0.039
-     - 0.010
-     - 0.004
-     - 0.072
-     - 0.067
+     - 0.035
+     - 0.008
+     - 0.003
+     - 0.066
+     - 0.065
    * - output conductance, worst output (nS)
-     - -18.5
-     - -22.8
-     - -23.6
-     - -17.3
-     - -19.0
-   * - gm/I: mirror unit, pair, load (1/V)
-     - 6.2, 14.6, 18.9
-     - 7.9, 20.2, 23.8
-     - 7.1, 17.9, 22.0
-     - 5.1, 11.2, 15.4
-     - 4.9, 10.6, 15.4
+     - -16.3
+     - -19.3
+     - -19.3
+     - -15.5
+     - -16.7
+   * - gm/I of the mirror unit (1/V)
+     - 6.2
+     - 7.9
+     - 7.1
+     - 5.1
+     - 4.9
    * - sigma of the op-amp offset (mV)
-     - 0.602
-     - 0.584
-     - 0.592
-     - 0.615
-     - 0.627
+     - 0.568
+     - 0.561
+     - 0.565
+     - 0.570
+     - 0.582
+   * - sigma of one output's own array, of the master (%)
+     - 0.166, 0.149
+     - 0.225, 0.203
+     - 0.199, 0.179
+     - 0.131, 0.117
+     - 0.124, 0.111
    * - sigma of one output against the master (%)
-     - 0.301
-     - 0.385
-     - 0.345
-     - 0.248
-     - 0.240
-   * - sigma of one output's error (%)
-     - 0.362
-     - 0.432
-     - 0.397
-     - 0.322
+     - 0.224
+     - 0.303
+     - 0.267
+     - 0.176
+     - 0.166
+   * - sigma of OUT0 - OUT3 (%)
+     - 0.235
      - 0.318
+     - 0.281
+     - 0.185
+     - 0.175
+   * - sigma of one output's error (%)
+     - 0.293
+     - 0.356
+     - 0.327
+     - 0.259
+     - 0.255
 
 
 .. image:: noise_tt.png

@@ -16,9 +16,10 @@ from model import blocks  # noqa: E402
 
 RUNS = ROOT / "build" / "montecarlo"
 
-# transistor samples of the dc bench at each corner: the most where the
-# matching is widest (ss_cold) and at tt
-SAMPLES = {"tt": 300, "ss_cold": 300, "ss_cold_rlow": 100, "ff_hot": 100, "fs_hot_lowv": 100}
+# Transistor samples of the dc bench at each corner. Every corner draws with
+# the same seeds, so 100 samples at three corners read one low draw three
+# times, and every corner takes 300.
+SAMPLES = {"tt": 300, "ss_cold": 300, "ss_cold_rlow": 300, "ff_hot": 300, "fs_hot_lowv": 300}
 
 # the model's sigma agrees when it lies within 10% of the transistors'
 AGREES = 0.10

@@ -73,9 +73,11 @@ the row offset.
 
 The model (`python3 -m model`, run by the `model` bench at every corner)
 takes the op-amp's gain and output, the follower, the mirror's copy error,
-output conductance and gm/I, and the pair's and load's gm/I from block decks
-of its own, and solves the loop's equations. Its figures and the long Monte
-Carlo are in the datasheet and in `doc/montecarlo.rst`.
+output conductance and gm/I from block decks of its own (`model/decks`), and
+the sigmas of the op-amp's offset and of the mirror's outputs and master from
+seeded mismatch copies of each block at the run's corner, and solves the
+loop's equations. Its figures and the long Monte Carlo are in the datasheet
+and in `doc/montecarlo.rst`.
 signoff's own table labels the whole-IP rows "schematic", because four of the
 five blocks are; its notes name those four as simulated without a layout.
 
@@ -119,7 +121,7 @@ corners (outside CI; `crossings/results.md`).
 | `benches/` | ngspice decks, one for each bench of the configuration; `gen_headroom.py` types out `headroom.sp` |
 | `benches/measure.py` | bench figures from the decks' tables |
 | `model/` | the model of errors and noise: its equations, mismatch, noise, its block decks and the `python3 -m model` command |
-| `montecarlo/` | the long Monte Carlo's configuration, device deck and table script |
+| `montecarlo/` | the long Monte Carlo's configuration and table script |
 | `layout/akb_mirror.tcl` | Magic script that draws the mirror array from the kit's device generators |
 | `crossings/` | corners outside the lock, their configurations, run script, table script and results |
 | `signoff/` | the two configurations (whole IP, mirror alone), the locked limits and the pending list |
