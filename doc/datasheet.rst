@@ -261,8 +261,9 @@ and the spread of the copies' means gives the master's. The yield draws the
 op-amp's offset, the master's error and each output's own, so that the four
 outputs share the master's draw. With these counts a sigma is read to about
 5% (the offset, 199 degrees of freedom) and 6.5% (one output's own, 117),
-and the master's to about 15%. The mirror's copies take about half of the
-bench's minute on a quiet machine.
+and the master's to about 15%. Run alone, the mirror's copies take about
+36 s and the op-amp's about 16 s; the whole bench took 95 to 133 s a corner
+with two corners at once on a shared machine.
 
 At nominal mismatch the model meets the transistors to within 0.00004%,
 because every parameter is taken at the circuit's own operating point: the

@@ -153,10 +153,11 @@ because its device probes need the schematic.
      - gm/I from device probes voids the model's run once the mirror is
        extracted, because extracted devices are renumbered.
      - high
-     - gm/I from two operating points 1% apart: the mirror's feed for its
-       units, and the kit's device alone as a diode for the pair and load.
-       No sign-off bench probes a device; ``headroom``, which does, feeds no
-       row and runs with ``--schematic`` only.
+     - gm/I from two operating points 1% apart, the mirror's feed for its
+       units. The mismatch copies of the op-amp and the mirror read only
+       their ports and the sources in series with the outputs. No sign-off
+       bench probes a device; ``headroom``, which does, feeds no row and
+       runs with ``--schematic`` only.
      - row model_agreement with the mirror's layout key set
      - met at every corner with the mirror extracted
    * - R12

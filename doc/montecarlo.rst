@@ -3,17 +3,56 @@ Long Monte Carlo
 
 ``make montecarlo`` runs what is too long for CI: the model with a million
 draws at every locked corner (``python3 -m model --draws 1000000`` through
-``montecarlo/akabiastree_montecarlo.toml``), and, at tt, 300 fixed-seed
-mismatch samples of the whole IP's ``dc`` bench with the mirror extracted and
-of the devices alone (``montecarlo/devices.sp``). ``montecarlo/compare.py``
-prints the tables below, which come from the run of 2026-12-25.
+``montecarlo/akabiastree_montecarlo.toml``), and 300 fixed-seed mismatch
+samples of the whole IP's ``dc`` bench at every corner.
+``montecarlo/compare.py`` prints the tables below. By default the mirror is
+the extracted one; ``make montecarlo MIRROR=schematic`` runs every block from
+its schematic, as while the mirror's layout is being redrawn. The tables come
+from ``make montecarlo MIRROR=schematic`` on the model-sigma branch, so every
+figure is from the schematic.
+
+The model's sigmas
+------------------
+
+The model takes its sigmas from seeded mismatch runs of its blocks at the
+run's corner (datasheet, section "Model of errors and noise"). The op-amp's
+offset comes from 200 copies of the op-amp in one ngspice run, and one
+output's own error and the master's from 40 copies of the mirror in another.
+Each sigma carries the uncertainty of its count, one sigma of it being about
+1/sqrt(2 dof):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sigma
+     - from
+     - degrees of freedom
+     - one sigma of the sigma
+   * - op-amp offset
+     - 200 op-amp copies
+     - 199
+     - 5.0%
+   * - one output's own error (and OUT0 - OUT3)
+     - four outputs of 40 mirror copies
+     - 117
+     - 6.5%
+   * - the master's error
+     - means of 40 mirror copies
+     - 39
+     - about 15%
+
+Both block runs use fixed seeds of their own (11 and 12), so a corner's
+sigmas repeat from run to run. The same seeds serve every corner, and the
+dc bench's samples are seeded 1 to 300 at every corner, so the corners share
+their draws and their ratios move together.
 
 Yield
 -----
 
 The share of draws with every output within 1.5% of V_REF / R, from the
-model's parameters at each corner. The draws hold the op-amp's offset and the
-mirror's copy errors, with the four outputs sharing the master's draw.
+model's parameters at each corner. The draws hold the op-amp's offset, the
+master's error and each output's own error, with the four outputs sharing
+the master's draw.
 
 .. list-table::
    :header-rows: 1
@@ -21,106 +60,209 @@ mirror's copy errors, with the four outputs sharing the master's draw.
    * - corner
      - yield_pct, 10^6 draws
      - model sigma of one output's error, %
+     - transistors' sigma of OUT0 against the replica, %
      - model err_pct
    * - tt
-     - 99.9845
-     - 0.362
-     - 0.0475
+     - 99.9998
+     - 0.293
+     - 0.434
+     - 0.0430
    * - ss_cold
-     - 99.8095
-     - 0.432
-     - 0.0256
+     - 99.9896
+     - 0.356
+     - 0.476
+     - 0.0241
    * - ss_cold_rlow
-     - 99.9383
-     - 0.397
-     - 0.0167
-   * - ff_hot
      - 99.9980
-     - 0.322
-     - 0.0708
+     - 0.327
+     - 0.457
+     - 0.0160
+   * - ff_hot
+     - 100.0000
+     - 0.259
+     - 0.414
+     - 0.0648
    * - fs_hot_lowv
-     - 99.9981
-     - 0.318
-     - 0.0764
+     - 100.0000
+     - 0.255
+     - 0.413
+     - 0.0735
+
+One output's error spreads more on the transistors than in the model. The dc
+bench measures each output against a replica of R_SET, and the replica's
+current alone spreads by 0.223% over the 300 samples at tt, so R_SET and the
+replica are drawn apart by 0.315% (sqrt(2) times that), which the model does
+not hold. At tt the model's 0.293% and the replica's 0.315% add to 0.430%,
+against the 0.434% measured. The replica is the bench's reference and not
+part of the IP, so the yield leaves it out.
 
 The model against the transistors
 ---------------------------------
 
-A model sigma agrees when it lies within 20% of the transistors'. With 300
-samples a sigma is read to about 4% (one sigma).
+A model sigma agrees when it lies within 10% of the transistors'. The ratio's
+own uncertainty (one sigma) joins the model's count and the 300 samples'.
 
 .. list-table::
    :header-rows: 1
 
-   * - figure at tt
+   * - corner
+     - figure
      - model
-     - transistors, 300 samples
+     - transistors
+     - samples
      - model / transistors
+     - one sigma of the ratio
      - result
-   * - sigma of OUT0's error, %
-     - 0.362
-     - 0.417
-     - 0.87
-     - agrees within 20%
-   * - sigma of the op-amp offset, mV
-     - 0.602
-     - 0.554
-     - 1.09
-     - agrees within 20%
-   * - sigma of OUT0 - OUT3, %
-     - 0.301
-     - 0.214
-     - 1.41
-     - differs
-   * - mean of OUT0's error, %
-     - 0.0475 (nominal, worst output)
-     - -0.0041
-     - 
-     - 
+   * - tt
+     - sigma of OUT0 - OUT3, %
+     - 0.235
+     - 0.218
+     - 300
+     - 1.080
+     - 0.083
+     - within 10%
+   * - tt
+     - sigma of the offset, mV
+     - 0.568
+     - 0.600
+     - 300
+     - 0.946
+     - 0.061
+     - within 10%
+   * - ss_cold
+     - sigma of OUT0 - OUT3, %
+     - 0.318
+     - 0.295
+     - 300
+     - 1.080
+     - 0.083
+     - within 10%
+   * - ss_cold
+     - sigma of the offset, mV
+     - 0.561
+     - 0.591
+     - 300
+     - 0.951
+     - 0.062
+     - within 10%
+   * - ss_cold_rlow
+     - sigma of OUT0 - OUT3, %
+     - 0.281
+     - 0.260
+     - 300
+     - 1.080
+     - 0.083
+     - within 10%
+   * - ss_cold_rlow
+     - sigma of the offset, mV
+     - 0.565
+     - 0.596
+     - 300
+     - 0.948
+     - 0.061
+     - within 10%
+   * - ff_hot
+     - sigma of OUT0 - OUT3, %
+     - 0.185
+     - 0.171
+     - 300
+     - 1.079
+     - 0.083
+     - within 10%
+   * - ff_hot
+     - sigma of the offset, mV
+     - 0.570
+     - 0.605
+     - 300
+     - 0.942
+     - 0.061
+     - within 10%
+   * - fs_hot_lowv
+     - sigma of OUT0 - OUT3, %
+     - 0.175
+     - 0.162
+     - 300
+     - 1.079
+     - 0.083
+     - within 10%
+   * - fs_hot_lowv
+     - sigma of the offset, mV
+     - 0.582
+     - 0.619
+     - 300
+     - 0.939
+     - 0.061
+     - within 10%
 
-The offset agrees. The matching does not: the model reads 1.41 times the
-transistors' sigma of OUT0 - OUT3. Most of that comes from the mirror unit.
-In the kit's own mismatch model its V_SG spreads by 1.075 mV, against the
-1.375 mV that the coefficient of 10.89 mV um gives over its 62.7 um2 (table
-below), while the pair and load devices, at 1000 and 800 um2, lie within 7%
-of their coefficients. The model keeps the coefficient, so its matching and
-yield err on the safe side.
+Every sigma lies within 10%. The mirror's reads 1.08 times the transistors'
+at every corner and the offset's 0.94 to 0.95, which are within one sigma of
+the ratio, and the same at every corner because the corners share their
+draws.
 
-One output's error spreads more on the transistors (0.417%) than in the
-model (0.362%). The dc bench measures each output against a replica of
-R_SET, and the kit draws the two resistors apart by 0.318% (one sigma, last
-row below), which the model does not hold. With the transistors' own parts,
-0.185% from the offset, 0.214% from the copy and 0.318% from the replica, the
-sum is 0.428%, close to the 0.417% measured. The replica is the bench's
-reference and not part of the IP, so the yield above leaves it out. The four
-outputs' means over the 300 samples lie between -0.004 and +0.023%, against
-the nominal +0.048%, with a standard error of 0.024%.
+A first run of the same target took 100 dc samples at ss_cold_rlow, ff_hot
+and fs_hot_lowv (300 at tt and ss_cold, as now). There the mirror's sigma
+missed at all three, by one factor:
 
 .. list-table::
    :header-rows: 1
 
-   * - device at tt
-     - kit coefficient / sqrt(W L), mV
-     - kit's mismatch, 300 samples, mV
-     - ratio
+   * - corner
+     - figure
+     - model
+     - transistors
+     - samples
+     - model / transistors
+     - one sigma of the ratio
      - result
-   * - mirror unit 5.6/11.2
-     - 1.375
-     - 1.075
-     - 1.28
-     - differs
-   * - pair device 100/10
-     - 0.344
-     - 0.321
-     - 1.07
-     - agrees within 20%
-   * - load device 80/10
-     - 0.193
-     - 0.202
-     - 0.96
-     - agrees within 20%
-   * - R_SET against a replica, %
-     - not in the model
-     - 0.318
-     - 
-     - 
+   * - ss_cold_rlow
+     - sigma of OUT0 - OUT3, %
+     - 0.281
+     - 0.227
+     - 100
+     - 1.241
+     - 0.120
+     - miss
+   * - ss_cold_rlow
+     - sigma of the offset, mV
+     - 0.565
+     - 0.578
+     - 100
+     - 0.977
+     - 0.085
+     - within 10%
+   * - ff_hot
+     - sigma of OUT0 - OUT3, %
+     - 0.185
+     - 0.149
+     - 100
+     - 1.241
+     - 0.120
+     - miss
+   * - ff_hot
+     - sigma of the offset, mV
+     - 0.570
+     - 0.590
+     - 100
+     - 0.967
+     - 0.084
+     - within 10%
+   * - fs_hot_lowv
+     - sigma of OUT0 - OUT3, %
+     - 0.175
+     - 0.141
+     - 100
+     - 1.241
+     - 0.120
+     - miss
+   * - fs_hot_lowv
+     - sigma of the offset, mV
+     - 0.582
+     - 0.605
+     - 100
+     - 0.961
+     - 0.084
+     - within 10%
+
+Samples 1 to 100 alone read low at tt (0.190% against 0.218% over all 300)
+and at ss_cold (0.257% against 0.295%), which gives the same 1.24. Every
+corner has taken 300 samples since.
