@@ -244,20 +244,33 @@ load, linearised at the output that the loop needs. Because A is near 80 dB,
 V_G0 is an intercept rather than a voltage that the op-amp could reach.
 One deck feeds the mirror through the follower into R_SET, with its
 resistor servoed to V_REF and to 1% above it: it gives V_GS,f, gm_f and R,
-and the copy error e_k, g_out and the units' gm/I. gm/I is read from two operating points 1% apart, never
-from a device probe, because the extracted mirror's devices are renumbered.
-The device sigmas are the kit's coefficients over each device's area
-(pfet_01v8_lvt 10.89 mV um, nfet_01v8_lvt 5.46 mV um), scaled by that gm/I.
-The yield draws the op-amp's offset and each output's copy error, with the
-four outputs sharing the master's draw.
+and the copy error e_k, g_out and the units' gm/I. gm/I is read from two
+operating points 1% apart, never from a device probe, because the extracted
+mirror's devices are renumbered. The decks are plain files under
+``model/decks``, whose placeholders (the corner's header and cells, operating
+points, seeds and copies) the model fills.
+
+The sigmas come from seeded mismatch runs of the blocks at the same corner,
+with the kit's own mismatch switched on in the model's decks. One ngspice run
+holds 200 copies of the op-amp, each in a unity loop whose ideal level shift
+puts the output where the IP needs it, with VBP held at its nominal value:
+the spread of INN - INP is the offset's sigma. Another holds 40 copies of the
+mirror, each fed the nominal reference current with its outputs at 0.6 V.
+The spread of the four outputs within each copy gives one output's own sigma,
+and the spread of the copies' means gives the master's. The yield draws the
+op-amp's offset, the master's error and each output's own, so that the four
+outputs share the master's draw. With these counts a sigma is read to about
+5% (the offset, 199 degrees of freedom) and 6.5% (one output's own, 117),
+and the master's to about 15%. Run alone, the mirror's copies take about
+36 s and the op-amp's about 16 s; the whole bench took 95 to 133 s a corner
+with two corners at once on a shared machine.
 
 At nominal mismatch the model meets the transistors to within 0.00004%,
 because every parameter is taken at the circuit's own operating point: the
-row shows that the blocks' split loses nothing. The long Monte Carlo
-(``doc/montecarlo.rst``, 300 transistor samples at tt) checks the sigmas:
-the offset's agrees within 9%, while the mirror's reads 1.41 times the
-transistors', because the kit's mismatch for the 5.6/11.2 unit is below the
-coefficient's. The yield is therefore on the safe side.
+row shows that the blocks' split loses nothing. The sigmas of OUT0 - OUT3 and
+of the offset are checked against the dc bench's transistor samples at every
+corner in the Long Monte Carlo record, section "The model against the
+transistors".
 
 The noise is an estimate from ``.noise`` on the whole IP with the mirror
 extracted, OUT0's current read through a 1 V/A current-controlled source on
@@ -269,7 +282,10 @@ pA/sqrt(Hz) at 100 kHz and 1.4 pA/sqrt(Hz) at 10 MHz, then rises again to
 to 10 MHz 5.1 nA, so most of the 20.2 nA lies in the top decade (the model
 bench's table at tt from ``make plots``).
 
-From the CI run of 2026-12-25 (the table is ``python3 doc/tables.py model``):
+From ``signoff sim signoff/akabiastree.toml model --corner CORNER --schematic
+-j 1`` at each corner, with every block simulated from its schematic while the
+mirror's layout is redrawn (the table is ``python3 doc/tables.py model`` over
+those runs):
 
 .. list-table::
    :header-rows: 1
@@ -281,27 +297,27 @@ From the CI run of 2026-12-25 (the table is ``python3 doc/tables.py model``):
      - ff_hot
      - fs_hot_lowv
    * - agree_pct, model against transistors (%)
-     - 2.8e-06
-     - 1.4e-06
-     - 1.6e-06
+     - 3.0e-06
+     - 1.9e-06
+     - 1.9e-06
      - 3.7e-05
      - 3.1e-05
    * - yield_pct, 100,000 draws (%)
-     - 99.977
-     - 99.793
-     - 99.929
+     - 100.000
+     - 99.986
+     - 99.997
      - 100.000
      - 100.000
    * - noise_na_rms, 10 Hz to 100 MHz, estimate (nA)
-     - 20.2
-     - 16.8
-     - 18.5
+     - 19.9
+     - 16.1
+     - 17.8
      - 23.6
      - 23.9
    * - op-amp DC gain A
      - 10365
      - 9059
-     - 9543
+     - 9544
      - 10648
      - 6603
    * - op-amp output at balanced inputs V_G0 (V)
@@ -329,41 +345,53 @@ From the CI run of 2026-12-25 (the table is ``python3 doc/tables.py model``):
      - 13.31
      - 13.21
    * - mirror copy error, worst output (%)
-     - 0.039
-     - 0.010
-     - 0.004
-     - 0.072
-     - 0.067
+     - 0.035
+     - 0.008
+     - 0.003
+     - 0.066
+     - 0.065
    * - output conductance, worst output (nS)
-     - -18.5
-     - -22.8
-     - -23.6
-     - -17.3
-     - -19.0
-   * - gm/I: mirror unit, pair, load (1/V)
-     - 6.2, 14.6, 18.9
-     - 7.9, 20.2, 23.8
-     - 7.1, 17.9, 22.0
-     - 5.1, 11.2, 15.4
-     - 4.9, 10.6, 15.4
+     - -16.3
+     - -19.3
+     - -19.3
+     - -15.5
+     - -16.7
+   * - gm/I of the mirror unit (1/V)
+     - 6.2
+     - 7.9
+     - 7.1
+     - 5.1
+     - 4.9
    * - sigma of the op-amp offset (mV)
-     - 0.602
-     - 0.584
-     - 0.592
-     - 0.615
-     - 0.627
+     - 0.568
+     - 0.561
+     - 0.565
+     - 0.570
+     - 0.582
+   * - sigma of one output's own array, of the master (%)
+     - 0.166, 0.149
+     - 0.225, 0.203
+     - 0.199, 0.179
+     - 0.131, 0.117
+     - 0.124, 0.111
    * - sigma of one output against the master (%)
-     - 0.301
-     - 0.385
-     - 0.345
-     - 0.248
-     - 0.240
-   * - sigma of one output's error (%)
-     - 0.362
-     - 0.432
-     - 0.397
-     - 0.322
+     - 0.224
+     - 0.303
+     - 0.267
+     - 0.176
+     - 0.166
+   * - sigma of OUT0 - OUT3 (%)
+     - 0.235
      - 0.318
+     - 0.281
+     - 0.185
+     - 0.175
+   * - sigma of one output's error (%)
+     - 0.293
+     - 0.356
+     - 0.327
+     - 0.259
+     - 0.255
 
 
 .. image:: noise_tt.png
