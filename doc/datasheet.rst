@@ -41,6 +41,32 @@ VBC therefore carries 3/16 of the reference current at every corner, and the
 master sits 0.07 to 0.09 V above V_DSAT whatever the resistor corner. The copy
 conducts whenever MIN is pulled low, so the cascode bias cannot stay off.
 
+Each output's 16 units take their gate from a node of their own (GU0 to GU3),
+fed from MIN through about 118 kOhm of res_high_po, and each output cascode
+its gate from GC0 to GC3, fed from VBC through 57 kOhm, each with a small MIM
+capacitor to VDD. No DC current flows in these resistors, so they add no
+error, but a lane whose output is opened or shorted no longer drags MIN and
+VBC, and with them the other lanes. The cascodes sit in an n-well of their
+own, fed from VDD through 3.8 kOhm with 12.8 pF to VSS, which keeps their drain
+junctions from coupling the supply into the outputs at high frequency.
+
+A cascode hold keeps the mirror out of a state in which its cascodes are off.
+While the copy branch carries no current, a weak pull-up holds the node HOLD
+high; HOLD then holds VBC at VSS and opens the VBC diode's source. Once the
+follower pulls MIN, a copy of the sink diode pulls HOLD low and VBC rises to
+its value from below. Without it, VBC followed the supply ramp up, the
+cascodes were off when the follower first pulled MIN, and the outputs
+overshot by 60% at ss_cold.
+
+EN powers the IP down. ``akb_enable`` buffers it into ENA and ENB. With EN
+low VBP is pulled to VDD, the bias core's NMOS gates and its start-up sense
+node to VSS (so the injector stays off), the op-amp's output to VSS (so the
+follower is off) and MIN to VDD, and the cascode hold follows because the
+copy branch stops. Every switch sits in parallel with a device that is off
+when EN is high, or carries only the VBC diode's 3/16 of the reference
+current, so the switches add no error. On EN rising every switch lets go at
+once and the core starts as it does from a supply ramp.
+
 Pins
 ----
 
@@ -53,6 +79,9 @@ Pins
    * - VREF
      - input
      - bandgap tap, 0.3 V, through up to 10 kOhm of source resistance
+   * - EN
+     - input
+     - 1.8 V CMOS, high for on; low powers every branch down
    * - OUT0 to OUT3
      - output
      - 20 uA sourcing currents, 0.2 to 0.95 V compliance
@@ -83,6 +112,10 @@ Operating conditions
      - 1 pF each in the benches
    * - Process
      - sky130A at the corners tt, ss, ff, fs and sf, with res and cap low or high
+   * - EN
+     - low below 0.3 VDD, high above 0.7 VDD; may rise with the supply or later
+   * - Supply rise time
+     - 1 us or more from 0 to VDD
 
 The locked corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap
 high), ss_cold_rlow (the same with res low), ff_hot (1.98 V, 85 C, res and cap
@@ -212,10 +245,9 @@ corner.
      - CI, mirror
 
 The loop's unity gain lies between 0.61 MHz (ss_cold) and 1.01 MHz (ff_hot),
-and its DC gain between 73.5 dB (fs_hot_lowv) and 77.7 dB (ff_hot). During
-the supply ramp the outputs overshoot briefly (to 38.5 uA at tt, near 9.2 us)
-while the op-amp's output slews up ahead of the loop. They stay within 1%
-from 10.4 us at tt.
+and its DC gain between 73.5 dB (fs_hot_lowv) and 77.7 dB (ff_hot). From
+the supply ramp, with EN rising with it, the outputs rise from below without
+overshoot and stay within 1% from {pu_settle_tt} us at tt.
 
 .. image:: power_up_tt.png
 
@@ -225,7 +257,60 @@ from 10.4 us at tt.
 
 The plots come from ``make plots``: power_up at tt, loop at fs_hot_lowv (the
 least gain and phase margin) and compliance at ss_cold_rlow, each with the
-mirror extracted.
+mirror extracted, and below enable and psrr at ss_cold (the least supply
+rejection).
+
+Power-down
+----------
+
+The ``enable`` bench holds VDD steady, lets EN fall at 5 us and rise again at
+25 us with 10 ns edges, through 1 kOhm, with the outputs held at 0.6 V. Every
+figure comes from the transient: the currents with EN low are averaged over
+the 2 us before EN rises. From the CI run, mirror extracted:
+
+{enable_table}
+
+The off time runs from EN falling until every output stays under 1% of its
+on value, and the on time from EN rising until every output stays within 1%
+of its final value. VBC with EN low shows that the cascode hold is engaged.
+The largest output current with EN low is at fs_hot_lowv, where the fast
+lvt units leak most at 85 C.
+
+.. image:: enable_ss_cold.png
+
+Two limits were found by the design review and are not covered by a bench.
+With EN held low through a slow supply ramp, the enable buffer's standard-V_T
+devices do not yet drive the switches while the low-V_T core already
+conducts: near VDD = 0.44 V each output can deliver up to 1.5 uA at ff, 85 C.
+A supply that rises from 0 to VDD in under 1 us leaves the cascodes' filtered
+well behind VDD (0.72 V behind for 100 ns at ff, 85 C), which forward-biases
+the cascodes' sources to their well.
+
+Lane isolation and supply rejection
+-----------------------------------
+
+A lane's bias input is a diode-connected nfet_01v8_lvt (8/1, about 0.65 V at
+20 uA) behind a transmission gate, with a shunt NMOS to VSS. The
+``isolation`` bench opens OUT0's lane at 60 us (the output then rises to VDD
+through its 1 pF), closes it at 90 us, shorts OUT0 at 120 us and releases it
+at 150 us, with 10 ns edges, and watches OUT1 to OUT3. The ``psrr`` bench puts
+1 V of AC on VDD with the outputs held at 0.6 V. From the CI run, mirror
+extracted:
+
+{lanes_table}
+
+The peak change is the largest change of OUT1 to OUT3 from their settled
+currents after the first edge, and the late change the largest from 5 us
+after each edge until the next. The sensitivity is |i_ac| / I_dc of OUT0 for
+1 V on VDD. It rises with frequency and peaks at the top of the 10 Hz to
+10 MHz band at every corner, where MIN's swing reaches the output gates
+through the gate RCs. At 100 MHz the cascodes' drain junctions set a floor.
+
+The isolation figures hold for one lane switching at a time. Lanes that
+switch together add their kicks: with OUT0 to OUT2 switched at once, OUT3
+moves by up to {group_worst} (``isolation_group`` bench, a printed row).
+
+.. image:: psrr_ss_cold.png
 
 Model of errors and noise
 -------------------------

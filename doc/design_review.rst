@@ -198,6 +198,215 @@ because its device probes need the schematic.
      - met; worst 0.054% at fs_hot_lowv, extracted; feed 20.01, 18.23,
        24.33, 22.54 and 22.71 uA at tt, ss_cold, ss_cold_rlow, ff_hot and
        fs_hot_lowv
+   * - R15
+     - One output moved to VDD and back with 100 ns edges moved the others by
+       14 to 22% for some microseconds, through the units' and cascodes'
+       gate-drain capacitance onto MIN and VBC.
+     - high
+     - Each output's units take their gate from MIN and its cascode its gate
+       from VBC through res_high_po with a local MIM capacitor to VDD (GU0 to
+       GU3: 0.69/250 in eight segments, 10 by 10 um; GC0 to GC3: 0.69/120 in
+       four, 30 by 30 um). Before the RCs the lane bench gave 6.5 to 13.1%,
+       carried by VBC (note 030); sizes in note 032.
+     - rows isolation_peak and isolation_late (``isolation`` bench) at every
+       corner
+     - {R15}
+   * - R16
+     - An output's current moved by 9 to 21.5 %/V of supply at 1 MHz and 143
+       to 255 %/V at its peak.
+     - high
+     - The lane RCs of R15 and the filtered cascode well of R24. Above the
+       loop's bandwidth VR follows the supply, and the gate RCs keep MIN's
+       swing off the outputs.
+     - rows psrr_1k, psrr_1m, psrr_peak (``psrr`` bench) at every corner
+     - {R16}
+   * - R17
+     - The model's mirror sigma came from a typed coefficient (1.375 mV against
+       the kit's 1.075 mV for the unit), so its OUT0 - OUT3 sigma was 1.41
+       times the transistors'.
+     - medium
+     - Seeded mismatch runs of 200 op-amp copies and 40 mirror copies inside
+       the model bench at the run's corner; the table and the netlist reading
+       are gone (notes 050 to 053).
+     - ``make montecarlo``, every locked corner (``doc/montecarlo.rst``)
+     - {R17}
+   * - R18
+     - model_agreement shows only that the block split loses nothing; the
+       Monte Carlo comparison ran at tt alone.
+     - medium
+     - The Monte Carlo comparison of sigmas at every locked corner, 300 dc
+       samples each, failures recorded (an earlier run with 100 samples at
+       three corners missed, because signoff seeds sample n alike at every
+       corner; note 054).
+     - ``make montecarlo`` and its record
+     - {R18}
+   * - R19
+     - The pair's and load's gm/I used a tail current estimated from the
+       op-amp's supply current (15.4 uA against 10 uA at fs_hot_lowv).
+     - low
+     - The offset sigma now comes from the op-amp copies themselves, so the
+       model needs no gm/I of the pair or load; the estimate went with them.
+     - the model's known-answer tests; the Monte Carlo offset sigma
+     - {R19}
+   * - R20
+     - From the 10 us supply ramp OUT0 peaked at 53 uA against 18.2 uA at
+       ss_cold, unseen by the start-up row.
+     - high
+     - The power-up bench prints the overshoot, held to 10% by a row of our
+       own. The cause was VBC following the supply up while the diode carried
+       no current, so the cascodes were off when the follower pulled MIN
+       (60.6% with EN rising with the ramp). A cascode hold, driven by the
+       copy branch, holds VBC at VSS and opens the diode until the copy branch
+       conducts (note 021).
+     - row power_up_overshoot at every corner; faults vbc_hold_left_out_ramp
+     - {R20}
+   * - R21
+     - With VBC left to float during power-down the outputs overshot by 61 to
+       122% on EN rising; pulling VBC down without opening the diode drew 18 to
+       41 uA.
+     - high
+     - The same cascode hold: with EN low MIN is pulled to VDD, the copy
+       branch stops, and HOLD holds VBC at VSS with the diode open. With EN
+       high the switches sit in parallel with off devices or carry only the
+       diode's 3/16 of I_ref.
+     - enable bench rows at every corner, with enable_cascode_hold (VBC with
+       EN low); faults vbc_hold_left_out, hold_pull_up_on_vdd and
+       startup_hold_left_out
+     - {R21}
+   * - R22
+     - 5 pF on VBP delayed the start-up to 25.9 us at ss_cold.
+     - high
+     - No capacitor on VBP or on any node that the injector moves. The lane
+       capacitors sit behind the isolation resistors, on GU and GC.
+     - rows startup and bias_startup at ss_cold on the netlist with every new
+       capacitor
+     - {R22}
+   * - R23
+     - A shared capacitor on VBC left 8.3% (10 pF) and 2.2% (50 pF).
+     - medium
+     - A cascode-gate RC per lane and no shared capacitor on VBC; resistors as
+       short as the isolation rows allow (at 40 um on GC the peak was 2.05%).
+     - isolation rows and startup on one netlist
+     - {R23}
+   * - R24
+     - The output cascodes' drain junctions to their well set a floor near 120
+       to 178 %/V at 100 MHz.
+     - medium
+     - The cascodes sit in an n-well of their own fed from VDD through 0.69/8
+       of res_high_po with 12.8 pF of MIM to VSS. A long well resistor made a
+       hump of up to 9 %/V near 1 MHz through the body effect (note 032), so
+       the resistor is short and the capacitor large.
+     - stretch row psrr_100m at every corner
+     - {R24}
+   * - R25
+     - The trim logic's gate netlist in every whole-IP bench would cost about
+       40% of CI's time.
+     - medium
+     - Planned for the trim: the gate netlist only where the logic acts
+       (power-up, enable, trim), the analog top with SEL tied elsewhere.
+     - planned: one timed full ``signoff run``, recorded with the trim
+     - not built yet (the trim comes with its own issue)
+   * - R26
+     - One res_high_po segment a trim step cannot track the replica, because
+       of its contact heads.
+     - medium
+     - Planned for the trim: steps of equal long units, or a fine string across
+       one section of the main string, within 0.1% of the replica at code 8.
+     - planned: accuracy at code 8 and the trim bench at every corner
+     - not built yet (the trim comes with its own issue)
+
+Review of the modes as built
+----------------------------
+
+The changed plan for the modes (the cascode hold in place of the enable-driven
+VBC switch, the chosen lane RCs and well filter, the enable, isolation and
+psrr benches) was reviewed again by a reviewer given only the specification,
+the plan and the changed blocks. It ran ngspice on the kit's binned library
+(``sky130.lib.spice``) on its own decks, schematic only, with no mismatch and
+no extracted layout. Its findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by, result
+   * - F1
+     - The op-amp's pair (w = 100, one finger) and second stage (w = 140) lie
+       outside the width bins of the kit's binned library, which stops with
+       "could not find a valid modelname".
+     - low
+     - Not a fault of the sign-off runs, which use the kit's continuous
+       models (``libs.tech/combined/continuous``), where these widths are
+       valid. The drawn op-amp of the next issue splits them into fingers.
+     - every bench runs as it stands; the drawn op-amp
+   * - F2
+     - Lanes that switch together add their kicks: with three lanes opened and
+       reconnected at once, the fourth moved 5.5% (fs_hot_lowv), 5.0%
+       (ff_hot), 3.8% (tt), 2.2% (ss_cold).
+     - medium
+     - Not mended here. The rows cover one lane at a time, as the lanes are
+       specified; the group case is a printed stretch row, and the datasheet
+       states the figure.
+     - stretch row isolation_group_peak (``isolation_group`` bench): {F2}
+   * - F3
+     - A cascode hold that never engages (its pull-up gate typed on VDD) passed
+       every row at the five corners, and with the hold removed the enable
+       bench showed only 0.03%.
+     - medium
+     - The enable bench prints VBC with EN low, held to 0.1 V by the row
+       enable_cascode_hold. Both slips are planted faults.
+     - faults hold_pull_up_on_vdd and vbc_hold_left_out on
+       enable_cascode_hold: {F3}
+   * - F4
+     - The planted hold slip overshoots at ss_cold alone (34% in the reviewer's
+       decks, 61% in ours); the enable bench does not see it.
+     - low
+     - The slip is caught on enable_cascode_hold at every corner, and on
+       power_up_overshoot at ss_cold.
+     - faults vbc_hold_left_out and vbc_hold_left_out_ramp: {F4}
+   * - F5
+     - With EN held low through a 1 ms supply ramp, each output delivered up to
+       1.51 uA and the supply drew 8.5 uA near VDD = 0.44 V (ff, 85 C), before
+       the enable inverters drive the switches.
+     - low
+     - Stated in the datasheet as a limit of the power-down below 0.6 V of
+       supply.
+     - not covered by a bench
+   * - F6
+     - A supply dip from 1.62 to 1.2 V for 2 us left the outputs 15.8% high
+       for 2.9 us after recovery (ss_cold), 8.0% for a dip to 0.9 V at ff_hot:
+       the op-amp's output winds up while the follower has no headroom.
+     - low
+     - Stated in the datasheet; a supply outside 1.62 to 1.98 V is outside the
+       operating conditions.
+     - not covered by a bench
+   * - F7
+     - The supply sensitivity peaks at the top of the 10 Hz to 10 MHz band at
+       every corner, so the peak row reads the edge of a rising curve; the
+       reviewer's decks gave 62.4 %/V at 100 MHz at ss_cold.
+     - low
+     - Stated with the datasheet's plot. The 100 MHz figure is the stretch
+       row's, from the sign-off run.
+     - rows psrr_peak and psrr_100m: {F7}
+   * - F8
+     - A supply rising in 100 ns left the cascode well 0.72 V behind VDD at
+       ff_hot, the master cascode's source 0.54 V above its well.
+     - low
+     - Stated in the datasheet: the supply must take at least 1 us to rise
+       (0.07 V at 1 us).
+     - not covered by a bench
+
+The reviewer also checked and found sound: settling after the ramp with EN
+tied to VDD in 12.1 to 14.1 us at the locked corners and 11.6 to 14.8 us at
+eight crossings, with no overshoot; EN rising 2 to 12 us into the ramp and
+EN glitches of 20 ns to 3 us (peak +1.5%, settled within 5.5 us), the hold
+never latching a wrong state; with EN low 134 to 525 nA of supply and up to
+18.4 nA an output (18.7 nA at fs, 85 C, 1.98 V, against 20 nA); the
+start-up sense slip caught on the supply current (89 to 99 uA).
 
 Crossings
 ---------

@@ -12,20 +12,24 @@ their resistors. Supply 1.62 to 1.98 V, -40 to 85 C.
        │                   │                             │
  ┌─────┴──────┐ VBP ┌──────┴──────┐ VG  ┌──────────────┐ │ ┌──────────────────┐
  │  akb_bias  ├────►│  akb_opamp  ├────►│ akb_follower │ └─┤    akb_mirror    ├──► OUT0
- │ beta-mult. │     │ PMOS lvt    │     │ nfet_01v8_lvt│MIN│ cascoded lvt     ├──► OUT1
- │ + start-up │     │ pair, Miller│     │  G   D   S   ├──►│ master on MIN,   ├──► OUT2
- └─────┬──────┘     │ Cc + Rz     │     └──────────┬───┘   │ VBC from a copy  ├──► OUT3
-       │            └─▲─────────▲─┘                │ VR    │ of I_ref         │
-       │           INP│      INN│                  │       └─────────┬────────┘
- VREF ─┼──────────────┘         └──────────────────┤                 │
-       │                                     ┌─────┴────┐            │
-       │                                     │ akb_rset │ 15 kOhm    │
-       │                                     └─────┬────┘            │
- VSS ──┴───────────────────────────────────────────┴─────────────────┴──────────
+ │ beta-mult. │     │ PMOS lvt    │     │ nfet_01v8_lvt│MIN│ cascoded lvt,    ├──► OUT1
+ │ + start-up │     │ pair, Miller│     │  G   D   S   ├──►│ lane gate RCs,   ├──► OUT2
+ └─────┬──▲───┘     │ Cc + Rz     │     └──────────┬───┘   │ cascode hold     ├──► OUT3
+       │  │         └─▲────▲───▲──┘                │ VR    └───▲──────────┬───┘
+       │  │        INP│ INN│   │ENB                │           │ENA       │
+ VREF ─┼──┼───────────┘    └───┼───────────────────┤           │          │
+       │  │ENA, ENB            │             ┌─────┴────┐      │          │
+       │  └────────────────────┼─────────┐   │ akb_rset │      │          │
+       │                       │         │   │ 15 kOhm  │      │          │
+       │                     ┌─┴─────────┴─┐ └─────┬────┘      │          │
+ EN ───┼────────────────────►│ akb_enable  ├───────┼───────────┘          │
+       │                     └──────┬──────┘       │                      │
+ VSS ──┴────────────────────────────┴──────────────┴──────────────────────┴────
 ```
 
 The op-amp holds VR at VREF, the follower draws VR / R out of the mirror gate
-MIN, and the mirror copies that current to the four outputs. The two things
+MIN, and the mirror copies that current to the four outputs. EN, through
+`akb_enable`, powers every branch down. The two things
 that set the design apart are the res_high_po nulling resistor in series with
 the Miller capacitor, whose zero tracks the bias core's resistor, and the
 mirror's master input on its gate node, which leaves the follower its headroom
