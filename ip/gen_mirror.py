@@ -106,7 +106,7 @@ def main(out):
         "* While the copy branch carries no current (EN low, or the supply ramp before",
         "* the follower pulls MIN) VBC is held low and the diode opened. A VBC left to",
         "* rise with the supply keeps the cascodes off while the follower drags MIN",
-        "* down, and the outputs then overshoot by 60% at ss_cold.",
+        "* down, and the outputs then overshoot by 30 to 60% at ss_cold.",
         "* weak pull-up, 0.5 to 0.9 uA once the copy branch conducts",
         mos("XMhold_pull", "HOLD", "VSS", "VDD", "VDD", PFET_SWITCH, HOLD_PULL_W, HOLD_PULL_L),
         "* same as the sink diode, so HOLD falls at a small share of the copy current",
