@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Print a datasheet table (reStructuredText) from runs left under build/:
-`headroom` from `make headroom`, `model` from `signoff run signoff/akabiastree.toml`."""
+`headroom` from `make headroom`; `model`, `enable` and `lanes` from `signoff run
+signoff/akabiastree.toml`."""
 
 import sys
 from pathlib import Path
@@ -54,11 +55,42 @@ MODEL = [
     ("sigma of one output's error (%)", "sigma_err_pct", 1.0, "{:.3f}"),
 ]
 
+ENABLE = [
+    ("supply current with EN low (uA, row 1)", "idd_off_ua", 1.0, "{:.3f}"),
+    ("largest output current with EN low (nA, row 20)", "iout_off_na", 1.0, "{:.2f}"),
+    ("VBC with EN low (mV, row 100)", "vbc_off_v", 1e3, "{:.1f}"),
+    ("on time from EN rising (us, row 20)", "on_us", 1.0, "{:.2f}"),
+    ("overshoot after EN rising (%, row 10)", "overshoot_pct", 1.0, "{:.3f}"),
+    ("off time from EN falling (us, row 5)", "off_us", 1.0, "{:.2f}"),
+]
+
+LANES = [
+    ("isolation, peak change of the other lanes (%, row 2)", "peak_pct", 1.0, "{:.2f}"),
+    ("isolation, change from 5 us after each edge (%, row 0.1)", "late_pct", 1.0, "{:.4f}"),
+    ("supply sensitivity at 1 kHz (%/V, row 0.2)", "s1k_pct_v", 1.0, "{:.3f}"),
+    ("supply sensitivity at 1 MHz (%/V, row 5)", "s1m_pct_v", 1.0, "{:.2f}"),
+    ("supply sensitivity, peak 10 Hz to 10 MHz (%/V, row 20)", "peak_pct_v", 1.0, "{:.1f}"),
+    ("supply sensitivity at 100 MHz (%/V, stretch 50)", "s100m_pct_v", 1.0, "{:.1f}"),
+]
+
+
+def signoff_logs(*benches):
+    return lambda corner: [f"build/signoff/akabiastree/spec/{bench}/{corner}/post.log" for bench in benches]
+
 
 TABLES = {
-    "headroom": ("Quantity", HEADROOM, lambda corner: f"build/headroom/{corner}/spec/headroom/{corner}/run.log"),
-    "model": ("Figure", MODEL, lambda corner: f"build/signoff/akabiastree/spec/model/{corner}/command.log"),
+    "headroom": ("Quantity", HEADROOM, lambda corner: [f"build/headroom/{corner}/spec/headroom/{corner}/run.log"]),
+    "model": ("Figure", MODEL, lambda corner: [f"build/signoff/akabiastree/spec/model/{corner}/command.log"]),
+    "enable": ("Figure", ENABLE, signoff_logs("enable")),
+    "lanes": ("Figure", LANES, signoff_logs("isolation", "psrr")),
 }
+
+
+def printed(paths):
+    values = {}
+    for path in paths:
+        values.update(measure.read_printed(ROOT / path))
+    return values
 
 
 def main(argv):
@@ -67,7 +99,7 @@ def main(argv):
         return 2
     heading, rows, log = TABLES[argv[0]]
     try:
-        runs = {corner: measure.read_printed(ROOT / log(corner)) for corner in CORNERS}
+        runs = {corner: printed(log(corner)) for corner in CORNERS}
     except measure.MeasureError as error:
         print(f"tables.py: {error}", file=sys.stderr)
         return 1
