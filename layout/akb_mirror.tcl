@@ -33,30 +33,41 @@ set well_capacitor {80 80}
 # splits the schematic the same way.
 set resistor_segment 40
 
-# placement map, top row first: M master, 0 to 3 outputs, C copy, X dummy
+# placement map, top row first: M master, 0 to 3 outputs, C copy, X dummy.
+# Each output has a pair of rows of its own, point-symmetric about the array
+# centre, so that no drain strap of one output runs beside or over the units of
+# another. Two master units sit in every output row, the copies in the middle
+# row among dummies.
 set placement {
-    {X X X X X X X X X X X X X X}
-    {X C 1 0 M 2 M 0 1 0 3 2 3 X}
-    {X 2 3 M 3 0 1 2 3 M 1 M 0 X}
-    {X M 0 2 1 M 3 1 0 2 3 2 1 X}
-    {X X 1 M 0 3 2 2 3 0 M 1 C X}
-    {X 1 2 3 2 0 1 3 M 1 2 0 M X}
-    {X 0 M 1 M 3 2 1 0 3 M 3 2 X}
-    {X 3 2 3 0 1 0 M 2 M 0 1 C X}
-    {X X X X X X X X X X X X X X}
+    {X X X X X X X X X X X X}
+    {X 0 0 0 0 M 0 0 0 0 M X}
+    {X 1 1 1 M 1 1 1 1 1 M X}
+    {X 2 2 M 2 2 2 2 2 2 M X}
+    {X 3 M 3 3 3 3 3 3 3 M X}
+    {X C X X X C C X X X X X}
+    {X M 3 3 3 3 3 3 3 M 3 X}
+    {X M 2 2 2 2 2 2 M 2 2 X}
+    {X M 1 1 1 1 1 M 1 1 1 X}
+    {X M 0 0 0 0 M 0 0 0 0 X}
+    {X X X X X X X X X X X X}
 }
 set drain_net {M DM 0 D0 1 D1 2 D2 3 D3 C NC X VDD}
 set gate_net {M MIN 0 GU0 1 GU1 2 GU2 3 GU3 C MIN X VDD}
 
-# metal2 tracks over each unit row, bottom first. No gate track of one output
-# runs beside a gate or drain track of another output: each sits between its
-# own drain track and a quiet net (MIN, NC, DM, VDD), because the straps run
-# the width of the array and would couple the lanes that the gate RCs isolate.
-set track {GU0 0 D0 1 NC 2 GU1 3 D1 4 VDD 5 D2 6 GU2 7 DM 8 GU3 9 D3 10 MIN 11}
+# metal2 tracks over each unit row, bottom first. GU and D are the gate and
+# drain of the row's own output. The output's gate track is the lowest and MIN
+# the highest, so that no gate riser from a contact row crosses another strap.
+# VDD takes the sources on its own track. The drain straps keep two empty
+# tracks to every side, so that they pass no gate strap and no shield closer
+# than 1.2 um. NC, in the copy row, shares the output drain's track.
+set track {GU 0 VDD 1 D 4 NC 4 DM 7 MIN 11}
+set track_count 12
 set track_pitch 0.52
 
-# metal2 lines of the routing channel under the cascodes, top first
-set channel {OUT0 OUT1 OUT2 OUT3 ENA MIN VBC WELL}
+# metal2 lines of the routing channel under the cascodes, top first; the
+# shields are VDD and keep one output's swing off the next output's line
+set channel {OUT0 SHIELD0 OUT1 SHIELD1 OUT2 SHIELD2 OUT3 SHIELD3 ENA MIN VBC WELL}
+set shields {SHIELD0 SHIELD1 SHIELD2 SHIELD3}
 set line_pitch 0.8
 
 set pitch_x 12.4
@@ -65,9 +76,11 @@ set ring_gap 1.0
 set well_gap 2.6
 set output_file build/layout/akb_mirror.gds
 
-# Two n-tap stripes keep every p-diffusion of the array within 15 um of a tap
-# (LU.3). They sit above map rows 3 and 6, symmetric about the array centre.
-set tap_rows {3 6}
+# n-tap stripes between the output rows keep every p-diffusion of the array
+# within 15 um of a tap (LU.3), and their metal1 shields the gate contact rows
+# of one output from those of the next. They sit above map rows 2, 3, 4, 7, 8
+# and 9, symmetric about the array centre.
+set tap_rows {2 3 4 7 8 9}
 set tap_gap 1.2
 
 # drawing helpers
@@ -183,15 +196,25 @@ set columns [llength [lindex $placement 0]]
 set ring_left [expr {-$unit_half_x - $ring_gap}]
 set ring_right [expr {($columns - 1) * $pitch_x + $unit_half_x + $ring_gap}]
 
+# lane width that the capacitors and resistors need (see the cascode row below)
+set lane_room 0.0
+foreach size [list $gate_capacitor $cascode_capacitor] {
+    set lane_room [expr {max($lane_room, [lindex $size 0] + 1.86 + 2.75)}]
+}
+foreach length [list $gate_resistor_length $cascode_resistor_length] {
+    set lane_room [expr {max($lane_room, 2 * (6.0 + ([segments $length] - 1) * $resistor_pitch) + 3.0)}]
+}
+
 # Each cascode is folded into as few rows of fingers as lets the cascode row
-# and the bias column fit under the array. An n-tap stripe runs between folds,
-# so that no p-diffusion is more than 15 um from a tap.
+# and the bias column fit under the array, or each cascode fit in its lane
+# where the lanes are wider than that anyway. An n-tap stripe runs between
+# folds, so that no p-diffusion is more than 15 um from a tap.
 set bias_room 30.0
 set folds $cascode_fingers
 for {set count 1} {$count < $cascode_fingers} {incr count} {
     if {$cascode_fingers % $count} continue
     set span [expr {$cascode_fingers / $count * $cascode_pitch + 0.29}]
-    if {5 * $span + 8.0 + $bias_room <= $ring_right - $ring_left - $ring_gap} {
+    if {5 * $span + 8.0 + $bias_room <= $ring_right - $ring_left - $ring_gap || $span + 2.0 <= $lane_room} {
         set folds $count
         break
     }
@@ -224,9 +247,21 @@ proc unit_y {row} {
     return $y
 }
 
+# track slot of a net in a row
+proc track_slot {net} {
+    global track
+    if {[string match GU? $net]} {return [dict get $track GU]}
+    if {[regexp {^D[0-3]$} $net]} {return [dict get $track D]}
+    return [dict get $track $net]
+}
+
+proc slot_y {row slot} {
+    global track_count track_pitch
+    return [expr {[unit_y $row] + ($slot - ($track_count - 1) / 2.0) * $track_pitch}]
+}
+
 proc track_y {row net} {
-    global track track_pitch
-    return [expr {[unit_y $row] + ([dict get $track $net] - 5.5) * $track_pitch}]
+    return [slot_y $row [track_slot $net]]
 }
 
 set ring_top [expr {[unit_y 0] + $unit_half_y + $ring_gap}]
@@ -235,13 +270,7 @@ set ring_top [expr {[unit_y 0] + $unit_half_y + $ring_gap}]
 # lane. A lane is as wide as the widest of its cascode, its capacitors with a
 # metal4 line beside them, and its two resistors side by side.
 set lanes {0 1 M 2 3}
-set lane_pitch [expr {$cascode_span + 2.0}]
-foreach size [list $gate_capacitor $cascode_capacitor] {
-    set lane_pitch [expr {max($lane_pitch, [lindex $size 0] + 1.86 + 2.75)}]
-}
-foreach length [list $gate_resistor_length $cascode_resistor_length] {
-    set lane_pitch [expr {max($lane_pitch, 2 * (6.0 + ([segments $length] - 1) * $resistor_pitch) + 3.0)}]
-}
+set lane_pitch [expr {max($cascode_span + 2.0, $lane_room)}]
 set cascode_x {}
 for {set index 0} {$index < 5} {incr index} {
     lappend cascode_x [expr {-$unit_half_x + $cascode_span / 2.0 + $index * $lane_pitch}]
@@ -354,7 +383,6 @@ for {set row 0} {$row < $rows} {incr row} {
         set gate [dict get $gate_net $letter]
         place akb_mirror_unit $x $y
         via1 [expr {$x - $strip_x}] [track_y $row $drain]
-        via1 [expr {$x + $strip_x}] [track_y $row VDD]
 
         # gate: metal1 from the nearer contact row over the channel to its track
         set y_track [track_y $row $gate]
@@ -368,13 +396,16 @@ for {set row 0} {$row < $rows} {incr row} {
     }
     dict set row_nets $row $nets
 
-    # one metal2 strap a net; VDD ends on the ring
+    # one metal2 strap a net; VDD ends on the ring and takes every source strip
     foreach net $nets {
         set y_strap [track_y $row $net]
         if {$net eq "VDD"} {
             rect m2 $ring_left [expr {$y_strap - 0.18}] $ring_right [expr {$y_strap + 0.18}]
             via1 $ring_left $y_strap
             via1 $ring_right $y_strap
+            for {set column 0} {$column < $columns} {incr column} {
+                via1 [expr {[unit_x $column] + $strip_x}] $y_strap
+            }
         } else {
             rect m2 $strap_left [expr {$y_strap - 0.18}] $strap_right [expr {$y_strap + 0.18}]
         }
@@ -405,6 +436,9 @@ foreach lower [lrange $fold_y 0 end-1] upper [lrange $fold_y 1 end] {
 # n-tap rings: VDD round the array and the bias PMOS, WELL round the cascodes
 tap_ring $ring_left $ring_bottom $ring_right $ring_top nsd nsc
 tap_ring $bias_left $pmos_bottom $bias_right $ring_bottom nsd nsc
+if {$bias_left > $ring_right} {
+    rect m1 $ring_right [expr {$ring_bottom - 0.145}] $bias_left [expr {$ring_bottom + 0.145}]
+}
 tap_ring $ring_left $well_bottom $well_right $well_top nsd nsc
 foreach tap $tap_rows {
     set y [expr {([unit_y $tap] + [unit_y [expr {$tap - 1}]]) / 2.0}]
@@ -627,12 +661,22 @@ stack $pull_x $y_gate
 vertical m3 $pull_x [expr {$y_well_cap + $half_y - 0.5}] $y_gate
 
 # Channel lines run from the ports on their left ends to their last drop
-# only, so that an output's line passes under no lane right of its own.
+# only, so that an output's line passes under no lane right of its own. The
+# shields run as far as OUT3 and are tied to the array ring's corner by a
+# metal3 riser left of the cascode well.
 set channel_left [expr {$ring_left - 2.0}]
+foreach net $shields {
+    dict set line_end $net [dict get $line_end OUT3]
+}
 foreach net $channel {
     set y [line_y $net]
     rect m2 $channel_left [expr {$y - 0.2}] [expr {[dict get $line_end $net] + 0.5}] [expr {$y + 0.2}]
 }
+set x [expr {$ring_left - 1.2}]
+vertical m3 $x [expr {[line_y [lindex $shields end]] - 0.2}] [expr {$ring_bottom + 0.2}]
+rect m3 [expr {$x - 0.2}] [expr {$ring_bottom - 0.2}] $ring_left [expr {$ring_bottom + 0.2}]
+stack $ring_left $ring_bottom
+foreach net $shields {via2 $x [line_y $net]}
 
 # ports
 set index 1
