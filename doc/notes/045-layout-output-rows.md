@@ -78,7 +78,10 @@ The psrr figures are in %/V. Isolation is met at every corner. D0's coupling
 to the other lanes fell from 66 fF to 2 fF, and OUT0 to OUT1 from 1.3 fF to
 under 0.1 fF. The bounding box is 257.0 by 215.3 um (55345 um2), against
 257.0 by 193.5 um (49740 um2) before, because the array is 9 rows of units
-instead of 7 and has four more tap stripes.
+instead of 7 and has four more tap stripes. `signoff run
+signoff/akb_mirror.toml` ends in SIGNOFF PASS on layout 2: DRC clean in both
+decks, LVS matched with every unit a device of its own, the drain fault caught
+by LVS, and mirror_compliance at worst 0.051% (fs_hot_lowv, limit 1%).
 
 ## What still misses
 
