@@ -239,7 +239,7 @@ corner.
      - CI
    * - Mirror array area (akb_mirror.area_um2)
      - none (stretch)
-     - 49741 um2
+     - {area} um2
      - 
      - layout
      - CI, mirror
@@ -626,10 +626,12 @@ at 0.054%. At the skew crossings outside the locked corners, the mirror keeps
 Area
 ----
 
-The drawn mirror is akb_mirror.area_um2 = 49741 um2, its bounding box of
-257.0 by 193.5 um (``signoff run signoff/akb_mirror.toml``, from its LVS). It
-holds the unit array (master, OUT0 to OUT3, copy units and dummies, each
-output's units on a gate track of their own), the cascode row in the WELL
+The drawn mirror is akb_mirror.area_um2 = {area} um2, its bounding box of
+257.0 by 215.3 um (``signoff run signoff/akb_mirror.toml``, from its LVS). It
+holds the unit array (master, OUT0 to OUT3, copy units and dummies), in which
+each output has a pair of rows of its own, point-symmetric about the centre,
+with two master units in each, so that no output's gate or drain strap runs
+beside another output's. The array also holds the cascode row in the WELL
 n-well, the VBC diode, hold and sink devices, the MIN pull-up, and under a
 routing channel one lane per output with its two res_high_po resistors (in
 segments of at most 40 um) under its GU and GC capacitors. The master's lane

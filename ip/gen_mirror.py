@@ -43,9 +43,9 @@ NFET_SWITCH = "sky130_fd_pr__nfet_01v8"
 SWITCH_W, SWITCH_L = 1.0, 0.5
 BIAS_SWITCH_W, BIAS_SWITCH_L = 4.0, 0.5
 HOLD_PULL_W, HOLD_PULL_L = 0.42, 20.0
-# array as drawn: 7 rows of 12 slots inside a ring of dummy slots, so 9 by 14
+# array as drawn: 9 rows of 10 slots inside a ring of dummy slots, so 11 by 12
 # slots, every one that no matched or copy unit fills a dummy
-ROWS, COLUMNS = 9, 14
+ROWS, COLUMNS = 11, 12
 
 def mos(name, d, g, s, b, model, w, l, nf=1):
     finger = w / nf

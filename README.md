@@ -42,8 +42,9 @@ From `signoff run signoff/akabiastree.toml` and `signoff run
 signoff/akb_mirror.toml` as CI runs them (2026-12-25), at the five locked
 corners: tt, ss_cold, ss_cold_rlow, ff_hot and fs_hot_lowv (fs, 85 C,
 1.62 V, low R). The mirror array is drawn (`layout/akb_mirror.tcl`), and
-every whole-IP bench runs on its extracted netlist with the other four blocks
+every whole-IP bench runs on its extracted netlist with the other five blocks
 as schematics: the Netlist column says "mirror extracted" for those rows.
+Rows marked "project's own" are ours, beyond the locked ones.
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
@@ -62,18 +63,26 @@ as schematics: the Netlist column says "mirror extracted" for those rows.
 | quiescent (power_up.iq_ua) | 130 uA | 79 uA | tt | mirror extracted |
 | offset_stretch (stretch) | +/-3 mV | 1.79 mV | fs_hot_lowv | mirror extracted |
 | mirror_compliance (mirror.dev_pct, mirror alone) | 1% | 0.051% | fs_hot_lowv | extracted |
-| mirror_area (stretch, akb_mirror.area_um2) | none | 49741 um2 | | layout |
+| mirror_area (stretch, akb_mirror.area_um2) | none | {area} um2 | | layout |
 | model_agreement (model.agree_pct) | 0.3% | 0.00004% | ff_hot | model against mirror extracted |
 | model_yield (stretch, 100,000 draws) | none | 99.79% | ss_cold | model |
 | model_noise (stretch, 10 Hz to 100 MHz, an estimate) | none | 23.9 nA rms | fs_hot_lowv | model, .noise with the mirror extracted |
 
 The drawn mirror has zero DRC errors in KLayout's deck and Magic's full
-rules and matches its schematic in LVS. Every planted fault is caught: the
-layout fault (`tests/faults/drain_on_neighbour_strap.patch`) by LVS, the
-start-up fault (`tests/faults/no_startup.patch`) by the row bias_startup, and
-a pair device typed 10/1 (`tests/faults/pair_zero_dropped.patch`) by the
-model's yield at tt (`tests/faults/model_yield.py`, 0% against 99%) and by
-the row offset.
+rules and matches its schematic in LVS. Every planted fault is caught:
+
+| Fault (patch in `tests/faults/`) | Caught by |
+|---|---|
+| a unit's drain on the master's strap (`drain_on_neighbour_strap`) | LVS of the drawn mirror |
+| start-up injector without its drain (`no_startup`) | row bias_startup |
+| a pair device typed 10/1 (`pair_zero_dropped`) | the model's yield at tt (`tests/faults/model_yield.py`, 0% against 99%) and the row offset |
+| start-up sense not held low with EN low (`startup_hold_left_out`) | row enable_supply_off |
+| cascode hold's gate on VSS (`vbc_hold_left_out`) | rows enable_cascode_hold at tt and power_up_overshoot at ss_cold |
+| cascode hold's pull-up gate on VDD (`hold_pull_up_on_vdd`) | row enable_cascode_hold at tt |
+
+The two hold slips are in the mirror's schematic, which the whole-IP rows do
+not read once the mirror is extracted, so their entries run the bench on the
+patched copy's schematics (`signoff sim ... --schematic`).
 
 The model (`python3 -m model`, run by the `model` bench at every corner)
 takes the op-amp's gain and output, the follower, the mirror's copy error,
@@ -82,11 +91,14 @@ the sigmas of the op-amp's offset and of the mirror's outputs and master from
 seeded mismatch copies of each block at the run's corner, and solves the
 loop's equations. Its figures and the long Monte Carlo are in the datasheet
 and in `doc/montecarlo.rst`.
-signoff's own table labels the whole-IP rows "schematic", because four of the
-five blocks are; its notes name those four as simulated without a layout.
+signoff's own table labels the whole-IP rows "schematic", because five of the
+six blocks are; its notes name those five as simulated without a layout.
 
-What is not built or not met would be listed, with its reason, in
-`signoff/pending`, which CI prints. It is empty: both configurations end in
+What is not met is listed, with its reason and best figure, in
+`signoff/pending`, which CI prints: the supply sensitivity at 1 MHz and its
+peak, which the schematic meets and the extracted mirror misses at ss_cold
+(`doc/notes/022-supply-rows-on-the-extracted-mirror.md`). The whole IP's
+configuration therefore ends in `SIGNOFF OPEN`, and the mirror's own in
 `SIGNOFF PASS`.
 
 ## Sign-off
