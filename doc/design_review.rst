@@ -1,8 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit existed, and again when the fifth
-corner and the drawn mirror were added to it. Each finding below names the
+The plan was reviewed before any circuit existed, again when the fifth
+corner and the drawn mirror were added to it, and again for the modes
+(power-down, lane isolation, supply rejection) before and after they were
+built. Each finding below names the
 case that failed on paper, what the design does about it, and the run that
 covers it. A second review of the first plan added the cases marked S.
 
@@ -10,13 +12,15 @@ Unless a row says otherwise, the present result comes from ``signoff run
 signoff/akabiastree.toml`` at the five locked corners (tt, ss_cold,
 ss_cold_rlow, ff_hot, fs_hot_lowv), 2026-12-25, with the mirror extracted
 from its drawn layout (``make layout``, then signoff extracts it) and the
-other four blocks from their schematics. In the extracted netlist each of
-the 80 matched units, the 3 copy units and the 43 dummies is a device of its
-own (``build/signoff/akb_mirror/netlists/akb_mirror.spice``, read for this
-review: 16 instances on each of DM and D0 to D3, every cascode finger a
-device too), so every unit keeps its own mismatch draw. Headroom figures come
-from ``make headroom`` (the ``headroom`` bench on the schematic, nominal),
-because its device probes need the schematic.
+other five blocks from their schematics. In the extracted netlist each of
+the 80 matched units, the 3 copy units and the 49 dummies is a device of its
+own, with no m= (``build/extracted/akb_mirror.spice`` from ``signoff extract
+signoff/akb_mirror.toml akb_mirror``, read for this review: 16 units with
+drain DM and gate MIN, 16 on each of D0 to D3 with gates GU0 to GU3, 3 with
+drain NC, and every cascode finger a device too), so every unit keeps its own
+mismatch draw. Headroom figures come from ``make headroom`` (the
+``headroom`` bench on the schematic, nominal), because its device probes
+need the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -411,242 +415,24 @@ start-up sense slip caught on the supply current (89 to 99 uA).
 Crossings
 ---------
 
-Outside CI, ``make crossings`` ran the whole IP's dc, loop, compliance and
-headroom benches and the mirror's own bench, nominal (no mismatch), on the
-schematic, at the skew crossings (sf and fs, each at -40 and 85 C, 1.62 and
-1.98 V, with res and cap low and high) and three more (ff and ss hot at
-1.62 V with low R, ss cold at 1.98 V with high R), 2026-12-25. The table is
-crossings/table.py's output (also in ``crossings/results.md``). A crossing
-fails on err_pct over 1.5%, |vos_mv| over 0.6 mV, gain_db under 60, pm_deg
-under 55, either dev_pct over 1%, any device of the headroom bench out of
-saturation, or a missing figure. The margin columns are V_DS - V_DSAT in
-volts; ``_095`` marks OUT0's devices with OUT0 at 0.95 V.
-
-.. list-table::
-   :header-rows: 1
-
-   * - crossing
-     - dc err_pct
-     - dc vos_mv
-     - loop gain_db
-     - loop pm_deg
-     - compliance dev_pct
-     - mirror dev_pct
-     - pair margin V
-     - least margin V, op-amp, bias, follower
-     - least margin V
-     - result
-   * - sf_cold_lowv_rlow
-     - 0.005034
-     - 0.01657
-     - 77.09
-     - 77.69
-     - 0.04015
-     - 0.04015
-     - 0.647
-     - 0.179 opamp_tail
-     - 0.082 mirror_output_095
-     - met
-   * - sf_cold_lowv_rhigh
-     - 0.01242
-     - 0.02396
-     - 76.59
-     - 82.56
-     - 0.05183
-     - 0.05183
-     - 0.659
-     - 0.238 opamp_tail
-     - 0.073 mirror_output_095
-     - met
-   * - sf_cold_highv_rlow
-     - 0.03607
-     - 0.01077
-     - 77.82
-     - 78.4
-     - 0.03445
-     - 0.03445
-     - 0.705
-     - 0.424 opamp_load_diode
-     - 0.089 mirror_master
-     - met
-   * - sf_cold_highv_rhigh
-     - 0.05382
-     - 0.02074
-     - 77.18
-     - 83.35
-     - 0.04477
-     - 0.04478
-     - 0.716
-     - 0.413 opamp_load_diode
-     - 0.080 mirror_master
-     - met
-   * - sf_hot_lowv_rlow
-     - 0.01318
-     - 0.003118
-     - 77.2
-     - 76.3
-     - 0.03756
-     - 0.03756
-     - 0.500
-     - 0.180 opamp_tail
-     - 0.088 mirror_output_095
-     - met
-   * - sf_hot_lowv_rhigh
-     - 0.02608
-     - 0.01878
-     - 77.19
-     - 82.34
-     - 0.04018
-     - 0.04018
-     - 0.518
-     - 0.280 opamp_tail
-     - 0.081 mirror_output_095
-     - met
-   * - sf_hot_highv_rlow
-     - 0.03459
-     - -0.00413
-     - 78.36
-     - 76.71
-     - 0.02536
-     - 0.02536
-     - 0.556
-     - 0.329 opamp_load_out
-     - 0.095 mirror_master
-     - met
-   * - sf_hot_highv_rhigh
-     - 0.05411
-     - 0.01563
-     - 77.96
-     - 82.88
-     - 0.03153
-     - 0.03153
-     - 0.576
-     - 0.316 opamp_load_diode
-     - 0.087 mirror_master
-     - met
-   * - fs_cold_lowv_rlow
-     - 0.03847
-     - 0.03925
-     - 76.11
-     - 76.57
-     - 0.04421
-     - 0.04421
-     - 0.346
-     - 0.339 opamp_tail
-     - 0.067 mirror_output_095
-     - met
-   * - fs_cold_lowv_rhigh
-     - 0.05361
-     - 0.04881
-     - 76.07
-     - 82.18
-     - 0.05141
-     - 0.05141
-     - 0.359
-     - 0.359 opamp_pair_inp
-     - 0.061 mirror_output_095
-     - met
-   * - fs_cold_highv_rlow
-     - 0.06926
-     - 0.0363
-     - 77.54
-     - 77.17
-     - 0.03512
-     - 0.03513
-     - 0.398
-     - 0.398 opamp_pair_inp
-     - 0.073 mirror_master
-     - met
-   * - fs_cold_highv_rhigh
-     - 0.09136
-     - 0.04648
-     - 77.12
-     - 82.87
-     - 0.04345
-     - 0.04345
-     - 0.411
-     - 0.411 opamp_pair_inp
-     - 0.067 mirror_master
-     - met
-   * - fs_hot_lowv_rlow
-     - 0.0765
-     - 0.02666
-     - 73.49
-     - 75.47
-     - 0.0546
-     - 0.05459
-     - 0.196
-     - 0.196 opamp_pair_inp
-     - 0.071 mirror_master_cascode
-     - met
-   * - fs_hot_lowv_rhigh
-     - 0.09918
-     - 0.05005
-     - 74.9
-     - 81.93
-     - 0.0473
-     - 0.0473
-     - 0.216
-     - 0.216 opamp_pair_inp
-     - 0.067 mirror_master
-     - met
-   * - fs_hot_highv_rlow
-     - 0.09924
-     - 0.02149
-     - 76.75
-     - 75.75
-     - 0.02634
-     - 0.02634
-     - 0.248
-     - 0.248 opamp_pair_inp
-     - 0.066 mirror_master_cascode
-     - met
-   * - fs_hot_highv_rhigh
-     - 0.1255
-     - 0.04446
-     - 76.96
-     - 82.4
-     - 0.03154
-     - 0.03154
-     - 0.269
-     - 0.238 bias_mirror_diode
-     - 0.070 mirror_master_cascode
-     - met
-   * - ff_hot_lowv_rlow
-     - 0.04465
-     - -0.002141
-     - 75.9
-     - 75.75
-     - 0.05198
-     - 0.05198
-     - 0.298
-     - 0.298 opamp_pair_inn
-     - 0.067 mirror_output_095
-     - met
-   * - ss_hot_lowv_rlow
-     - 0.0231
-     - 0.02384
-     - 76.75
-     - 76.05
-     - 0.03727
-     - 0.03727
-     - 0.403
-     - 0.201 opamp_tail
-     - 0.092 mirror_output_095
-     - met
-   * - ss_cold_highv_rhigh
-     - 0.06322
-     - 0.04365
-     - 77.41
-     - 83.3
-     - 0.04139
-     - 0.0414
-     - 0.620
-     - 0.459 opamp_load_diode
-     - 0.082 mirror_master
-     - met
+Outside CI, ``make crossings JOBS=2`` ran the whole IP's dc, loop,
+compliance, headroom, power_up, enable, isolation and psrr benches and the
+mirror's own bench, nominal (no mismatch), on the schematic, at the skew
+crossings (sf and fs, each at -40 and 85 C, 1.62 and 1.98 V, with res and cap
+low and high) and three more (ff and ss hot at 1.62 V with low R, ss cold at
+1.98 V with high R), 2026-12-25, with EN, the cascode hold and the lane RCs
+in place. The table is in ``crossings/results.md`` (crossings/table.py's
+output). A crossing fails on err_pct over 1.5%, |vos_mv| over 0.6 mV,
+gain_db under 60, pm_deg under 55, either dev_pct over 1%, a power-up
+overshoot over 10% or settling after 20 us, an enable, isolation or psrr
+figure past its row's limit, any device of the headroom bench out of
+saturation, or a missing figure.
 
 All 19 crossings met every check. The pair keeps at least 0.196 V
 (fs_hot_lowv_rlow) and the op-amp's tail at least 0.179 V
-(sf_cold_lowv_rlow). The mirror holds each crossing's least margin, between
-61 mV (OUT0's unit with OUT0 at 0.95 V, fs_cold_lowv_rhigh) and 95 mV.
+(sf_cold_lowv_rlow). The least margins are in the mirror, down to 57 mV (the
+master cascode at fs_hot_highv_rlow). The power-up settles within 14.7 us
+with no overshoot, an output leaks at most 14.1 nA with EN low, the
+isolation peak is at most 1.54% and the supply sensitivity at most 4.57 %/V
+at 1 MHz and 17.9 %/V at its peak. These are schematic figures: on the
+extracted mirror the supply rows move up (note 022).
