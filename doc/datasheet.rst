@@ -126,8 +126,9 @@ Figures
 -------
 
 The worst value over the five locked corners, with its corner. "CI" is
-``signoff run signoff/akabiastree.toml`` as CI ran it on 2026-12-25, with the
-mirror extracted from its layout and the other blocks as schematics; "CI,
+``signoff run signoff/akabiastree.toml`` as CI runs it, here run on
+2026-12-25 with the mirror extracted from its layout and the other blocks as
+schematics (the bias core's own bench has no mirror); "CI,
 mirror" is ``signoff run signoff/akb_mirror.toml``, the mirror alone,
 extracted. Offset and matching take 50 fixed-seed mismatch samples at every
 corner.
@@ -143,37 +144,37 @@ corner.
      - Run
    * - Output current error, after power-up (power_up.err_pct)
      - 1.5%
-     - 0.076%
+     - 0.073%
      - fs_hot_lowv
      - extracted mirror
      - CI
    * - Output current error, outputs at 0.6 V (dc.err_pct)
      - 1.5%
-     - 0.076%
+     - 0.073%
      - fs_hot_lowv
      - extracted mirror
      - CI
    * - Op-amp offset in the loop, mean +/- 3 sigma, 50 samples (dc.vos_mv)
      - 6 mV (stretch 3 mV)
-     - 1.79 mV
+     - 1.87 mV
      - fs_hot_lowv
      - extracted mirror
      - CI
    * - OUT0 against OUT3, one sigma, 50 samples (dc.d_pct)
      - 0.6%
-     - 0.25%
+     - 0.28%
      - ss_cold
      - extracted mirror
      - CI
    * - Compliance, 0.2 to 0.95 V (compliance.dev_pct)
      - 1%
-     - 0.054%
+     - 0.051%
      - fs_hot_lowv
      - extracted mirror
      - CI
    * - Compliance at 85 C, 1.62 V, low R (project row)
      - 1%
-     - 0.052%
+     - 0.047%
      - ff devices
      - extracted mirror
      - CI
@@ -185,7 +186,7 @@ corner.
      - CI, mirror
    * - Loop phase margin (loop.pm_deg)
      - 55 deg
-     - 75.5 deg
+     - 75.4 deg
      - fs_hot_lowv
      - extracted mirror
      - CI
@@ -197,25 +198,109 @@ corner.
      - CI
    * - Overshoot of VR for a 10 mV step (step.overshoot_pct)
      - 13%
-     - 2.7%
+     - 2.8%
      - ff_hot
      - extracted mirror
      - CI
    * - Settling after a 10 us supply ramp (power_up.settle_us)
      - 20 us
-     - 11.6 us
+     - 14.6 us
      - ss_cold
+     - extracted mirror
+     - CI
+   * - Output overshoot from the supply ramp (power_up.overshoot_pct, project row)
+     - 10%
+     - 0.00000%
+     - every corner
      - extracted mirror
      - CI
    * - Bias core current at 20 us over its on state (bias_start.ratio)
      - 0.99 to 1.01
      - 1.000
      - every corner
-     - extracted mirror
+     - schematic
      - CI
    * - Quiescent current less the outputs (power_up.iq_ua)
      - 130 uA at tt
-     - 79 uA
+     - 79.6 uA
+     - tt
+     - extracted mirror
+     - CI
+   * - Supply current with EN low (enable.idd_off_ua, project row)
+     - 1 uA
+     - 0.46 uA
+     - ff_hot
+     - extracted mirror
+     - CI
+   * - Output current with EN low (enable.iout_off_na, project row)
+     - 20 nA
+     - 13.9 nA
+     - fs_hot_lowv
+     - extracted mirror
+     - CI
+   * - On time from EN rising (enable.on_us, project row)
+     - 20 us
+     - 6.2 us
+     - ss_cold
+     - extracted mirror
+     - CI
+   * - Overshoot after EN rising (enable.overshoot_pct, project row)
+     - 10%
+     - 0.00000%
+     - every corner
+     - extracted mirror
+     - CI
+   * - Off time from EN falling (enable.off_us, project row)
+     - 5 us
+     - 1.13 us
+     - fs_hot_lowv
+     - extracted mirror
+     - CI
+   * - VBC with EN low (enable.vbc_off_v, project row)
+     - 0.1 V
+     - 0.00 V
+     - every corner
+     - extracted mirror
+     - CI
+   * - Other lanes' peak change, one lane switched (isolation.peak_pct, project row)
+     - 2%
+     - 1.60%
+     - ff_hot
+     - extracted mirror
+     - CI
+   * - Other lanes' change from 5 us after each edge (isolation.late_pct, project row)
+     - 0.1%
+     - 0.0045%
+     - fs_hot_lowv
+     - extracted mirror
+     - CI
+   * - OUT3's peak change, three lanes switched (isolation_group.peak_pct, stretch)
+     - 2% (stretch)
+     - 5.0%, missed
+     - fs_hot_lowv
+     - extracted mirror
+     - CI
+   * - Supply sensitivity at 1 kHz (psrr.s1k_pct_v, project row)
+     - 0.2 %/V
+     - 0.101 %/V
+     - ss_cold
+     - extracted mirror
+     - CI
+   * - Supply sensitivity at 1 MHz (psrr.s1m_pct_v, project row)
+     - 5 %/V
+     - 5.37 %/V, missed (pending)
+     - ss_cold
+     - extracted mirror
+     - CI
+   * - Supply sensitivity, peak 10 Hz to 10 MHz (psrr.peak_pct_v, project row)
+     - 20 %/V
+     - 22.9 %/V, missed (pending)
+     - ss_cold
+     - extracted mirror
+     - CI
+   * - Supply sensitivity at 100 MHz (psrr.s100m_pct_v, stretch)
+     - 50 %/V (stretch)
+     - 74.7 %/V, missed
      - tt
      - extracted mirror
      - CI
@@ -227,19 +312,19 @@ corner.
      - CI
    * - Model yield, 100,000 draws (model.yield_pct)
      - none (stretch)
-     - 99.79%
+     - 99.997%
      - ss_cold
      - model
      - CI
    * - Output current noise, 10 Hz to 100 MHz, an estimate (model.noise_na_rms)
      - none (stretch)
-     - 23.9 nA rms
+     - 23.6 nA rms
      - fs_hot_lowv
      - model (.noise, extracted mirror)
      - CI
    * - Mirror array area (akb_mirror.area_um2)
      - none (stretch)
-     - {area} um2
+     - 55345 um2
      - 
      - layout
      - CI, mirror
@@ -247,7 +332,7 @@ corner.
 The loop's unity gain lies between 0.61 MHz (ss_cold) and 1.01 MHz (ff_hot),
 and its DC gain between 73.5 dB (fs_hot_lowv) and 77.7 dB (ff_hot). From
 the supply ramp, with EN rising with it, the outputs rise from below without
-overshoot and stay within 1% from {pu_settle_tt} us at tt.
+overshoot and stay within 1% from 13.0 us at tt.
 
 .. image:: power_up_tt.png
 
@@ -268,7 +353,51 @@ The ``enable`` bench holds VDD steady, lets EN fall at 5 us and rise again at
 figure comes from the transient: the currents with EN low are averaged over
 the 2 us before EN rises. From the CI run, mirror extracted:
 
-{enable_table}
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_cold_rlow
+     - ff_hot
+     - fs_hot_lowv
+   * - supply current with EN low (uA, row 1)
+     - 0.273
+     - 0.158
+     - 0.158
+     - 0.461
+     - 0.327
+   * - largest output current with EN low (nA, row 20)
+     - 0.07
+     - 0.05
+     - 0.05
+     - 4.22
+     - 13.89
+   * - VBC with EN low (uV, row 100 mV)
+     - -0.06
+     - -0.04
+     - -0.04
+     - -0.01
+     - 0.03
+   * - on time from EN rising (us, row 20)
+     - 5.81
+     - 6.24
+     - 4.92
+     - 5.38
+     - 5.43
+   * - overshoot after EN rising (%, row 10)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - off time from EN falling (us, row 5)
+     - 0.71
+     - 0.61
+     - 0.54
+     - 0.92
+     - 1.13
 
 The off time runs from EN falling until every output stays under 1% of its
 on value, and the on time from EN rising until every output stays within 1%
@@ -297,7 +426,51 @@ at 150 us, with 10 ns edges, and watches OUT1 to OUT3. The ``psrr`` bench puts
 1 V of AC on VDD with the outputs held at 0.6 V. From the CI run, mirror
 extracted:
 
-{lanes_table}
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_cold_rlow
+     - ff_hot
+     - fs_hot_lowv
+   * - isolation, peak change of the other lanes (%, row 2)
+     - 1.40
+     - 0.87
+     - 0.95
+     - 1.60
+     - 1.43
+   * - isolation, change from 5 us after each edge (%, row 0.1)
+     - 0.0029
+     - 0.0042
+     - 0.0042
+     - 0.0034
+     - 0.0045
+   * - supply sensitivity at 1 kHz (%/V, row 0.2)
+     - 0.077
+     - 0.101
+     - 0.070
+     - 0.062
+     - 0.067
+   * - supply sensitivity at 1 MHz (%/V, row 5)
+     - 3.71
+     - 5.37
+     - 1.77
+     - 2.38
+     - 2.16
+   * - supply sensitivity, peak 10 Hz to 10 MHz (%/V, row 20)
+     - 19.9
+     - 22.9
+     - 18.9
+     - 18.2
+     - 18.1
+   * - supply sensitivity at 100 MHz (%/V, stretch 50)
+     - 74.7
+     - 74.0
+     - 46.3
+     - 63.6
+     - 66.0
 
 The peak change is the largest change of OUT1 to OUT3 from their settled
 currents after the first edge, and the late change the largest from 5 us
@@ -308,7 +481,7 @@ through the gate RCs. At 100 MHz the cascodes' drain junctions set a floor.
 
 The isolation figures hold for one lane switching at a time. Lanes that
 switch together add their kicks: with OUT0 to OUT2 switched at once, OUT3
-moves by up to {group_worst} (``isolation_group`` bench, a printed row).
+moves by up to 5.0% at fs_hot_lowv and 4.8% at ff_hot (``isolation_group`` bench, a printed row).
 
 .. image:: psrr_ss_cold.png
 
@@ -367,10 +540,8 @@ pA/sqrt(Hz) at 100 kHz and 1.4 pA/sqrt(Hz) at 10 MHz, then rises again to
 to 10 MHz 5.1 nA, so most of the 20.2 nA lies in the top decade (the model
 bench's table at tt from ``make plots``).
 
-From ``signoff sim signoff/akabiastree.toml model --corner CORNER --schematic
--j 1`` at each corner, with every block simulated from its schematic while the
-mirror's layout is redrawn (the table is ``python3 doc/tables.py model`` over
-those runs):
+From the CI run of 2026-12-25 described under Figures, with the mirror
+extracted (the table is ``python3 doc/tables.py model`` over that run):
 
 .. list-table::
    :header-rows: 1
@@ -389,16 +560,16 @@ those runs):
      - 3.1e-05
    * - yield_pct, 100,000 draws (%)
      - 100.000
-     - 99.986
      - 99.997
      - 100.000
      - 100.000
+     - 100.000
    * - noise_na_rms, 10 Hz to 100 MHz, estimate (nA)
-     - 19.9
-     - 16.1
-     - 17.8
+     - 19.8
+     - 16.2
+     - 17.9
+     - 23.3
      - 23.6
-     - 23.9
    * - op-amp DC gain A
      - 10365
      - 9059
@@ -431,16 +602,16 @@ those runs):
      - 13.21
    * - mirror copy error, worst output (%)
      - 0.035
-     - 0.008
+     - 0.009
      - 0.003
      - 0.066
-     - 0.065
+     - 0.064
    * - output conductance, worst output (nS)
      - -16.3
-     - -19.3
-     - -19.3
-     - -15.5
-     - -16.7
+     - -19.4
+     - -19.4
+     - -15.4
+     - -16.5
    * - gm/I of the mirror unit (1/V)
      - 6.2
      - 7.9
@@ -454,30 +625,29 @@ those runs):
      - 0.570
      - 0.582
    * - sigma of one output's own array, of the master (%)
-     - 0.166, 0.149
-     - 0.225, 0.203
-     - 0.199, 0.179
-     - 0.131, 0.117
-     - 0.124, 0.111
+     - 0.144, 0.147
+     - 0.195, 0.198
+     - 0.172, 0.175
+     - 0.114, 0.115
+     - 0.107, 0.109
    * - sigma of one output against the master (%)
-     - 0.224
-     - 0.303
-     - 0.267
-     - 0.176
-     - 0.166
+     - 0.206
+     - 0.278
+     - 0.245
+     - 0.162
+     - 0.153
    * - sigma of OUT0 - OUT3 (%)
-     - 0.235
-     - 0.318
-     - 0.281
-     - 0.185
-     - 0.175
+     - 0.204
+     - 0.276
+     - 0.244
+     - 0.161
+     - 0.152
    * - sigma of one output's error (%)
-     - 0.293
-     - 0.356
-     - 0.327
-     - 0.259
-     - 0.255
-
+     - 0.279
+     - 0.335
+     - 0.309
+     - 0.250
+     - 0.247
 
 .. image:: noise_tt.png
 
@@ -626,7 +796,7 @@ at 0.054%. At the skew crossings outside the locked corners, the mirror keeps
 Area
 ----
 
-The drawn mirror is akb_mirror.area_um2 = {area} um2, its bounding box of
+The drawn mirror is akb_mirror.area_um2 = 55345 um2, its bounding box of
 257.0 by 215.3 um (``signoff run signoff/akb_mirror.toml``, from its LVS). It
 holds the unit array (master, OUT0 to OUT3, copy units and dummies), in which
 each output has a pair of rows of its own, point-symmetric about the centre,

@@ -214,7 +214,9 @@ need the schematic.
        carried by VBC (note 030); sizes in note 032.
      - rows isolation_peak and isolation_late (``isolation`` bench) at every
        corner
-     - {R15}
+     - met: peak 1.60% (ff_hot), 0.0045% from 5 us (fs_hot_lowv),
+       extracted mirror. The first drawing gave 5.07% through its row-long
+       straps (note 044); each output now has rows of its own (note 045)
    * - R16
      - An output's current moved by 9 to 21.5 %/V of supply at 1 MHz and 143
        to 255 %/V at its peak.
@@ -223,7 +225,10 @@ need the schematic.
        loop's bandwidth VR follows the supply, and the gate RCs keep MIN's
        swing off the outputs.
      - rows psrr_1k, psrr_1m, psrr_peak (``psrr`` bench) at every corner
-     - {R16}
+     - 1 kHz met (0.101 %/V, ss_cold). Missed on the extracted mirror at
+       ss_cold alone: 5.37 %/V at 1 MHz and 22.9 %/V peak, pending after
+       seven recorded attempts (notes 022, 044, 045); 4.21 and 17.0 on the
+       schematic; the other corners at most 3.71 and 19.9
    * - R17
      - The model's mirror sigma came from a typed coefficient (1.375 mV against
        the kit's 1.075 mV for the unit), so its OUT0 - OUT3 sigma was 1.41
@@ -233,7 +238,9 @@ need the schematic.
        the model bench at the run's corner; the table and the netlist reading
        are gone (notes 050 to 053).
      - ``make montecarlo``, every locked corner (``doc/montecarlo.rst``)
-     - {R17}
+     - within 10% at every corner (``make montecarlo MIRROR=schematic``,
+       300 samples a corner): OUT0 - OUT3 1.08 times the transistors',
+       the offset 0.95 times
    * - R18
      - model_agreement shows only that the block split loses nothing; the
        Monte Carlo comparison ran at tt alone.
@@ -243,7 +250,8 @@ need the schematic.
        three corners missed, because signoff seeds sample n alike at every
        corner; note 054).
      - ``make montecarlo`` and its record
-     - {R18}
+     - recorded in ``doc/montecarlo.rst`` with the earlier misses; on the
+       schematic, because the mirror was being redrawn when it ran
    * - R19
      - The pair's and load's gm/I used a tail current estimated from the
        op-amp's supply current (15.4 uA against 10 uA at fs_hot_lowv).
@@ -251,7 +259,8 @@ need the schematic.
      - The offset sigma now comes from the op-amp copies themselves, so the
        model needs no gm/I of the pair or load; the estimate went with them.
      - the model's known-answer tests; the Monte Carlo offset sigma
-     - {R19}
+     - closed: the offset sigma is read from the op-amp copies, 0.561 to
+       0.582 mV over the corners (model bench, extracted mirror)
    * - R20
      - From the 10 us supply ramp OUT0 peaked at 53 uA against 18.2 uA at
        ss_cold, unseen by the start-up row.
@@ -263,7 +272,9 @@ need the schematic.
        copy branch, holds VBC at VSS and opens the diode until the copy branch
        conducts (note 021).
      - row power_up_overshoot at every corner; faults vbc_hold_left_out_ramp
-     - {R20}
+     - met: overshoot under 0.00001% at every corner, start-up 14.6 us at
+       ss_cold; with the hold's gate on VSS the outputs overshoot 30% at
+       ss_cold (fault caught)
    * - R21
      - With VBC left to float during power-down the outputs overshot by 61 to
        122% on EN rising; pulling VBC down without opening the diode drew 18 to
@@ -276,7 +287,10 @@ need the schematic.
      - enable bench rows at every corner, with enable_cascode_hold (VBC with
        EN low); faults vbc_hold_left_out, hold_pull_up_on_vdd and
        startup_hold_left_out
-     - {R21}
+     - met: with EN low at most 0.46 uA of supply (ff_hot) and 13.9 nA an
+       output (fs_hot_lowv), VBC under 1 uV; on within 6.2 us with no
+       overshoot, off within 1.13 us. Faults caught: VBC 0.88 V and 1.36 V
+       with EN low at tt, 36.9 to 109 uA for the start-up sense
    * - R22
      - 5 pF on VBP delayed the start-up to 25.9 us at ss_cold.
      - high
@@ -284,14 +298,14 @@ need the schematic.
        capacitors sit behind the isolation resistors, on GU and GC.
      - rows startup and bias_startup at ss_cold on the netlist with every new
        capacitor
-     - {R22}
+     - met: startup 14.6 us and bias_startup 1.000 at ss_cold
    * - R23
      - A shared capacitor on VBC left 8.3% (10 pF) and 2.2% (50 pF).
      - medium
      - A cascode-gate RC per lane and no shared capacitor on VBC; resistors as
        short as the isolation rows allow (at 40 um on GC the peak was 2.05%).
      - isolation rows and startup on one netlist
-     - {R23}
+     - met on one netlist: isolation 1.60%, start-up 14.6 us
    * - R24
      - The output cascodes' drain junctions to their well set a floor near 120
        to 178 %/V at 100 MHz.
@@ -301,7 +315,8 @@ need the schematic.
        hump of up to 9 %/V near 1 MHz through the body effect (note 032), so
        the resistor is short and the capacitor large.
      - stretch row psrr_100m at every corner
-     - {R24}
+     - printed, stretch missed: 46.3 to 74.7 %/V at 100 MHz (tt worst),
+       extracted mirror; 43.8 on the schematic
    * - R25
      - The trim logic's gate netlist in every whole-IP bench would cost about
        40% of CI's time.
@@ -355,7 +370,7 @@ no extracted layout. Its findings:
      - Not mended here. The rows cover one lane at a time, as the lanes are
        specified; the group case is a printed stretch row, and the datasheet
        states the figure.
-     - stretch row isolation_group_peak (``isolation_group`` bench): {F2}
+     - stretch row isolation_group_peak (``isolation_group`` bench): missed, printed: 2.50 to 5.04% (fs_hot_lowv), extracted mirror
    * - F3
      - A cascode hold that never engages (its pull-up gate typed on VDD) passed
        every row at the five corners, and with the hold removed the enable
@@ -364,14 +379,16 @@ no extracted layout. Its findings:
      - The enable bench prints VBC with EN low, held to 0.1 V by the row
        enable_cascode_hold. Both slips are planted faults.
      - faults hold_pull_up_on_vdd and vbc_hold_left_out on
-       enable_cascode_hold: {F3}
+       enable_cascode_hold: both caught (VBC 0.88 and 1.36 V at tt); the clean design holds VBC
+       under 1 uV
    * - F4
      - The planted hold slip overshoots at ss_cold alone (34% in the reviewer's
        decks, 61% in ours); the enable bench does not see it.
      - low
      - The slip is caught on enable_cascode_hold at every corner, and on
        power_up_overshoot at ss_cold.
-     - faults vbc_hold_left_out and vbc_hold_left_out_ramp: {F4}
+     - faults vbc_hold_left_out and vbc_hold_left_out_ramp: caught at tt on enable_cascode_hold and at ss_cold on
+       power_up_overshoot (30.4%)
    * - F5
      - With EN held low through a 1 ms supply ramp, each output delivered up to
        1.51 uA and the supply drew 8.5 uA near VDD = 0.44 V (ff, 85 C), before
@@ -395,7 +412,8 @@ no extracted layout. Its findings:
      - low
      - Stated with the datasheet's plot. The 100 MHz figure is the stretch
        row's, from the sign-off run.
-     - rows psrr_peak and psrr_100m: {F7}
+     - rows psrr_peak and psrr_100m: peak 22.9 %/V at ss_cold (pending), 100 MHz 46.3 to 74.7 %/V
+       (stretch, missed)
    * - F8
      - A supply rising in 100 ns left the cascode well 0.72 V behind VDD at
        ff_hot, the master cascode's source 0.54 V above its well.

@@ -58,7 +58,7 @@ MODEL = [
 ENABLE = [
     ("supply current with EN low (uA, row 1)", "idd_off_ua", 1.0, "{:.3f}"),
     ("largest output current with EN low (nA, row 20)", "iout_off_na", 1.0, "{:.2f}"),
-    ("VBC with EN low (mV, row 100)", "vbc_off_v", 1e3, "{:.1f}"),
+    ("VBC with EN low (uV, row 100 mV)", "vbc_off_v", 1e6, "{:.2f}"),
     ("on time from EN rising (us, row 20)", "on_us", 1.0, "{:.2f}"),
     ("overshoot after EN rising (%, row 10)", "overshoot_pct", 1.0, "{:.3f}"),
     ("off time from EN falling (us, row 5)", "off_us", 1.0, "{:.2f}"),

@@ -63,7 +63,7 @@ Rows marked "project's own" are ours, beyond the locked ones.
 | quiescent (power_up.iq_ua) | 130 uA | 79 uA | tt | mirror extracted |
 | offset_stretch (stretch) | +/-3 mV | 1.79 mV | fs_hot_lowv | mirror extracted |
 | mirror_compliance (mirror.dev_pct, mirror alone) | 1% | 0.051% | fs_hot_lowv | extracted |
-| mirror_area (stretch, akb_mirror.area_um2) | none | {area} um2 | | layout |
+| mirror_area (stretch, akb_mirror.area_um2) | none | 55345 um2 | | layout |
 | model_agreement (model.agree_pct) | 0.3% | 0.00004% | ff_hot | model against mirror extracted |
 | model_yield (stretch, 100,000 draws) | none | 99.79% | ss_cold | model |
 | model_noise (stretch, 10 Hz to 100 MHz, an estimate) | none | 23.9 nA rms | fs_hot_lowv | model, .noise with the mirror extracted |
