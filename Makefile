@@ -65,7 +65,9 @@ plots: $(PACKAGES) $(GDS)
 	$(RUN) signoff sim $(CONFIG) loop --corner fs_hot_lowv
 	$(RUN) signoff sim $(CONFIG) compliance --corner ss_cold_rlow
 	$(RUN) signoff sim $(CONFIG) enable --corner ss_cold
-	$(RUN) signoff sim $(CONFIG) psrr --corner ss_cold
+	# psrr misses its pending rows at ss_cold, so its exit status is not the
+	# plot's; doc/plots.py fails if the run left no table
+	-$(RUN) signoff sim $(CONFIG) psrr --corner ss_cold
 	$(RUN) signoff sim $(CONFIG) model --corner tt -j 1
 	$(RUN) python3 doc/plots.py
 	$(RUN) python3 doc/plot_noise.py build/signoff/akabiastree.sim.model/spec/model/tt/output_noise.txt \

@@ -534,11 +534,11 @@ The noise is an estimate from ``.noise`` on the whole IP with the mirror
 extracted, OUT0's current read through a 1 V/A current-controlled source on
 its holding source. Before it is trusted, the command checks that the kit's
 res_high_po makes its thermal noise (within 10% of 4kT/R; it reads 1.000).
-At tt the density falls from 26 pA/sqrt(Hz) at 10 Hz (flicker) to 3.5
-pA/sqrt(Hz) at 100 kHz and 1.4 pA/sqrt(Hz) at 10 MHz, then rises again to
-2.4 pA/sqrt(Hz) at 100 MHz. The band 10 Hz to 1 MHz holds 2.9 nA rms and 10 Hz
-to 10 MHz 5.1 nA, so most of the 20.2 nA lies in the top decade (the model
-bench's table at tt from ``make plots``).
+At tt the density falls from 26 pA/sqrt(Hz) at 10 Hz (flicker) to 5.8
+pA/sqrt(Hz) at 100 kHz and 1.3 pA/sqrt(Hz) at 10 MHz, then rises again to
+2.4 pA/sqrt(Hz) at 100 MHz. The band 10 Hz to 1 MHz holds 3.5 nA rms and 10 Hz
+to 10 MHz 5.4 nA, so most of the 19.8 nA lies in the top decade (the model
+bench's table at tt from ``make plots``, mirror extracted).
 
 From the CI run of 2026-12-25 described under Figures, with the mirror
 extracted (the table is ``python3 doc/tables.py model`` over that run):

@@ -7,9 +7,10 @@ draws at every locked corner (``python3 -m model --draws 1000000`` through
 samples of the whole IP's ``dc`` bench at every corner.
 ``montecarlo/compare.py`` prints the tables below. By default the mirror is
 the extracted one; ``make montecarlo MIRROR=schematic`` runs every block from
-its schematic, as while the mirror's layout is being redrawn. The tables come
-from ``make montecarlo MIRROR=schematic`` on the model-sigma branch, so every
-figure is from the schematic.
+its schematic. The tables come from ``make montecarlo MIRROR=schematic``
+(2026-12-25), run while the mirror's layout was being redrawn, so every
+figure is from the schematic. The run with the extracted mirror has not been
+made yet.
 
 The model's sigmas
 ------------------

@@ -39,7 +39,7 @@ of the plan is `doc/design_review.rst`.
 ## Results
 
 From `signoff run signoff/akabiastree.toml` and `signoff run
-signoff/akb_mirror.toml` as CI runs them (2026-12-25), at the five locked
+signoff/akb_mirror.toml` as CI runs them (run here on 2026-12-25), at the five locked
 corners: tt, ss_cold, ss_cold_rlow, ff_hot and fs_hot_lowv (fs, 85 C,
 1.62 V, low R). The mirror array is drawn (`layout/akb_mirror.tcl`), and
 every whole-IP bench runs on its extracted netlist with the other five blocks
@@ -48,25 +48,39 @@ Rows marked "project's own" are ours, beyond the locked ones.
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
-| function_tt (power_up.err_pct) | 1.5% | 0.048% | tt | mirror extracted |
-| function (power_up.err_pct) | 1.5% | 0.076% | fs_hot_lowv | mirror extracted |
-| accuracy (dc.err_pct) | 1.5% | 0.076% | fs_hot_lowv | mirror extracted |
-| offset (dc.vos_mv, mean +/- 3 sigma, 50 samples) | +/-6 mV | 1.79 mV | fs_hot_lowv | mirror extracted |
-| matching (dc.d_pct, sigma, 50 samples) | 0.6% | 0.25% | ss_cold | mirror extracted |
-| compliance (compliance.dev_pct) | 1% | 0.054% | fs_hot_lowv | mirror extracted |
-| compliance_hot_low_supply (project's own) | 1% | 0.052% | ff, 85 C, 1.62 V | mirror extracted |
+| function_tt (power_up.err_pct) | 1.5% | 0.043% | tt | mirror extracted |
+| function (power_up.err_pct) | 1.5% | 0.073% | fs_hot_lowv | mirror extracted |
+| accuracy (dc.err_pct) | 1.5% | 0.073% | fs_hot_lowv | mirror extracted |
+| offset (dc.vos_mv, mean +/- 3 sigma, 50 samples) | +/-6 mV | 1.87 mV | fs_hot_lowv | mirror extracted |
+| matching (dc.d_pct, sigma, 50 samples) | 0.6% | 0.28% | ss_cold | mirror extracted |
+| compliance (compliance.dev_pct) | 1% | 0.051% | fs_hot_lowv | mirror extracted |
+| compliance_hot_low_supply (project's own) | 1% | 0.047% | ff, 85 C, 1.62 V | mirror extracted |
 | loop_gain (loop.gain_db, project's own) | 60 dB min | 73.5 dB | fs_hot_lowv | mirror extracted |
-| phase_margin (loop.pm_deg) | 55 deg min | 75.5 deg | fs_hot_lowv | mirror extracted |
-| step (step.overshoot_pct) | 13% | 2.7% | ff_hot | mirror extracted |
-| startup (power_up.settle_us) | 20 us | 11.6 us | ss_cold | mirror extracted |
-| bias_startup (bias_start.ratio) | 0.99 to 1.01 | 1.000 | every corner | mirror extracted |
-| quiescent (power_up.iq_ua) | 130 uA | 79 uA | tt | mirror extracted |
-| offset_stretch (stretch) | +/-3 mV | 1.79 mV | fs_hot_lowv | mirror extracted |
+| phase_margin (loop.pm_deg) | 55 deg min | 75.4 deg | fs_hot_lowv | mirror extracted |
+| step (step.overshoot_pct) | 13% | 2.8% | ff_hot | mirror extracted |
+| startup (power_up.settle_us) | 20 us | 14.6 us | ss_cold | mirror extracted |
+| power_up_overshoot (project's own) | 10% | 0.00000% | every corner | mirror extracted |
+| bias_startup (bias_start.ratio) | 0.99 to 1.01 | 1.000 | every corner | schematic (bias core) |
+| quiescent (power_up.iq_ua) | 130 uA | 79.6 uA | tt | mirror extracted |
+| enable_supply_off (enable.idd_off_ua, project's own) | 1 uA | 0.46 uA | ff_hot | mirror extracted |
+| enable_output_off (enable.iout_off_na, project's own) | 20 nA | 13.9 nA | fs_hot_lowv | mirror extracted |
+| enable_on_time (enable.on_us, project's own) | 20 us | 6.2 us | ss_cold | mirror extracted |
+| enable_overshoot (enable.overshoot_pct, project's own) | 10% | 0.00000% | every corner | mirror extracted |
+| enable_off_time (enable.off_us, project's own) | 5 us | 1.13 us | fs_hot_lowv | mirror extracted |
+| enable_cascode_hold (enable.vbc_off_v, project's own) | 0.1 V | under 1 uV | every corner | mirror extracted |
+| isolation_peak (isolation.peak_pct, project's own) | 2% | 1.60% | ff_hot | mirror extracted |
+| isolation_late (isolation.late_pct, project's own) | 0.1% | 0.0045% | fs_hot_lowv | mirror extracted |
+| psrr_1k (psrr.s1k_pct_v, project's own) | 0.2 %/V | 0.101 %/V | ss_cold | mirror extracted |
+| psrr_1m (psrr.s1m_pct_v, project's own) | 5 %/V | **5.37 %/V, pending** | ss_cold | mirror extracted |
+| psrr_peak (psrr.peak_pct_v, 10 Hz to 10 MHz, project's own) | 20 %/V | **22.9 %/V, pending** | ss_cold | mirror extracted |
+| offset_stretch (stretch) | +/-3 mV | 1.87 mV | fs_hot_lowv | mirror extracted |
+| isolation_group_peak (stretch, three lanes switched together) | 2% | 5.0%, missed | fs_hot_lowv | mirror extracted |
+| psrr_100m (stretch) | 50 %/V | 74.7 %/V, missed | tt | mirror extracted |
 | mirror_compliance (mirror.dev_pct, mirror alone) | 1% | 0.051% | fs_hot_lowv | extracted |
 | mirror_area (stretch, akb_mirror.area_um2) | none | 55345 um2 | | layout |
 | model_agreement (model.agree_pct) | 0.3% | 0.00004% | ff_hot | model against mirror extracted |
-| model_yield (stretch, 100,000 draws) | none | 99.79% | ss_cold | model |
-| model_noise (stretch, 10 Hz to 100 MHz, an estimate) | none | 23.9 nA rms | fs_hot_lowv | model, .noise with the mirror extracted |
+| model_yield (stretch, 100,000 draws) | none | 99.997% | ss_cold | model |
+| model_noise (stretch, 10 Hz to 100 MHz, an estimate) | none | 23.6 nA rms | fs_hot_lowv | model, .noise with the mirror extracted |
 
 The drawn mirror has zero DRC errors in KLayout's deck and Magic's full
 rules and matches its schematic in LVS. Every planted fault is caught:
