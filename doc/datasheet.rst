@@ -113,7 +113,9 @@ Operating conditions
    * - Process
      - sky130A at the corners tt, ss, ff, fs and sf, with res and cap low or high
    * - EN
-     - low below 0.3 VDD, high above 0.7 VDD; may rise with the supply or later
+     - low below 0.3 VDD, high above 0.7 VDD (akb_enable switches at 0.39 to
+       0.45 VDD at the locked corners, a DC sweep of the schematic); may rise
+       with the supply or later
    * - Supply rise time
      - 1 us or more from 0 to VDD
 
