@@ -111,6 +111,7 @@ def main(out):
         mos("XMhold_pull", "HOLD", "VSS", "VDD", "VDD", PFET_SWITCH, HOLD_PULL_W, HOLD_PULL_L),
         "* same as the sink diode, so HOLD falls at a small share of the copy current",
         mos("XMhold_sense", "HOLD", "NC", "VSS", "VSS", NFET, SINK_W, SINK_L),
+        "* small: it only has to beat the open diode's leakage",
         mos("XMhold", "VBC", "HOLD", "VSS", "VSS", NFET_SWITCH, SWITCH_W, SWITCH_L),
         "",
         "* power-down",
