@@ -8,7 +8,7 @@ tracks the poly termination and load resistors of the receive front ends.
 Every figure on this page names the run that made it and the netlist it ran
 on: the mirror array is drawn (``layout/akb_mirror.tcl``) and its extracted
 netlist is used wherever signoff runs the whole IP; the op-amp, bias core,
-follower and resistor are schematics.
+enable buffer, follower and resistor are schematics.
 
 How it works
 ------------
