@@ -238,9 +238,9 @@ need the schematic.
        the model bench at the run's corner; the table and the netlist reading
        are gone (notes 050 to 053).
      - ``make montecarlo``, every locked corner (``doc/montecarlo.rst``)
-     - within 10% at every corner (``make montecarlo MIRROR=schematic``,
-       300 samples a corner): OUT0 - OUT3 1.08 times the transistors',
-       the offset 0.95 times
+     - within 10% at every corner (``make montecarlo``, mirror extracted,
+       300 samples a corner): OUT0 - OUT3 0.91 times the transistors', the
+       offset 0.94 to 0.95 times; 1.08 and 0.95 on the schematic
    * - R18
      - model_agreement shows only that the block split loses nothing; the
        Monte Carlo comparison ran at tt alone.
@@ -250,8 +250,8 @@ need the schematic.
        three corners missed, because signoff seeds sample n alike at every
        corner; note 054).
      - ``make montecarlo`` and its record
-     - recorded in ``doc/montecarlo.rst`` with the earlier misses; on the
-       schematic, because the mirror was being redrawn when it ran
+     - recorded in ``doc/montecarlo.rst`` with the schematic run and the
+       earlier misses
    * - R19
      - The pair's and load's gm/I used a tail current estimated from the
        op-amp's supply current (15.4 uA against 10 uA at fs_hot_lowv).

@@ -7,10 +7,9 @@ draws at every locked corner (``python3 -m model --draws 1000000`` through
 samples of the whole IP's ``dc`` bench at every corner.
 ``montecarlo/compare.py`` prints the tables below. By default the mirror is
 the extracted one; ``make montecarlo MIRROR=schematic`` runs every block from
-its schematic. The tables come from ``make montecarlo MIRROR=schematic``
-(2026-12-25), run while the mirror's layout was being redrawn, so every
-figure is from the schematic. The run with the extracted mirror has not been
-made yet.
+its schematic. The tables come from ``make montecarlo MONTECARLO_JOBS=7``
+(2026-12-25) on the drawn mirror, extracted, with the other blocks as
+schematics. An earlier run with ``MIRROR=schematic`` is recorded at the end.
 
 The model's sigmas
 ------------------
@@ -64,37 +63,37 @@ the master's draw.
      - transistors' sigma of OUT0 against the replica, %
      - model err_pct
    * - tt
-     - 99.9998
-     - 0.293
-     - 0.434
-     - 0.0430
+     - 100.0000
+     - 0.279
+     - 0.410
+     - 0.0429
    * - ss_cold
-     - 99.9896
-     - 0.356
-     - 0.476
+     - 99.9968
+     - 0.335
+     - 0.457
      - 0.0241
    * - ss_cold_rlow
-     - 99.9980
-     - 0.327
-     - 0.457
-     - 0.0160
+     - 99.9994
+     - 0.309
+     - 0.435
+     - 0.0161
    * - ff_hot
      - 100.0000
-     - 0.259
-     - 0.414
-     - 0.0648
+     - 0.250
+     - 0.387
+     - 0.0645
    * - fs_hot_lowv
      - 100.0000
-     - 0.255
-     - 0.413
-     - 0.0735
+     - 0.247
+     - 0.385
+     - 0.0734
 
 One output's error spreads more on the transistors than in the model. The dc
 bench measures each output against a replica of R_SET, and the replica's
 current alone spreads by 0.223% over the 300 samples at tt, so R_SET and the
 replica are drawn apart by 0.315% (sqrt(2) times that), which the model does
-not hold. At tt the model's 0.293% and the replica's 0.315% add to 0.430%,
-against the 0.434% measured. The replica is the bench's reference and not
+not hold. At tt the model's 0.279% and the replica's 0.315% add to 0.421%,
+against the 0.410% measured. The replica is the bench's reference and not
 part of the IP, so the yield leaves it out.
 
 The model against the transistors
@@ -116,11 +115,11 @@ own uncertainty (one sigma) joins the model's count and the 300 samples'.
      - result
    * - tt
      - sigma of OUT0 - OUT3, %
-     - 0.235
-     - 0.218
+     - 0.204
+     - 0.225
      - 300
-     - 1.080
-     - 0.083
+     - 0.908
+     - 0.070
      - within 10%
    * - tt
      - sigma of the offset, mV
@@ -132,11 +131,11 @@ own uncertainty (one sigma) joins the model's count and the 300 samples'.
      - within 10%
    * - ss_cold
      - sigma of OUT0 - OUT3, %
-     - 0.318
-     - 0.295
+     - 0.276
+     - 0.305
      - 300
-     - 1.080
-     - 0.083
+     - 0.908
+     - 0.070
      - within 10%
    * - ss_cold
      - sigma of the offset, mV
@@ -148,11 +147,11 @@ own uncertainty (one sigma) joins the model's count and the 300 samples'.
      - within 10%
    * - ss_cold_rlow
      - sigma of OUT0 - OUT3, %
-     - 0.281
-     - 0.260
+     - 0.244
+     - 0.269
      - 300
-     - 1.080
-     - 0.083
+     - 0.908
+     - 0.070
      - within 10%
    * - ss_cold_rlow
      - sigma of the offset, mV
@@ -164,11 +163,11 @@ own uncertainty (one sigma) joins the model's count and the 300 samples'.
      - within 10%
    * - ff_hot
      - sigma of OUT0 - OUT3, %
-     - 0.185
-     - 0.171
+     - 0.161
+     - 0.177
      - 300
-     - 1.079
-     - 0.083
+     - 0.907
+     - 0.070
      - within 10%
    * - ff_hot
      - sigma of the offset, mV
@@ -180,11 +179,11 @@ own uncertainty (one sigma) joins the model's count and the 300 samples'.
      - within 10%
    * - fs_hot_lowv
      - sigma of OUT0 - OUT3, %
-     - 0.175
-     - 0.162
+     - 0.152
+     - 0.168
      - 300
-     - 1.079
-     - 0.083
+     - 0.907
+     - 0.070
      - within 10%
    * - fs_hot_lowv
      - sigma of the offset, mV
@@ -195,10 +194,18 @@ own uncertainty (one sigma) joins the model's count and the 300 samples'.
      - 0.061
      - within 10%
 
-Every sigma lies within 10%. The mirror's reads 1.08 times the transistors'
-at every corner and the offset's 0.94 to 0.95, which are within one sigma of
-the ratio, and the same at every corner because the corners share their
-draws.
+Every sigma lies within 10%. The mirror's reads 0.91 times the transistors'
+at every corner and the offset's 0.94 to 0.95, which are within one and a
+half sigma of the ratio, and the same at every corner because the corners
+share their draws. The mirror's ratio sits near the bound. The model's 40
+mirror copies read 0.204% at tt on the extracted mirror against 0.235% on the
+schematic, because the same seeds fall on the extracted devices in another
+order, and the ratio's own uncertainty is 0.07.
+
+With ``make montecarlo MIRROR=schematic``, run earlier the same day with the
+same sample counts, the ratios were 1.08 for OUT0 - OUT3 at every corner
+(0.235 against 0.218% at tt) and 0.94 to 0.95 for the offset, also within
+10%.
 
 A first run of the same target took 100 dc samples at ss_cold_rlow, ff_hot
 and fs_hot_lowv (300 at tt and ss_cold, as now). There the mirror's sigma
