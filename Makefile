@@ -95,8 +95,7 @@ crossings: $(PACKAGES)
 # Long Monte Carlo outside CI: the model with a million draws at every corner,
 # and 300 transistor samples of the dc bench at every corner. Every run goes
 # on after a failure; the table script fails on any that did not finish.
-# MIRROR=schematic runs the mirror from its schematic while its layout is
-# redrawn.
+# MIRROR=schematic runs the mirror from its schematic instead of its layout.
 MONTECARLO_CONFIG := montecarlo/akabiastree_montecarlo.toml
 MONTECARLO_JOBS ?= 3
 MIRROR ?= extracted

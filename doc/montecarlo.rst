@@ -9,7 +9,7 @@ samples of the whole IP's ``dc`` bench at every corner.
 the extracted one; ``make montecarlo MIRROR=schematic`` runs every block from
 its schematic. The tables come from ``make montecarlo MONTECARLO_JOBS=7``
 (2026-12-25) on the drawn mirror, extracted, with the other blocks as
-schematics. An earlier run with ``MIRROR=schematic`` is recorded at the end.
+schematics. An earlier run with ``MIRROR=schematic`` is recorded below.
 
 The model's sigmas
 ------------------
