@@ -127,12 +127,17 @@ def settle_time(time, signal, final, band=0.01):
     return time[last + 1]
 
 
+def window_between(time, signal, start, stop):
+    """Mean of the signal from start to stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("too few samples in a window")
+    return np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
 def window_mean(time, signal, window):
     """Mean of the signal over the last window of the run."""
-    late = time >= time[-1] - window
-    if np.count_nonzero(late) < 2:
-        raise MeasureError("too few samples in the final window")
-    return np.trapezoid(signal[late], time[late]) / (time[late][-1] - time[late][0])
+    return window_between(time, signal, time[-1] - window, time[-1])
 
 
 def power_up_figures(table, window=5e-6):
@@ -188,13 +193,6 @@ def enable_edges(time, enable):
     return fall, time[high[0]]
 
 
-def window_between(time, signal, start, stop):
-    inside = (time >= start) & (time <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise MeasureError("too few samples in a window")
-    return np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-
-
 def off_time(time, outputs, on_values, fall, rise, fraction=0.01):
     """Time from EN falling until every output stays under fraction of its on value.
 
@@ -230,7 +228,7 @@ def enable_figures(table, window=2e-6, guard=0.2e-6):
     if np.any(on_values <= 0):
         raise MeasureError("an output carries no current before EN falls")
     off_outputs = [before(current, rise) for current in outputs]
-    finals = np.array([window_between(time, current, time[-1] - window, time[-1]) for current in outputs])
+    finals = np.array([window_mean(time, current, window) for current in outputs])
 
     # an output that did not come back must never read as settled
     if np.any(finals < 0.5 * on_values):
