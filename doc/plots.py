@@ -32,12 +32,18 @@ def finish(figure, axis, xlabel, ylabel, title, out):
     figure.savefig(out)
 
 
-def power_up(corner, out):
-    table = run_table("power_up", corner, "power_up.txt")
+def output_currents(table):
+    """A figure with the four output currents against time in us."""
     time = table["scale"] * 1e6
     figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
     for k in range(4):
         axis.plot(time, table[f"i(vo{k})"] * 1e6, label=f"OUT{k}")
+    return figure, axis, time
+
+
+def power_up(corner, out):
+    table = run_table("power_up", corner, "power_up.txt")
+    figure, axis, _ = output_currents(table)
     axis.axhline(-table["i(vrep)"][-1] * 1e6, color="gray", linestyle="--", linewidth=0.8, label="VREF/R")
     finish(figure, axis, "time (us)", "output current (uA)",
            f"Power-up from a 10 us supply ramp, {corner}, mirror extracted", out)
@@ -70,10 +76,7 @@ def compliance(corner, out):
 
 def enable(corner, out):
     table = run_table("enable", corner, "enable.txt")
-    time = table["scale"] * 1e6
-    figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
-    for k in range(4):
-        axis.plot(time, table[f"i(vo{k})"] * 1e6, label=f"OUT{k}")
+    figure, axis, time = output_currents(table)
     axis.plot(time, table["v(en)"] / np.max(table["v(en)"]) * 10, color="gray", linestyle="--",
               linewidth=0.8, label="EN (10 = high)")
     finish(figure, axis, "time (us)", "output current (uA)",
