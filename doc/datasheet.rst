@@ -678,23 +678,23 @@ device of each kind, in volts.
      - 22.55
      - 22.73
    * - supply current with outputs (uA)
-     - 159
-     - 131
-     - 182
-     - 200
+     - 160
+     - 132
+     - 183
+     - 201
      - 200
    * - V(MIN)
-     - 0.994
+     - 0.995
      - 0.679
-     - 0.640
+     - 0.641
      - 1.290
      - 0.973
    * - V(VBC)
-     - 0.821
-     - 0.533
-     - 0.472
-     - 1.091
-     - 0.766
+     - 0.811
+     - 0.521
+     - 0.457
+     - 1.081
+     - 0.753
    * - V(VG), op-amp output
      - 0.891
      - 0.951
@@ -756,43 +756,44 @@ device of each kind, in volts.
      - 0.88
      - 0.56
    * - mirror copy, NMOS diode, NMOS sink
-     - 0.92, 0.45, 0.66
-     - 0.77, 0.52, 0.41
-     - 0.72, 0.53, 0.33
-     - 1.05, 0.39, 0.90
-     - 0.62, 0.43, 0.57
+     - 0.92, 0.45, 0.65
+     - 0.77, 0.52, 0.40
+     - 0.72, 0.53, 0.32
+     - 1.05, 0.39, 0.89
+     - 0.63, 0.43, 0.56
    * - mirror VBC diode
      - 0.52
      - 0.73
-     - 0.74
-     - 0.33
+     - 0.75
+     - 0.34
      - 0.27
    * - mirror master, master cascode
-     - 0.078, 0.345
-     - 0.076, 0.578
-     - 0.086, 0.571
-     - 0.072, 0.136
-     - 0.072, 0.071
+     - 0.086, 0.336
+     - 0.086, 0.568
+     - 0.099, 0.558
+     - 0.081, 0.128
+     - 0.083, 0.059
    * - mirror output, output cascode, OUT0 at 0.6 V
-     - 0.080, 0.739
-     - 0.077, 0.657
-     - 0.086, 0.611
-     - 0.076, 0.825
-     - 0.076, 0.443
+     - 0.088, 0.730
+     - 0.087, 0.647
+     - 0.099, 0.598
+     - 0.085, 0.817
+     - 0.087, 0.432
    * - mirror output, output cascode, OUT0 at 0.95 V
-     - 0.078, 0.389
-     - 0.075, 0.307
-     - 0.084, 0.262
-     - 0.074, 0.476
-     - 0.072, 0.094
+     - 0.087, 0.381
+     - 0.085, 0.297
+     - 0.098, 0.249
+     - 0.083, 0.467
+     - 0.084, 0.083
 
 The op-amp pair keeps at least 0.196 V at every corner, least at
 fs_hot_lowv, where it had been in triode before the load was mended. The
-mirror's master and its cascode keep 71 and 72 mV at fs_hot_lowv, and
-OUT0's cascode 94 mV with OUT0 at 0.95 V: the 100 mV that the plan aims for is
-not reached on these devices there (the room at that corner is less than
-their two V_DSAT plus 0.2 V, and VBC is not moved). Compliance holds there,
-at 0.054%. At the skew crossings outside the locked corners, the mirror keeps
+mirror's master keeps 83 mV and its cascode 59 mV at fs_hot_lowv, and OUT0's
+cascode 83 mV with OUT0 at 0.95 V: the 100 mV that the plan aims for is not
+reached on these devices there (the room at that corner is less than their
+two V_DSAT plus 0.2 V). The cascode hold's series switch in the VBC diode's
+source drops about 11 mV, which moved that much room from the master cascode
+to the master (note 023). Compliance holds there, at 0.051%. At the skew crossings outside the locked corners, the mirror keeps
 61 to 95 mV on its least device (crossing table in the design review).
 
 Area

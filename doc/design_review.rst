@@ -72,7 +72,8 @@ need the schematic.
      - high
      - VBC is a weak PMOS diode fed through an NMOS mirror by a copy device
        (3 of the 16 master units) whose gate is MIN. The master's V_SD sits
-       0.072 to 0.086 V over V_DSAT at every corner.
+       0.081 to 0.099 V over V_DSAT at every corner (``make headroom`` with
+       the hold's series switch in place).
      - row compliance at every corner; row compliance_hot_low_supply; the
        mirror's own row mirror_compliance
      - met; worst 0.054% at fs_hot_lowv, 0.052% at ff, 85 C, 1.62 V
@@ -189,9 +190,11 @@ need the schematic.
        moved. The unreached 100 mV is stated in the datasheet's headroom
        table.
      - rows compliance and accuracy at fs_hot_lowv; headroom table
-     - pair met (0.196 V). Master 72 mV, master cascode 71 mV, output
-       cascode 94 mV at 0.95 V: 100 mV not reached, stated; compliance
-       0.054% and accuracy 0.076% at fs_hot_lowv, extracted mirror
+     - pair met (0.196 V). Master 83 mV, master cascode 59 mV, output
+       cascode 83 mV at 0.95 V (the hold's series switch moved about 11 mV
+       from the cascodes to the master, note 023): 100 mV not reached,
+       stated; compliance 0.051% and accuracy 0.073% at fs_hot_lowv,
+       extracted mirror
    * - R14
      - A fixed gate on the mirror bench's NMOS feed gives 15.7 to 24.9 uA,
        17% low at the compliance corner.
