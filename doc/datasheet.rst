@@ -38,7 +38,7 @@ corners, schematic; that bench was not kept).
 The mirror's cascode bias VBC comes from a weak pfet_01v8_lvt diode fed by an
 NMOS mirror from a copy device (3 of the 16 master units) whose gate is MIN.
 VBC therefore carries 3/16 of the reference current at every corner, and the
-master sits 0.07 to 0.09 V above V_DSAT whatever the resistor corner. The copy
+master sits 0.08 to 0.10 V above V_DSAT whatever the resistor corner. The copy
 conducts whenever MIN is pulled low, so the cascode bias cannot stay off.
 
 Each output's 16 units take their gate from a node of their own (GU0 to GU3),
