@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from model import ModelError, blocks, loop, mismatch, noise, noise_bench, spice
+from model import ModelError, blocks, loop, mismatch, noise, noise_bench, spice, trim
 
 # sign-off draws; `make montecarlo` asks for a million
 DRAWS = 100_000
@@ -31,18 +31,22 @@ def worst(values):
 def figures(folder, draws=DRAWS):
     parameters = blocks.measure_parameters(folder)
     transistors = blocks.transistor_errors(folder)
+    ratios = trim.ratios(folder, blocks.corner())
+    reset = ratios[trim.RESET_CODE]
+    steps = trim.steps_pct(ratios)
+    trim_yield, trim_residual = trim.trimmed(parameters, ratios, count=draws)
 
     frequency, density = noise_bench.output_noise(folder)
     noise_bench.require_noisy_resistor(noise_bench.resistor_noise(folder))
 
-    errors = loop.errors(parameters)
+    errors = loop.errors(parameters, ratio=reset)
     return {
         "agree_pct": agreement(errors, transistors),
-        "yield_pct": mismatch.yield_pct(parameters, count=draws),
+        "yield_pct": mismatch.yield_pct(parameters, count=draws, ratio=reset),
         "noise_na_rms": 1e9 * noise.rms(frequency, density),
         "gain": parameters.gain,
         "vg0_v": parameters.vg0,
-        "vos_mv": 1e3 * (loop.solve_vr(parameters) - parameters.vref),
+        "vos_mv": 1e3 * (loop.solve_vr(parameters, ratio=reset) - parameters.vref),
         "vgs_follower_v": parameters.vgs_follower,
         "r_set_ohm": parameters.r_set,
         "copy_error_pct": 100.0 * worst(parameters.copy_error),
@@ -56,6 +60,11 @@ def figures(folder, draws=DRAWS):
         "sigma_err_pct": 100.0 * mismatch.sigma_error(parameters),
         "model_err_pct": 100.0 * float(np.max(np.abs(errors))),
         "transistor_err_pct": 100.0 * float(np.max(np.abs(transistors))),
+        "reset_track_pct": 100.0 * (reset - 1.0),
+        "step_min_pct": float(np.min(steps)),
+        "step_max_pct": float(np.max(steps)),
+        "trim_yield_pct": trim_yield,
+        "trim_residual_pct": trim_residual,
     }
 
 

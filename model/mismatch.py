@@ -86,8 +86,8 @@ def draw(p, count, seed):
     return vos, outputs - master[:, np.newaxis]
 
 
-def yield_pct(p, count=100_000, seed=1, limit=0.015):
-    """Share of draws with every output within limit of V_REF / R."""
+def yield_pct(p, count=100_000, seed=1, limit=0.015, ratio=1.0):
+    """Share of draws with every output within limit of V_REF / R, the string at ratio."""
     vos, copy = draw(p, count, seed)
-    error = loop.errors(p, vos, copy)
+    error = loop.errors(p, vos, copy, ratio=ratio)
     return 100.0 * float(np.mean(np.all(np.abs(error) <= limit, axis=1)))
