@@ -22,7 +22,7 @@ endif
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all sim test signoff model plots headroom crossings montecarlo layout clean
+.PHONY: all sim test signoff model plots headroom crossings montecarlo layout logic clean
 
 all: test signoff
 
@@ -59,6 +59,16 @@ $(GDS): layout/akb_mirror.tcl
 layout:
 	rm -f $(GDS)
 	$(MAKE) $(GDS)
+
+# The trim register's Icarus benches, and the SPICE of the flow's gate netlist
+logic:
+	$(PYTHON) logic/run_benches.py
+
+TRIM_PORTS := CLK RST_N LOAD $(foreach bit,0 1 2 3,CODE$(bit)) \
+	$(foreach bit,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,SEL$(bit))
+
+build/logic/akb_trim.spice: build/logic/akb_trim.v logic/gate2spice.py
+	$(PYTHON) logic/gate2spice.py $< $@ --top akb_trim --ports "$(TRIM_PORTS)"
 
 plots: $(PACKAGES) $(GDS)
 	$(RUN) signoff sim $(CONFIG) power_up --corner tt

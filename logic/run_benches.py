@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+"""Runs the trim register's Icarus benches on the RTL and on a gate netlist."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+RTL = Path("logic/akb_trim.sv")
+BENCHES = {
+    "akb_trim_tb": ["failures", "checks"],
+    "akb_trim_reset_tb": ["unknowns", "unknown_checks"],
+}
+OUT = Path("build/logic/sim")
+LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+COMPILE = ["iverilog", "-g2012", "-Wall", "-Wno-timescale"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def run(command, log):
+    with open(log, "w") as handle:
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        tail = "".join(Path(log).read_text().splitlines(keepends=True)[-20:])
+        raise BenchError(f"{command[0]} exited {result.returncode} (log {log}):\n{tail}")
+
+
+def counts(log, names):
+    text = Path(log).read_text()
+    found = {}
+    for name in names:
+        values = re.findall(rf"^{name} = (\d+)$", text, re.MULTILINE)
+        if len(values) != 1:
+            raise BenchError(f"{log}: expected one line '{name} = N', found {len(values)}")
+        found[name] = int(values[0])
+    return found
+
+
+def synthesize(folder, pdk_root):
+    # Synthesized again on every run, so that a patched RTL is never judged
+    # by an older netlist.
+    folder.mkdir(parents=True, exist_ok=True)
+    liberty = os.path.join(pdk_root, LIBERTY)
+    netlist = folder / "akb_trim.v"
+    script = "; ".join([
+        f"read_slang {RTL}",
+        "synth -top akb_trim",
+        f"dfflibmap -liberty {liberty}",
+        f"abc -liberty {liberty}",
+        "hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO",
+        "opt_clean",
+        f"write_verilog -noattr {netlist}",
+    ])
+    run(["yosys", "-q", "-p", script], folder / "yosys.log")
+    if not netlist.is_file() or "sky130_fd_sc_hd__" not in netlist.read_text():
+        raise BenchError(f"yosys left no gate netlist of kit cells at {netlist}")
+    return netlist
+
+
+def run_benches(folder, design, defines=()):
+    folder.mkdir(parents=True, exist_ok=True)
+    figures = {}
+    for bench, names in BENCHES.items():
+        program = folder / f"{bench}.vvp"
+        run(COMPILE + list(defines) + ["-o", str(program)] + [str(path) for path in design]
+            + [f"logic/{bench}.sv"], folder / f"{bench}.compile.log")
+        log = folder / f"{bench}.log"
+        run(["vvp", "-n", str(program)], log)
+        figures.update(counts(log, names))
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--netlist", help="gate netlist to run instead of a fresh synthesis of the RTL")
+    parser.add_argument("--rtl-only", action="store_true", help="leave out the gate-level runs")
+    arguments = parser.parse_args()
+
+    try:
+        tools = ["iverilog", "vvp"] + ([] if arguments.rtl_only or arguments.netlist else ["yosys"])
+        missing = [tool for tool in tools if shutil.which(tool) is None]
+        if missing:
+            raise BenchError(f"missing tool: {' '.join(missing)}")
+        if not RTL.is_file():
+            raise BenchError(f"no {RTL}; run from the project's root")
+
+        shutil.rmtree(OUT, ignore_errors=True)
+        OUT.mkdir(parents=True)
+        figures = run_benches(OUT / "rtl", [RTL])
+
+        if not arguments.rtl_only:
+            pdk_root = os.environ.get("PDK_ROOT")
+            if not pdk_root or not os.path.isdir(os.path.join(pdk_root, MODELS)):
+                raise BenchError("PDK_ROOT is not set or holds no sky130_fd_sc_hd Verilog models")
+            models = Path(pdk_root) / MODELS
+            if arguments.netlist:
+                netlist = Path(arguments.netlist)
+                if not netlist.is_file():
+                    raise BenchError(f"no gate netlist at {netlist}")
+            else:
+                netlist = synthesize(OUT / "gate", pdk_root)
+
+            # The kit's functional models, with a 1 ns clock-to-output on every flop
+            gate = run_benches(OUT / "gate", [models / "primitives.v", models / "sky130_fd_sc_hd.v", netlist],
+                               ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"])
+            figures.update({f"gate_{name}": value for name, value in gate.items()})
+    except (BenchError, OSError) as error:
+        print(f"logic benches: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
