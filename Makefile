@@ -22,7 +22,7 @@ endif
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all sim test signoff model plots headroom crossings montecarlo layout clean
+.PHONY: all sim test signoff model plots headroom crossings montecarlo layout flow clean
 
 all: test signoff
 
@@ -60,7 +60,23 @@ layout:
 	rm -f $(GDS)
 	$(MAKE) $(GDS)
 
-plots: $(PACKAGES) $(GDS)
+# The trim register through the stock OpenROAD flow (logic/flow.py), which
+# starts every run afresh. The IP's gate netlist is the flow's own synthesis:
+# --synth runs that step alone.
+TRIM_SOURCES := logic/akb_trim.sv logic/flow.py logic/flow/config.mk \
+	logic/flow/constraint.sdc logic/flow/tie_padding.tcl
+TRIM_GDS := build/logic/flow/results/sky130hd/akb_trim/base/6_final.gds
+
+flow:
+	python3 logic/flow.py
+
+$(TRIM_GDS): $(TRIM_SOURCES)
+	python3 logic/flow.py
+
+build/logic/akb_trim.v: $(TRIM_SOURCES)
+	python3 logic/flow.py --synth
+
+plots: $(PACKAGES) $(GDS) $(TRIM_GDS)
 	$(RUN) signoff sim $(CONFIG) power_up --corner tt
 	$(RUN) signoff sim $(CONFIG) loop --corner fs_hot_lowv
 	$(RUN) signoff sim $(CONFIG) compliance --corner ss_cold_rlow
@@ -73,6 +89,7 @@ plots: $(PACKAGES) $(GDS)
 	$(RUN) python3 doc/plot_noise.py build/signoff/akabiastree.sim.model/spec/model/tt/output_noise.txt \
 		doc/noise_tt.png --corner tt
 	$(PYTHON_EXE) doc/plot_layout.py
+	$(PYTHON_EXE) doc/plot_trim_layout.py
 
 headroom: $(PACKAGES)
 	for corner in tt ss_cold ss_cold_rlow ff_hot fs_hot_lowv; do \
