@@ -1,0 +1,172 @@
+"""trim: every code loaded in one transient, then the code picked for a tap
+error of -3%, 0 and +3% loaded and measured again."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from model import ModelError, spice  # noqa: E402
+
+CODES = 16
+TAP_ERRORS = (-0.03, 0.0, 0.03)
+
+# timing of each load: the code and the tap change, LOAD rises, CLK pulses once
+RESET_RELEASE = 1e-6
+FIRST_LOAD = 2e-6
+PERIOD = 5e-6
+SETUP = 0.2e-6
+WINDOW = 1e-6
+EDGE = 1e-9
+CLOCK_HIGH = 10e-9
+
+
+def pwl(points):
+    text = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    return f"pwl({text})"
+
+
+def steps_at(starts, values, initial, lead):
+    """PWL points that hold each value from lead before its start."""
+    points = [(0.0, initial)]
+    level = initial
+    for start, value in zip(starts, values):
+        if value != level:
+            points += [(start - lead, level), (start - lead + EDGE, value)]
+            level = value
+    return points
+
+
+def deck(phases, vdd, vref):
+    """phases: (code, tap voltage) loaded one after the other."""
+    starts = [FIRST_LOAD + k * PERIOD for k in range(len(phases))]
+    stop = starts[-1] + PERIOD
+    codes = [code for code, _ in phases]
+    taps = [tap for _, tap in phases]
+
+    sources = [f"Vtap tap 0 {pwl(steps_at(starts, taps, taps[0], SETUP))}"]
+    for bit in range(4):
+        levels = [vdd if (code >> bit) & 1 else 0.0 for code in codes]
+        sources.append(f"Vcode{bit} code{bit} 0 {pwl(steps_at(starts, levels, 0.0, SETUP))}")
+    load, clock = [(0.0, 0.0)], [(0.0, 0.0)]
+    for start in starts:
+        load += [(start - SETUP / 2, 0.0), (start - SETUP / 2 + EDGE, vdd),
+                 (start + SETUP / 2, vdd), (start + SETUP / 2 + EDGE, 0.0)]
+        clock += [(start, 0.0), (start + EDGE, vdd), (start + EDGE + CLOCK_HIGH, vdd),
+                  (start + 2 * EDGE + CLOCK_HIGH, 0.0)]
+    sources.append(f"Vload load 0 {pwl(load)}")
+    sources.append(f"Vclk clk 0 {pwl(clock)}")
+    sources.append(f"Vrst rst_n 0 {pwl([(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + EDGE, vdd)])}")
+
+    lines = [
+        "akabiastree trim: codes loaded one after the other",
+        f".include {spice.environment('SIGNOFF_HEADER')}",
+        f".include {spice.environment('SIGNOFF_NETLIST')}",
+        f".include {ROOT / 'ip' / 'akb_core.spice'}",
+        f".include {ROOT / 'ip' / 'akb_analog.spice'}",
+        f".include {ROOT / 'ip' / 'akabiastree.spice'}",
+        f"Vdd vdd 0 {vdd:.6g}",
+        "Rsrc tap vref 10k",
+        f"Ven en_drive 0 {vdd:.6g}",
+        "Ren en_drive en 1k",
+        *sources,
+        "Xdut vref en clk rst_n load code0 code1 code2 code3 out0 out1 out2 out3 vdd 0 akabiastree",
+        *[f"Vo{k} out{k} 0 0.6\nCl{k} out{k} 0 1p" for k in range(4)],
+        f"Vrep rep 0 {vref:.6g}",
+        "Xrep rep 0 akb_rset",
+        ".options method=gear",
+        ".control",
+        "set wr_vecnames",
+        "set wr_singlescale",
+        "save i(vo0) i(vo1) i(vo2) i(vo3) i(vrep)",
+        f"tran 10n {stop:.6g} 0 50n",
+        "wrdata trim.txt i(vo0) i(vo1) i(vo2) i(vo3) i(vrep)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", starts
+
+
+def settled_currents(table, starts):
+    """Each phase's four output currents and the replica's, from the last
+    window before the next change, and the largest drift between the
+    window's two halves in %."""
+    time = measure.column(table, "scale")
+    outputs = measure.output_currents(table)
+    replica = measure.replica_current(table)
+    rows, drift = [], 0.0
+    for start in starts:
+        end = start + PERIOD - SETUP - 0.1e-6
+        begin, middle = end - WINDOW, end - WINDOW / 2
+        row = [measure.window_between(time, signal, begin, end) for signal in (*outputs, replica)]
+        for signal in outputs:
+            first = measure.window_between(time, signal, begin, middle)
+            second = measure.window_between(time, signal, middle, end)
+            drift = max(drift, 100.0 * abs(second / first - 1.0))
+        rows.append(row)
+    return np.array(rows), drift
+
+
+def simulate(folder, name, phases, vdd, vref):
+    text, starts = deck(phases, vdd, vref)
+    table = Path(folder) / "trim.txt"
+    table.unlink(missing_ok=True)
+    spice.run(text, folder, name, minutes=20)
+    return settled_currents(measure.read_table(str(table)), starts)
+
+
+def sweep_figures(rows):
+    """Steps of every output in % a code, and the currents at the range ends against the reset code."""
+    outputs = rows[:, :4]
+    steps = 100.0 * (outputs[1:] / outputs[:-1] - 1.0)
+    return {
+        "step_min_pct": float(np.min(steps)),
+        "step_max_pct": float(np.max(steps)),
+        "monotonic": float(np.all(steps > 0)),
+        "range_low_pct": 100.0 * float(np.mean(outputs[0] / outputs[8] - 1.0)),
+        "range_high_pct": 100.0 * float(np.mean(outputs[15] / outputs[8] - 1.0)),
+    }
+
+
+def pick(rows, tap_error):
+    """The code whose OUT0 current, with the tap off by tap_error, comes closest to V_REF / R."""
+    predicted = rows[:, 0] / rows[:, 4] * (1.0 + tap_error) - 1.0
+    return int(np.argmin(np.abs(predicted)))
+
+
+def main():
+    try:
+        folder = spice.environment("SIGNOFF_DIR")
+        vdd = float(spice.environment("SIGNOFF_VDD"))
+        vref = float(spice.environment("SIGNOFF_VREF"))
+
+        rows, drift = simulate(folder, "trim_codes", [(code, vref) for code in range(CODES)], vdd, vref)
+        np.savetxt(Path(folder) / "trim_codes.txt", np.column_stack([np.arange(CODES), rows]),
+                   header="code out0 out1 out2 out3 replica (A)")
+        results = sweep_figures(rows)
+
+        codes = [pick(rows, error) for error in TAP_ERRORS]
+        phases = [(code, vref * (1.0 + error)) for code, error in zip(codes, TAP_ERRORS)]
+        trimmed, drift_again = simulate(folder, "trim_check", phases, vdd, vref)
+        residuals = 100.0 * np.abs(trimmed[:, 0] / trimmed[:, 4] - 1.0)
+        for label, code, residual in zip(("low", "nominal", "high"), codes, residuals):
+            results[f"code_{label}"] = float(code)
+            results[f"residual_{label}_pct"] = float(residual)
+        results["residual_pct"] = float(np.max(residuals))
+        results["drift_pct"] = max(drift, drift_again)
+    except (ModelError, measure.MeasureError, OSError, ValueError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
