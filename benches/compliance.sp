@@ -1,7 +1,7 @@
 akabiastree compliance: each output swept 0.2 to 0.95 V, the others at 0.6 V
 
 .include ip/akb_core.spice
-.include ip/akabiastree.spice
+.include ip/akb_analog.spice
 
 Vdd vdd 0 {vdd}
 Vtap tap 0 {vref}
@@ -11,7 +11,9 @@ Rsrc tap vref 10k
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 
-Xdut vref en out0 out1 out2 out3 vdd 0 akabiastree
+* trim at its reset code
+Xcode8 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 akb_code8
+Xdut vref en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 out0 out1 out2 out3 vdd 0 akb_analog
 
 Vo0 out0 0 0.6
 Vo1 out1 0 0.6

@@ -1,7 +1,7 @@
 akabiastree dc: operating point with every output held at 0.6 V
 
 .include ip/akb_core.spice
-.include ip/akabiastree.spice
+.include ip/akb_analog.spice
 
 * supply and reference tap
 Vdd vdd 0 {vdd}
@@ -12,7 +12,9 @@ Rsrc tap vref 10k
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 
-Xdut vref en out0 out1 out2 out3 vdd 0 akabiastree
+* trim at its reset code
+Xcode8 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 akb_code8
+Xdut vref en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 out0 out1 out2 out3 vdd 0 akb_analog
 
 * output holds and loads
 Vo0 out0 0 0.6
@@ -32,7 +34,7 @@ Xrep rep 0 akb_rset
 set wr_vecnames
 set wr_singlescale
 op
-let vinn = v(xdut.vr)
+let vinn = v(xdut.sense)
 let vinp = v(vref)
 wrdata dc.txt i(vo0) i(vo1) i(vo2) i(vo3) i(vrep) vinn vinp
 .endc

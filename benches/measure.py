@@ -358,8 +358,8 @@ def loop_gain(voltage_table, current_table):
     frequency = column(voltage_table, "scale")
     if not np.allclose(frequency, column(current_table, "scale")):
         raise MeasureError("the two injection runs have different frequencies")
-    voltage_ratio = -column(voltage_table, "v(vr)") / column(voltage_table, "v(inn)")
-    # Vinject runs from INN to VR: -i(vinject) leaves VR towards INN
+    voltage_ratio = -column(voltage_table, "v(sense)") / column(voltage_table, "v(inn)")
+    # Vinject runs from INN to SENSE: -i(vinject) leaves SENSE towards INN
     into_input = -column(current_table, "i(vinject)")
     into_return = 1.0 - into_input
     return frequency, return_ratio(voltage_ratio, into_return / into_input)
@@ -367,6 +367,14 @@ def loop_gain(voltage_table, current_table):
 
 def loop_table_figures(voltage_table, current_table):
     return loop_figures(*loop_gain(voltage_table, current_table))
+
+
+def loop_code_figures(tables):
+    """Code 8's figures under the plain names, and the phase margin at codes 0 and 15."""
+    figures = loop_table_figures(*tables[8])
+    for code in (0, 15):
+        figures[f"pm{code}_deg"] = loop_table_figures(*tables[code])["pm_deg"]
+    return figures
 
 
 # step
@@ -497,6 +505,45 @@ def psrr_figures(op_table, ac_table):
     return supply_sensitivity(frequency, column(ac_table, "i(vo0)"), dc_current, reference)
 
 
+# rtrim
+
+TRIM_CODES = 16
+
+
+def rtrim_figures(table):
+    """Tracking of R_8 against the replica, and each code's step in current."""
+    vref = column(table, "v(vref)")[-1]
+    replica = vref / replica_current(table)[-1]
+    tied_current = column(table, "i(vp_tie)")[-1]
+    if tied_current <= 0:
+        raise MeasureError("code 8 tie: no current into the string")
+    tied_sense = column(table, "v(sense_tie)")[-1]
+    if abs(tied_sense - vref) > 1e-4 * vref:
+        raise MeasureError(f"code 8 tie: the servo left the tap at {tied_sense:.5f} V")
+    tied = tied_sense / tied_current
+    currents = []
+    for code in range(TRIM_CODES):
+        sense = column(table, f"v(sense{code})")[-1]
+        if abs(sense - vref) > 1e-4 * vref:
+            raise MeasureError(f"code {code}: the servo left the tap at {sense:.5f} V")
+        current = column(table, f"i(vp{code})")[-1]
+        if current <= 0:
+            raise MeasureError(f"code {code}: no current into the string")
+        currents.append(current * vref / sense)
+    currents = np.array(currents)
+    steps = 100.0 * (currents[1:] / currents[:-1] - 1.0)
+    top = column(table, f"v(p{TRIM_CODES - 1})")[-1] / column(table, f"v(sense{TRIM_CODES - 1})")[-1]
+    return {
+        "track_pct": 100.0 * abs(tied / replica - 1.0),
+        "r8_kohm": tied / 1e3,
+        "step_min_pct": float(np.min(steps)),
+        "step_max_pct": float(np.max(steps)),
+        "code0_pct": 100.0 * (currents[0] / currents[8] - 1.0),
+        "code15_pct": 100.0 * (currents[15] / currents[8] - 1.0),
+        "top15_pct": 100.0 * (top - 1.0),
+    }
+
+
 # command line
 
 def figures(bench, folder):
@@ -515,13 +562,18 @@ def figures(bench, folder):
         return mirror_figures(read_table(path("mirror_op.txt")),
                               [read_table(path(f"mirror{k}.txt")) for k in range(4)])
     if bench == "loop":
-        return loop_table_figures(read_table(path("loop_voltage.txt")), read_table(path("loop_current.txt")))
+        names = {8: "", 0: "0", 15: "15"}
+        return loop_code_figures({code: (read_table(path(f"loop_voltage{end}.txt")),
+                                         read_table(path(f"loop_current{end}.txt")))
+                                  for code, end in names.items()})
     if bench == "step":
         return step_figures(read_table(path("step.txt")))
     if bench == "isolation":
         return isolation_figures(read_table(path("isolation.txt")))
     if bench == "isolation_group":
         return isolation_figures(read_table(path("isolation.txt")), watched=(3,))
+    if bench == "rtrim":
+        return rtrim_figures(read_table(path("rtrim.txt")))
     if bench == "psrr":
         return psrr_figures(read_table(path("psrr_op.txt")), read_table(path("psrr_ac.txt")))
     raise MeasureError(f"unknown bench {bench}")

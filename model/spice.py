@@ -27,7 +27,7 @@ def deck(title, body):
         f".include {environment('SIGNOFF_HEADER')}",
         f".include {environment('SIGNOFF_NETLIST')}",
         f".include {root / 'ip' / 'akb_core.spice'}",
-        f".include {root / 'ip' / 'akabiastree.spice'}",
+        f".include {root / 'ip' / 'akb_analog.spice'}",
         body.strip(),
         ".end",
     ]
@@ -64,7 +64,7 @@ def deck_file(name, **values):
         raise ModelError(f"cannot read deck {path}: {error}") from None
     root = Path(__file__).resolve().parent.parent
     places = {"header": environment("SIGNOFF_HEADER"), "netlist": environment("SIGNOFF_NETLIST"),
-              "core": root / "ip" / "akb_core.spice", "top": root / "ip" / "akabiastree.spice"}
+              "core": root / "ip" / "akb_core.spice", "analog": root / "ip" / "akb_analog.spice"}
     values = {**{key: value for key, value in places.items() if "{" + key + "}" in text}, **values}
     return fill(text, values)
 

@@ -431,7 +431,7 @@ def injection_tables(frequency, amplifier, source_impedance, load_impedance):
     ratio = source_impedance / load_impedance
     voltage_ratio = amplifier + ratio
     current_ratio = (1 + amplifier) / ratio
-    voltage = {"scale": frequency, "v(vr)": -voltage_ratio, "v(inn)": np.ones_like(voltage_ratio)}
+    voltage = {"scale": frequency, "v(sense)": -voltage_ratio, "v(inn)": np.ones_like(voltage_ratio)}
     into_input = 1.0 / (1.0 + current_ratio)
     current = {"scale": frequency, "i(vinject)": -into_input}
     return voltage, current
@@ -448,7 +448,7 @@ def test_loop_double_injection_removes_loading():
     figures = measure.loop_table_figures(voltage, current)
     assert figures["pm_deg"] == pytest.approx(expected["pm_deg"], abs=1e-6)
     assert figures["ugf_hz"] == pytest.approx(expected["ugf_hz"], rel=1e-9)
-    single = measure.loop_figures(frequency, -voltage["v(vr)"] / voltage["v(inn)"])
+    single = measure.loop_figures(frequency, -voltage["v(sense)"] / voltage["v(inn)"])
     assert abs(single["pm_deg"] - expected["pm_deg"]) > 1e-3
 
 
@@ -459,6 +459,53 @@ def test_loop_sign_from_bench_vectors():
     assert measure.loop_table_figures(voltage, current)["pm_deg"] > 80
     voltage, current = injection_tables(frequency, -amplifier, 1e3 * np.ones_like(frequency), 1e12 * np.ones_like(frequency))
     assert measure.loop_table_figures(voltage, current)["pm_deg"] == 0.0
+
+
+def code_tables(frequency):
+    """Injection tables for codes 8, 0 and 15 with second poles of 1, 2 and 0.5 MHz."""
+    tables = {}
+    for code, pole in ((8, 1e6), (0, 2e6), (15, 0.5e6)):
+        amplifier = two_pole(frequency, 1e4, 100.0, pole)
+        tables[code] = injection_tables(frequency, amplifier, 1e3 * np.ones_like(frequency),
+                                        1e12 * np.ones_like(frequency))
+    return tables
+
+
+def test_loop_codes_keep_code_8_under_the_plain_names():
+    frequency = np.logspace(0, 9, 3601)
+    tables = code_tables(frequency)
+    figures = measure.loop_code_figures(tables)
+    for code, name in ((8, "pm_deg"), (0, "pm0_deg"), (15, "pm15_deg")):
+        assert figures[name] == pytest.approx(measure.loop_table_figures(*tables[code])["pm_deg"], abs=1e-9)
+    assert figures["gain_db"] == pytest.approx(measure.loop_table_figures(*tables[8])["gain_db"])
+    # a later second pole leaves more margin
+    assert figures["pm0_deg"] > figures["pm_deg"] > figures["pm15_deg"]
+
+
+def write_complex_table(path, scale, vectors):
+    names = ["frequency"]
+    columns = [scale]
+    for name, values in vectors.items():
+        names += [name, name]
+        columns += [np.real(values), np.imag(values)]
+    return write_table(path, names, columns)
+
+
+def test_command_line_loop_reads_three_codes(monkeypatch, tmp_path, capsys):
+    frequency = np.logspace(0, 9, 901)
+    tables = code_tables(frequency)
+    for code, end in ((8, ""), (0, "0"), (15, "15")):
+        voltage, current = tables[code]
+        write_complex_table(tmp_path / f"loop_voltage{end}.txt", frequency,
+                            {"v(sense)": voltage["v(sense)"], "v(inn)": voltage["v(inn)"]})
+        write_complex_table(tmp_path / f"loop_current{end}.txt", frequency,
+                            {"i(vinject)": current["i(vinject)"]})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "loop"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"pm_deg", "ugf_hz", "gain_db", "pm0_deg", "pm15_deg"}
+    (tmp_path / "loop_current15.txt").unlink()
+    assert measure.main(["measure.py", "loop"]) == 1
 
 
 def test_loop_without_crossing_fails():
@@ -707,3 +754,61 @@ def test_command_line_isolation_garbled_fails(monkeypatch, tmp_path):
     (tmp_path / "isolation.txt").write_text(" time i(vm1) i(vm2)\n 0 1e-5 x\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "isolation"]) == 1
+
+
+# rtrim
+
+def rtrim_table():
+    return measure.read_table(os.path.join(CASES, "rtrim_known.txt"))
+
+
+def test_rtrim_known_answer():
+    # replica 15 kOhm, tied string 15007.5 Ohm, every code 0.5% above the last
+    figures = measure.rtrim_figures(rtrim_table())
+    assert figures["track_pct"] == pytest.approx(0.05, rel=1e-6)
+    assert figures["r8_kohm"] == pytest.approx(15.0075, rel=1e-6)
+    assert figures["step_min_pct"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["step_max_pct"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["code0_pct"] == pytest.approx(100 * (1.005 ** -8 - 1), rel=1e-6)
+    assert figures["code15_pct"] == pytest.approx(100 * (1.005 ** 7 - 1), rel=1e-6)
+    assert figures["top15_pct"] == pytest.approx(8.0, rel=1e-6)
+
+
+def test_rtrim_tracking_in_both_directions():
+    table = rtrim_table()
+    table["i(vp_tie)"] = np.array([0.3 / 14992.5])
+    assert measure.rtrim_figures(table)["track_pct"] == pytest.approx(0.05, rel=1e-6)
+
+
+def test_rtrim_codes_swapped_read_as_a_falling_step():
+    table = rtrim_table()
+    table["i(vp4)"], table["i(vp5)"] = table["i(vp5)"], table["i(vp4)"]
+    figures = measure.rtrim_figures(table)
+    assert figures["step_min_pct"] < 0
+    assert figures["step_max_pct"] > 0.9
+
+
+def test_rtrim_servo_off_target_fails():
+    table = rtrim_table()
+    table["v(sense3)"] = np.array([0.31])
+    with pytest.raises(MeasureError):
+        measure.rtrim_figures(table)
+    table = rtrim_table()
+    table["v(sense_tie)"] = np.array([1.62])
+    with pytest.raises(MeasureError):
+        measure.rtrim_figures(table)
+
+
+@pytest.mark.parametrize("name", ["i(vp_tie)", "i(vp0)", "i(vrep)"])
+def test_rtrim_dead_string_fails(name):
+    table = rtrim_table()
+    table[name] = -table[name]
+    with pytest.raises(MeasureError):
+        measure.rtrim_figures(table)
+
+
+def test_command_line_rtrim(monkeypatch, tmp_path, capsys):
+    (tmp_path / "rtrim.txt").write_text(open(os.path.join(CASES, "rtrim_known.txt")).read())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "rtrim"]) == 0
+    assert "track_pct = 0.05" in capsys.readouterr().out

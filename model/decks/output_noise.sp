@@ -2,7 +2,7 @@ akabiastree output current noise
 .include {header}
 .include {netlist}
 .include {core}
-.include {top}
+.include {analog}
 
 * supply and reference tap
 * The noise input source must carry an AC value: without one ngspice drops
@@ -13,7 +13,8 @@ Rsrc tap vref 10k
 
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
-Xdut vref en out0 out1 out2 out3 vdd 0 akabiastree
+Xcode8 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 akb_code8
+Xdut vref en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 out0 out1 out2 out3 vdd 0 akb_analog
 
 * output holds
 Vo0 out0 0 0.6
