@@ -2,6 +2,7 @@ akabiastree enable: EN low for 20 us, then high, with VDD steady
 
 .include ip/akb_core.spice
 .include ip/akb_analog.spice
+.include ip/akabiastree.spice
 
 Vdd vdd 0 {vdd}
 Vtap tap 0 {vref}
@@ -11,9 +12,16 @@ Rsrc tap vref 10k
 Ven en_drive 0 pwl(0 {vdd} 5u {vdd} 5.01u 0 25u 0 25.01u {vdd} 60u {vdd})
 Ren en_drive en 1k
 
-* trim at its reset code
-Xcode8 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 akb_code8
-Xdut vref en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 out0 out1 out2 out3 vdd 0 akb_analog
+* trim register held in reset from the start, released at 1u, clock idle
+Vrst rst_n 0 pwl(0 0 1u 0 1.01u {vdd})
+Vclk clk 0 0
+Vload load 0 0
+Vcode0 code0 0 0
+Vcode1 code1 0 0
+Vcode2 code2 0 0
+Vcode3 code3 0 0
+
+Xdut vref en clk rst_n load code0 code1 code2 code3 out0 out1 out2 out3 vdd 0 akabiastree
 
 Vo0 out0 0 0.6
 Vo1 out1 0 0.6
@@ -30,9 +38,9 @@ Cl3 out3 0 1p
 .control
 set wr_vecnames
 set wr_singlescale
-save v(en) i(vdd) i(vo0) i(vo1) i(vo2) i(vo3) v(xdut.xcore.xmirror.vbc)
+save v(en) i(vdd) i(vo0) i(vo1) i(vo2) i(vo3) v(xdut.xanalog.xcore.xmirror.vbc)
 tran 10n 60u 0 50n
-let vbc = v(xdut.xcore.xmirror.vbc)
+let vbc = v(xdut.xanalog.xcore.xmirror.vbc)
 wrdata enable.txt v(en) i(vo0) i(vo1) i(vo2) i(vo3) i(vdd) vbc
 .endc
 .end

@@ -2,6 +2,7 @@ akabiastree power_up: whole IP from a 10 us supply ramp
 
 .include ip/akb_core.spice
 .include ip/akb_analog.spice
+.include ip/akabiastree.spice
 
 * supply, tap, enable and holds ramp together
 Vdd vdd 0 pwl(0 0 10u {vdd})
@@ -10,9 +11,16 @@ Rsrc tap vref 10k
 Ven en_drive 0 pwl(0 0 10u {vdd})
 Ren en_drive en 1k
 
-* trim at its reset code
-Xcode8 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 akb_code8
-Xdut vref en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 out0 out1 out2 out3 vdd 0 akb_analog
+* trim register held in reset from the start, released at 12u, clock idle
+Vrst rst_n 0 pwl(0 0 12u 0 12.01u {vdd})
+Vclk clk 0 0
+Vload load 0 0
+Vcode0 code0 0 0
+Vcode1 code1 0 0
+Vcode2 code2 0 0
+Vcode3 code3 0 0
+
+Xdut vref en clk rst_n load code0 code1 code2 code3 out0 out1 out2 out3 vdd 0 akabiastree
 
 Vo0 out0 0 pwl(0 0 10u 0.6)
 Vo1 out1 0 pwl(0 0 10u 0.6)
