@@ -95,6 +95,7 @@ plots: $(PACKAGES) $(GDS) $(TRIM_GDS)
 	# plot's; doc/plots.py fails if the run left no table
 	-$(RUN) signoff sim $(CONFIG) psrr --corner ss_cold
 	$(RUN) signoff sim $(CONFIG) model --corner tt -j 1
+	$(RUN) signoff sim $(CONFIG) trim -j 5
 	$(RUN) python3 doc/plots.py
 	$(RUN) python3 doc/plot_noise.py build/signoff/akabiastree.sim.model/spec/model/tt/output_noise.txt \
 		doc/noise_tt.png --corner tt

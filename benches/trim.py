@@ -20,6 +20,7 @@ TAP_ERRORS = (-0.03, 0.0, 0.03)
 # timing of each load: the code and the tap change, LOAD rises, CLK pulses once
 RESET_RELEASE = 1e-6
 FIRST_LOAD = 2e-6
+FIRST_EXTRA = 10e-6
 PERIOD = 5e-6
 SETUP = 0.2e-6
 WINDOW = 1e-6
@@ -43,9 +44,10 @@ def steps_at(starts, values, initial, lead):
     return points
 
 
-def deck(phases, vdd, vref):
-    """phases: (code, tap voltage) loaded one after the other."""
-    starts = [FIRST_LOAD + k * PERIOD for k in range(len(phases))]
+def deck(phases, vdd, vref, table):
+    """phases: (code, tap voltage) loaded one after the other. The first
+    phase is given longer, because it starts from the reset code."""
+    starts = [FIRST_LOAD + FIRST_EXTRA * (k > 0) + k * PERIOD for k in range(len(phases))]
     stop = starts[-1] + PERIOD
     codes = [code for code, _ in phases]
     taps = [tap for _, tap in phases]
@@ -86,7 +88,7 @@ def deck(phases, vdd, vref):
         "set wr_singlescale",
         "save i(vo0) i(vo1) i(vo2) i(vo3) i(vrep)",
         f"tran 10n {stop:.6g} 0 50n",
-        "wrdata trim.txt i(vo0) i(vo1) i(vo2) i(vo3) i(vrep)",
+        f"wrdata {table} i(vo0) i(vo1) i(vo2) i(vo3) i(vrep)",
         ".endc",
         ".end",
     ]
@@ -101,8 +103,8 @@ def settled_currents(table, starts):
     outputs = measure.output_currents(table)
     replica = measure.replica_current(table)
     rows, drift = [], 0.0
-    for start in starts:
-        end = start + PERIOD - SETUP - 0.1e-6
+    for start, after in zip(starts, starts[1:] + [starts[-1] + PERIOD]):
+        end = after - SETUP - 0.1e-6
         begin, middle = end - WINDOW, end - WINDOW / 2
         row = [measure.window_between(time, signal, begin, end) for signal in (*outputs, replica)]
         for signal in outputs:
@@ -114,8 +116,8 @@ def settled_currents(table, starts):
 
 
 def simulate(folder, name, phases, vdd, vref):
-    text, starts = deck(phases, vdd, vref)
-    table = Path(folder) / "trim.txt"
+    text, starts = deck(phases, vdd, vref, f"{name}.txt")
+    table = Path(folder) / f"{name}.txt"
     table.unlink(missing_ok=True)
     spice.run(text, folder, name, minutes=20)
     return settled_currents(measure.read_table(str(table)), starts)
@@ -147,7 +149,7 @@ def main():
         vref = float(spice.environment("SIGNOFF_VREF"))
 
         rows, drift = simulate(folder, "trim_codes", [(code, vref) for code in range(CODES)], vdd, vref)
-        np.savetxt(Path(folder) / "trim_codes.txt", np.column_stack([np.arange(CODES), rows]),
+        np.savetxt(Path(folder) / "trim_currents.txt", np.column_stack([np.arange(CODES), rows]),
                    header="code out0 out1 out2 out3 replica (A)")
         results = sweep_figures(rows)
 

@@ -98,6 +98,25 @@ def psrr(corner, out):
            f"OUT0 current against 1 V on VDD, {corner}, mirror extracted", out)
 
 
+CORNERS = ("tt", "ss_cold", "ss_cold_rlow", "ff_hot", "fs_hot_lowv")
+
+
+def trim(out):
+    figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
+    for corner in CORNERS:
+        path = os.path.join(RUNS, "akabiastree.sim.trim", "spec", "trim", corner, "trim_currents.txt")
+        rows = np.loadtxt(path)
+        if rows.shape != (16, 6):
+            raise SystemExit(f"{path}: expected 16 codes of code, four outputs and the replica")
+        relative = 100 * (rows[:, 1] / rows[:, 5] - 1)
+        axis.plot(rows[:, 0], relative, marker=".", label=corner)
+    axis.axhline(0, color="gray", linewidth=0.8)
+    axis.set_xticks(range(0, 16, 2))
+    axis.grid(True, linewidth=0.3)
+    finish(figure, axis, "CODE", "I(OUT0) R / VREF - 1 (%)",
+           "OUT0 against the trim code, every corner, mirror extracted", out)
+
+
 def main():
     folder = os.path.join(ROOT, "doc")
     power_up("tt", os.path.join(folder, "power_up_tt.png"))
@@ -105,6 +124,7 @@ def main():
     compliance("ss_cold_rlow", os.path.join(folder, "compliance_ss_cold_rlow.png"))
     enable("ss_cold", os.path.join(folder, "enable_ss_cold.png"))
     psrr("ss_cold", os.path.join(folder, "psrr_ss_cold.png"))
+    trim(os.path.join(folder, "trim_codes.png"))
 
 
 if __name__ == "__main__":
