@@ -296,6 +296,9 @@ def test_command_prints_its_figures(monkeypatch, signoff_environment, capsys):
     model_errors = model.loop.errors(p)
     monkeypatch.setattr(blocks, "measure_parameters", lambda folder: p)
     monkeypatch.setattr(blocks, "transistor_errors", lambda folder: model_errors + [0.0003, 0.0, -0.0001, 0.0])
+    # the string at 0.5% of current a code, code 8 on the replica
+    monkeypatch.setattr(command.trim, "ratios", lambda folder, here: tuple(1.005 ** (8 - k) for k in range(16)))
+    monkeypatch.setattr(blocks, "corner", lambda: None)
     assert command.main([]) == 0
     printed = {name: float(value) for name, value in
                (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
@@ -308,6 +311,10 @@ def test_command_prints_its_figures(monkeypatch, signoff_environment, capsys):
     assert printed["sigma_vos_mv"] == pytest.approx(0.57, rel=1e-5)
     assert printed["sigma_copy_pct"] == pytest.approx(100 * math.hypot(1.7e-3, 1.5e-3), rel=1e-5)
     assert printed["sigma_d_pct"] == pytest.approx(100 * math.sqrt(2) * 1.7e-3, rel=1e-5)
+    assert printed["reset_track_pct"] == 0.0
+    assert printed["step_min_pct"] == pytest.approx(0.5, rel=1e-6)
+    assert printed["step_max_pct"] == pytest.approx(0.5, rel=1e-6)
+    assert printed["trim_yield_pct"] == pytest.approx(model.trim.trimmed(p, [1.005 ** (8 - k) for k in range(16)])[0])
 
 
 def test_command_refuses_too_few_draws(signoff_environment, capsys):
