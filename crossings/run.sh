@@ -4,7 +4,7 @@
 corner=$1
 out=build/crossings/$corner
 mkdir -p "$out"
-for bench in dc loop compliance headroom mirror power_up enable isolation psrr; do
+for bench in dc loop rtrim compliance headroom mirror power_up enable isolation psrr; do
     case $bench in
         mirror) config=crossings/akb_mirror_crossings.toml ;;
         *) config=crossings/akabiastree_crossings.toml ;;

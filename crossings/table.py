@@ -19,6 +19,11 @@ CHECKS = [
     ("vos_mv", "dc", lambda value: abs(value) <= 0.6, "|x| <= 0.6"),
     ("gain_db", "loop", lambda value: value >= 60.0, ">= 60"),
     ("pm_deg", "loop", lambda value: value >= 55.0, ">= 55"),
+    ("pm0_deg", "loop", lambda value: value >= 55.0, ">= 55"),
+    ("pm15_deg", "loop", lambda value: value >= 55.0, ">= 55"),
+    ("track_pct", "rtrim", lambda value: value <= 0.1, "<= 0.1"),
+    ("step_min_pct", "rtrim", lambda value: value >= 0.4, ">= 0.4"),
+    ("step_max_pct", "rtrim", lambda value: value <= 0.6, "<= 0.6"),
     ("dev_pct", "compliance", lambda value: value <= 1.0, "<= 1"),
     ("dev_pct", "mirror", lambda value: value <= 1.0, "<= 1"),
     ("overshoot_pct", "power_up", lambda value: value <= 10.0, "<= 10"),
@@ -34,7 +39,7 @@ CHECKS = [
     ("s1m_pct_v", "psrr", lambda value: value <= 5.0, "<= 5"),
     ("peak_pct_v", "psrr", lambda value: value <= 20.0, "<= 20"),
 ]
-BENCHES = ["dc", "loop", "compliance", "mirror", "headroom", "power_up", "enable", "isolation", "psrr"]
+BENCHES = ["dc", "loop", "rtrim", "compliance", "mirror", "headroom", "power_up", "enable", "isolation", "psrr"]
 
 
 def corners():
