@@ -217,16 +217,39 @@ def gds_drc():
     return {"gds_drc_violations": number(text, r"^figure gds_drc_violations (\S+)", "magic DRC count")}
 
 
-def copy_netlist():
-    NETLIST.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(need(RESULTS / "1_2_yosys.v"), NETLIST)
+def copy_netlist(netlist=NETLIST):
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(need(RESULTS / "1_2_yosys.v"), netlist)
+
+
+def synthesis_only(work, netlist):
+    """The flow's synthesis alone in a work folder of its own, for the logic
+    bench, which must not touch a flow run going on beside it."""
+    global WORK, RESULTS
+    WORK = work.resolve()
+    RESULTS = WORK / "results" / "sky130hd" / "akb_trim" / "base"
+    shutil.rmtree(WORK, ignore_errors=True)
+    WORK.mkdir(parents=True)
+    run_flow("synth")
+    copy_netlist(netlist)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--synth", action="store_true",
                         help="run only synthesis and copy its netlist to build/logic/akb_trim.v")
+    parser.add_argument("--work", type=Path, help="with --synth: work folder in place of build/logic/flow")
+    parser.add_argument("--netlist", type=Path, help="with --synth: where to copy the netlist")
     arguments = parser.parse_args()
+    if (arguments.work or arguments.netlist) and not arguments.synth:
+        parser.error("--work and --netlist go with --synth")
+    if arguments.work:
+        try:
+            synthesis_only(arguments.work, (arguments.netlist or NETLIST).resolve())
+        except FlowError as error:
+            print(f"flow: {error}", file=sys.stderr)
+            return 1
+        return 0
     start = time.monotonic()
 
     # Every run starts from nothing, because the flow's make does not follow

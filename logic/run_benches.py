@@ -15,7 +15,6 @@ BENCHES = {
     "akb_trim_reset_tb": ["unknowns", "unknown_checks"],
 }
 OUT = Path("build/logic/sim")
-LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 MODELS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 COMPILE = ["iverilog", "-g2012", "-Wall", "-Wno-timescale"]
 
@@ -43,24 +42,16 @@ def counts(log, names):
     return found
 
 
-def synthesize(folder, pdk_root):
-    # Synthesized again on every run, so that a patched RTL is never judged
-    # by an older netlist.
+def synthesize(folder):
+    # The flow's own synthesis, again on every run, so that the gate runs
+    # judge the netlist that the IP simulates and a patched RTL is never
+    # judged by an older one.
     folder.mkdir(parents=True, exist_ok=True)
-    liberty = os.path.join(pdk_root, LIBERTY)
     netlist = folder / "akb_trim.v"
-    script = "; ".join([
-        f"read_slang {RTL}",
-        "synth -top akb_trim",
-        f"dfflibmap -liberty {liberty}",
-        f"abc -liberty {liberty}",
-        "hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO",
-        "opt_clean",
-        f"write_verilog -noattr {netlist}",
-    ])
-    run(["yosys", "-q", "-p", script], folder / "yosys.log")
+    run([sys.executable, "logic/flow.py", "--synth", "--work", str(folder / "flow"), "--netlist", str(netlist)],
+        folder / "synthesis.log")
     if not netlist.is_file() or "sky130_fd_sc_hd__" not in netlist.read_text():
-        raise BenchError(f"yosys left no gate netlist of kit cells at {netlist}")
+        raise BenchError(f"the flow's synthesis left no gate netlist of kit cells at {netlist}")
     return netlist
 
 
@@ -84,7 +75,7 @@ def main():
     arguments = parser.parse_args()
 
     try:
-        tools = ["iverilog", "vvp"] + ([] if arguments.rtl_only or arguments.netlist else ["yosys"])
+        tools = ["iverilog", "vvp"] + ([] if arguments.rtl_only or arguments.netlist else ["yosys", "openroad"])
         missing = [tool for tool in tools if shutil.which(tool) is None]
         if missing:
             raise BenchError(f"missing tool: {' '.join(missing)}")
@@ -105,7 +96,7 @@ def main():
                 if not netlist.is_file():
                     raise BenchError(f"no gate netlist at {netlist}")
             else:
-                netlist = synthesize(OUT / "gate", pdk_root)
+                netlist = synthesize(OUT / "gate")
 
             # The kit's functional models, with a 1 ns clock-to-output on every flop
             gate = run_benches(OUT / "gate", [models / "primitives.v", models / "sky130_fd_sc_hd.v", netlist],
