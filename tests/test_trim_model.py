@@ -10,17 +10,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from model import ModelError, loop, trim  # noqa: E402
-from model.parameters import Parameters  # noqa: E402
+from test_model import parameters as typed_parameters  # noqa: E402
 
 
 def parameters(**changes):
-    values = dict(
-        corner="case", vref=0.3, r_set=15e3, gain=1e9, vg0=0.9, vgs_follower=0.6, gm_follower=1e6,
-        copy_error=(0.0, 0.0, 0.0, 0.0), g_out=(0.0, 0.0, 0.0, 0.0),
-        gm_i_unit=5.0, sigma_vos=1e-9, sigma_output=1e-9, sigma_master=1e-9,
-    )
+    """The typed parameters of the model's tests, with mismatch too small to matter."""
+    values = dict(sigma_vos=1e-9, sigma_output=1e-9, sigma_master=1e-9)
     values.update(changes)
-    return Parameters(**values)
+    return typed_parameters(**values)
 
 
 # 0.5% of current a code, code 8 on the replica
