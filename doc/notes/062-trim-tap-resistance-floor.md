@@ -73,7 +73,9 @@ Codes 0 and 15 read 79.6 and 79.8 deg at tt and 74.8 and 75.2 deg at
 fs_hot_lowv. From the rtrim bench on the schematic the tracking is at most
 0.040% (ss_cold_rlow), every step lies between 0.481% and 0.523%, and the
 string's top at code 15 is at most 7.84% over VREF, all at the five locked
-corners.
+corners. The product's trim bench at tt (`signoff sim signoff/akabiastree.toml
+trim --corner tt`) reads a smallest step of 0.433% with either string and a
+residual of 0.059% (0.056% with note 060's string).
 
 The string takes back 70 to 75% of what the trim cost at 1 MHz. Only the tt
 peak is back under its figure before the trim, and it rose by 0.1 %/V from
