@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Print a datasheet table (reStructuredText) from runs left under build/:
-`headroom` from `make headroom`; `model`, `enable` and `lanes` from `signoff run
-signoff/akabiastree.toml`."""
+`headroom` from `make headroom`; `model`, `enable`, `lanes`, `trim` and `codes`
+from `signoff run signoff/akabiastree.toml`."""
 
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -53,6 +55,10 @@ MODEL = [
     ("sigma of one output against the master (%)", "sigma_copy_pct", 1.0, "{:.3f}"),
     ("sigma of OUT0 - OUT3 (%)", "sigma_d_pct", 1.0, "{:.3f}"),
     ("sigma of one output's error (%)", "sigma_err_pct", 1.0, "{:.3f}"),
+    ("trim string at code 8 against the replica (%)", "reset_track_pct", 1.0, "{:.4f}"),
+    ("trim string's step, least and largest (%)", ("step_min_pct", "step_max_pct"), 1.0, "{:.3f}"),
+    ("yield after trim, tap within +-3% (%)", "trim_yield_pct", 1.0, "{:.3f}"),
+    ("worst OUT0 error after trim, tap within +-3% (%)", "trim_residual_pct", 1.0, "{:.3f}"),
 ]
 
 ENABLE = [
@@ -73,6 +79,15 @@ LANES = [
     ("supply sensitivity at 100 MHz (%/V, stretch 50)", "s100m_pct_v", 1.0, "{:.1f}"),
 ]
 
+TRIM = [
+    ("step, least and largest (%, rows 0.4 and 0.6)", ("step_min_pct", "step_max_pct"), 1.0, "{:.3f}"),
+    ("monotonic (1 yes, row 1)", "monotonic", 1.0, "{:.0f}"),
+    ("code 0 and code 15 against code 8 (%)", ("range_low_pct", "range_high_pct"), 1.0, "{:.2f}"),
+    ("code picked for the tap 3% low, nominal, 3% high", ("code_low", "code_nominal", "code_high"), 1.0, "{:.0f}"),
+    ("residual after trim, tap 3% low, nominal, 3% high (%)",
+     ("residual_low_pct", "residual_nominal_pct", "residual_high_pct"), 1.0, "{:.3f}"),
+]
+
 
 def signoff_logs(*benches):
     return lambda corner: [f"build/signoff/akabiastree/spec/{bench}/{corner}/post.log" for bench in benches]
@@ -83,7 +98,25 @@ TABLES = {
     "model": ("Figure", MODEL, lambda corner: [f"build/signoff/akabiastree/spec/model/{corner}/command.log"]),
     "enable": ("Figure", ENABLE, signoff_logs("enable")),
     "lanes": ("Figure", LANES, signoff_logs("isolation", "psrr")),
+    "trim": ("Figure", TRIM, lambda corner: [f"build/signoff/akabiastree/spec/trim/{corner}/command.log"]),
 }
+
+
+def codes_table():
+    """OUT0 at every code over OUT0 at code 8, from the trim bench's currents."""
+    columns = {}
+    for corner in CORNERS:
+        path = ROOT / f"build/signoff/akabiastree/spec/trim/{corner}/trim_currents.txt"
+        rows = np.loadtxt(path)
+        if rows.shape != (16, 6):
+            raise measure.MeasureError(f"{path}: expected 16 codes")
+        columns[corner] = rows[:, 1] / rows[8, 1]
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - CODE"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    for code in range(16):
+        lines.append(f"   * - {code}")
+        lines += [f"     - {columns[corner][code]:.4f}" for corner in CORNERS]
+    return "\n".join(lines)
 
 
 def printed(paths):
@@ -94,8 +127,15 @@ def printed(paths):
 
 
 def main(argv):
+    if argv == ["codes"]:
+        try:
+            print(codes_table())
+        except (OSError, ValueError, measure.MeasureError) as error:
+            print(f"tables.py: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 1 or argv[0] not in TABLES:
-        print(f"usage: tables.py {'|'.join(TABLES)}", file=sys.stderr)
+        print(f"usage: tables.py {'|'.join(TABLES)}|codes", file=sys.stderr)
         return 2
     heading, rows, log = TABLES[argv[0]]
     try:
