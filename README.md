@@ -17,19 +17,25 @@ their resistors. Supply 1.62 to 1.98 V, -40 to 85 C.
  └─────┬──▲───┘     │ Cc + Rz     │     └──────────┬───┘   │ cascode hold     ├──► OUT3
        │  │         └─▲────▲───▲──┘                │ VR    └───▲──────────┬───┘
        │  │        INP│ INN│   │ENB                │           │ENA       │
- VREF ─┼──┼───────────┘    └───┼───────────────────┤           │          │
-       │  │ENA, ENB            │             ┌─────┴────┐      │          │
-       │  └────────────────────┼─────────┐   │ akb_rset │      │          │
-       │                       │         │   │ 15 kOhm  │      │          │
-       │                     ┌─┴─────────┴─┐ └─────┬────┘      │          │
- EN ───┼────────────────────►│ akb_enable  ├───────┼───────────┘          │
-       │                     └──────┬──────┘       │                      │
- VSS ──┴────────────────────────────┴──────────────┴──────────────────────┴────
+ VREF ─┼──┼───────────┘    │   │             ┌─────┴─────┐     │          │
+       │  │ENA, ENB        └───┼──────SENSE──┤ akb_rtrim │     │          │
+       │  └────────────────────┼─────────┐   │ 16 taps   │◄─┐  │          │
+       │                       │         │   └─────┬─────┘  │  │          │
+       │                     ┌─┴─────────┴─┐       │     SEL│  │          │
+ EN ───┼────────────────────►│ akb_enable  ├───────┼────────┼──┘          │
+       │                     └──────┬──────┘       │ ┌──────┴───┐         │
+ CLK, RST_N, LOAD, CODE0 to CODE3 ──┼──────────────┼►│ akb_trim │         │
+       │                            │              │ └────┬─────┘         │
+ VSS ──┴────────────────────────────┴──────────────┴──────┴───────────────┴────
 ```
 
-The op-amp holds VR at VREF, the follower draws VR / R out of the mirror gate
-MIN, and the mirror copies that current to the four outputs. EN, through
-`akb_enable`, powers every branch down. The two things
+The op-amp holds the selected tap of the trim string `akb_rtrim` at VREF, the
+follower draws VREF / R_k out of the mirror gate MIN, where R_k is the string
+from that tap to VSS, and the mirror copies that current to the four outputs.
+EN, through `akb_enable`, powers every branch down. The trim register
+`akb_trim` (synthesised SystemVerilog, `logic/akb_trim.sv`) picks the tap:
+RST_N sets code 8, the untrimmed 15.0 kOhm, and LOAD on a rising CLK edge
+loads CODE0 to CODE3, each code raising the current by about 0.5%. The two things
 that set the design apart are the res_high_po nulling resistor in series with
 the Miller capacitor, whose zero tracks the bias core's resistor, and the
 mirror's master input on its gate node, which leaves the follower its headroom
@@ -125,20 +131,25 @@ run whose last line is `SIGNOFF PASS` is signed off. While items stay in
 
 ## Use
 
-On a fresh machine with the kit, ngspice and `signoff`:
+On a fresh machine with the kit, ngspice, Magic, Netgen, Icarus Verilog, Yosys,
+OpenROAD with its stock flow under `$FLOW_HOME`, and `signoff`:
 
 ```
 make sim     # power_up bench at tt: the four output currents and the error
 make test    # known-answer tests of the measurement code and the model
 make model   # the model's figures and parameters at tt (CORNER=ff_hot for another)
+make logic   # the trim register's Icarus benches, on the RTL and on the flow's gate netlist
+make flow    # the trim register through the stock OpenROAD flow, with its slack and violations
 ```
 
 `make test` and `make sim` use numpy, scipy and pytest from the Python on the
 PATH where it has them, and otherwise make a virtual environment `.venv` from
 `requirements.txt` first. `make layout` draws the mirror array with Magic
 into `build/layout/akb_mirror.gds`, which both configurations read.
-`.ci/run` installs what it needs, runs `make test` and `make layout`, and
-then `signoff run` on every configuration in `signoff/`. `make plots` and
+`.ci/run` installs what it needs, runs `make test` and `make layout`, writes
+the register's gate netlist as SPICE (`make build/logic/akb_trim.spice`,
+which runs the flow's synthesis), and then `signoff run` on every
+configuration in `signoff/`. `make plots` and
 `make headroom` remake the datasheet's plots and headroom table, and
 `make crossings` runs the benches at the crossings outside the locked
 corners (outside CI; `crossings/results.md`).
@@ -147,7 +158,8 @@ corners (outside CI; `crossings/results.md`).
 
 | Path | Contents |
 |---|---|
-| `ip/` | one subcircuit a file: the leaf cells, `akb_core` (the loop with INN and VR apart) and the top `akabiastree`; `gen_mirror.py` types out `akb_mirror.spice` |
+| `ip/` | one subcircuit a file: the leaf cells, `akb_core` (the loop open between SENSE and INN), the analog top `akb_analog`, the reset-code ties `akb_code8` and the product `akabiastree`; `gen_mirror.py` and `gen_rtrim.py` type out `akb_mirror.spice` and `akb_rtrim.spice` |
+| `logic/` | the trim register `akb_trim.sv`, its Icarus testbenches and their runner, the stock OpenROAD flow's configuration and script (`flow.py`), and `gate2spice.py`, which writes the flow's gate netlist as SPICE (`build/logic/akb_trim.spice`) |
 | `benches/` | ngspice decks, one for each bench of the configuration; `gen_headroom.py` types out `headroom.sp` |
 | `benches/measure.py` | bench figures from the decks' tables |
 | `model/` | the model of errors and noise: its equations, mismatch, noise, its block decks and the `python3 -m model` command |
