@@ -17,8 +17,10 @@ from model import ModelError, spice  # noqa: E402
 CODES = 16
 TAP_ERRORS = (-0.03, 0.0, 0.03)
 
-# timing of each load: the code and the tap change, LOAD rises, CLK pulses once
+# timing of each load: the code and the tap change, LOAD rises, CLK pulses once.
+# The first edge after RST_N rises only arms the register.
 RESET_RELEASE = 1e-6
+ARMING_EDGE = 1.5e-6
 FIRST_LOAD = 2e-6
 FIRST_EXTRA = 10e-6
 PERIOD = 5e-6
@@ -57,11 +59,12 @@ def deck(phases, vdd, vref, table):
         levels = [vdd if (code >> bit) & 1 else 0.0 for code in codes]
         sources.append(f"Vcode{bit} code{bit} 0 {pwl(steps_at(starts, levels, 0.0, SETUP))}")
     load, clock = [(0.0, 0.0)], [(0.0, 0.0)]
+    for start in [ARMING_EDGE] + starts:
+        clock += [(start, 0.0), (start + EDGE, vdd), (start + EDGE + CLOCK_HIGH, vdd),
+                  (start + 2 * EDGE + CLOCK_HIGH, 0.0)]
     for start in starts:
         load += [(start - SETUP / 2, 0.0), (start - SETUP / 2 + EDGE, vdd),
                  (start + SETUP / 2, vdd), (start + SETUP / 2 + EDGE, 0.0)]
-        clock += [(start, 0.0), (start + EDGE, vdd), (start + EDGE + CLOCK_HIGH, vdd),
-                  (start + 2 * EDGE + CLOCK_HIGH, 0.0)]
     sources.append(f"Vload load 0 {pwl(load)}")
     sources.append(f"Vclk clk 0 {pwl(clock)}")
     sources.append(f"Vrst rst_n 0 {pwl([(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + EDGE, vdd)])}")

@@ -14,6 +14,7 @@ module akb_trim_tb;
   wire  [15:0] sel;
 
   int expected_code = -1;
+  bit armed = 1'b0;
   int value_checks = 0;
   int onehot_checks = 0;
   int failures = 0;
@@ -58,15 +59,20 @@ module akb_trim_tb;
   task automatic assert_reset();
     reset_n = 1'b0;
     expected_code = RESET_CODE;
+    armed = 1'b0;
   endtask
 
   task automatic release_reset();
     reset_n = 1'b1;
   endtask
 
+  // The first edge after reset arms the register and loads nothing
   task automatic clock_rise();
-    if (reset_n === 1'b1 && load === 1'b1)
-      expected_code = code;
+    if (reset_n === 1'b1) begin
+      if (armed && load === 1'b1)
+        expected_code = code;
+      armed = 1'b1;
+    end
     clock = 1'b1;
   endtask
 
@@ -113,6 +119,7 @@ module akb_trim_tb;
   task automatic power_on_reset();
     reset_n <= 1'b0;
     expected_code = RESET_CODE;
+    armed = 1'b0;
     #4 check("power-on reset");
     monitor_on = 1'b1;
     cycle(1'b1, 4'd3, "edges with LOAD high under reset");
@@ -178,7 +185,7 @@ module akb_trim_tb;
   endtask
 
   // Reset falling 3 ns after a loading edge, released with LOAD still high:
-  // the next edge loads again.
+  // the next edge only arms, and the one after loads again.
   task automatic reset_after_edge(int value);
     load = 1'b1;
     code = 4'(value);
@@ -190,8 +197,9 @@ module akb_trim_tb;
     #5 release_reset();
     #4 check("reset released with LOAD high");
     #1 clock_rise();
-    #5 check("next edge loads again");
+    #5 check("first edge after release, LOAD high");
     #5 clock = 1'b0;
+    cycle(1'b1, 4'(value), "second edge after release loads");
   endtask
 
   // A short reset pulse with the clock stopped and LOAD high
