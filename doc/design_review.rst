@@ -324,18 +324,25 @@ need the schematic.
      - The trim logic's gate netlist in every whole-IP bench would cost about
        40% of CI's time.
      - medium
-     - Planned for the trim: the gate netlist only where the logic acts
-       (power-up, enable, trim), the analog top with SEL tied elsewhere.
-     - planned: one timed full ``signoff run``, recorded with the trim
-     - not built yet (the trim comes with its own issue)
+     - The gate netlist (58 cells from the flow's synthesis) only where the
+       logic acts: power_up, enable and trim run the product top with the
+       register, every other bench the analog top with SEL tied to code 8
+       by the kit's conb_1 cells.
+     - one timed full ``signoff run``, recorded in the README
+     - met: RUN_TIME for the whole configuration (CI); power_up 36 s and
+       enable 35 s at tt with the register, the trim bench about 2 min a
+       corner
    * - R26
      - One res_high_po segment a trim step cannot track the replica, because
        of its contact heads.
      - medium
-     - Planned for the trim: steps of equal long units, or a fine string across
-       one section of the main string, within 0.1% of the replica at code 8.
-     - planned: accuracy at code 8 and the trim bench at every corner
-     - not built yet (the trim comes with its own issue)
+     - A fine string of equal units as the whole top section: fifteen steps
+       of fourteen 1.41/3.34 units in parallel above a 1.41/61.6 body. Long
+       units beside a chain of short ones tracked within 0.017% but put
+       2.4 kOhm on tap 8, which cost supply rejection (notes 060 to 062).
+     - row rtrim_tracking at every corner; trim rows (steps, monotonic,
+       residual) at every corner
+     - met: TRACK_FIGURE; TRIM_FIGURE
 
 Review of the modes as built
 ----------------------------

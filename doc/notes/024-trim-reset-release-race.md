@@ -23,7 +23,8 @@ loading edges after it, and rows that every copy is one-hot after the race
 edge and after the third edge, and that every copy has loaded by then.
 From `signoff sim signoff/akabiastree.toml trim_reset --corner tt`, the
 register's gate netlist as SPICE: without the armed flip-flop two of the nine
-copies were left with two taps (the releases 50 and 100 ps after the edge
-began), and with it all nine are one-hot and load code 0 two edges later.
+copies were not one-hot at one of the two checks (the bench counts them and
+does not say which), and with it all nine are one-hot and load code 0 two
+edges later.
 The logic bench's reference model knows the arming edge too, and the first
 RTL fails it (365 failures).
