@@ -440,6 +440,65 @@ never latching a wrong state; with EN low 134 to 525 nA of supply and up to
 18.4 nA an output (18.7 nA at fs, 85 C, 1.98 V, against 20 nA); the
 start-up sense slip caught on the supply current (89 to 99 uA).
 
+Review of the trim as built
+---------------------------
+
+The trim as built (the string, the analog top, the register and its gate
+netlist, the trim bench) was reviewed by a reviewer given the specification,
+the plan's modes and trim, and the design's files. The reviewer ran decks of
+its own on scratch copies at tt unless a row says otherwise. Two faults were
+found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 14 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - T1
+     - RST_N released 75 to 125 ps after a CLK edge began, with LOAD high and
+       CODE 0, left SEL0 and SEL8 both high until the next load (register
+       alone, 100 ps edges). OUT0 is then 19.49 uA on the analog top, 1.26%
+       above code 0, and with no bit set the loop opens and OUT0 reaches
+       2.4 times its value.
+     - medium
+     - An arming flip-flop: the first edge after a reset loads nothing, so
+       the racing edge samples every bit's reset value (note 024).
+     - trim_reset bench and its two rows at every corner; the logic bench's
+       reference model knows the arming edge
+     - met at tt (``signoff sim ... trim_reset --corner tt``): 0 of 9
+       copies off one-hot, against 2 of 9 without the fix; every corner in
+       CI
+   * - T2
+     - A code table rounded to 0.5% a code gives a residual of 0.389% at an
+       OUT0 error of +3.9% (computed from the rtrim bench's currents at tt,
+       not simulated), against 0.258% with the measured table.
+     - low
+     - The production procedure computes the code from the measured table of
+       OUT0 at every code over code 8, which the datasheet prints.
+     - the datasheet's codes table, from the trim bench
+     - the table is printed; its columns move by under 0.05% between
+       corners
+
+The reviewer also checked and found sound, on the string of note 060 (the
+string was then replaced by that of note 062, whose own figures are in the
+rtrim rows): code loads of 8 to 0, 0 to 15 and 15 to 8 while the IP runs
+are monotonic and never pass their new value, SENSE stays within 0.279 to
+0.312 V, and the outputs settle to 0.1% in 3.4 to 4.0 us; with EN low and
+the register powered at ff_hot the supply takes 0.47 uA and an output 4.2 nA;
+the off switches leak under 16 nV onto SENSE; compliance at code 15 is at
+most 0.048% (ff at 85 C and 1.62 V); and code 8 holds OUT0 R / V_REF within
+0.08% of 1 from -40 to 85 C without mismatch, so a code chosen at 27 C
+holds over temperature. The trim bench and the model pick the code at the
+corner that they judge and not at 27 C. The reviewer did not run CLK at
+50 MHz into the analog part (the run was stopped after 14 minutes), the
+supply ramp with RST_N not held low, CODE changing inside the setup window,
+or any of its cases at the other corners.
+
 Crossings
 ---------
 
