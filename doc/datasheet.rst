@@ -5,16 +5,21 @@ akabiastree turns the 0.3 V tap of the chip's bandgap into four matched 20 uA
 sourcing currents for the lanes of an optical-link transceiver, on SKY130. The
 current is set by an on-chip 15 kOhm res_high_po resistor, I = VREF / R, so it
 tracks the poly termination and load resistors of the receive front ends.
-Every figure on this page names the run that made it and the netlist it ran
-on: the mirror array is drawn (``layout/akb_mirror.tcl``) and its extracted
-netlist is used wherever signoff runs the whole IP; the op-amp, bias core,
-enable buffer, follower and resistor are schematics.
+A four-bit trim moves the tap of that resistor that the loop regulates, so
+the current can be set within 0.3% of VREF / R at wafer sort. Every figure on
+this page names the run that made it and the netlist it ran on: the mirror
+array is drawn (``layout/akb_mirror.tcl``) and its extracted netlist is used
+wherever signoff runs the whole IP; the op-amp, bias core, enable buffer,
+follower and trim string are schematics, and the trim register is the gate
+netlist of its synthesis, simulated as the kit's cells.
 
 How it works
 ------------
 
-A two-stage Miller op-amp forces VREF onto the resistor node VR through an
-nfet_01v8_lvt source follower. The follower's drain current, VR / R, is drawn
+A two-stage Miller op-amp forces VREF onto the selected tap of the trim
+string ``akb_rtrim`` through an nfet_01v8_lvt source follower, whose source
+VR feeds the string's top. The follower's drain current, VREF / R_k with R_k
+the string from the tap to VSS, is drawn
 out of MIN, the gate node of a low-voltage cascoded pfet_01v8_lvt mirror, and
 the mirror copies it 1:1 to OUT0 to OUT3. Because the master's cascode drains
 into the mirror gate, MIN sits one V_SG below VDD (0.64 V at 1.62 V, ss,
@@ -82,6 +87,19 @@ Pins
    * - EN
      - input
      - 1.8 V CMOS, high for on; low powers every branch down
+   * - CLK
+     - input
+     - 1.8 V CMOS trim clock, up to 50 MHz; it may stop once a code is loaded
+   * - RST_N
+     - input
+     - asynchronous trim reset, low sets code 8; the first rising CLK edge
+       after it rises arms the register and loads nothing
+   * - LOAD
+     - input
+     - high on a rising CLK edge loads CODE into the trim register
+   * - CODE0 to CODE3
+     - input
+     - the trim code, CODE0 the least significant bit
    * - OUT0 to OUT3
      - output
      - 20 uA sourcing currents, 0.2 to 0.95 V compliance
@@ -129,8 +147,9 @@ Figures
 
 The worst value over the five locked corners, with its corner. "CI" is
 ``signoff run signoff/akabiastree.toml`` as CI runs it, here run on
-2026-12-25 with the mirror extracted from its layout and the other blocks as
-schematics (the bias core's own bench has no mirror); "CI,
+2026-12-25 with the mirror extracted from its layout, the other analog blocks
+as schematics (the bias core's own bench has no mirror) and the trim register
+as its gate netlist where the register acts; "CI,
 mirror" is ``signoff run signoff/akb_mirror.toml``, the mirror alone,
 extracted. Offset and matching take 50 fixed-seed mismatch samples at every
 corner.
@@ -146,25 +165,25 @@ corner.
      - Run
    * - Output current error, after power-up (power_up.err_pct)
      - 1.5%
-     - 0.073%
+     - 0.081%
      - fs_hot_lowv
      - extracted mirror
      - CI
    * - Output current error, outputs at 0.6 V (dc.err_pct)
      - 1.5%
-     - 0.073%
+     - 0.081%
      - fs_hot_lowv
      - extracted mirror
      - CI
    * - Op-amp offset in the loop, mean +/- 3 sigma, 50 samples (dc.vos_mv)
      - 6 mV (stretch 3 mV)
-     - 1.87 mV
+     - 2.06 mV
      - fs_hot_lowv
      - extracted mirror
      - CI
    * - OUT0 against OUT3, one sigma, 50 samples (dc.d_pct)
      - 0.6%
-     - 0.28%
+     - 0.30%
      - ss_cold
      - extracted mirror
      - CI
@@ -188,19 +207,19 @@ corner.
      - CI, mirror
    * - Loop phase margin (loop.pm_deg)
      - 55 deg
-     - 75.4 deg
+     - 75.0 deg
      - fs_hot_lowv
      - extracted mirror
      - CI
    * - Loop DC gain (loop.gain_db, project row)
      - 60 dB
-     - 73.5 dB
+     - 73.0 dB
      - fs_hot_lowv
      - extracted mirror
      - CI
    * - Overshoot of VR for a 10 mV step (step.overshoot_pct)
      - 13%
-     - 2.8%
+     - 1.8%
      - ff_hot
      - extracted mirror
      - CI
@@ -230,7 +249,7 @@ corner.
      - CI
    * - Supply current with EN low (enable.idd_off_ua, project row)
      - 1 uA
-     - 0.46 uA
+     - 0.47 uA
      - ff_hot
      - extracted mirror
      - CI
@@ -290,26 +309,86 @@ corner.
      - CI
    * - Supply sensitivity at 1 MHz (psrr.s1m_pct_v, project row)
      - 5 %/V
-     - 5.37 %/V, missed (pending)
+     - 5.68 %/V, missed (pending)
      - ss_cold
      - extracted mirror
      - CI
    * - Supply sensitivity, peak 10 Hz to 10 MHz (psrr.peak_pct_v, project row)
      - 20 %/V
-     - 22.9 %/V, missed (pending)
+     - 23.0 %/V, missed (pending)
      - ss_cold
      - extracted mirror
      - CI
    * - Supply sensitivity at 100 MHz (psrr.s100m_pct_v, stretch)
      - 50 %/V (stretch)
-     - 74.7 %/V, missed
+     - 77.2 %/V, missed
      - tt
      - extracted mirror
      - CI
+   * - Loop phase margin at codes 0 and 15 (loop.pm0_deg, loop.pm15_deg, project rows)
+     - 55 deg
+     - 74.8 and 75.2 deg
+     - fs_hot_lowv
+     - extracted mirror
+     - CI
+   * - Trim string at code 8 against the replica (rtrim.track_pct, project row)
+     - 0.1%
+     - 0.040%
+     - ss_cold_rlow
+     - schematic
+     - CI
+   * - Trim string's step a code, least and largest (rtrim, project rows)
+     - 0.4 to 0.6%
+     - 0.481 and 0.523%
+     - ff_hot, ss_cold_rlow
+     - schematic
+     - CI
+   * - Trim step of the outputs a code, least and largest (trim, project rows)
+     - 0.4 to 0.6%
+     - 0.476 and 0.523%
+     - tt, ss_cold_rlow
+     - extracted mirror, register's gates
+     - CI
+   * - Outputs rise with every code (trim.monotonic, project row)
+     - 1
+     - 1
+     - every corner
+     - extracted mirror, register's gates
+     - CI
+   * - OUT0 after trim, tap 3% low, nominal or 3% high (trim.residual_pct, project row)
+     - 0.3%
+     - 0.096%
+     - fs_hot_lowv
+     - extracted mirror, register's gates
+     - CI
+   * - Register copies off one-hot or not loaded, RST_N released across a loading edge (trim_reset, project rows)
+     - 0
+     - 0 of 9
+     - every corner
+     - register's gates
+     - CI
+   * - Register benches, failures and unknowns, RTL and gates (logic, project rows)
+     - 0
+     - 0
+     - 
+     - Icarus
+     - CI
+   * - Register routed, worst setup and hold slack with 5% derate (flow, project rows)
+     - 0 ns
+     - 9.41 and 0.239 ns
+     - ss_n40C_1v60, ff_n40C_1v95
+     - routed layout
+     - CI
+   * - Register routed, DRC, GDS DRC and antenna violations (flow, project rows)
+     - 0
+     - 0
+     - 
+     - routed layout
+     - CI
    * - Model against transistors, worst output (model.agree_pct)
      - 0.3%
-     - 0.00004%
-     - ff_hot
+     - 0.00074%
+     - fs_hot_lowv
      - model
      - CI
    * - Model yield, 100,000 draws (model.yield_pct)
@@ -331,8 +410,12 @@ corner.
      - layout
      - CI, mirror
 
-The loop's unity gain lies between 0.61 MHz (ss_cold) and 1.01 MHz (ff_hot),
-and its DC gain between 73.5 dB (fs_hot_lowv) and 77.7 dB (ff_hot). From
+The loop's unity gain lies between 0.59 MHz (ss_cold) and 0.98 MHz (ff_hot),
+and its DC gain between 73.0 dB (fs_hot_lowv) and 77.4 dB (ff_hot). The
+step figure fell from 2.8% to 1.8% with the trim. The bench takes VR's
+overshoot from its value at the detected down-edge, and with INN behind the
+tap switch VREF's edge kicks VR less before that instant, while the phase
+margin moved by under 0.5 deg. From
 the supply ramp, with EN rising with it, the outputs rise from below without
 overshoot and stay within 1% from 13.0 us at tt.
 
@@ -351,7 +434,10 @@ Power-down
 ----------
 
 The ``enable`` bench holds VDD steady, lets EN fall at 5 us and rise again at
-25 us with 10 ns edges, through 1 kOhm, with the outputs held at 0.6 V. Every
+25 us with 10 ns edges, through 1 kOhm, with the outputs held at 0.6 V. The
+trim register stays powered with EN low and keeps its code. The bench holds
+its gate netlist, in reset from the start and released at 1 us, so its
+leakage is inside the supply current with EN low. Every
 figure comes from the transient: the currents with EN low are averaged over
 the 2 us before EN rises. From the CI run, mirror extracted:
 
@@ -365,11 +451,11 @@ the 2 us before EN rises. From the CI run, mirror extracted:
      - ff_hot
      - fs_hot_lowv
    * - supply current with EN low (uA, row 1)
-     - 0.273
+     - 0.274
      - 0.158
      - 0.158
-     - 0.461
-     - 0.327
+     - 0.468
+     - 0.331
    * - largest output current with EN low (nA, row 20)
      - 0.07
      - 0.05
@@ -383,11 +469,11 @@ the 2 us before EN rises. From the CI run, mirror extracted:
      - -0.01
      - 0.03
    * - on time from EN rising (us, row 20)
-     - 5.81
-     - 6.24
-     - 4.92
+     - 5.79
+     - 6.22
+     - 4.96
      - 5.38
-     - 5.43
+     - 5.44
    * - overshoot after EN rising (%, row 10)
      - 0.000
      - 0.000
@@ -395,10 +481,10 @@ the 2 us before EN rises. From the CI run, mirror extracted:
      - 0.000
      - 0.000
    * - off time from EN falling (us, row 5)
-     - 0.71
-     - 0.61
+     - 0.72
+     - 0.57
      - 0.54
-     - 0.92
+     - 0.91
      - 1.13
 
 The off time runs from EN falling until every output stays under 1% of its
@@ -454,25 +540,25 @@ extracted:
      - 0.101
      - 0.070
      - 0.062
-     - 0.067
+     - 0.069
    * - supply sensitivity at 1 MHz (%/V, row 5)
-     - 3.71
-     - 5.37
-     - 1.77
-     - 2.38
-     - 2.16
+     - 3.95
+     - 5.68
+     - 2.08
+     - 2.60
+     - 2.41
    * - supply sensitivity, peak 10 Hz to 10 MHz (%/V, row 20)
      - 19.9
-     - 22.9
-     - 18.9
-     - 18.2
+     - 23.0
+     - 19.2
      - 18.1
+     - 17.9
    * - supply sensitivity at 100 MHz (%/V, stretch 50)
-     - 74.7
-     - 74.0
-     - 46.3
-     - 63.6
-     - 66.0
+     - 77.2
+     - 77.1
+     - 49.2
+     - 65.7
+     - 68.1
 
 The peak change is the largest change of OUT1 to OUT3 from their settled
 currents after the first edge, and the late change the largest from 5 us
@@ -487,6 +573,306 @@ moves by up to 5.0% at fs_hot_lowv and 4.8% at ff_hot (``isolation_group`` bench
 
 .. image:: psrr_ss_cold.png
 
+Trim
+----
+
+The current is trimmed by moving the tap that the loop regulates, so no
+switch ever sits in the current's path. ``akb_rtrim`` is one res_high_po
+string from VR to VSS: a body of 1.41/61.6 um and, above it, fifteen steps
+of fourteen 1.41/3.34 units in parallel (75 Ohm a step, 1.12 kOhm in all).
+Sixteen nfet_01v8 switches of 6/0.15 connect taps 0 (VR itself) to 15 (the
+top of the body) to SENSE, and SENSE drives the op-amp's inverting input.
+The loop forces VREF onto the selected tap, so I = VREF / R_k, with R_k the
+string from tap k to VSS. The selected switch carries only the pair's gate
+current, so its on-resistance sets no error. Code 8 is the reset code and
+gives 15.0 kOhm at tt, 27 C, the untrimmed design. Each code raises the
+current by about 0.5%, from -3.8% at code 0 to +3.6% at code 15. At code 15
+the string's top sits 7.8% above VREF, which costs the follower about 24 mV
+of headroom.
+
+Every unit of the string has the replica's width, and the fourteen units of
+a step keep their contact heads at 16 Ohm of the step, so code 8 follows the
+replica (one 1.41/63.9 unit) over process, resistor corner and temperature.
+The ``rtrim`` bench, the string alone with its switches at code 8 against
+the replica, reads 0.0026 to 0.040% at the locked corners (CI, schematic; worst at
+ss_cold_rlow),
+against a row of 0.1%.
+
+The pair's gate now sits on a tap instead of on VR, behind up to 0.6 kOhm of
+the string and 0.16 kOhm of switch. The pair's gate capacitance couples
+supply current into that resistance, so the supply sensitivity at 1 MHz rose
+from 3.71 to 3.95 %/V at tt and from 5.37 to 5.68 %/V at ss_cold (CI,
+extracted mirror).
+The first string, with long units beside a chain of short ones, put about
+2.4 kOhm on tap 8 and read 6.45 %/V at ss_cold (design notes 060 to 062).
+The phase margin at codes 0 and 15 is within 1 deg of code 8's (loop bench,
+rows phase_margin_code0 and phase_margin_code15).
+
+Register and pins
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Width
+     - Reset
+     - Description
+   * - SEL
+     - 16 bits, one-hot
+     - SEL8 (code 8)
+     - selects tap k when SEL bit k is set; every bit is a flip-flop, so the
+       taps change together on one CLK edge
+
+The register holds no code over a power cycle. The chip keeps the trimmed
+code in its own storage and loads it after every reset. The first rising CLK
+edge after RST_N rises arms the register and loads nothing, so a load needs
+a second edge. That edge keeps a release of RST_N that races a loading edge
+from leaving some bits loaded and others reset (design review T1, note 024).
+The flow times RST_N's release as a bound of 10 ns and not as a clocked
+input, and it times LOAD and CODE arriving 1 to 4 ns after a rising CLK edge
+at 50 MHz. Because SEL drives the tap switches directly, a load moves every
+output to its new value without passing it, and the outputs settle to 0.1%
+in about 4 us (design review).
+
+The register is ``logic/akb_trim.sv``, synthesised to sky130_fd_sc_hd by
+the stock OpenROAD flow (``logic/flow.py``), whose synthesis gives 50
+cells. The IP holds that gate netlist, written as SPICE by
+``logic/gate2spice.py``, on its own VDD and VSS, and the ``power_up``,
+``enable`` and ``trim`` benches simulate it. The other benches use the analog
+top with SEL held at code 8 by the kit's tie cells, because the gate netlist
+makes a transient about ten times slower. From the flow bench of the CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Row
+   * - worst max slack, ss_n40C_1v60, 5% derate (the 10 ns bound on RST_N's release)
+     - 9.41 ns
+     - at least 0
+   * - worst hold slack, ss_n40C_1v60
+     - 0.92 ns
+     - at least 0
+   * - worst max slack, ff_100C_1v95
+     - 9.84 ns
+     - at least 0
+   * - worst hold slack, ff_100C_1v95 and ff_n40C_1v95
+     - 0.256 ns and 0.239 ns
+     - at least 0
+   * - router DRC violations, Magic DRC errors in the GDS, antenna violations
+     - 0, 0, 0
+     - 0 each
+   * - cells after synthesis, routed (without fill, tap and decap), routed in all
+     - 50, 75, 356
+     - none
+   * - cell area, block area
+     - 839.6 um2, 3600 um2
+     - none
+   * - the flow bench's wall time
+     - 144 s
+     - none
+
+.. image:: akb_trim_layout.png
+
+Step and range
+~~~~~~~~~~~~~~
+
+The ``trim`` bench runs the product top with its register. In one transient
+it arms the register and loads the 16 codes with CLK pulsed once at each load and averages every
+output over the last microsecond before the next load. It then takes the
+code that brings I R / 0.3 V of OUT0 closest to 1 for a tap 3% low, nominal
+and 3% high (from the swept currents scaled by the tap's error), loads each
+with the tap moved, and measures OUT0 again. From the CI run, mirror
+extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_cold_rlow
+     - ff_hot
+     - fs_hot_lowv
+   * - step, least and largest (%, rows 0.4 and 0.6)
+     - 0.476, 0.517
+     - 0.477, 0.518
+     - 0.485, 0.523
+     - 0.477, 0.516
+     - 0.477, 0.516
+   * - monotonic (1 yes, row 1)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - code 0 and code 15 against code 8 (%)
+     - -3.83, 3.62
+     - -3.84, 3.63
+     - -3.87, 3.66
+     - -3.83, 3.61
+     - -3.83, 3.61
+   * - code picked for the tap 3% low, nominal, 3% high
+     - 14, 8, 2
+     - 14, 8, 2
+     - 14, 8, 2
+     - 14, 8, 2
+     - 14, 8, 2
+   * - residual after trim, tap 3% low, nominal, 3% high (%)
+     - 0.038, 0.052, 0.059
+     - 0.017, 0.021, 0.018
+     - 0.002, 0.021, 0.046
+     - 0.061, 0.078, 0.089
+     - 0.070, 0.086, 0.096
+
+.. image:: trim_codes.png
+
+The plot is drawn by ``doc/plots.py`` from the trim bench's currents, here
+from the CI run (``make plots`` runs the bench at every corner for it). The
+table below gives OUT0 at each code over OUT0 at code 8, from the same runs. A test program
+computes the code from the tt column:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CODE
+     - tt
+     - ss_cold
+     - ss_cold_rlow
+     - ff_hot
+     - fs_hot_lowv
+   * - 0
+     - 0.9617
+     - 0.9616
+     - 0.9613
+     - 0.9617
+     - 0.9617
+   * - 1
+     - 0.9663
+     - 0.9662
+     - 0.9659
+     - 0.9663
+     - 0.9663
+   * - 2
+     - 0.9710
+     - 0.9709
+     - 0.9706
+     - 0.9710
+     - 0.9710
+   * - 3
+     - 0.9757
+     - 0.9756
+     - 0.9754
+     - 0.9757
+     - 0.9757
+   * - 4
+     - 0.9804
+     - 0.9804
+     - 0.9802
+     - 0.9805
+     - 0.9805
+   * - 5
+     - 0.9853
+     - 0.9852
+     - 0.9851
+     - 0.9853
+     - 0.9853
+   * - 6
+     - 0.9901
+     - 0.9901
+     - 0.9900
+     - 0.9901
+     - 0.9901
+   * - 7
+     - 0.9950
+     - 0.9950
+     - 0.9950
+     - 0.9950
+     - 0.9950
+   * - 8
+     - 1.0000
+     - 1.0000
+     - 1.0000
+     - 1.0000
+     - 1.0000
+   * - 9
+     - 1.0050
+     - 1.0050
+     - 1.0051
+     - 1.0050
+     - 1.0050
+   * - 10
+     - 1.0101
+     - 1.0101
+     - 1.0102
+     - 1.0101
+     - 1.0101
+   * - 11
+     - 1.0152
+     - 1.0152
+     - 1.0154
+     - 1.0152
+     - 1.0152
+   * - 12
+     - 1.0203
+     - 1.0204
+     - 1.0206
+     - 1.0203
+     - 1.0203
+   * - 13
+     - 1.0256
+     - 1.0257
+     - 1.0259
+     - 1.0255
+     - 1.0255
+   * - 14
+     - 1.0308
+     - 1.0309
+     - 1.0312
+     - 1.0308
+     - 1.0308
+   * - 15
+     - 1.0362
+     - 1.0363
+     - 1.0366
+     - 1.0361
+     - 1.0361
+
+Production trim
+~~~~~~~~~~~~~~~
+
+The trim is made at wafer sort at 27 C and 1.8 V, with EN high and the
+register reset to code 8:
+
+#. Hold OUT0 at 0.6 V and measure its current I_8.
+#. Measure the bandgap tap's voltage at VREF and, by four wires, the Kelvin
+   replica of R_SET beside the IP (R).
+#. Compute e = I_8 R / 0.3 V - 1 and pick the code k whose entry in the
+   codes table is closest to 1 / (1 + e).
+#. Give CLK one rising edge with LOAD low, which arms the register, then
+   write k with LOAD high over one more rising edge.
+#. Measure OUT0 again. It must be within 0.3% of 0.3 V / R.
+
+The code needs only e. The tap's voltage is logged so that the tap's error
+and the IP's own offset can be told apart in the wafer's records.
+
+The trim corrects what makes OUT0 differ from 0.3 V / R at one temperature:
+the tap's own error and the IP's offset (the op-amp's offset through the
+loop and the master's and OUT0's copy error). It does not correct the
+resistor's spread, which the current must follow, because the lanes' loads
+are the same poly. Nor does it correct the other outputs' mismatch against
+OUT0, or any drift with temperature and supply after the trim. A tap error
+beyond the range (-3.5% to +4.0%) is trimmed to the nearest end code.
+
+The model takes the code's resistance as R_k = rho_k R, with rho_k measured
+at each corner by a deck of the string alone, and draws the tap's error
+evenly over +-3% with the mismatch. For each draw it computes the code from
+OUT0 at code 8 as the procedure does and checks all four outputs against
+1.5%. The model's table in the next section gives that yield at every
+corner, with the worst OUT0 error that the trim leaves.
+
 Model of errors and noise
 -------------------------
 
@@ -495,9 +881,19 @@ corner from parameters that its own block decks measure at that corner:
 
 ::
 
-    V_G = V_R + V_GS,f(I)                 I = V_R / R
+    V_G = V_R + V_GS,f(I)                 I = V_R / R_c
     V_R = V_REF + V_os - (V_G - V_G0) / A
-    I_k = V_R / R (1 + e_k) + g_out (V_k - 0.6 V)
+    I_k = V_R / R_c (1 + e_k) + g_out (V_k - 0.6 V)
+    R_c = rho_c R
+
+R is the replica that the benches measure against and R_c the string at code
+c, and V_R is the voltage on the selected tap. The follower's source sits
+above the tap by the string's part above it (up to 7.8% of V_REF at code 15),
+which moves V_G by up to 24 mV and V_R by under 3 uV through the gain, so the
+model leaves it out. A deck of the string alone feeds it V_REF /
+15 kOhm and reads every tap's voltage and the replica's resistance, which
+gives rho_c at the corner. The errors are taken at code 8 (rho_8 within
+0.05% of 1).
 
 A and V_G0 come from the op-amp in open loop with the follower's gate as its
 load, linearised at the output that the loop needs. Because A is near 80 dB,
@@ -525,9 +921,11 @@ and the master's to about 15%. Run alone, the mirror's copies take about
 36 s and the op-amp's about 16 s; the whole bench took 95 to 133 s a corner
 with two corners at once on a shared machine.
 
-At nominal mismatch the model meets the transistors to within 0.00004%,
+At nominal mismatch the model meets the transistors to within 0.00074%,
 because every parameter is taken at the circuit's own operating point: the
-row shows that the blocks' split loses nothing. The sigmas of OUT0 - OUT3 and
+row shows that the blocks' split loses nothing. Most of what is left is the
+follower's source above the tap, which the model leaves out (0.00004% before
+the trim). The sigmas of OUT0 - OUT3 and
 of the offset are checked against the dc bench's transistor samples at every
 corner in the Long Monte Carlo record, section "The model against the
 transistors".
@@ -555,15 +953,15 @@ extracted (the table is ``python3 doc/tables.py model`` over that run):
      - ff_hot
      - fs_hot_lowv
    * - agree_pct, model against transistors (%)
-     - 3.0e-06
-     - 1.9e-06
-     - 1.9e-06
-     - 3.7e-05
-     - 3.1e-05
+     - 4.5e-04
+     - 5.1e-04
+     - 4.9e-04
+     - 4.5e-04
+     - 7.4e-04
    * - yield_pct, 100,000 draws (%)
      - 100.000
      - 99.997
-     - 100.000
+     - 99.999
      - 100.000
      - 100.000
    * - noise_na_rms, 10 Hz to 100 MHz, estimate (nA)
@@ -650,6 +1048,30 @@ extracted (the table is ``python3 doc/tables.py model`` over that run):
      - 0.309
      - 0.250
      - 0.247
+   * - trim string at code 8 against the replica (%)
+     - -0.0026
+     - 0.0106
+     - 0.0398
+     - -0.0086
+     - -0.0080
+   * - trim string's step, least and largest (%)
+     - 0.482, 0.517
+     - 0.484, 0.519
+     - 0.487, 0.523
+     - 0.481, 0.516
+     - 0.481, 0.516
+   * - yield after trim, tap within +-3% (%)
+     - 100.000
+     - 100.000
+     - 100.000
+     - 100.000
+     - 100.000
+   * - worst OUT0 error after trim, tap within +-3% (%)
+     - 0.364
+     - 0.687
+     - 0.560
+     - 0.257
+     - 0.257
 
 .. image:: noise_tt.png
 
@@ -674,7 +1096,7 @@ device of each kind, in volts.
    * - OUT0 current (uA)
      - 20.02
      - 18.23
-     - 24.34
+     - 24.33
      - 22.55
      - 22.73
    * - supply current with outputs (uA)
@@ -683,6 +1105,12 @@ device of each kind, in volts.
      - 183
      - 201
      - 200
+   * - V(VR), the string's top, and V(SENSE), the selected tap
+     - 0.312, 0.300
+     - 0.312, 0.300
+     - 0.312, 0.300
+     - 0.312, 0.300
+     - 0.312, 0.300
    * - V(MIN)
      - 0.995
      - 0.679
@@ -696,11 +1124,11 @@ device of each kind, in volts.
      - 1.081
      - 0.753
    * - V(VG), op-amp output
-     - 0.891
-     - 0.951
-     - 0.966
-     - 0.843
-     - 0.900
+     - 0.905
+     - 0.965
+     - 0.980
+     - 0.857
+     - 0.914
    * - V(TAIL), op-amp pair sources
      - 1.060
      - 1.164
@@ -744,17 +1172,17 @@ device of each kind, in volts.
      - 0.34, 0.34
      - 0.38, 0.38
    * - op-amp second stage (NMOS, source)
-     - 0.83, 0.63
-     - 0.91, 0.48
-     - 0.92, 0.43
-     - 0.76, 0.74
-     - 0.81, 0.30
+     - 0.84, 0.61
+     - 0.92, 0.47
+     - 0.93, 0.41
+     - 0.77, 0.72
+     - 0.83, 0.29
    * - follower
-     - 0.60
-     - 0.31
-     - 0.26
-     - 0.88
-     - 0.56
+     - 0.59
+     - 0.29
+     - 0.25
+     - 0.87
+     - 0.55
    * - mirror copy, NMOS diode, NMOS sink
      - 0.92, 0.45, 0.65
      - 0.77, 0.52, 0.40
@@ -788,6 +1216,10 @@ device of each kind, in volts.
 
 The op-amp pair keeps at least 0.196 V at every corner, least at
 fs_hot_lowv, where it had been in triode before the load was mended. The
+follower keeps at least 0.248 V (ss_cold_rlow). At code 8 the string's top,
+VR, sits 12 mV above VREF (V(VR) and V(SENSE) in the table), which took
+that much from the follower's 0.260 V before the trim, and at code 15 it sits
+about 24 mV above. The
 mirror's master keeps 83 mV and its cascode 59 mV at fs_hot_lowv, and OUT0's
 cascode 83 mV with OUT0 at 0.95 V: the 100 mV that the plan aims for is not
 reached on these devices there (the room at that corner is less than their
@@ -814,6 +1246,9 @@ Magic's full rules, and its LVS matches.
 
 .. image:: akb_mirror_layout.png
 
-The other blocks are not drawn. As an estimate from device areas only,
+The trim register's routed block is 60 by 60 um (3600 um2) with 839.6 um2
+of cells (the flow bench of the CI run, ``logic/flow.py``), and its GDS stays
+under ``build/logic/flow``. The trim string holds 211 res_high_po units and
+16 switches. The other blocks are not drawn. As an estimate from device areas only,
 marked so: about 3900 um2 of gate and 4500 um2 of MIM in the op-amp, and under
 500 um2 in the bias core, follower and resistor.

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit existed, again when the fifth
 corner and the drawn mirror were added to it, and again for the modes
 (power-down, lane isolation, supply rejection) before and after they were
-built. Each finding below names the
+built, and once more for the trim as built. Each finding below names the
 case that failed on paper, what the design does about it, and the run that
 covers it. A second review of the first plan added the cases marked S.
 
@@ -329,9 +329,9 @@ need the schematic.
        register, every other bench the analog top with SEL tied to code 8
        by the kit's conb_1 cells.
      - one timed full ``signoff run``, recorded in the README
-     - met: RUN_TIME for the whole configuration (CI); power_up 36 s and
-       enable 35 s at tt with the register, the trim bench about 2 min a
-       corner
+     - met: 22 min for the whole configuration (rows 15.6 min, faults
+       6.5 min) and 27 min for ``.ci/run`` on 8 cores; power_up 36 s and
+       enable 35 s at tt with the register, the trim bench 2.7 min a corner
    * - R26
      - One res_high_po segment a trim step cannot track the replica, because
        of its contact heads.
@@ -342,7 +342,9 @@ need the schematic.
        2.4 kOhm on tap 8, which cost supply rejection (notes 060 to 062).
      - row rtrim_tracking at every corner; trim rows (steps, monotonic,
        residual) at every corner
-     - met: TRACK_FIGURE; TRIM_FIGURE
+     - met: 0.0026 to 0.040% at code 8 (rtrim, schematic); the outputs' step
+       0.476 to 0.523% a code, monotonic, and at most 0.096% left after trim
+       (trim, mirror extracted)
 
 Review of the modes as built
 ----------------------------
@@ -502,24 +504,28 @@ or any of its cases at the other corners.
 Crossings
 ---------
 
-Outside CI, ``make crossings JOBS=2`` ran the whole IP's dc, loop,
-compliance, headroom, power_up, enable, isolation and psrr benches and the
-mirror's own bench, nominal (no mismatch), on the schematic, at the skew
-crossings (sf and fs, each at -40 and 85 C, 1.62 and 1.98 V, with res and cap
-low and high) and three more (ff and ss hot at 1.62 V with low R, ss cold at
-1.98 V with high R), 2026-12-25, with EN, the cascode hold and the lane RCs
-in place. The table is in ``crossings/results.md`` (crossings/table.py's
-output). A crossing fails on err_pct over 1.5%, |vos_mv| over 0.6 mV,
-gain_db under 60, pm_deg under 55, either dev_pct over 1%, a power-up
-overshoot over 10% or settling after 20 us, an enable, isolation or psrr
-figure past its row's limit, any device of the headroom bench out of
+Outside CI, ``make crossings JOBS=4`` ran the whole IP's dc, loop,
+compliance, headroom, power_up, enable, isolation and psrr benches, the trim
+string's rtrim bench and the mirror's own bench, nominal (no mismatch), on
+the schematic, at the skew crossings (sf and fs, each at -40 and 85 C, 1.62
+and 1.98 V, with res and cap low and high) and three more (ff and ss hot at
+1.62 V with low R, ss cold at 1.98 V with high R), 2026-12-25, with the trim
+string at code 8 and the trim register in the power_up and enable benches.
+The table is in ``crossings/results.md`` (crossings/table.py's output). A
+crossing fails on err_pct over 1.5%, |vos_mv| over 0.6 mV, gain_db under 60,
+a phase margin under 55 deg at code 8, 0 or 15, the trim string more than
+0.1% off the replica or a step outside 0.4 to 0.6%, either dev_pct over 1%,
+a power-up overshoot over 10% or settling after 20 us, an enable, isolation
+or psrr figure past its row's limit, any device of the headroom bench out of
 saturation, or a missing figure.
 
 All 19 crossings met every check. The pair keeps at least 0.196 V
 (fs_hot_lowv_rlow) and the op-amp's tail at least 0.179 V
 (sf_cold_lowv_rlow). The least margins are in the mirror, down to 57 mV (the
-master cascode at fs_hot_highv_rlow). The power-up settles within 14.7 us
+master cascode at fs_hot_highv_rlow). The trim string stays within 0.039% of
+the replica at code 8 with steps of 0.478 to 0.523%, and the phase margin is
+at least 74.8 deg at every code checked. The power-up settles within 14.7 us
 with no overshoot, an output leaks at most 14.1 nA with EN low, the
-isolation peak is at most 1.54% and the supply sensitivity at most 4.57 %/V
-at 1 MHz and 17.9 %/V at its peak. These are schematic figures: on the
+isolation peak is at most 1.54% and the supply sensitivity at most 4.76 %/V
+at 1 MHz and 18.2 %/V at its peak. These are schematic figures: on the
 extracted mirror the supply rows move up (note 022).

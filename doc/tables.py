@@ -19,6 +19,7 @@ CORNERS = ["tt", "ss_cold", "ss_cold_rlow", "ff_hot", "fs_hot_lowv"]
 HEADROOM = [
     ("OUT0 current (uA)", ("i_out0_ua",), 1.0, "{:.2f}"),
     ("supply current with outputs (uA)", ("i_supply_ua",), 1.0, "{:.0f}"),
+    ("V(VR), the string's top, and V(SENSE), the selected tap", ("v_vr", "v_sense"), 1.0, "{:.3f}"),
     ("V(MIN)", ("v_min",), 1.0, "{:.3f}"),
     ("V(VBC)", ("v_vbc",), 1.0, "{:.3f}"),
     ("V(VG), op-amp output", ("v_vg",), 1.0, "{:.3f}"),

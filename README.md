@@ -48,27 +48,35 @@ From `signoff run signoff/akabiastree.toml` and `signoff run
 signoff/akb_mirror.toml` as CI runs them (run here on 2026-12-25), at the five locked
 corners: tt, ss_cold, ss_cold_rlow, ff_hot and fs_hot_lowv (fs, 85 C,
 1.62 V, low R). The mirror array is drawn (`layout/akb_mirror.tcl`), and
-every whole-IP bench runs on its extracted netlist with the other five blocks
-as schematics: the Netlist column says "mirror extracted" for those rows.
-Rows marked "project's own" are ours, beyond the locked ones.
+every whole-IP bench runs on its extracted netlist with the other analog
+blocks as schematics: the Netlist column says "mirror extracted" for those
+rows. The locked rows run with the trim at its reset code, code 8. The
+power_up, enable and trim benches hold the trim register as the gate netlist
+of its synthesis ("register's gates"); the others tie SEL to code 8 with the
+kit's tie cells. Rows marked "project's own" are ours, beyond the locked ones.
+
+One full `signoff run signoff/akabiastree.toml` took 22 minutes on 8 cores
+(rows 15.6 min, faults 6.5 min), and the whole of `.ci/run` on a clean clone
+27 minutes, against CI's aim of 30 (2026-12-25, this machine).
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
 | function_tt (power_up.err_pct) | 1.5% | 0.043% | tt | mirror extracted |
-| function (power_up.err_pct) | 1.5% | 0.073% | fs_hot_lowv | mirror extracted |
-| accuracy (dc.err_pct) | 1.5% | 0.073% | fs_hot_lowv | mirror extracted |
-| offset (dc.vos_mv, mean +/- 3 sigma, 50 samples) | +/-6 mV | 1.87 mV | fs_hot_lowv | mirror extracted |
-| matching (dc.d_pct, sigma, 50 samples) | 0.6% | 0.28% | ss_cold | mirror extracted |
+| function (power_up.err_pct) | 1.5% | 0.081% | fs_hot_lowv | mirror extracted |
+| accuracy (dc.err_pct) | 1.5% | 0.081% | fs_hot_lowv | mirror extracted |
+| offset (dc.vos_mv, mean +/- 3 sigma, 50 samples) | +/-6 mV | 2.06 mV | fs_hot_lowv | mirror extracted |
+| matching (dc.d_pct, sigma, 50 samples) | 0.6% | 0.30% | ss_cold | mirror extracted |
 | compliance (compliance.dev_pct) | 1% | 0.051% | fs_hot_lowv | mirror extracted |
 | compliance_hot_low_supply (project's own) | 1% | 0.047% | ff, 85 C, 1.62 V | mirror extracted |
-| loop_gain (loop.gain_db, project's own) | 60 dB min | 73.5 dB | fs_hot_lowv | mirror extracted |
-| phase_margin (loop.pm_deg) | 55 deg min | 75.4 deg | fs_hot_lowv | mirror extracted |
-| step (step.overshoot_pct) | 13% | 2.8% | ff_hot | mirror extracted |
+| loop_gain (loop.gain_db, project's own) | 60 dB min | 73.0 dB | fs_hot_lowv | mirror extracted |
+| phase_margin (loop.pm_deg) | 55 deg min | 75.0 deg | fs_hot_lowv | mirror extracted |
+| phase_margin_code0, phase_margin_code15 (project's own) | 55 deg min | 74.8, 75.2 deg | fs_hot_lowv | mirror extracted |
+| step (step.overshoot_pct) | 13% | 1.8% | ff_hot | mirror extracted |
 | startup (power_up.settle_us) | 20 us | 14.6 us | ss_cold | mirror extracted |
 | power_up_overshoot (project's own) | 10% | 0.00000% | every corner | mirror extracted |
 | bias_startup (bias_start.ratio) | 0.99 to 1.01 | 1.000 | every corner | schematic (bias core) |
 | quiescent (power_up.iq_ua) | 130 uA | 79.6 uA | tt | mirror extracted |
-| enable_supply_off (enable.idd_off_ua, project's own) | 1 uA | 0.46 uA | ff_hot | mirror extracted |
+| enable_supply_off (enable.idd_off_ua, project's own) | 1 uA | 0.47 uA | ff_hot | mirror extracted, register's gates |
 | enable_output_off (enable.iout_off_na, project's own) | 20 nA | 13.9 nA | fs_hot_lowv | mirror extracted |
 | enable_on_time (enable.on_us, project's own) | 20 us | 6.2 us | ss_cold | mirror extracted |
 | enable_overshoot (enable.overshoot_pct, project's own) | 10% | 0.00000% | every corner | mirror extracted |
@@ -77,14 +85,23 @@ Rows marked "project's own" are ours, beyond the locked ones.
 | isolation_peak (isolation.peak_pct, project's own) | 2% | 1.60% | ff_hot | mirror extracted |
 | isolation_late (isolation.late_pct, project's own) | 0.1% | 0.0045% | fs_hot_lowv | mirror extracted |
 | psrr_1k (psrr.s1k_pct_v, project's own) | 0.2 %/V | 0.101 %/V | ss_cold | mirror extracted |
-| psrr_1m (psrr.s1m_pct_v, project's own) | 5 %/V | **5.37 %/V, pending** | ss_cold | mirror extracted |
-| psrr_peak (psrr.peak_pct_v, 10 Hz to 10 MHz, project's own) | 20 %/V | **22.9 %/V, pending** | ss_cold | mirror extracted |
-| offset_stretch (stretch) | +/-3 mV | 1.87 mV | fs_hot_lowv | mirror extracted |
+| psrr_1m (psrr.s1m_pct_v, project's own) | 5 %/V | **5.68 %/V, pending** | ss_cold | mirror extracted |
+| psrr_peak (psrr.peak_pct_v, 10 Hz to 10 MHz, project's own) | 20 %/V | **23.0 %/V, pending** | ss_cold | mirror extracted |
+| rtrim_tracking (rtrim.track_pct, project's own) | 0.1% | 0.040% | ss_cold_rlow | schematic (trim string) |
+| rtrim_step_min, rtrim_step_max (project's own) | 0.4 to 0.6% | 0.481 to 0.523% | ff_hot, ss_cold_rlow | schematic (trim string) |
+| trim_step_min, trim_step_max (trim bench, project's own) | 0.4 to 0.6% | 0.476 to 0.523% | tt, ss_cold_rlow | mirror extracted, register's gates |
+| trim_monotonic (project's own) | 1 | 1 | every corner | mirror extracted, register's gates |
+| trim_residual (OUT0 after trim, tap -3%, 0, +3%, project's own) | 0.3% | 0.096% | fs_hot_lowv | mirror extracted, register's gates |
+| trim_reset_one_hot, trim_reset_loads (project's own) | 0 | 0 of 9 copies | every corner | register's gates |
+| logic_failures, logic_unknowns, logic_gate_failures, logic_gate_unknowns (project's own) | 0 | 0 | | Icarus, RTL and gates |
+| flow setup and hold slack, slow, fast and fast cold, 5% derate (project's own) | 0 ns min | 9.41 ns setup, 0.239 ns hold | ss_n40C_1v60, ff_n40C_1v95 | routed register |
+| flow_drc, flow_gds_drc, flow_antenna (project's own) | 0 | 0 | | routed register |
+| offset_stretch (stretch) | +/-3 mV | 2.06 mV | fs_hot_lowv | mirror extracted |
 | isolation_group_peak (stretch, three lanes switched together) | 2% | 5.0%, missed | fs_hot_lowv | mirror extracted |
-| psrr_100m (stretch) | 50 %/V | 74.7 %/V, missed | tt | mirror extracted |
+| psrr_100m (stretch) | 50 %/V | 77.2 %/V, missed | tt | mirror extracted |
 | mirror_compliance (mirror.dev_pct, mirror alone) | 1% | 0.051% | fs_hot_lowv | extracted |
 | mirror_area (stretch, akb_mirror.area_um2) | none | 55345 um2 | | layout |
-| model_agreement (model.agree_pct) | 0.3% | 0.00004% | ff_hot | model against mirror extracted |
+| model_agreement (model.agree_pct) | 0.3% | 0.00074% | fs_hot_lowv | model against mirror extracted |
 | model_yield (stretch, 100,000 draws) | none | 99.997% | ss_cold | model |
 | model_noise (stretch, 10 Hz to 100 MHz, an estimate) | none | 23.6 nA rms | fs_hot_lowv | model, .noise with the mirror extracted |
 
@@ -99,6 +116,7 @@ rules and matches its schematic in LVS. Every planted fault is caught:
 | start-up sense not held low with EN low (`startup_hold_left_out`) | row enable_supply_off |
 | cascode hold's gate on VSS (`vbc_hold_left_out`) | rows enable_cascode_hold at tt and power_up_overshoot at ss_cold |
 | cascode hold's pull-up gate on VDD (`hold_pull_up_on_vdd`) | row enable_cascode_hold at tt |
+| the trim register reset to code 7 (`reset_code_7`) | row logic_failures (1021 failures) |
 
 The two hold slips are in the mirror's schematic, which the whole-IP rows do
 not read once the mirror is extracted, so their entries run the bench on the
@@ -111,15 +129,47 @@ the sigmas of the op-amp's offset and of the mirror's outputs and master from
 seeded mismatch copies of each block at the run's corner, and solves the
 loop's equations. Its figures and the long Monte Carlo are in the datasheet
 and in `doc/montecarlo.rst`.
-signoff's own table labels the whole-IP rows "schematic", because five of the
-six blocks are; its notes name those five as simulated without a layout.
+The model also takes each trim code's resistance from a deck of the string
+alone and prints the yield after the wafer-sort trim for a tap error spread
+over +-3% (100% at every corner). signoff's own table labels the whole-IP
+rows "schematic", because every block but the mirror is; its notes name
+those as simulated without a layout.
 
 What is not met is listed, with its reason and best figure, in
 `signoff/pending`, which CI prints: the supply sensitivity at 1 MHz and its
-peak, which the schematic meets and the extracted mirror misses at ss_cold
-(`doc/notes/022-supply-rows-on-the-extracted-mirror.md`). The whole IP's
+peak, which the schematic met before the trim and the extracted mirror misses
+at ss_cold (`doc/notes/022-supply-rows-on-the-extracted-mirror.md`). The
+trim's tap puts the string's resistance in front of the op-amp's input, which
+added about 0.3 %/V at 1 MHz (`doc/notes/062-trim-tap-resistance-floor.md`). The whole IP's
 configuration therefore ends in `SIGNOFF OPEN`, and the mirror's own in
 `SIGNOFF PASS`.
+
+## Trim
+
+| Pin | Direction | Use |
+|---|---|---|
+| CLK | input | trim clock, up to 50 MHz; it may stop once a code is loaded |
+| RST_N | input | asynchronous, low sets code 8 (15.0 kOhm at tt, 27 C, the untrimmed design) |
+| LOAD | input | high on a rising CLK edge loads CODE |
+| CODE0 to CODE3 | input | the code, CODE0 the least significant bit |
+
+The register SEL is 16 flip-flops, one-hot, each driving one tap switch of
+`akb_rtrim`. The first rising CLK edge after RST_N rises arms the register
+and loads nothing, so that a release racing a loading edge cannot leave two
+taps on (design review T1). Each code raises the current by 0.476 to 0.523%
+(trim bench, every corner), from -3.8% at code 0 to +3.6% at code 15, so a
+tap error of -3.5% to +4.0% can be trimmed out. At wafer sort (27 C, 1.8 V)
+OUT0 is held at 0.6 V and measured with a Kelvin replica of R_SET, the code
+is picked from the datasheet's table of OUT0 at each code, written, and
+OUT0 measured again; for a tap 3% off the trim leaves at most 0.096%
+(`doc/trim_codes.png`, datasheet section Trim). The chip stores the code and
+loads it after every reset.
+
+The register is `logic/akb_trim.sv`, 50 sky130_fd_sc_hd cells after the
+stock OpenROAD flow's synthesis and 75 routed (356 with fill and taps) in a
+60 by 60 um block, with 9.41 ns of setup and 0.239 ns of hold slack at worst
+over ss_n40C_1v60, ff_100C_1v95 and ff_n40C_1v95 with a 5% derate, and no
+DRC or antenna violation (flow bench of the CI run).
 
 ## Sign-off
 
