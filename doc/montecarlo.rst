@@ -9,7 +9,11 @@ samples of the whole IP's ``dc`` bench at every corner.
 the extracted one; ``make montecarlo MIRROR=schematic`` runs every block from
 its schematic. The tables come from ``make montecarlo MONTECARLO_JOBS=7``
 (2026-12-25) on the drawn mirror, extracted, with the other blocks as
-schematics. An earlier run with ``MIRROR=schematic`` is recorded below.
+schematics. An earlier run with ``MIRROR=schematic`` is recorded below. These
+runs were made before the trim string replaced the single resistor in the
+IP and have not been repeated since. The string at code 8 sits within 0.04%
+of that resistor at every corner, and the model's own deck of the string
+gives rho_8, which these tables do not include.
 
 The model's sigmas
 ------------------

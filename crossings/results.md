@@ -8,7 +8,9 @@ the capacitors follow. The last three are the first cut's crossings.
 
 The table below is the output of crossings/table.py after `make crossings
 JOBS=4` (nominal, schematic, 2026-12-25, with the trim string at code 8 and
-the trim register in the power_up and enable benches). The whole IP's dc,
+the trim register in the power_up and enable benches). The register was
+then the netlist before the arming flip-flop of note 024. Those benches hold
+CLK idle after the reset, so the register only sat at code 8 in them. The whole IP's dc,
 loop, compliance, headroom, power_up, enable, isolation and psrr benches and
 the trim string's own rtrim bench run from
 crossings/akabiastree_crossings.toml, and
