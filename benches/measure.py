@@ -510,8 +510,8 @@ def psrr_figures(op_table, ac_table):
 TRIM_CODES = 16
 
 
-def rtrim_figures(table):
-    """Tracking of R_8 against the replica, and each code's step in current."""
+def rtrim_resistances(table):
+    """The string at code 8 from the tie cells, at every code, and the replica, in Ohm."""
     vref = column(table, "v(vref)")[-1]
     replica = vref / replica_current(table)[-1]
     tied_current = column(table, "i(vp_tie)")[-1]
@@ -520,8 +520,7 @@ def rtrim_figures(table):
     tied_sense = column(table, "v(sense_tie)")[-1]
     if abs(tied_sense - vref) > 1e-4 * vref:
         raise MeasureError(f"code 8 tie: the servo left the tap at {tied_sense:.5f} V")
-    tied = tied_sense / tied_current
-    currents = []
+    codes = []
     for code in range(TRIM_CODES):
         sense = column(table, f"v(sense{code})")[-1]
         if abs(sense - vref) > 1e-4 * vref:
@@ -529,9 +528,21 @@ def rtrim_figures(table):
         current = column(table, f"i(vp{code})")[-1]
         if current <= 0:
             raise MeasureError(f"code {code}: no current into the string")
-        currents.append(current * vref / sense)
-    currents = np.array(currents)
-    steps = 100.0 * (currents[1:] / currents[:-1] - 1.0)
+        codes.append(sense / current)
+    return tied_sense / tied_current, np.array(codes), replica
+
+
+def code_steps_pct(currents):
+    """Each code's rise of current over the code below it, in %, along the first axis."""
+    currents = np.asarray(currents, dtype=float)
+    return 100.0 * (currents[1:] / currents[:-1] - 1.0)
+
+
+def rtrim_figures(table):
+    """Tracking of R_8 against the replica, and each code's step in current."""
+    tied, codes, replica = rtrim_resistances(table)
+    currents = 1.0 / codes
+    steps = code_steps_pct(currents)
     top = column(table, f"v(p{TRIM_CODES - 1})")[-1] / column(table, f"v(sense{TRIM_CODES - 1})")[-1]
     return {
         "track_pct": 100.0 * abs(tied / replica - 1.0),

@@ -129,7 +129,7 @@ def simulate(folder, name, phases, vdd, vref):
 def sweep_figures(rows):
     """Steps of every output in % a code, and the currents at the range ends against the reset code."""
     outputs = rows[:, :4]
-    steps = 100.0 * (outputs[1:] / outputs[:-1] - 1.0)
+    steps = measure.code_steps_pct(outputs)
     return {
         "step_min_pct": float(np.min(steps)),
         "step_max_pct": float(np.max(steps)),

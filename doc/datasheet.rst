@@ -867,7 +867,7 @@ OUT0, or any drift with temperature and supply after the trim. A tap error
 beyond the range (-3.5% to +4.0%) is trimmed to the nearest end code.
 
 The model takes the code's resistance as R_k = rho_k R, with rho_k measured
-at each corner by a deck of the string alone, and draws the tap's error
+at each corner by the rtrim bench's deck, and draws the tap's error
 evenly over +-3% with the mismatch. For each draw it computes the code from
 OUT0 at code 8 as the procedure does and checks all four outputs against
 1.5%. The model's table in the next section gives that yield at every
@@ -890,9 +890,9 @@ R is the replica that the benches measure against and R_c the string at code
 c, and V_R is the voltage on the selected tap. The follower's source sits
 above the tap by the string's part above it (up to 7.8% of V_REF at code 15),
 which moves V_G by up to 24 mV and V_R by under 3 uV through the gain, so the
-model leaves it out. A deck of the string alone feeds it V_REF /
-15 kOhm and reads every tap's voltage and the replica's resistance, which
-gives rho_c at the corner. The errors are taken at code 8 (rho_8 within
+model leaves it out. The model runs the rtrim bench's own deck, in which
+each code's string has its selected tap servoed to V_REF beside the replica,
+and takes rho_c at the corner from its table. The errors are taken at code 8 (rho_8 within
 0.05% of 1).
 
 A and V_G0 come from the op-amp in open loop with the follower's gate as its

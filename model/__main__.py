@@ -31,7 +31,7 @@ def worst(values):
 def figures(folder, draws=DRAWS):
     parameters = blocks.measure_parameters(folder)
     transistors = blocks.transistor_errors(folder)
-    ratios = trim.ratios(folder, blocks.corner())
+    ratios = trim.ratios(folder)
     reset = ratios[trim.RESET_CODE]
     steps = trim.steps_pct(ratios)
     trim_yield, trim_residual = trim.trimmed(parameters, ratios, count=draws)

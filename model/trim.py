@@ -8,49 +8,45 @@ tap's own error in it, as the tester measures it. The code written is the
 one whose resistance brings OUT0 closest to V_REF / R.
 """
 
+from pathlib import Path
+
 import numpy as np
 
-from model import ModelError, loop, mismatch, spice
+from model import ModelError, blocks, loop, mismatch, spice
 
+RTRIM_BENCH = blocks.ROOT / "benches" / "rtrim.sp"
 CODES = 16
 RESET_CODE = 8
 TAP_ERROR = 0.03
 TAP_SEED = 3
 
 
-def ratios_deck(here, r_nominal=15e3):
-    selects = "\n".join(f"Vs{k} s{k} 0 0" for k in range(CODES))
-    steps = []
-    for k in range(CODES):
-        steps += [f"alter vs{k} = {here.vdd:.10g}", "op", f"let r{k} = v(sense) / {here.vref / r_nominal:.10g}",
-                  f"let rep{k} = -{here.vref:.10g} / i(vrep)", f"print r{k} rep{k}", f"alter vs{k} = 0"]
-    return spice.deck_file("rtrim", feed=f"{here.vref / r_nominal:.10g}", selects=selects, codes="\n".join(steps))
-
-
-def ratios_from_values(found):
-    """rho_c of every code, from the string's and the replica's resistances."""
-    ratios = []
-    for k in range(CODES):
-        string, replica = found[f"r{k}"], found[f"rep{k}"]
-        if string <= 0 or replica <= 0:
-            raise ModelError(f"code {k}: string {string:.4g} Ohm, replica {replica:.4g} Ohm")
-        ratios.append(string / replica)
-    steps = -np.diff(ratios)
-    if np.any(steps <= 0):
+def ratios_from_table(table):
+    """rho_c of every code, from the rtrim bench's table."""
+    measure = blocks.load_measure()
+    try:
+        _, codes, replica = measure.rtrim_resistances(table)
+    except measure.MeasureError as error:
+        raise ModelError(f"rtrim deck: {error}") from None
+    if len(codes) != CODES:
+        raise ModelError(f"rtrim deck: {len(codes)} codes")
+    if np.any(np.diff(codes) >= 0):
         raise ModelError("the string's resistance does not fall with every code")
-    return tuple(ratios)
+    return tuple(codes / replica)
 
 
-def ratios(folder, here):
-    names = [f"{kind}{k}" for k in range(CODES) for kind in ("r", "rep")]
-    output = spice.run(ratios_deck(here), folder, "model_rtrim")
-    return ratios_from_values(spice.values(output, names))
+def ratios(folder):
+    """rho_c at the run's corner, from the rtrim bench's own deck."""
+    title, body = blocks.bench_deck(RTRIM_BENCH)
+    path = Path(folder) / "rtrim.txt"
+    path.unlink(missing_ok=True)
+    spice.run(spice.deck(title, body), folder, "model_rtrim")
+    return ratios_from_table(blocks.load_measure().read_table(str(path)))
 
 
 def steps_pct(ratios):
     """Each code's rise of current over the code below it, in %."""
-    ratios = np.asarray(ratios, dtype=float)
-    return 100.0 * (ratios[:-1] / ratios[1:] - 1.0)
+    return blocks.load_measure().code_steps_pct(1.0 / np.asarray(ratios, dtype=float))
 
 
 def pick_codes(reset_error, ratios):

@@ -297,8 +297,7 @@ def test_command_prints_its_figures(monkeypatch, signoff_environment, capsys):
     monkeypatch.setattr(blocks, "measure_parameters", lambda folder: p)
     monkeypatch.setattr(blocks, "transistor_errors", lambda folder: model_errors + [0.0003, 0.0, -0.0001, 0.0])
     # the string at 0.5% of current a code, code 8 on the replica
-    monkeypatch.setattr(command.trim, "ratios", lambda folder, here: tuple(1.005 ** (8 - k) for k in range(16)))
-    monkeypatch.setattr(blocks, "corner", lambda: None)
+    monkeypatch.setattr(command.trim, "ratios", lambda folder: tuple(1.005 ** (8 - k) for k in range(16)))
     assert command.main([]) == 0
     printed = {name: float(value) for name, value in
                (line.split(" = ") for line in capsys.readouterr().out.splitlines())}

@@ -59,15 +59,23 @@ def test_tap_error_beyond_the_range_is_not_trimmed():
     assert residual > 3.0
 
 
-def test_ratios_must_fall_with_the_code():
-    found = {}
-    for k in range(16):
-        found[f"r{k}"] = 15e3 * RATIOS[k]
-        found[f"rep{k}"] = 15e3
-    assert trim.ratios_from_values(found) == pytest.approx(RATIOS)
-    found["r9"] = found["r8"]
+def rtrim_table(resistances, replica=15e3, vref=0.3):
+    """The rtrim bench's table with each string's tap servoed to vref."""
+    table = {"v(vref)": np.array([vref]), "i(vrep)": np.array([-vref / replica]),
+             "i(vp_tie)": np.array([vref / resistances[8]]), "v(sense_tie)": np.array([vref])}
+    for k, resistance in enumerate(resistances):
+        table[f"i(vp{k})"] = np.array([vref / resistance])
+        table[f"v(sense{k})"] = np.array([vref])
+        table[f"v(p{k})"] = np.array([vref * 1.05])
+    return table
+
+
+def test_ratios_from_the_rtrim_table():
+    resistances = [15e3 * ratio for ratio in RATIOS]
+    assert trim.ratios_from_table(rtrim_table(resistances)) == pytest.approx(RATIOS)
+    resistances[9] = resistances[8]
     with pytest.raises(ModelError):
-        trim.ratios_from_values(found)
+        trim.ratios_from_table(rtrim_table(resistances))
 
 
 def test_wrong_table_size_is_an_error():
