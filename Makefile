@@ -1,7 +1,8 @@
 # akabiastree: simulation, sign-off and tests
 
 CONFIG := signoff/akabiastree.toml
-GDS := build/layout/akb_mirror.gds
+LEAVES := akb_mirror akb_opamp akb_rtrim akb_bias akb_follower akb_enable
+GDS := $(LEAVES:%=build/layout/%.gds)
 CORNER ?= tt
 PYTHON ?= python3
 # a Python with the klayout module, for the picture of the drawn mirror
@@ -46,15 +47,16 @@ signoff: $(PACKAGES) $(GDS)
 clean:
 	rm -rf build
 
-# The drawn mirror, which every simulation of the whole IP reads. Magic exits
-# 0 even when the script stops on an error, so the GDS is removed first and
-# looked for afterwards. `make layout` always draws it again.
-$(GDS): layout/akb_mirror.tcl
+# The drawn leaves, which every simulation of the whole IP reads. Magic exits
+# 0 even when a script stops on an error, so the GDS is removed first and
+# looked for afterwards. `make layout` always draws every leaf again.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	mkdir -p $(dir $@)
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		layout/akb_mirror.tcl < /dev/null > build/layout/magic.log 2>&1
-	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1
+	test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 layout:
 	rm -f $(GDS)
@@ -99,7 +101,7 @@ plots: $(PACKAGES) $(GDS) $(TRIM_GDS)
 	$(RUN) python3 doc/plots.py
 	$(RUN) python3 doc/plot_noise.py build/signoff/akabiastree.sim.model/spec/model/tt/output_noise.txt \
 		doc/noise_tt.png --corner tt
-	$(PYTHON_EXE) doc/plot_layout.py
+	for cell in akb_mirror akb_opamp akb_rtrim; do $(PYTHON_EXE) doc/plot_layout.py $$cell || exit 1; done
 	$(PYTHON_EXE) doc/plot_trim_layout.py
 
 headroom: $(PACKAGES)
@@ -109,13 +111,13 @@ headroom: $(PACKAGES)
 	done
 	$(RUN) python3 doc/tables.py headroom > build/headroom/table.rst
 
-# Crossings outside CI, nominal, schematic: the whole IP's benches and the
-# mirror's own, JOBS crossings at a time, each run on one thread in a folder of
-# its own. Every run goes on after a failure, and the table counts a run that
-# did not finish as a failure.
+# Crossings outside CI, nominal, on the extracted leaves: the whole IP's
+# benches and each drawn leaf's own, JOBS crossings at a time, each run on one
+# thread in a folder of its own. Every run goes on after a failure, and the
+# table counts a run that did not finish as a failure.
 JOBS ?= 6
 
-crossings: $(PACKAGES)
+crossings: $(PACKAGES) $(GDS) build/logic/akb_trim.spice
 	rm -rf build/crossings
 	$(RUN) python3 crossings/table.py --corners | tr ' ' '\n' | $(RUN) xargs -P $(JOBS) -I CORNER sh crossings/run.sh CORNER
 	$(RUN) python3 crossings/table.py

@@ -5,6 +5,9 @@
 * one bias unit per branch, so the op-amp's units copy VBP at 1:1
 XMmir_u1 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMmir_u2 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ends of the row
+XMmir_dummy_u0 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMmir_dummy_u1 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * nmos pair
 * L = 4 for output resistance against the supply
@@ -14,8 +17,14 @@ XMk_u1 VBP VBN VS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.
 XMk_u2 VBP VBN VS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMk_u3 VBP VBN VS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMk_u4 VBP VBN VS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* drawn in one row, two K units each side of XMref, a dummy at each end
+XMk_dummy_u0 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMk_dummy_u1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * l sets 5.0 uA in a bias unit at V_SD = 0.8 V, tt
 XRs VS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=76
+* one dummy strip each side
+XRs_dummy_u0 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=76
+XRs_dummy_u1 VSS VSS VSS sky130_fd_pr__res_high_po w=1.41 l=76
 
 * start-up
 * pull-up: two long standard-VT devices keep SU high in the dead state for under 0.5 uA
@@ -33,9 +42,4 @@ XMpd_vbp VBP ENA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 
 XMpd_vbn VBN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpd_su SU ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire load estimate
-Cw_VBP VBP VSS 10f
-Cw_VBN VBN VSS 5f
-Cw_VS VS VSS 5f
-Cw_SU SU VSS 3f
 .ends akb_bias

@@ -10,9 +10,4 @@ XMp_in ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=
 XMn_out ENA ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMp_out ENA ENB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* wire load estimate
-* both lines run to the bias core, the op-amp and the mirror
-Cw_EN EN VSS 5f
-Cw_ENA ENA VSS 30f
-Cw_ENB ENB VSS 30f
 .ends akb_enable

@@ -11,7 +11,7 @@ PORTS = "P SENSE " + " ".join(f"SEL{k}" for k in range(CODES)) + " VSS"
 
 # w = 1.41 as in akb_rset for matching; l sets R_8 = 15.0 kOhm at tt, 27 C
 RES_W = 1.41
-BODY_L = 61.625
+BODY_L = 61.62
 # Each step is fourteen 1.41/3.34 units in parallel, 75 Ohm, so the section of
 # fifteen steps is 1.12 kOhm, 7.5% of R_8, for 0.5% of current a code.
 STEP_UNITS = 14
@@ -58,7 +58,7 @@ def main(out):
     for k in range(CODES):
         lines.append(f"XMsw{k} {tap(k)} SEL{k} SENSE VSS {NFET} {switch(SWITCH_W)}")
 
-    lines += ["", "* wire load estimate", "Cw_SENSE SENSE VSS 20f", ".ends akb_rtrim"]
+    lines += [".ends akb_rtrim"]
     Path(out).write_text("\n".join(lines) + "\n")
 
 
