@@ -7,10 +7,9 @@ current is set by an on-chip 15 kOhm res_high_po resistor, I = VREF / R, so it
 tracks the poly termination and load resistors of the receive front ends.
 A four-bit trim moves the tap of that resistor that the loop regulates, so
 the current can be set within 0.3% of VREF / R at wafer sort. Every figure on
-this page names the run that made it and the netlist it ran on: the mirror
-array is drawn (``layout/akb_mirror.tcl``) and its extracted netlist is used
-wherever signoff runs the whole IP; the op-amp, bias core, enable buffer,
-follower and trim string are schematics, and the trim register is the gate
+this page names the run that made it and the netlist it ran on. Every
+analog block is drawn (``layout/akb_*.tcl``), and its extracted netlist is
+used wherever signoff runs the whole IP. The trim register is the gate
 netlist of its synthesis, simulated as the kit's cells.
 
 How it works
@@ -131,9 +130,9 @@ Operating conditions
    * - Process
      - sky130A at the corners tt, ss, ff, fs and sf, with res and cap low or high
    * - EN
-     - low below 0.3 VDD, high above 0.7 VDD (akb_enable switches at 0.39 to
-       0.45 VDD at the locked corners, a DC sweep of the schematic); may rise
-       with the supply or later
+     - low below 0.3 VDD, high above 0.7 VDD (akb_enable switches at 0.385 to
+       0.453 VDD at the locked corners, a DC sweep of the extracted buffer,
+       CI, akb_enable); may rise with the supply or later
    * - Supply rise time
      - 1 us or more from 0 to VDD
 
@@ -147,12 +146,10 @@ Figures
 
 The worst value over the five locked corners, with its corner. "CI" is
 ``signoff run signoff/akabiastree.toml`` as CI runs it, here run on
-2026-12-25 with the mirror extracted from its layout, the other analog blocks
-as schematics (the bias core's own bench has no mirror) and the trim register
-as its gate netlist where the register acts; "CI,
-mirror" is ``signoff run signoff/akb_mirror.toml``, the mirror alone,
-extracted. Offset and matching take 50 fixed-seed mismatch samples at every
-corner.
+2026-12-26 with every analog leaf extracted from its layout and the trim
+register as its gate netlist where the register acts; "CI, akb_X" is
+``signoff run signoff/akb_X.toml``, that leaf alone, extracted. Offset and
+matching take 50 fixed-seed mismatch samples at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -165,201 +162,201 @@ corner.
      - Run
    * - Output current error, after power-up (power_up.err_pct)
      - 1.5%
-     - 0.081%
+     - 0.089%
      - fs_hot_lowv
-     - extracted mirror
+     - extracted
      - CI
    * - Output current error, outputs at 0.6 V (dc.err_pct)
      - 1.5%
-     - 0.081%
+     - 0.089%
      - fs_hot_lowv
-     - extracted mirror
+     - extracted
      - CI
    * - Op-amp offset in the loop, mean +/- 3 sigma, 50 samples (dc.vos_mv)
      - 6 mV (stretch 3 mV)
-     - 2.06 mV
+     - 2.23 mV
      - fs_hot_lowv
-     - extracted mirror
+     - extracted
      - CI
    * - OUT0 against OUT3, one sigma, 50 samples (dc.d_pct)
      - 0.6%
-     - 0.30%
+     - 0.31%
      - ss_cold
-     - extracted mirror
+     - extracted
      - CI
    * - Compliance, 0.2 to 0.95 V (compliance.dev_pct)
      - 1%
      - 0.051%
      - fs_hot_lowv
-     - extracted mirror
+     - extracted
      - CI
    * - Compliance at 85 C, 1.62 V, low R (project row)
      - 1%
      - 0.047%
      - ff devices
-     - extracted mirror
+     - extracted
      - CI
    * - Mirror alone, compliance, fed V_REF / R (mirror.dev_pct)
      - 1%
      - 0.051%
      - fs_hot_lowv
      - extracted
-     - CI, mirror
+     - CI, akb_mirror
    * - Loop phase margin (loop.pm_deg)
      - 55 deg
-     - 75.0 deg
+     - 75.7 deg
      - fs_hot_lowv
-     - extracted mirror
+     - extracted
      - CI
    * - Loop DC gain (loop.gain_db, project row)
      - 60 dB
      - 73.0 dB
      - fs_hot_lowv
-     - extracted mirror
+     - extracted
      - CI
    * - Overshoot of VR for a 10 mV step (step.overshoot_pct)
      - 13%
-     - 1.8%
+     - 1.6%
      - ff_hot
-     - extracted mirror
+     - extracted
      - CI
    * - Settling after a 10 us supply ramp (power_up.settle_us)
      - 20 us
-     - 14.6 us
+     - 14.7 us
      - ss_cold
-     - extracted mirror
+     - extracted
      - CI
    * - Output overshoot from the supply ramp (power_up.overshoot_pct, project row)
      - 10%
      - 0.00000%
      - every corner
-     - extracted mirror
+     - extracted
      - CI
    * - Bias core current at 20 us over its on state (bias_start.ratio)
      - 0.99 to 1.01
      - 1.000
      - every corner
-     - schematic
+     - extracted
      - CI
    * - Quiescent current less the outputs (power_up.iq_ua)
      - 130 uA at tt
      - 79.6 uA
      - tt
-     - extracted mirror
+     - extracted
      - CI
    * - Supply current with EN low (enable.idd_off_ua, project row)
      - 1 uA
      - 0.47 uA
      - ff_hot
-     - extracted mirror
+     - extracted
      - CI
    * - Output current with EN low (enable.iout_off_na, project row)
      - 20 nA
      - 13.9 nA
      - fs_hot_lowv
-     - extracted mirror
+     - extracted
      - CI
    * - On time from EN rising (enable.on_us, project row)
      - 20 us
-     - 6.2 us
+     - 6.3 us
      - ss_cold
-     - extracted mirror
+     - extracted
      - CI
    * - Overshoot after EN rising (enable.overshoot_pct, project row)
      - 10%
      - 0.00000%
      - every corner
-     - extracted mirror
+     - extracted
      - CI
    * - Off time from EN falling (enable.off_us, project row)
      - 5 us
-     - 1.13 us
+     - 1.15 us
      - fs_hot_lowv
-     - extracted mirror
+     - extracted
      - CI
    * - VBC with EN low (enable.vbc_off_v, project row)
      - 0.1 V
      - 0.00 V
      - every corner
-     - extracted mirror
+     - extracted
      - CI
    * - Other lanes' peak change, one lane switched (isolation.peak_pct, project row)
      - 2%
      - 1.60%
      - ff_hot
-     - extracted mirror
+     - extracted
      - CI
    * - Other lanes' change from 5 us after each edge (isolation.late_pct, project row)
      - 0.1%
      - 0.0045%
      - fs_hot_lowv
-     - extracted mirror
+     - extracted
      - CI
    * - OUT3's peak change, three lanes switched (isolation_group.peak_pct, stretch)
      - 2% (stretch)
      - 5.0%, missed
      - fs_hot_lowv
-     - extracted mirror
+     - extracted
      - CI
    * - Supply sensitivity at 1 kHz (psrr.s1k_pct_v, project row)
      - 0.2 %/V
      - 0.101 %/V
      - ss_cold
-     - extracted mirror
+     - extracted
      - CI
    * - Supply sensitivity at 1 MHz (psrr.s1m_pct_v, project row)
      - 5 %/V
-     - 5.68 %/V, missed (pending)
+     - 5.72 %/V, missed (pending)
      - ss_cold
-     - extracted mirror
+     - extracted
      - CI
    * - Supply sensitivity, peak 10 Hz to 10 MHz (psrr.peak_pct_v, project row)
      - 20 %/V
-     - 23.0 %/V, missed (pending)
+     - 23.2 %/V, missed (pending)
      - ss_cold
-     - extracted mirror
+     - extracted
      - CI
    * - Supply sensitivity at 100 MHz (psrr.s100m_pct_v, stretch)
      - 50 %/V (stretch)
-     - 77.2 %/V, missed
+     - 77.3 %/V, missed
      - tt
-     - extracted mirror
+     - extracted
      - CI
    * - Loop phase margin at codes 0 and 15 (loop.pm0_deg, loop.pm15_deg, project rows)
      - 55 deg
-     - 74.8 and 75.2 deg
+     - 75.6 and 75.9 deg
      - fs_hot_lowv
-     - extracted mirror
+     - extracted
      - CI
    * - Trim string at code 8 against the replica (rtrim.track_pct, project row)
      - 0.1%
-     - 0.040%
+     - 0.032%
      - ss_cold_rlow
-     - schematic
+     - extracted
      - CI
    * - Trim string's step a code, least and largest (rtrim, project rows)
      - 0.4 to 0.6%
      - 0.481 and 0.523%
      - ff_hot, ss_cold_rlow
-     - schematic
+     - extracted
      - CI
    * - Trim step of the outputs a code, least and largest (trim, project rows)
      - 0.4 to 0.6%
      - 0.476 and 0.523%
      - tt, ss_cold_rlow
-     - extracted mirror, register's gates
+     - extracted, register's gates
      - CI
    * - Outputs rise with every code (trim.monotonic, project row)
      - 1
      - 1
      - every corner
-     - extracted mirror, register's gates
+     - extracted, register's gates
      - CI
    * - OUT0 after trim, tap 3% low, nominal or 3% high (trim.residual_pct, project row)
      - 0.3%
-     - 0.096%
+     - 0.105%
      - fs_hot_lowv
-     - extracted mirror, register's gates
+     - extracted, register's gates
      - CI
    * - Register copies off one-hot or not loaded, RST_N released across a loading edge (trim_reset, project rows)
      - 0
@@ -387,7 +384,7 @@ corner.
      - CI
    * - Model against transistors, worst output (model.agree_pct)
      - 0.3%
-     - 0.00074%
+     - 0.00066%
      - fs_hot_lowv
      - model
      - CI
@@ -401,23 +398,53 @@ corner.
      - none (stretch)
      - 23.6 nA rms
      - fs_hot_lowv
-     - model (.noise, extracted mirror)
+     - model (.noise, extracted)
      - CI
-   * - Mirror array area (akb_mirror.area_um2)
+   * - Op-amp alone, open-loop DC gain, the follower's gate as load (opamp.gain_db)
+     - 60 dB
+     - 77.6 dB
+     - fs_hot_lowv
+     - extracted
+     - CI, akb_opamp
+   * - Trim string alone at code 8 against the replica (rtrim_alone.track_pct)
+     - 0.1%
+     - 0.032%
+     - ss_cold_rlow
+     - extracted
+     - CI, akb_rtrim
+   * - Bias core alone, current at 20 us over its on state (bias_alone.ratio)
+     - 0.99 to 1.01
+     - 1.000
+     - every corner
+     - extracted
+     - CI, akb_bias
+   * - Follower alone, V_DS margin over its knee (follower.margin_mv)
+     - 100 mV
+     - 193 mV
+     - fs_hot_lowv
+     - extracted
+     - CI, akb_follower
+   * - Enable buffer alone, switching point over VDD (enable_alone.switch_frac)
+     - 0.35 to 0.65
+     - 0.385 to 0.453
+     - ss_cold, fs_hot_lowv
+     - extracted
+     - CI, akb_enable
+   * - Area of each drawn leaf (akb_X.area_um2)
      - none (stretch)
-     - 55345 um2
+     - section Area
      - 
      - layout
-     - CI, mirror
+     - CI, each leaf
 
-The loop's unity gain lies between 0.59 MHz (ss_cold) and 0.98 MHz (ff_hot),
+The loop's unity gain lies between 0.57 MHz (ss_cold) and 0.93 MHz (ff_hot),
 and its DC gain between 73.0 dB (fs_hot_lowv) and 77.4 dB (ff_hot). The
-step figure fell from 2.8% to 1.8% with the trim. The bench takes VR's
-overshoot from its value at the detected down-edge, and with INN behind the
-tap switch VREF's edge kicks VR less before that instant, while the phase
-margin moved by under 0.5 deg. From
-the supply ramp, with EN rising with it, the outputs rise from below without
-overshoot and stay within 1% from 13.0 us at tt.
+step figure fell from 2.8% to 1.8% with the trim, and to 1.6% on the
+extracted leaves. The bench takes VR's overshoot from its value at the
+detected down-edge, and with INN behind the tap switch VREF's edge kicks VR
+less before that instant. From the supply ramp, with EN rising with it, the
+outputs rise from below without overshoot and stay within 1% from 13.1 us at
+tt.
 
 .. image:: power_up_tt.png
 
@@ -426,8 +453,8 @@ overshoot and stay within 1% from 13.0 us at tt.
 .. image:: compliance_ss_cold_rlow.png
 
 The plots come from ``make plots``: power_up at tt, loop at fs_hot_lowv (the
-least gain and phase margin) and compliance at ss_cold_rlow, each with the
-mirror extracted, and below enable and psrr at ss_cold (the least supply
+least gain and phase margin) and compliance at ss_cold_rlow, each on the
+extracted leaves, and below enable and psrr at ss_cold (the least supply
 rejection).
 
 Power-down
@@ -594,7 +621,7 @@ Every unit of the string has the replica's width, and the fourteen units of
 a step keep their contact heads at 16 Ohm of the step, so code 8 follows the
 replica (one 1.41/63.9 unit) over process, resistor corner and temperature.
 The ``rtrim`` bench, the string alone with its switches at code 8 against
-the replica, reads 0.0026 to 0.040% at the locked corners (CI, schematic; worst at
+the replica, reads 0.0029 to 0.032% at the locked corners (CI, extracted; worst at
 ss_cold_rlow),
 against a row of 0.1%.
 
@@ -1246,9 +1273,77 @@ Magic's full rules, and its LVS matches.
 
 .. image:: akb_mirror_layout.png
 
-The trim register's routed block is 60 by 60 um (3600 um2) with 839.6 um2
-of cells (the flow bench of the CI run, ``logic/flow.py``), and its GDS stays
-under ``build/logic/flow``. The trim string holds 211 res_high_po units and
-16 switches. The other blocks are not drawn. As an estimate from device areas only,
-marked so: about 3900 um2 of gate and 4500 um2 of MIM in the op-amp, and under
-500 um2 in the bias core, follower and resistor.
+Every other analog leaf is drawn the same way, by a Magic script of its own
+(``layout/akb_*.tcl``) from the kit's device generators, and signed off alone
+by its own configuration: clean in KLayout's deck and Magic's full rules, LVS
+matched, and one row of its own on an extracted bench at the five locked
+corners. The areas are bounding boxes, as each configuration prints them
+(``akb_X.area_um2``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Drawn as
+   * - akb_mirror
+     - 257.0 x 215.3
+     - 55345
+     - the unit array, cascode row, lanes and well capacitor above
+   * - akb_opamp
+     - 165.8 x 99.9
+     - 16567
+     - pair and load rows, bias row, second stage, Rz, MIM row
+   * - akb_rtrim
+     - 39.6 x 131.5
+     - 5200
+     - string rows with dummy strips, switch column, SENSE in metal3
+   * - akb_bias
+     - 86.2 x 25.6
+     - 2204
+     - NMOS row around XMref, resistor strip, PMOS row, start-up
+   * - akb_enable
+     - 7.5 x 13.1
+     - 99
+     - two inverters in their rings
+   * - akb_follower
+     - 6.7 x 7.0
+     - 47
+     - four fingers in a substrate ring
+   * - akb_trim
+     - 60.0 x 60.0
+     - 3600
+     - the stock OpenROAD flow (``logic/flow.py``)
+   * - sum
+     -
+     - 83062
+     - the blocks alone, before the top is placed and routed
+
+The op-amp's input pair is one row of ten 25/10 units, two dummies at the
+ends and the INP (A) and INN (B) units in the order A B B A A B B A between them, so
+both sides share one centroid. The NMOS load sits in the row below in the
+same column order, so that each column holds a pair unit and a load unit of
+the same side. The tail and source units (two and six of 4/2) share a third
+row with a dummy at each end, and the tail's two units sit at its fourth and
+seventh places, symmetric about its centre. Five 30 by 30 um cap_mim_m3_1
+units form Cc below the rows, and Rz has a dummy strip on each side.
+
+.. image:: akb_opamp_layout.png
+
+The trim string's fifteen steps are rows of fourteen 1.41/3.34 units, all
+running in one direction, with a dummy strip at both ends of every row. One
+metal1 plate over the heads where two steps meet is the tap, so the string's
+current passes from step to step through the plate and never through a tap
+wire. Each tap leaves its plate in metal2 for its switch in the column on the
+right, and the switches' other sides join SENSE, a metal3 line that carries
+only the op-amp's gate current. The 61.62 um body lies on the left beside a
+dummy strip.
+
+.. image:: akb_rtrim_layout.png
+
+The register's 839.6 um2 of cells are placed in its 60 by 60 um block (the
+flow bench of the CI run), and its GDS stays under ``build/logic/flow``.
+The register stays its gate netlist in every analog run until the whole IP
+is one macro, and the code-8 ties (``akb_code8``) and the replica
+(``akb_rset``) are parts of the benches, not of the IP, so they are not drawn.

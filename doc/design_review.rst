@@ -20,7 +20,8 @@ drain DM and gate MIN, 16 on each of D0 to D3 with gates GU0 to GU3, 3 with
 drain NC, and every cascode finger a device too), so every unit keeps its own
 mismatch draw. Headroom figures come from ``make headroom`` (the
 ``headroom`` bench on the schematic, nominal), because its device probes
-need the schematic.
+need the schematic. The section on the drawn leaves below gives what moved
+once every analog block was drawn and extracted.
 
 .. list-table::
    :header-rows: 1
@@ -500,6 +501,116 @@ corner that they judge and not at 27 C. The reviewer did not run CLK at
 50 MHz into the analog part (the run was stopped after 14 minutes), the
 supply ramp with RST_N not held low, CODE changing inside the setup window,
 or any of its cases at the other corners.
+
+Review of the drawn leaves
+--------------------------
+
+Once every analog leaf was drawn, the CI run of 2026-12-26 (``signoff run``
+on every configuration in ``signoff/``) ran every whole-IP row on the six
+extracted leaves, with only the trim register as a gate netlist and the
+benches' code-8 ties and replica as schematics. Each leaf's configuration
+is DRC clean in KLayout's deck and Magic's full rules and matches in LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Case
+     - Severity
+     - What was done
+     - Covered by, result
+   * - L1
+     - A matched unit merged into a wider device by extraction would lose
+       its own mismatch draw, and the offset and matching runs would read
+       too little spread.
+     - medium
+     - The extracted netlists of the six leaves were read for this review
+       (``build/signoff/akb_X/netlists/akb_X.spice`` of each leaf's run):
+       the op-amp has 10 pair units of 25/10 (8 and 2 dummies), 10 load
+       units of 20/10, 10 bias units of 4/2, 8 second-stage fingers of
+       17.5/2, 5 MIM units and 3 Rz strips; the bias core 8 NMOS units of
+       4/4 (4 K units, XMref, the sense and 2 dummies), 4 PMOS units and 3
+       resistor strips; the string 240 units of 1.41/3.34 (210 and 30 dummy
+       strips), 2 body strips and 16 switches; the follower 4 fingers; the
+       mirror as in the table above. Every one is a device of its own, with
+       no m=.
+     - offset and matching rows, CI: 2.23 mV and 0.31%
+   * - L2
+     - Faults planted in a drawn leaf's schematic (no_startup,
+       startup_hold_left_out, pair_zero_dropped) go blind once the leaf has
+       a layout key (M4 of the plan's review).
+     - medium
+     - Each entry runs its bench on the patched copy's schematics
+       (``--schematic``). The injector's drain strap is also left out of
+       ``layout/akb_bias.tcl`` (``no_startup_drawn``), and one INP unit's
+       gate is wired to INN in ``layout/akb_opamp.tcl``
+       (``pair_finger_on_inn``), each caught by LVS of its leaf.
+     - faults, CI: all 8 of the whole IP's and the three leaves' caught
+   * - L3
+     - The first follower bench put the knee 1% under the current at
+       V_DS = 0.6 V, which channel-length modulation alone reaches at
+       0.30 V, for a margin of about 30 mV.
+     - low
+     - The knee is taken 1% under the saturation line instead (note 100).
+     - follower_vds_margin, CI, akb_follower: 193 mV at fs_hot_lowv
+   * - L4
+     - The trim body was typed 61.625 um long and is drawn 61.62 um on the
+       generator's grid.
+     - low
+     - The schematic and its generator give 61.62 um (note 102).
+     - rtrim_alone_tracking, CI, akb_rtrim: 0.032%
+
+What the extracted leaves moved, against the CI run of 2026-12-25 with the
+mirror alone extracted (worst over the locked corners):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Mirror extracted
+     - Every leaf extracted
+   * - accuracy (dc.err_pct)
+     - 0.081%, fs_hot_lowv
+     - 0.089%, fs_hot_lowv
+   * - offset (dc.vos_mv, mean +/- 3 sigma)
+     - 2.06 mV, fs_hot_lowv
+     - 2.23 mV, fs_hot_lowv
+   * - matching (dc.d_pct)
+     - 0.30%, ss_cold
+     - 0.31%, ss_cold
+   * - phase_margin (loop.pm_deg)
+     - 75.0 deg, fs_hot_lowv
+     - 75.7 deg, fs_hot_lowv
+   * - loop_gain (loop.gain_db)
+     - 73.0 dB, fs_hot_lowv
+     - 73.0 dB, fs_hot_lowv
+   * - step (step.overshoot_pct)
+     - 1.8%, ff_hot
+     - 1.6%, ff_hot
+   * - startup (power_up.settle_us)
+     - 14.6 us, ss_cold
+     - 14.7 us, ss_cold
+   * - psrr_1m (psrr.s1m_pct_v)
+     - 5.68 %/V, ss_cold
+     - 5.72 %/V, ss_cold
+   * - psrr_peak (psrr.peak_pct_v)
+     - 23.0 %/V, ss_cold
+     - 23.2 %/V, ss_cold
+   * - trim_residual
+     - 0.096%, fs_hot_lowv
+     - 0.105%, fs_hot_lowv
+
+Each side of the pair is now four units of a quarter of its old area, and
+every unit draws its own mismatch, so the 50 offset samples are new draws. The 3 sigma
+moved by 0.17 mV, within the spread that 50 samples give, while the mean
+stays near zero: the op-amp alone on its extracted netlist reads 0.015 to
+0.049 mV of systematic offset over the corners (CI, akb_opamp), and the
+whole IP's dc bench 0.024 mV at tt without mismatch (the nominal dc run of
+the CI run). The phase margin rose by 0.7 deg. The
+schematics' estimated wire-load capacitors gave way to the extracted ones
+and the second stage to eight fingers, and no run separated the two. The
+supply rows moved by under 1% and stay pending with their new figures.
 
 Crossings
 ---------

@@ -44,83 +44,96 @@ of the plan is `doc/design_review.rst`.
 
 ## Results
 
-From `signoff run signoff/akabiastree.toml` and `signoff run
-signoff/akb_mirror.toml` as CI runs them (run here on 2026-12-25), at the five locked
-corners: tt, ss_cold, ss_cold_rlow, ff_hot and fs_hot_lowv (fs, 85 C,
-1.62 V, low R). The mirror array is drawn (`layout/akb_mirror.tcl`), and
-every whole-IP bench runs on its extracted netlist with the other analog
-blocks as schematics: the Netlist column says "mirror extracted" for those
-rows. The locked rows run with the trim at its reset code, code 8. The
-power_up, enable and trim benches hold the trim register as the gate netlist
-of its synthesis ("register's gates"); the others tie SEL to code 8 with the
-kit's tie cells. Rows marked "project's own" are ours, beyond the locked ones.
+From `signoff run` on every configuration in `signoff/` as CI runs them (run
+here on 2026-12-26), at the five locked corners: tt, ss_cold, ss_cold_rlow,
+ff_hot and fs_hot_lowv (fs, 85 C, 1.62 V, low R). Every analog block is
+drawn (`layout/akb_*.tcl`), and every whole-IP bench runs on the six
+extracted leaves: the Netlist column says "extracted" for those rows. The
+locked rows run with the trim at its reset code, code 8. The power_up, enable
+and trim benches hold the trim register as the gate netlist of its synthesis
+("register's gates"); the others tie SEL to code 8 with the kit's tie cells.
+Rows marked "project's own" are ours, beyond the locked ones.
 
-One full `signoff run signoff/akabiastree.toml` took 22 minutes on 8 cores
-(rows 15.6 min, faults 6.5 min), and the whole of `.ci/run` on a clean clone
-27 minutes, against CI's aim of 30 (2026-12-25, this machine).
+One full `signoff run signoff/akabiastree.toml` took 13.6 minutes on 8
+cores (rows 9.7 min, faults 3.9 min, 2026-12-26, this machine).
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
-| function_tt (power_up.err_pct) | 1.5% | 0.043% | tt | mirror extracted |
-| function (power_up.err_pct) | 1.5% | 0.081% | fs_hot_lowv | mirror extracted |
-| accuracy (dc.err_pct) | 1.5% | 0.081% | fs_hot_lowv | mirror extracted |
-| offset (dc.vos_mv, mean +/- 3 sigma, 50 samples) | +/-6 mV | 2.06 mV | fs_hot_lowv | mirror extracted |
-| matching (dc.d_pct, sigma, 50 samples) | 0.6% | 0.30% | ss_cold | mirror extracted |
-| compliance (compliance.dev_pct) | 1% | 0.051% | fs_hot_lowv | mirror extracted |
-| compliance_hot_low_supply (project's own) | 1% | 0.047% | ff, 85 C, 1.62 V | mirror extracted |
-| loop_gain (loop.gain_db, project's own) | 60 dB min | 73.0 dB | fs_hot_lowv | mirror extracted |
-| phase_margin (loop.pm_deg) | 55 deg min | 75.0 deg | fs_hot_lowv | mirror extracted |
-| phase_margin_code0, phase_margin_code15 (project's own) | 55 deg min | 74.8, 75.2 deg | fs_hot_lowv | mirror extracted |
-| step (step.overshoot_pct) | 13% | 1.8% | ff_hot | mirror extracted |
-| startup (power_up.settle_us) | 20 us | 14.6 us | ss_cold | mirror extracted |
-| power_up_overshoot (project's own) | 10% | 0.00000% | every corner | mirror extracted |
-| bias_startup (bias_start.ratio) | 0.99 to 1.01 | 1.000 | every corner | schematic (bias core) |
-| quiescent (power_up.iq_ua) | 130 uA | 79.6 uA | tt | mirror extracted |
-| enable_supply_off (enable.idd_off_ua, project's own) | 1 uA | 0.47 uA | ff_hot | mirror extracted, register's gates |
-| enable_output_off (enable.iout_off_na, project's own) | 20 nA | 13.9 nA | fs_hot_lowv | mirror extracted |
-| enable_on_time (enable.on_us, project's own) | 20 us | 6.2 us | ss_cold | mirror extracted |
-| enable_overshoot (enable.overshoot_pct, project's own) | 10% | 0.00000% | every corner | mirror extracted |
-| enable_off_time (enable.off_us, project's own) | 5 us | 1.13 us | fs_hot_lowv | mirror extracted |
-| enable_cascode_hold (enable.vbc_off_v, project's own) | 0.1 V | under 1 uV | every corner | mirror extracted |
-| isolation_peak (isolation.peak_pct, project's own) | 2% | 1.60% | ff_hot | mirror extracted |
-| isolation_late (isolation.late_pct, project's own) | 0.1% | 0.0045% | fs_hot_lowv | mirror extracted |
-| psrr_1k (psrr.s1k_pct_v, project's own) | 0.2 %/V | 0.101 %/V | ss_cold | mirror extracted |
-| psrr_1m (psrr.s1m_pct_v, project's own) | 5 %/V | **5.68 %/V, pending** | ss_cold | mirror extracted |
-| psrr_peak (psrr.peak_pct_v, 10 Hz to 10 MHz, project's own) | 20 %/V | **23.0 %/V, pending** | ss_cold | mirror extracted |
-| rtrim_tracking (rtrim.track_pct, project's own) | 0.1% | 0.040% | ss_cold_rlow | schematic (trim string) |
-| rtrim_step_min, rtrim_step_max (project's own) | 0.4 to 0.6% | 0.481 to 0.523% | ff_hot, ss_cold_rlow | schematic (trim string) |
-| trim_step_min, trim_step_max (trim bench, project's own) | 0.4 to 0.6% | 0.476 to 0.523% | tt, ss_cold_rlow | mirror extracted, register's gates |
-| trim_monotonic (project's own) | 1 | 1 | every corner | mirror extracted, register's gates |
-| trim_residual (OUT0 after trim, tap -3%, 0, +3%, project's own) | 0.3% | 0.096% | fs_hot_lowv | mirror extracted, register's gates |
+| function_tt (power_up.err_pct) | 1.5% | 0.053% | tt | extracted, register's gates |
+| function (power_up.err_pct) | 1.5% | 0.089% | fs_hot_lowv | extracted, register's gates |
+| accuracy (dc.err_pct) | 1.5% | 0.089% | fs_hot_lowv | extracted |
+| offset (dc.vos_mv, mean +/- 3 sigma, 50 samples) | +/-6 mV | 2.23 mV | fs_hot_lowv | extracted |
+| matching (dc.d_pct, sigma, 50 samples) | 0.6% | 0.31% | ss_cold | extracted |
+| compliance (compliance.dev_pct) | 1% | 0.051% | fs_hot_lowv | extracted |
+| compliance_hot_low_supply (project's own) | 1% | 0.047% | ff, 85 C, 1.62 V | extracted |
+| loop_gain (loop.gain_db, project's own) | 60 dB min | 73.0 dB | fs_hot_lowv | extracted |
+| phase_margin (loop.pm_deg) | 55 deg min | 75.7 deg | fs_hot_lowv | extracted |
+| phase_margin_code0, phase_margin_code15 (project's own) | 55 deg min | 75.6, 75.9 deg | fs_hot_lowv | extracted |
+| step (step.overshoot_pct) | 13% | 1.6% | ff_hot | extracted |
+| startup (power_up.settle_us) | 20 us | 14.7 us | ss_cold | extracted, register's gates |
+| power_up_overshoot (project's own) | 10% | 0.00000% | every corner | extracted, register's gates |
+| bias_startup (bias_start.ratio) | 0.99 to 1.01 | 1.000 | every corner | extracted (bias core) |
+| quiescent (power_up.iq_ua) | 130 uA | 79.6 uA | tt | extracted, register's gates |
+| enable_supply_off (enable.idd_off_ua, project's own) | 1 uA | 0.47 uA | ff_hot | extracted, register's gates |
+| enable_output_off (enable.iout_off_na, project's own) | 20 nA | 13.9 nA | fs_hot_lowv | extracted, register's gates |
+| enable_on_time (enable.on_us, project's own) | 20 us | 6.3 us | ss_cold | extracted, register's gates |
+| enable_overshoot (enable.overshoot_pct, project's own) | 10% | 0.00000% | every corner | extracted, register's gates |
+| enable_off_time (enable.off_us, project's own) | 5 us | 1.15 us | fs_hot_lowv | extracted, register's gates |
+| enable_cascode_hold (enable.vbc_off_v, project's own) | 0.1 V | under 1 uV | every corner | extracted, register's gates |
+| isolation_peak (isolation.peak_pct, project's own) | 2% | 1.60% | ff_hot | extracted |
+| isolation_late (isolation.late_pct, project's own) | 0.1% | 0.0045% | fs_hot_lowv | extracted |
+| psrr_1k (psrr.s1k_pct_v, project's own) | 0.2 %/V | 0.101 %/V | ss_cold | extracted |
+| psrr_1m (psrr.s1m_pct_v, project's own) | 5 %/V | **5.72 %/V, pending** | ss_cold | extracted |
+| psrr_peak (psrr.peak_pct_v, 10 Hz to 10 MHz, project's own) | 20 %/V | **23.2 %/V, pending** | ss_cold | extracted |
+| rtrim_tracking (rtrim.track_pct, project's own) | 0.1% | 0.032% | ss_cold_rlow | extracted (trim string) |
+| rtrim_step_min, rtrim_step_max (project's own) | 0.4 to 0.6% | 0.481 to 0.523% | ff_hot, ss_cold_rlow | extracted (trim string) |
+| trim_step_min, trim_step_max (trim bench, project's own) | 0.4 to 0.6% | 0.476 to 0.523% | tt, ss_cold_rlow | extracted, register's gates |
+| trim_monotonic (project's own) | 1 | 1 | every corner | extracted, register's gates |
+| trim_residual (OUT0 after trim, tap -3%, 0, +3%, project's own) | 0.3% | 0.105% | fs_hot_lowv | extracted, register's gates |
 | trim_reset_one_hot, trim_reset_loads (project's own) | 0 | 0 of 9 copies | every corner | register's gates |
 | logic_failures, logic_unknowns, logic_gate_failures, logic_gate_unknowns (project's own) | 0 | 0 | | Icarus, RTL and gates |
 | flow setup and hold slack, slow, fast and fast cold, 5% derate (project's own) | 0 ns min | 9.41 ns setup, 0.239 ns hold | ss_n40C_1v60, ff_n40C_1v95 | routed register |
 | flow_drc, flow_gds_drc, flow_antenna (project's own) | 0 | 0 | | routed register |
-| offset_stretch (stretch) | +/-3 mV | 2.06 mV | fs_hot_lowv | mirror extracted |
-| isolation_group_peak (stretch, three lanes switched together) | 2% | 5.0%, missed | fs_hot_lowv | mirror extracted |
-| psrr_100m (stretch) | 50 %/V | 77.2 %/V, missed | tt | mirror extracted |
-| mirror_compliance (mirror.dev_pct, mirror alone) | 1% | 0.051% | fs_hot_lowv | extracted |
-| mirror_area (stretch, akb_mirror.area_um2) | none | 55345 um2 | | layout |
-| model_agreement (model.agree_pct) | 0.3% | 0.00074% | fs_hot_lowv | model against mirror extracted |
+| offset_stretch (stretch) | +/-3 mV | 2.23 mV | fs_hot_lowv | extracted |
+| isolation_group_peak (stretch, three lanes switched together) | 2% | 5.0%, missed | fs_hot_lowv | extracted |
+| psrr_100m (stretch) | 50 %/V | 77.3 %/V, missed | tt | extracted |
+| model_agreement (model.agree_pct) | 0.3% | 0.00066% | fs_hot_lowv | model against extracted |
 | model_yield (stretch, 100,000 draws) | none | 99.997% | ss_cold | model |
-| model_noise (stretch, 10 Hz to 100 MHz, an estimate) | none | 23.6 nA rms | fs_hot_lowv | model, .noise with the mirror extracted |
+| model_noise (stretch, 10 Hz to 100 MHz, an estimate) | none | 23.6 nA rms | fs_hot_lowv | model, .noise on the extracted leaves |
 
-The drawn mirror has zero DRC errors in KLayout's deck and Magic's full
-rules and matches its schematic in LVS. Every planted fault is caught:
+Each drawn leaf has a configuration of its own (`signoff/akb_*.toml`), kind
+analog: DRC in KLayout's deck and Magic's full rules, LVS, extraction, one
+row on the block alone on its extracted netlist at the five locked corners,
+and its area. Every one of them ends in `SIGNOFF PASS`.
+
+| Leaf row (configuration) | Limit | Worst | Corner | Area |
+|---|---|---|---|---|
+| mirror_compliance (akb_mirror, mirror.dev_pct) | 1% | 0.051% | fs_hot_lowv | 55345 um2 |
+| opamp_gain (akb_opamp, open loop, the follower's gate as load) | 60 dB min | 77.6 dB | fs_hot_lowv | 16567 um2 |
+| rtrim_alone_tracking (akb_rtrim, code 8 against the replica) | 0.1% | 0.032% | ss_cold_rlow | 5200 um2 |
+| bias_alone_startup (akb_bias, the op-amp's eight bias units as load) | 0.99 to 1.01 | 1.000 | every corner | 2204 um2 |
+| follower_vds_margin (akb_follower, 0.329 V less the knee) | 100 mV min | 193 mV | fs_hot_lowv | 47 um2 |
+| enable_switch_point (akb_enable, EN over VDD where ENA crosses VDD/2) | 0.35 to 0.65 | 0.385 to 0.453 | ss_cold, fs_hot_lowv | 99 um2 |
+
+Every planted fault is caught:
 
 | Fault (patch in `tests/faults/`) | Caught by |
 |---|---|
-| a unit's drain on the master's strap (`drain_on_neighbour_strap`) | LVS of the drawn mirror |
-| start-up injector without its drain (`no_startup`) | row bias_startup |
-| a pair device typed 10/1 (`pair_zero_dropped`) | the model's yield at tt (`tests/faults/model_yield.py`, 0% against 99%) and the row offset |
-| start-up sense not held low with EN low (`startup_hold_left_out`) | row enable_supply_off |
+| a unit's drain on the master's strap (`drain_on_neighbour_strap`) | LVS of the drawn mirror (akb_mirror) |
+| an INP unit's gate riser run down to the INN track (`pair_finger_on_inn`) | LVS of the drawn op-amp (akb_opamp) |
+| the start-up injector's drain strap left out of the drawing (`no_startup_drawn`) | LVS of the drawn bias core (akb_bias) |
+| start-up injector without its drain in the schematic (`no_startup`) | row bias_startup at tt, 2.5e-5 against 0.99 |
+| the INP units typed 2.5/1 for 25/10 (`pair_zero_dropped`) | the model's yield at tt (`tests/faults/model_yield.py`, 0% against 99%) and the row offset at tt (-58 mV) |
+| start-up sense not held low with EN low (`startup_hold_left_out`) | row enable_supply_off at tt, 65.6 uA |
 | cascode hold's gate on VSS (`vbc_hold_left_out`) | rows enable_cascode_hold at tt and power_up_overshoot at ss_cold |
 | cascode hold's pull-up gate on VDD (`hold_pull_up_on_vdd`) | row enable_cascode_hold at tt |
 | the trim register reset to code 7 (`reset_code_7`) | row logic_failures (1021 failures) |
 
-The two hold slips are in the mirror's schematic, which the whole-IP rows do
-not read once the mirror is extracted, so their entries run the bench on the
-patched copy's schematics (`signoff sim ... --schematic`).
+A slip in a drawn leaf's schematic is not seen by a run that reads the
+leaf's extracted netlist, so every schematic slip's entry runs its bench on
+the patched copy's schematics (`signoff sim ... --schematic`), and the slips
+that matter on silicon are planted in the layout scripts as well, where LVS
+of the leaf's own configuration catches them.
 
 The model (`python3 -m model`, run by the `model` bench at every corner)
 takes the op-amp's gain and output, the follower, the mirror's copy error,
@@ -131,18 +144,53 @@ loop's equations. Its figures and the long Monte Carlo are in the datasheet
 and in `doc/montecarlo.rst`.
 The model also takes each trim code's resistance from a deck of the string
 alone and prints the yield after the wafer-sort trim for a tap error spread
-over +-3% (100% at every corner). signoff's own table labels the whole-IP
-rows "schematic", because every block but the mirror is; its notes name
-those as simulated without a layout.
+over +-3% (100% at every corner). signoff's own output still labels the
+whole-IP rows "on the schematic", because the trim register and the benches'
+code-8 ties and replica have no layout; its notes name exactly those three
+as simulated from their SPICE netlists.
 
 What is not met is listed, with its reason and best figure, in
 `signoff/pending`, which CI prints: the supply sensitivity at 1 MHz and its
-peak, which the schematic met before the trim and the extracted mirror misses
+peak, which the schematic met before the trim and the extracted leaves miss
 at ss_cold (`doc/notes/022-supply-rows-on-the-extracted-mirror.md`). The
 trim's tap puts the string's resistance in front of the op-amp's input, which
 added about 0.3 %/V at 1 MHz (`doc/notes/062-trim-tap-resistance-floor.md`). The whole IP's
-configuration therefore ends in `SIGNOFF OPEN`, and the mirror's own in
+configuration therefore ends in `SIGNOFF OPEN`, and each leaf's own in
 `SIGNOFF PASS`.
+
+## Layout
+
+Every analog block is drawn by a short Magic script of its own from the
+kit's device generators, with the matching that it needs. The op-amp's pair
+and load are rows of equal units in the order A B B A A B B A with a dummy at
+each end, the tail and source units share one row, Cc is five MIM units, and
+Rz has a dummy strip on each side. The trim string's units all run one way
+with dummy strips at both ends of every step, the taps are metal1 plates
+where two steps meet, and SENSE reaches the switches only, so no tap wire
+carries the string's current. The bias core's four K units sit two on each
+side of its reference device.
+
+| Block | Area (um2) |
+|---|---|
+| akb_mirror | 55345 |
+| akb_opamp | 16567 |
+| akb_rtrim | 5200 |
+| akb_bias | 2204 |
+| akb_enable | 99 |
+| akb_follower | 47 |
+| akb_trim (the flow's routed block) | 3600 |
+| sum | 83062 |
+
+The areas are bounding boxes, from each leaf's configuration, and the sum is
+the blocks alone, before the top is placed and routed. The trim register is
+the one part that stays a netlist in the analog runs: the stock OpenROAD flow
+draws it, and until the whole IP is one macro every whole-IP bench simulates
+its gate netlist from synthesis. The pictures are made from the GDS by
+`doc/plot_layout.py` (`make plots`).
+
+![akb_opamp layout](doc/akb_opamp_layout.png)
+
+![akb_rtrim layout](doc/akb_rtrim_layout.png)
 
 ## Trim
 
@@ -194,8 +242,10 @@ make flow    # the trim register through the stock OpenROAD flow, with its slack
 
 `make test` and `make sim` use numpy, scipy and pytest from the Python on the
 PATH where it has them, and otherwise make a virtual environment `.venv` from
-`requirements.txt` first. `make layout` draws the mirror array with Magic
-into `build/layout/akb_mirror.gds`, which both configurations read.
+`requirements.txt` first. `make layout` draws every analog leaf with Magic
+into `build/layout/` (`akb_mirror`, `akb_opamp`, `akb_rtrim`, `akb_bias`,
+`akb_follower` and `akb_enable`), which the whole IP's configuration and each
+leaf's own read. The GDS files are never committed.
 `.ci/run` installs what it needs, runs `make test` and `make layout`, writes
 the register's gate netlist as SPICE (`make build/logic/akb_trim.spice`,
 which runs the flow's synthesis), and then `signoff run` on every
@@ -210,12 +260,12 @@ corners (outside CI; `crossings/results.md`).
 |---|---|
 | `ip/` | one subcircuit a file: the leaf cells, `akb_core` (the loop open between SENSE and INN), the analog top `akb_analog`, the reset-code ties `akb_code8` and the product `akabiastree`; `gen_mirror.py` and `gen_rtrim.py` type out `akb_mirror.spice` and `akb_rtrim.spice` |
 | `logic/` | the trim register `akb_trim.sv`, its Icarus testbenches and their runner, the stock OpenROAD flow's configuration and script (`flow.py`), and `gate2spice.py`, which writes the flow's gate netlist as SPICE (`build/logic/akb_trim.spice`) |
-| `benches/` | ngspice decks, one for each bench of the configuration; `gen_headroom.py` types out `headroom.sp` |
+| `benches/` | ngspice decks, one for each bench of the configurations (the leaves' own are `opamp.sp`, `rtrim_alone.sp`, `bias_alone.sp`, `follower.sp` and `enable_alone.sp`); `gen_headroom.py` types out `headroom.sp` |
 | `benches/measure.py` | bench figures from the decks' tables |
 | `model/` | the model of errors and noise: its equations, mismatch, noise, its block decks and the `python3 -m model` command |
 | `montecarlo/` | the long Monte Carlo's configuration and table script |
-| `layout/akb_mirror.tcl` | Magic script that draws the mirror array from the kit's device generators |
+| `layout/` | one Magic script a leaf (`akb_mirror.tcl`, `akb_opamp.tcl`, `akb_rtrim.tcl`, `akb_bias.tcl`, `akb_follower.tcl`, `akb_enable.tcl`), each drawing its cell from the kit's device generators |
 | `crossings/` | corners outside the lock, their configurations, run script, table script and results |
-| `signoff/` | the two configurations (whole IP, mirror alone), the locked limits and the pending list |
+| `signoff/` | the whole IP's configuration, one for each drawn leaf alone (with the locked corners they share in `common/leaf.toml`), the locked limits and the pending list |
 | `tests/` | known-answer tests (`cases/` holds their inputs) and the planted faults |
 | `doc/` | datasheet, design review, plots and design notes |
