@@ -52,7 +52,7 @@ clean:
 # looked for afterwards. `make layout` always draws every leaf again.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	rm -f $@
 	mkdir -p $(dir $@)
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1

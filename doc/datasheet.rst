@@ -466,7 +466,8 @@ trim register stays powered with EN low and keeps its code. The bench holds
 its gate netlist, in reset from the start and released at 1 us, so its
 leakage is inside the supply current with EN low. Every
 figure comes from the transient: the currents with EN low are averaged over
-the 2 us before EN rises. From the CI run, mirror extracted:
+the 2 us before EN rises. From the CI run of 2026-12-26, on the extracted
+leaves:
 
 .. list-table::
    :header-rows: 1
@@ -496,11 +497,11 @@ the 2 us before EN rises. From the CI run, mirror extracted:
      - -0.01
      - 0.03
    * - on time from EN rising (us, row 20)
-     - 5.79
-     - 6.22
-     - 4.96
-     - 5.38
-     - 5.44
+     - 5.82
+     - 6.25
+     - 4.97
+     - 5.40
+     - 5.47
    * - overshoot after EN rising (%, row 10)
      - 0.000
      - 0.000
@@ -508,11 +509,11 @@ the 2 us before EN rises. From the CI run, mirror extracted:
      - 0.000
      - 0.000
    * - off time from EN falling (us, row 5)
-     - 0.72
+     - 0.69
      - 0.57
      - 0.54
-     - 0.91
-     - 1.13
+     - 0.92
+     - 1.15
 
 The off time runs from EN falling until every output stays under 1% of its
 on value, and the on time from EN rising until every output stays within 1%
@@ -538,8 +539,8 @@ A lane's bias input is a diode-connected nfet_01v8_lvt (8/1, about 0.65 V at
 ``isolation`` bench opens OUT0's lane at 60 us (the output then rises to VDD
 through its 1 pF), closes it at 90 us, shorts OUT0 at 120 us and releases it
 at 150 us, with 10 ns edges, and watches OUT1 to OUT3. The ``psrr`` bench puts
-1 V of AC on VDD with the outputs held at 0.6 V. From the CI run, mirror
-extracted:
+1 V of AC on VDD with the outputs held at 0.6 V. From the CI run of
+2026-12-26, on the extracted leaves:
 
 .. list-table::
    :header-rows: 1
@@ -567,23 +568,23 @@ extracted:
      - 0.101
      - 0.070
      - 0.062
-     - 0.069
+     - 0.068
    * - supply sensitivity at 1 MHz (%/V, row 5)
-     - 3.95
-     - 5.68
-     - 2.08
-     - 2.60
-     - 2.41
+     - 3.99
+     - 5.72
+     - 2.07
+     - 2.59
+     - 2.43
    * - supply sensitivity, peak 10 Hz to 10 MHz (%/V, row 20)
-     - 19.9
-     - 23.0
-     - 19.2
-     - 18.1
-     - 17.9
+     - 20.0
+     - 23.2
+     - 19.3
+     - 18.2
+     - 18.0
    * - supply sensitivity at 100 MHz (%/V, stretch 50)
-     - 77.2
-     - 77.1
-     - 49.2
+     - 77.3
+     - 77.0
+     - 49.0
      - 65.7
      - 68.1
 
@@ -711,8 +712,8 @@ it arms the register and loads the 16 codes with CLK pulsed once at each load an
 output over the last microsecond before the next load. It then takes the
 code that brings I R / 0.3 V of OUT0 closest to 1 for a tap 3% low, nominal
 and 3% high (from the swept currents scaled by the tap's error), loads each
-with the tap moved, and measures OUT0 again. From the CI run, mirror
-extracted:
+with the tap moved, and measures OUT0 again. From the CI run of 2026-12-26,
+on the extracted leaves:
 
 .. list-table::
    :header-rows: 1
@@ -748,11 +749,11 @@ extracted:
      - 14, 8, 2
      - 14, 8, 2
    * - residual after trim, tap 3% low, nominal, 3% high (%)
-     - 0.038, 0.052, 0.059
-     - 0.017, 0.021, 0.018
-     - 0.002, 0.021, 0.046
-     - 0.061, 0.078, 0.089
-     - 0.070, 0.086, 0.096
+     - 0.046, 0.060, 0.067
+     - 0.025, 0.030, 0.026
+     - 0.011, 0.013, 0.038
+     - 0.069, 0.086, 0.097
+     - 0.079, 0.095, 0.105
 
 .. image:: trim_codes.png
 
@@ -948,7 +949,7 @@ and the master's to about 15%. Run alone, the mirror's copies take about
 36 s and the op-amp's about 16 s; the whole bench took 95 to 133 s a corner
 with two corners at once on a shared machine.
 
-At nominal mismatch the model meets the transistors to within 0.00074%,
+At nominal mismatch the model meets the transistors to within 0.00066%,
 because every parameter is taken at the circuit's own operating point: the
 row shows that the blocks' split loses nothing. Most of what is left is the
 follower's source above the tap, which the model leaves out (0.00004% before
@@ -957,18 +958,18 @@ of the offset are checked against the dc bench's transistor samples at every
 corner in the Long Monte Carlo record, section "The model against the
 transistors".
 
-The noise is an estimate from ``.noise`` on the whole IP with the mirror
-extracted, OUT0's current read through a 1 V/A current-controlled source on
+The noise is an estimate from ``.noise`` on the whole IP on the extracted
+leaves, OUT0's current read through a 1 V/A current-controlled source on
 its holding source. Before it is trusted, the command checks that the kit's
 res_high_po makes its thermal noise (within 10% of 4kT/R; it reads 1.000).
 At tt the density falls from 26 pA/sqrt(Hz) at 10 Hz (flicker) to 5.8
 pA/sqrt(Hz) at 100 kHz and 1.3 pA/sqrt(Hz) at 10 MHz, then rises again to
 2.4 pA/sqrt(Hz) at 100 MHz. The band 10 Hz to 1 MHz holds 3.5 nA rms and 10 Hz
 to 10 MHz 5.4 nA, so most of the 19.8 nA lies in the top decade (the model
-bench's table at tt from ``make plots``, mirror extracted).
+bench's table at tt from ``make plots``, on the extracted leaves, 2026-12-26).
 
-From the CI run of 2026-12-25 described under Figures, with the mirror
-extracted (the table is ``python3 doc/tables.py model`` over that run):
+From the CI run of 2026-12-26 described under Figures, on the extracted
+leaves (the table is ``python3 doc/tables.py model`` over that run):
 
 .. list-table::
    :header-rows: 1
@@ -980,15 +981,15 @@ extracted (the table is ``python3 doc/tables.py model`` over that run):
      - ff_hot
      - fs_hot_lowv
    * - agree_pct, model against transistors (%)
-     - 4.5e-04
-     - 5.1e-04
-     - 4.9e-04
-     - 4.5e-04
-     - 7.4e-04
+     - 4.3e-04
+     - 5.0e-04
+     - 4.8e-04
+     - 3.8e-04
+     - 6.6e-04
    * - yield_pct, 100,000 draws (%)
      - 100.000
      - 99.997
-     - 99.999
+     - 99.998
      - 100.000
      - 100.000
    * - noise_na_rms, 10 Hz to 100 MHz, estimate (nA)
@@ -998,29 +999,29 @@ extracted (the table is ``python3 doc/tables.py model`` over that run):
      - 23.3
      - 23.6
    * - op-amp DC gain A
-     - 10365
-     - 9059
-     - 9544
-     - 10648
-     - 6603
+     - 10371
+     - 9065
+     - 9550
+     - 10652
+     - 6585
    * - op-amp output at balanced inputs V_G0 (V)
-     - 1.141
-     - 1.375
-     - 1.332
-     - 0.797
-     - 1.076
+     - 1.151
+     - 1.389
+     - 1.347
+     - 0.799
+     - 1.091
    * - in-loop offset V_R - V_REF (mV)
-     - 0.024
-     - 0.047
-     - 0.038
+     - 0.025
+     - 0.048
+     - 0.040
      - -0.004
-     - 0.027
+     - 0.029
    * - follower V_GS at V_REF / R (V)
      - 0.591
      - 0.651
      - 0.666
      - 0.543
-     - 0.600
+     - 0.601
    * - R_SET (kOhm)
      - 14.99
      - 16.46
@@ -1046,11 +1047,11 @@ extracted (the table is ``python3 doc/tables.py model`` over that run):
      - 5.1
      - 4.9
    * - sigma of the op-amp offset (mV)
-     - 0.568
-     - 0.561
-     - 0.565
-     - 0.570
-     - 0.582
+     - 0.601
+     - 0.591
+     - 0.597
+     - 0.607
+     - 0.621
    * - sigma of one output's own array, of the master (%)
      - 0.144, 0.147
      - 0.195, 0.198
@@ -1070,17 +1071,17 @@ extracted (the table is ``python3 doc/tables.py model`` over that run):
      - 0.161
      - 0.152
    * - sigma of one output's error (%)
-     - 0.279
-     - 0.335
-     - 0.309
-     - 0.250
-     - 0.247
+     - 0.287
+     - 0.341
+     - 0.316
+     - 0.259
+     - 0.257
    * - trim string at code 8 against the replica (%)
-     - -0.0026
-     - 0.0106
-     - 0.0398
-     - -0.0086
-     - -0.0080
+     - -0.0103
+     - 0.0029
+     - 0.0321
+     - -0.0162
+     - -0.0156
    * - trim string's step, least and largest (%)
      - 0.482, 0.517
      - 0.484, 0.519
@@ -1095,8 +1096,8 @@ extracted (the table is ``python3 doc/tables.py model`` over that run):
      - 100.000
    * - worst OUT0 error after trim, tap within +-3% (%)
      - 0.364
-     - 0.687
-     - 0.560
+     - 0.686
+     - 0.559
      - 0.257
      - 0.257
 
@@ -1124,7 +1125,7 @@ device of each kind, in volts.
      - 20.02
      - 18.23
      - 24.33
-     - 22.55
+     - 22.56
      - 22.73
    * - supply current with outputs (uA)
      - 160
@@ -1183,15 +1184,15 @@ device of each kind, in volts.
    * - op-amp tail
      - 0.457
      - 0.270
-     - 0.208
+     - 0.207
      - 0.602
      - 0.321
    * - op-amp pair (INN, INP)
      - 0.461, 0.459
      - 0.569, 0.564
-     - 0.557, 0.552
+     - 0.556, 0.552
      - 0.351, 0.352
-     - 0.198, 0.196
+     - 0.197, 0.195
    * - op-amp load (diode, output)
      - 0.39, 0.39
      - 0.46, 0.46
@@ -1239,7 +1240,7 @@ device of each kind, in volts.
      - 0.085, 0.297
      - 0.098, 0.249
      - 0.083, 0.467
-     - 0.084, 0.083
+     - 0.084, 0.082
 
 The op-amp pair keeps at least 0.196 V at every corner, least at
 fs_hot_lowv, where it had been in triode before the load was mended. The

@@ -1,5 +1,7 @@
 # akb_bias: beta-multiplier bias core with start-up and power-down, drawn with the kit's device generators
 
+source layout/common.tcl
+
 # unit sizes (w l)
 set nmos_unit {4 4}
 set mirror_unit {4 2}
@@ -25,79 +27,6 @@ set output_file build/layout/akb_bias.gds
 # right of the K units its height carries SU from the sense to the pull-ups.
 set nmos_track {VBP 1.5 VS 0.5 VSS -0.5 VBN -1.5}
 set mirror_track {VBN 1.5 VDD 0.5 VBP -1.5}
-
-# drawing helpers
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc via1 {x y} {
-    box values [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    box values [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
-    sky130::via2_draw
-}
-
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
-proc vertical {layer x y0 y1 {half 0.2}} {
-    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-}
-
-proc horizontal {layer y x0 x1 {half 0.2}} {
-    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-}
-
-# A placed cell, turned by 0 or 90 degrees
-proc place {cell x y {turn 0}} {
-    if {$turn} {
-        getcell $cell 90 child 0 0 parent [um $x] [um $y]
-    } else {
-        getcell $cell child 0 0 parent [um $x] [um $y]
-    }
-}
-
-# Tap lines as in the mirror: the contacts stop short of the ends, so that
-# lines which meet at a corner or a T keep their licon and mcon spacing.
-proc tap_line {x0 y0 x1 y1 diffusion contact} {
-    foreach {layer half end} [list $diffusion 0.085 -0.085 li 0.085 -0.085 $contact 0.085 0.4 m1 0.145 -0.145 mcon 0.085 0.5] {
-        if {$y0 == $y1} {
-            rect $layer [expr {$x0 + $end}] [expr {$y0 - $half}] [expr {$x1 - $end}] [expr {$y0 + $half}]
-        } else {
-            rect $layer [expr {$x0 - $half}] [expr {$y0 + $end}] [expr {$x0 + $half}] [expr {$y1 - $end}]
-        }
-    }
-}
-
-proc tap_ring {x0 y0 x1 y1 diffusion contact} {
-    tap_line $x0 $y0 $x1 $y0 $diffusion $contact
-    tap_line $x0 $y1 $x1 $y1 $diffusion $contact
-    tap_line $x0 $y0 $x0 $y1 $diffusion $contact
-    tap_line $x1 $y0 $x1 $y1 $diffusion $contact
-}
-
-proc label_port {name layer x y index} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make $index
-}
-
-proc device {cell kind parameters} {
-    load $cell
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $parameters]
-}
 
 # Features of a unit of width w and length l from its centre: the strips sit
 # left and right of the channel, the gate contact rows above and below it

@@ -1,49 +1,11 @@
 # akb_follower: the loop's lvt NMOS source follower in a substrate ring on VSS
 
+source layout/common.tcl
+
 set width 20
 set length 1
 set fingers 4
 set output_file build/layout/akb_follower.gds
-
-# drawing helpers
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc via1 {x y} {
-    box values [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
-    sky130::via1_draw
-}
-
-# A tap along a horizontal or vertical centre line; the contacts stop short of
-# the ends, so that lines which meet keep their licon and mcon spacing.
-proc tap_line {x0 y0 x1 y1 diffusion contact} {
-    foreach {layer half end} [list $diffusion 0.085 -0.085 li 0.085 -0.085 $contact 0.085 0.4 m1 0.145 -0.145 mcon 0.085 0.5] {
-        if {$y0 == $y1} {
-            rect $layer [expr {$x0 + $end}] [expr {$y0 - $half}] [expr {$x1 - $end}] [expr {$y0 + $half}]
-        } else {
-            rect $layer [expr {$x0 - $half}] [expr {$y0 + $end}] [expr {$x0 + $half}] [expr {$y1 - $end}]
-        }
-    }
-}
-
-proc tap_ring {x0 y0 x1 y1 diffusion contact} {
-    tap_line $x0 $y0 $x1 $y0 $diffusion $contact
-    tap_line $x0 $y1 $x1 $y1 $diffusion $contact
-    tap_line $x0 $y0 $x0 $y1 $diffusion $contact
-    tap_line $x1 $y0 $x1 $y1 $diffusion $contact
-}
-
-proc label_port {name layer x y index} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make $index
-}
 
 # device, centred on the origin
 set finger [expr {double($width) / $fingers}]

@@ -1,5 +1,7 @@
 # akb_mirror: PMOS mirror array, cascode row, VBC bias and hold, power-down switch and lane RCs, drawn with the kit's device generators
 
+source layout/common.tcl
+
 # cascodes (total width, length, fingers)
 set cascode_width 200
 set cascode_length 2.5
@@ -82,86 +84,6 @@ set output_file build/layout/akb_mirror.gds
 # and 9, symmetric about the array centre.
 set tap_rows {2 3 4 7 8 9}
 set tap_gap 1.2
-
-# drawing helpers
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc via1 {x y} {
-    box values [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    box values [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
-    sky130::via2_draw
-}
-
-proc via3 {x y} {
-    box values [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
-    sky130::via3_draw
-}
-
-# metal1 up to metal3
-proc stack {x y} {
-    via1 $x $y
-    via2 $x $y
-}
-
-proc vertical {layer x y0 y1 {half 0.2}} {
-    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-}
-
-proc place {cell x y} {
-    getcell $cell child 0 0 parent [um $x] [um $y]
-}
-
-# A gate contact row of poly and metal1.
-proc gate_rail {x0 x1 y} {
-    rect poly $x0 [expr {$y - 0.165}] $x1 [expr {$y + 0.165}]
-    rect m1 $x0 [expr {$y - 0.115}] $x1 [expr {$y + 0.115}]
-}
-
-# A tap along a horizontal or vertical centre line. Diffusion, li and metal1
-# run to the ends, and the contacts stop short of them, so that lines which
-# cross or meet keep their licon and mcon spacing.
-proc tap_line {x0 y0 x1 y1 diffusion contact {metal 1}} {
-    set layers [list $diffusion 0.085 -0.085 li 0.085 -0.085 $contact 0.085 0.4]
-    if {$metal} {lappend layers m1 0.145 -0.145 mcon 0.085 0.5}
-    foreach {layer half end} $layers {
-        if {$y0 == $y1} {
-            rect $layer [expr {$x0 + $end}] [expr {$y0 - $half}] [expr {$x1 - $end}] [expr {$y0 + $half}]
-        } else {
-            rect $layer [expr {$x0 - $half}] [expr {$y0 + $end}] [expr {$x0 + $half}] [expr {$y1 - $end}]
-        }
-    }
-}
-
-proc tap_ring {x0 y0 x1 y1 diffusion contact} {
-    tap_line $x0 $y0 $x1 $y0 $diffusion $contact
-    tap_line $x0 $y1 $x1 $y1 $diffusion $contact
-    tap_line $x0 $y0 $x0 $y1 $diffusion $contact
-    tap_line $x1 $y0 $x1 $y1 $diffusion $contact
-}
-
-proc label_port {name layer x y index} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make $index
-}
-
-# one kit device in a cell of its own, centred on its origin
-proc device {cell kind parameters} {
-    load $cell
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $parameters]
-}
 
 proc segments {length} {
     global resistor_segment

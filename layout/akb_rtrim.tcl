@@ -1,5 +1,7 @@
 # akb_rtrim: res_high_po trim string with Kelvin taps and its tap switches
 
+source layout/common.tcl
+
 # sizes, as in ip/gen_rtrim.py
 set resistor_width 1.41
 set body_length 61.62
@@ -9,78 +11,6 @@ set codes 16
 set switch_width 6
 set switch_length 0.15
 set output_file build/layout/akb_rtrim.gds
-
-# drawing helpers
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [um [expr {min($x0, $x1)}]] [um [expr {min($y0, $y1)}]] [um [expr {max($x0, $x1)}]] [um [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc on_grid {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc via1 {x y} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    box values [um [expr {$x - 0.13}]] [um [expr {$y - 0.13}]] [um [expr {$x + 0.13}]] [um [expr {$y + 0.13}]]
-    sky130::via1_draw
-}
-
-proc via2 {x y} {
-    set x [on_grid $x]
-    set y [on_grid $y]
-    box values [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
-    sky130::via2_draw
-}
-
-proc vertical {layer x y0 y1 {half 0.2}} {
-    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-}
-
-proc horizontal {layer x0 x1 y {half 0.2}} {
-    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-}
-
-proc place {cell x y} {
-    getcell $cell child 0 0 parent [um $x] [um $y]
-}
-
-# A tap along a horizontal or vertical centre line; the contacts stop short of
-# the ends, so that lines which meet keep their licon and mcon spacing.
-proc tap_line {x0 y0 x1 y1 diffusion contact} {
-    foreach {layer half end} [list $diffusion 0.085 -0.085 li 0.085 -0.085 $contact 0.085 0.4 m1 0.145 -0.145 mcon 0.085 0.5] {
-        if {$y0 == $y1} {
-            rect $layer [expr {$x0 + $end}] [expr {$y0 - $half}] [expr {$x1 - $end}] [expr {$y0 + $half}]
-        } else {
-            rect $layer [expr {$x0 - $half}] [expr {$y0 + $end}] [expr {$x0 + $half}] [expr {$y1 - $end}]
-        }
-    }
-}
-
-proc tap_ring {x0 y0 x1 y1 diffusion contact} {
-    tap_line $x0 $y0 $x1 $y0 $diffusion $contact
-    tap_line $x0 $y1 $x1 $y1 $diffusion $contact
-    tap_line $x0 $y0 $x0 $y1 $diffusion $contact
-    tap_line $x1 $y0 $x1 $y1 $diffusion $contact
-}
-
-proc label_port {name layer x y index} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    port make $index
-}
-
-# one kit device in a cell of its own, centred on its origin
-proc device {cell kind parameters} {
-    load $cell
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__${kind}_draw [dict merge [sky130::sky130_fd_pr__${kind}_defaults] $parameters]
-}
 
 # A step row is a dummy strip, the step's units and a dummy strip; the body
 # cell is the body with a dummy strip on its left.
@@ -180,17 +110,17 @@ for {set tap 0} {$tap < $codes} {incr tap} {
     set y_tap [expr {max($low + 0.3, min($high - 0.3, $y + 1.0))}]
     via1 [column_x [expr {$last - 1}]] $y_tap
     via1 [expr {$switch_x - $strip}] $y_tap
-    horizontal m2 [expr {[column_x [expr {$last - 1}]] - 0.13}] [expr {$switch_x - $strip + 0.13}] $y_tap 0.18
+    horizontal m2 $y_tap [expr {[column_x [expr {$last - 1}]] - 0.13}] [expr {$switch_x - $strip + 0.13}] 0.18
 
     set y_sense [expr {$y - 1.5}]
     via1 [expr {$switch_x + $strip}] $y_sense
-    horizontal m2 [expr {$switch_x + $strip - 0.13}] [expr {$sense_x + 0.14}] $y_sense 0.18
+    horizontal m2 $y_sense [expr {$switch_x + $strip - 0.13}] [expr {$sense_x + 0.14}] 0.18
     via2 $sense_x $y_sense
 
     set y_gate [expr {$y + $switch_width / 2.0 + 0.7}]
     vertical m1 $switch_x [expr {$y + $switch_width / 2.0 + 0.16}] [expr {$y_gate + 0.2}] 0.145
     via1 $switch_x $y_gate
-    horizontal m2 [expr {$switch_x - 0.13}] [expr {$ring_right + 1.0}] $y_gate 0.18
+    horizontal m2 $y_gate [expr {$switch_x - 0.13}] [expr {$ring_right + 1.0}] 0.18
     label_port SEL$tap metal2 [expr {$ring_right + 0.8}] $y_gate [expr {$tap + 3}]
 }
 vertical m3 $sense_x [expr {[switch_y 0] - 1.7}] [expr {$ring_top + 1.0}]

@@ -209,7 +209,7 @@ taps on (design review T1). Each code raises the current by 0.476 to 0.523%
 tap error of -3.5% to +4.0% can be trimmed out. At wafer sort (27 C, 1.8 V)
 OUT0 is held at 0.6 V and measured with a Kelvin replica of R_SET, the code
 is picked from the datasheet's table of OUT0 at each code, written, and
-OUT0 measured again; for a tap 3% off the trim leaves at most 0.096%
+OUT0 measured again; for a tap 3% off the trim leaves at most 0.105%
 (`doc/trim_codes.png`, datasheet section Trim). The chip stores the code and
 loads it after every reset.
 
@@ -264,7 +264,7 @@ corners (outside CI; `crossings/results.md`).
 | `benches/measure.py` | bench figures from the decks' tables |
 | `model/` | the model of errors and noise: its equations, mismatch, noise, its block decks and the `python3 -m model` command |
 | `montecarlo/` | the long Monte Carlo's configuration and table script |
-| `layout/` | one Magic script a leaf (`akb_mirror.tcl`, `akb_opamp.tcl`, `akb_rtrim.tcl`, `akb_bias.tcl`, `akb_follower.tcl`, `akb_enable.tcl`), each drawing its cell from the kit's device generators |
+| `layout/` | one Magic script a leaf (`akb_mirror.tcl`, `akb_opamp.tcl`, `akb_rtrim.tcl`, `akb_bias.tcl`, `akb_follower.tcl`, `akb_enable.tcl`), each drawing its cell from the kit's device generators, and their shared drawing helpers (`common.tcl`) |
 | `crossings/` | corners outside the lock, their configurations, run script, table script and results |
 | `signoff/` | the whole IP's configuration, one for each drawn leaf alone (with the locked corners they share in `common/leaf.toml`), the locked limits and the pending list |
 | `tests/` | known-answer tests (`cases/` holds their inputs) and the planted faults |
