@@ -25,6 +25,9 @@ XMload_u7 sink vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1
 Vsink sink 0 0
 
 * No gmin or source stepping and no transient op, so a missed op is an error.
+* The nodeset starts the op near the on state, which it failed to find from
+* zero at sf, -40 C, 1.62 V with high R. VBP sits 0.72 to 0.92 V below VDD.
+.nodeset v(vbp)={vdd - 0.8}
 * Gear keeps trapezoidal ringing out of the supply current.
 .options gminsteps=0 srcsteps=0 method=gear
 

@@ -61,10 +61,25 @@ def printed(path):
         return {}
 
 
+def finished(code, log):
+    """signoff sim exits 1 when one of the configuration's own rows misses at the
+    crossing (the psrr stretch row, for example), which still leaves every
+    figure; a row not measured or a simulator error means the run did not
+    finish."""
+    if code == "0":
+        return True
+    if code != "1" or not log.is_file():
+        return False
+    lines = log.read_text().splitlines()
+    missed = any(line.startswith("row ") and ", missed" in line for line in lines)
+    broken = any(", not measured" in line or "Error" in line for line in lines)
+    return missed and not broken
+
+
 def bench_values(corner, bench):
     """Figures of one run, or None when the run did not finish cleanly."""
     status = RUNS / corner / f"{bench}.rc"
-    if not status.is_file() or status.read_text().strip() != "0":
+    if not status.is_file() or not finished(status.read_text().strip(), RUNS / corner / f"{bench}.log"):
         return None
     # benches without a post step print their figures in the run's own log
     folder = RUNS / corner / bench / "spec" / bench / corner

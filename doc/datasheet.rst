@@ -1253,8 +1253,10 @@ cascode 83 mV with OUT0 at 0.95 V: the 100 mV that the plan aims for is not
 reached on these devices there (the room at that corner is less than their
 two V_DSAT plus 0.2 V). The cascode hold's series switch in the VBC diode's
 source drops about 11 mV, which moved that much room from the master cascode
-to the master (note 023). Compliance holds there, at 0.051%. At the skew crossings outside the locked corners, the mirror keeps
-61 to 95 mV on its least device (crossing table in the design review).
+to the master (note 023). Compliance holds there, at 0.051%. At the skew
+crossings outside the locked corners, the mirror keeps 57 to 105 mV on its
+least device (``make crossings``, 2026-12-26, headroom on the schematic,
+``crossings/results.md``).
 
 Area
 ----

@@ -615,28 +615,27 @@ supply rows moved by under 1% and stay pending with their new figures.
 Crossings
 ---------
 
-Outside CI, ``make crossings JOBS=4`` ran the whole IP's dc, loop,
-compliance, headroom, power_up, enable, isolation and psrr benches, the trim
-string's rtrim bench and the mirror's own bench, nominal (no mismatch), on
-the schematic, at the skew crossings (sf and fs, each at -40 and 85 C, 1.62
-and 1.98 V, with res and cap low and high) and three more (ff and ss hot at
-1.62 V with low R, ss cold at 1.98 V with high R), 2026-12-25, with the trim
-string at code 8 and the trim register in the power_up and enable benches.
-The table is in ``crossings/results.md`` (crossings/table.py's output). A
-crossing fails on err_pct over 1.5%, |vos_mv| over 0.6 mV, gain_db under 60,
-a phase margin under 55 deg at code 8, 0 or 15, the trim string more than
-0.1% off the replica or a step outside 0.4 to 0.6%, either dev_pct over 1%,
-a power-up overshoot over 10% or settling after 20 us, an enable, isolation
-or psrr figure past its row's limit, any device of the headroom bench out of
-saturation, or a missing figure.
+Outside CI, ``make crossings JOBS=6`` ran the whole IP's dc, loop, rtrim,
+compliance, headroom, power_up, enable, isolation and psrr benches and each
+drawn leaf's own bench, nominal (no mismatch), on the six extracted leaves
+(the headroom bench on the schematic, because it probes devices), at the
+skew crossings (sf and fs, each at -40 and 85 C, 1.62 and 1.98 V, with res
+and cap low and high) and three more (ff and ss hot at 1.62 V with low R, ss
+cold at 1.98 V with high R), 2026-12-26, with the trim string at code 8 and
+the trim register in the power_up and enable benches. The table is in
+``crossings/results.md`` (crossings/table.py's output), with what makes a
+crossing fail and the two benches that were mended and run again before the
+table was printed (the headroom probes of the split op-amp, and the bias
+core bench's operating point at sf, -40 C, 1.62 V, high R, note 112, now a
+corner of the bias core's own configuration).
 
-All 19 crossings met every check. The pair keeps at least 0.196 V
-(fs_hot_lowv_rlow) and the op-amp's tail at least 0.179 V
-(sf_cold_lowv_rlow). The least margins are in the mirror, down to 57 mV (the
-master cascode at fs_hot_highv_rlow). The trim string stays within 0.039% of
-the replica at code 8 with steps of 0.478 to 0.523%, and the phase margin is
-at least 74.8 deg at every code checked. The power-up settles within 14.7 us
-with no overshoot, an output leaks at most 14.1 nA with EN low, the
-isolation peak is at most 1.54% and the supply sensitivity at most 4.76 %/V
-at 1 MHz and 18.2 %/V at its peak. These are schematic figures: on the
-extracted mirror the supply rows move up (note 022).
+Six crossings met every check. The other thirteen miss only the supply
+rows that are pending at the locked corners: 1 MHz sensitivity up to
+6.21 %/V (fs_cold_lowv_rhigh) and its peak up to 24.1 %/V
+(sf_cold_lowv_rhigh), all at -40 C or with high R. On the schematic the
+same crossings had read at most 4.76 and 18.2 %/V, so the extracted leaves
+move them, as at ss_cold, where note 022 traced the rise to the drawn
+mirror's wiring. Every other figure is met at every crossing: the least margin is the
+mirror's master cascode (57 mV at fs_hot_highv_rlow), the pair keeps
+0.195 V and the tail 0.179 V, the enable buffer switches at 0.353 to 0.458
+of VDD, and the bias core starts everywhere.
