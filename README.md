@@ -54,8 +54,10 @@ and trim benches hold the trim register as the gate netlist of its synthesis
 ("register's gates"); the others tie SEL to code 8 with the kit's tie cells.
 Rows marked "project's own" are ours, beyond the locked ones.
 
-One full `signoff run signoff/akabiastree.toml` took 13.6 minutes on 8
-cores (rows 9.7 min, faults 3.9 min, 2026-12-26, this machine).
+In the CI run the whole IP's `signoff run signoff/akabiastree.toml` took
+12.5 minutes on 8 cores (rows 9.1 min, faults 3.4 min), and the whole of
+`.ci/run` on a clean clone with an empty HOME 17 minutes, against CI's aim
+of 30 (2026-12-26, this machine).
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
