@@ -511,7 +511,7 @@ TRIM_CODES = 16
 
 
 def rtrim_resistances(table):
-    """The string at code 8 from the tie cells, at every code, and the replica, in Ohm."""
+    """The string at code 8 (the tie row), at every code, and the replica, in Ohm."""
     vref = column(table, "v(vref)")[-1]
     replica = vref / replica_current(table)[-1]
     tied_current = column(table, "i(vp_tie)")[-1]

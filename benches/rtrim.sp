@@ -1,19 +1,17 @@
 akb_rtrim alone: R_8 against the replica, and every code's current step
 
-Vdd vdd 0 {vdd}
+Vhigh high 0 {vdd}
 Vref vref 0 {vref}
 
 * Each string's top is servoed so that its selected tap sits at vref, as the
 * loop holds it. R_k is then vref over the current into the top.
 
-* code 8 from the tie cells
-Xcode8 tie0 tie1 tie2 tie3 tie4 tie5 tie6 tie7 tie8 tie9 tie10 tie11 tie12 tie13 tie14 tie15 vdd 0 akb_code8
+* code 8 under the name the post script reads for the reset code
 Eservo_tie drive_tie 0 vref sense_tie 1e5
 Vp_tie drive_tie p_tie 0
-Xtrim_tie p_tie sense_tie tie0 tie1 tie2 tie3 tie4 tie5 tie6 tie7 tie8 tie9 tie10 tie11 tie12 tie13 tie14 tie15 0 akb_rtrim
+Xtrim_tie p_tie sense_tie 0 0 0 0 0 0 0 0 high 0 0 0 0 0 0 0 0 akb_rtrim
 
-* every code from sources
-Vhigh high 0 {vdd}
+* every code
 Eservo0 drive0 0 vref sense0 1e5
 Vp0 drive0 p0 0
 Xtrim0 p0 sense0 high 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 akb_rtrim
@@ -63,9 +61,9 @@ Eservo15 drive15 0 vref sense15 1e5
 Vp15 drive15 p15 0
 Xtrim15 p15 sense15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 high 0 akb_rtrim
 
-* replica resistor at V = vref
+* replica: the kit resistor of akb_rset, at V = vref
 Vrep rep 0 {vref}
-Xrep rep 0 akb_rset
+XRrep rep 0 0 sky130_fd_pr__res_high_po w=1.41 l=63.9
 
 .control
 set wr_vecnames

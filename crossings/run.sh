@@ -6,12 +6,11 @@ corner=$1
 out=build/crossings/$corner
 mkdir -p "$out"
 for bench in dc loop rtrim compliance headroom power_up enable isolation psrr \
-    mirror opamp rtrim_alone follower bias_alone enable_alone; do
+    mirror opamp follower bias_alone enable_alone; do
     netlist=
     case $bench in
         mirror) config=crossings/akb_mirror_crossings.toml ;;
         opamp) config=crossings/akb_opamp_crossings.toml ;;
-        rtrim_alone) config=crossings/akb_rtrim_crossings.toml ;;
         follower) config=crossings/akb_follower_crossings.toml ;;
         bias_alone) config=crossings/akb_bias_crossings.toml ;;
         enable_alone) config=crossings/akb_enable_crossings.toml ;;

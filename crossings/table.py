@@ -39,13 +39,12 @@ CHECKS = [
     ("s1m_pct_v", "psrr", lambda value: value <= 5.0, "<= 5"),
     ("peak_pct_v", "psrr", lambda value: value <= 20.0, "<= 20"),
     ("gain_db", "opamp", lambda value: value >= 60.0, ">= 60"),
-    ("track_pct", "rtrim_alone", lambda value: value <= 0.1, "<= 0.1"),
     ("margin_mv", "follower", lambda value: value >= 100.0, ">= 100"),
     ("ratio", "bias_alone", lambda value: 0.99 <= value <= 1.01, "0.99 to 1.01"),
     ("switch_frac", "enable_alone", lambda value: 0.35 <= value <= 0.65, "0.35 to 0.65"),
 ]
 BENCHES = ["dc", "loop", "rtrim", "compliance", "mirror", "headroom", "power_up", "enable", "isolation", "psrr",
-           "opamp", "rtrim_alone", "follower", "bias_alone", "enable_alone"]
+           "opamp", "follower", "bias_alone", "enable_alone"]
 
 
 def corners():

@@ -406,7 +406,7 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - fs_hot_lowv
      - extracted
      - CI, akb_opamp
-   * - Trim string alone at code 8 against the replica (rtrim_alone.track_pct)
+   * - Trim string alone at code 8 against the replica (rtrim.track_pct)
      - 0.1%
      - 0.032%
      - ss_cold_rlow

@@ -262,7 +262,7 @@ corners (outside CI; `crossings/results.md`).
 |---|---|
 | `ip/` | one subcircuit a file: the leaf cells, `akb_core` (the loop open between SENSE and INN), the analog top `akb_analog`, the reset-code ties `akb_code8` and the product `akabiastree`; `gen_mirror.py` and `gen_rtrim.py` type out `akb_mirror.spice` and `akb_rtrim.spice` |
 | `logic/` | the trim register `akb_trim.sv`, its Icarus testbenches and their runner, the stock OpenROAD flow's configuration and script (`flow.py`), and `gate2spice.py`, which writes the flow's gate netlist as SPICE (`build/logic/akb_trim.spice`) |
-| `benches/` | ngspice decks, one for each bench of the configurations (the leaves' own are `opamp.sp`, `rtrim_alone.sp`, `bias_alone.sp`, `follower.sp` and `enable_alone.sp`); `gen_headroom.py` types out `headroom.sp` |
+| `benches/` | ngspice decks, one for each bench of the configurations (the leaves' own are `opamp.sp`, `bias_alone.sp`, `follower.sp` and `enable_alone.sp`, and the trim string's configuration runs `rtrim.sp` as the whole IP does); `gen_headroom.py` types out `headroom.sp` |
 | `benches/measure.py` | bench figures from the decks' tables |
 | `model/` | the model of errors and noise: its equations, mismatch, noise, its block decks and the `python3 -m model` command |
 | `montecarlo/` | the long Monte Carlo's configuration and table script |

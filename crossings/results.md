@@ -13,12 +13,13 @@ enable benches). The headroom bench probes devices by their schematic names,
 so it alone runs on the schematic. The whole IP's dc, loop, rtrim,
 compliance, headroom, power_up, enable, isolation and psrr benches run from
 crossings/akabiastree_crossings.toml, and each drawn leaf's own bench from
-its crossing configuration (crossings/akb_mirror_crossings.toml and the five
-beside it), on the corners of crossings/corners.toml. In that run the
-headroom bench still probed the op-amp's pair and load by their names before
+its crossing configuration (crossings/akb_mirror_crossings.toml and the four
+beside it; the string's own bench is the rtrim bench above), on the corners
+of crossings/corners.toml. In that run the headroom bench still probed the op-amp's pair and load by their names before
 the split into units and found no device, and the bias core's bench found no
 operating point at sf_cold_lowv_rhigh (note 112). Both were mended, and
-those 19 headroom runs and that one bias run were run again the same way
+those 19 headroom runs and that one bias run were run again the same way,
+as were the 19 rtrim runs once the string's bench drove SEL from sources
 (`signoff sim CONFIG BENCH --corner CROSSING --samples 0 -j 1`, the
 headroom with `--schematic`) before the table was printed.
 
@@ -28,8 +29,7 @@ margin under 55 deg at code 8, 0 or 15, the trim string off the replica by
 more than 0.1% at code 8 or a step outside 0.4 to 0.6%, either dev_pct over
 1%, a power-up overshoot over 10% or settling after 20 us, any enable or
 isolation or psrr figure past its row's limit, the op-amp alone under 60 dB,
-the string alone more than 0.1% off the replica, the follower's V_DS margin
-under 100 mV, the bias core's start-up ratio outside 0.99 to 1.01, the
+the follower's V_DS margin under 100 mV, the bias core's start-up ratio outside 0.99 to 1.01, the
 enable buffer's switching point outside 0.35 to 0.65 of VDD, a negative
 V_DS - V_DSAT on any device of the headroom bench, or a missing figure. A
 run that exits 1 because one of the configuration's own rows missed still
@@ -37,27 +37,27 @@ counts as finished (the psrr bench's stretch row at 100 MHz misses at most
 crossings); one with a row not measured or a simulator error does not. The
 `_095` margins are OUT0's unit and cascode with OUT0 at 0.95 V.
 
-| crossing | dc err_pct | dc vos_mv | loop gain_db | loop pm_deg | loop pm0_deg | loop pm15_deg | rtrim track_pct | rtrim step_min_pct | rtrim step_max_pct | compliance dev_pct | mirror dev_pct | power_up overshoot_pct | power_up settle_us | enable idd_off_ua | enable iout_off_na | enable on_us | enable overshoot_pct | enable off_us | isolation peak_pct | isolation late_pct | psrr s1k_pct_v | psrr s1m_pct_v | psrr peak_pct_v | opamp gain_db | rtrim_alone track_pct | follower margin_mv | bias_alone ratio | enable_alone switch_frac | pair margin V | least margin V, op-amp, bias, follower | least margin V | result |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sf_cold_lowv_rlow | 0.02671 | 0.01538 | 76.78 | 77.81 | 77.76 | 77.92 | 0.03148 | 0.487 | 0.5227 | 0.03308 | 0.03307 | 1.422e-08 | 13.09 | 0.1505 | 0.1943 | 4.762 | 1.229e-08 | 0.4998 | 1.036 | 0.002494 | 0.07025 | 1.983 | **22.21** | 79.67 | 0.03148 | 228 | 1 | 0.3535 | 0.648 | 0.179 opamp_tail | 0.096 mirror_output_095 | psrr peak_pct_v 22.21 against <= 20 |
-| sf_cold_lowv_rhigh | 0.009035 | 0.02267 | 76.29 | 82.46 | 82.46 | 82.5 | 0.00233 | 0.4835 | 0.5187 | 0.04399 | 0.044 | 2.282e-08 | 14.49 | 0.1505 | 0.1975 | 6.152 | 2.225e-08 | 0.556 | 1.037 | 0.004542 | 0.1071 | **6.058** | **24.07** | 79.66 | 0.002331 | 237 | 1 | 0.3535 | 0.659 | 0.238 opamp_tail | 0.083 mirror_output_095 | psrr s1m_pct_v 6.058 against <= 5; psrr peak_pct_v 24.07 against <= 20 |
-| sf_cold_highv_rlow | 0.0005067 | 0.009668 | 77.54 | 78.51 | 78.5 | 78.58 | 0.03148 | 0.487 | 0.5226 | 0.03048 | 0.03048 | 4.315e-09 | 12.02 | 0.3932 | 0.2845 | 4.699 | 4.237e-09 | 0.3886 | 1.592 | 0.00148 | 0.07426 | 1.938 | **21.06** | 80.18 | 0.03148 | 228 | 1 | 0.3758 | 0.705 | 0.424 opamp_load_diode | 0.098 mirror_master | psrr peak_pct_v 21.06 against <= 20 |
-| sf_cold_highv_rhigh | 0.04671 | 0.01954 | 76.9 | 83.22 | 83.26 | 83.23 | 0.00233 | 0.4835 | 0.5187 | 0.04057 | 0.04057 | 1.534e-08 | 13.27 | 0.3932 | 0.2884 | 6.135 | 1.451e-08 | 0.4782 | 1.421 | 0.003246 | 0.09816 | **5.739** | **22.79** | 80.28 | 0.002331 | 237 | 1 | 0.3758 | 0.716 | 0.414 opamp_load_diode | 0.086 mirror_master | psrr s1m_pct_v 5.739 against <= 5; psrr peak_pct_v 22.79 against <= 20 |
-| sf_hot_lowv_rlow | 0.0267 | 0.002056 | 76.86 | 76.47 | 76.37 | 76.63 | 0.01563 | 0.4814 | 0.5162 | 0.03308 | 0.03307 | 3.008e-06 | 12.68 | 0.1588 | 0.08525 | 5.125 | 1.599e-07 | 0.7775 | 1.255 | 0.00348 | 0.05037 | 2.404 | 19.7 | 80.05 | 0.01563 | 192.7 | 1 | 0.3962 | 0.500 | 0.179 opamp_tail | 0.102 mirror_output_095 | met |
-| sf_hot_lowv_rhigh | 0.06656 | 0.01769 | 76.89 | 82.2 | 82.19 | 82.26 | 0.04321 | 0.4782 | 0.5125 | 0.0356 | 0.0356 | 3.645e-06 | 14.03 | 0.1588 | 0.08525 | 6.616 | 1.001e-07 | 0.8681 | 1.252 | 0.0139 | 0.07648 | **5.658** | 19.43 | 80.09 | 0.04321 | 204.7 | 1 | 0.3962 | 0.519 | 0.279 opamp_tail | 0.091 mirror_output_095 | psrr s1m_pct_v 5.658 against <= 5 |
-| sf_hot_highv_rlow | 0.04596 | -0.005057 | 78.08 | 76.89 | 76.82 | 77.03 | 0.01563 | 0.4814 | 0.5162 | 0.02248 | 0.02248 | 3.902e-06 | 12.13 | 0.3434 | 0.1031 | 5.115 | 2.42e-08 | 0.6806 | 1.688 | 0.002694 | 0.0529 | 2.169 | 18.61 | 80.83 | 0.01563 | 192.7 | 1 | 0.4108 | 0.556 | 0.329 opamp_load_out | 0.105 mirror_master | met |
-| sf_hot_highv_rhigh | 0.09264 | 0.01463 | 77.7 | 82.73 | 82.75 | 82.77 | 0.04321 | 0.4782 | 0.5125 | 0.02863 | 0.02865 | 8.058e-06 | 13.28 | 0.3434 | 0.1031 | 6.642 | 3.583e-08 | 0.825 | 1.564 | 0.01623 | 0.06765 | **5.323** | 18.35 | 80.82 | 0.04321 | 204.7 | 1 | 0.4108 | 0.576 | 0.316 opamp_load_diode | 0.094 mirror_master | psrr s1m_pct_v 5.323 against <= 5 |
-| fs_cold_lowv_rlow | 0.003128 | 0.03922 | 75.75 | 76.79 | 76.7 | 76.93 | 0.03148 | 0.487 | 0.5227 | 0.03782 | 0.03781 | 8.153e-09 | 13.49 | 0.2033 | 0.05101 | 5.109 | 1.193e-08 | 0.6616 | 1.218 | 0.001816 | 0.08749 | 2.225 | **21.45** | 78.7 | 0.03148 | 228.1 | 1 | 0.4097 | 0.346 | 0.339 opamp_tail | 0.078 mirror_output_095 | psrr peak_pct_v 21.45 against <= 20 |
-| fs_cold_lowv_rhigh | 0.04645 | 0.04876 | 75.74 | 82.09 | 82.09 | 82.15 | 0.00233 | 0.4835 | 0.5187 | 0.04485 | 0.04486 | 2.388e-08 | 14.99 | 0.2033 | 0.05101 | 6.602 | 1.657e-08 | 0.7015 | 1.064 | 0.004457 | 0.1104 | **6.208** | **22.4** | 78.78 | 0.00233 | 237 | 1 | 0.4097 | 0.359 | 0.359 opamp_pair_inp | 0.069 mirror_output_095 | psrr s1m_pct_v 6.208 against <= 5; psrr peak_pct_v 22.4 against <= 20 |
-| fs_cold_highv_rlow | 0.03152 | 0.03643 | 77.25 | 77.36 | 77.31 | 77.47 | 0.03148 | 0.487 | 0.5227 | 0.03117 | 0.03116 | 1.348e-08 | 12.38 | 0.4787 | 0.06836 | 4.992 | 1.572e-08 | 0.5851 | 1.507 | 0.001942 | 0.07186 | 2.184 | **20.22** | 80 | 0.03148 | 228.1 | 1 | 0.4222 | 0.398 | 0.398 opamp_pair_inp | 0.081 mirror_master | psrr peak_pct_v 20.22 against <= 20 |
-| fs_cold_highv_rhigh | 0.08197 | 0.04654 | 76.84 | 82.75 | 82.78 | 82.78 | 0.00233 | 0.4835 | 0.5187 | 0.03932 | 0.03932 | 1.828e-08 | 13.73 | 0.4787 | 0.06836 | 6.518 | 1.633e-08 | 0.6601 | 1.401 | 0.005316 | 0.08851 | **5.827** | **21.09** | 79.98 | 0.00233 | 237 | 1 | 0.4222 | 0.410 | 0.410 opamp_pair_inp | 0.073 mirror_master | psrr s1m_pct_v 5.827 against <= 5; psrr peak_pct_v 21.09 against <= 20 |
-| fs_hot_lowv_rlow | 0.08907 | 0.02668 | 73.01 | 75.69 | 75.55 | 75.88 | 0.01563 | 0.4814 | 0.5162 | 0.05087 | 0.05087 | 8.967e-07 | 12.99 | 0.3307 | 13.89 | 5.475 | 1.094e-07 | 1.146 | 1.433 | 0.004467 | 0.06823 | 2.431 | 17.98 | 77.56 | 0.01563 | 192.6 | 1 | 0.4525 | 0.195 | 0.195 opamp_pair_inp | 0.059 mirror_master_cascode | met |
-| fs_hot_lowv_rhigh | 0.1383 | 0.05023 | 74.53 | 81.8 | 81.77 | 81.87 | 0.04321 | 0.4782 | 0.5125 | 0.04301 | 0.04301 | 2.879e-06 | 14.44 | 0.3307 | 13.89 | 7.047 | 1.786e-07 | 1.254 | 1.26 | 0.02441 | 0.07786 | **5.661** | 17.66 | 77.67 | 0.04321 | 204.7 | 1 | 0.4525 | 0.216 | 0.216 opamp_pair_inp | 0.066 mirror_master_cascode | psrr s1m_pct_v 5.661 against <= 5 |
-| fs_hot_highv_rlow | 0.1101 | 0.02186 | 76.46 | 75.99 | 75.88 | 76.15 | 0.01563 | 0.4814 | 0.5162 | 0.02341 | 0.02342 | 1.404e-06 | 12.38 | 0.5434 | 14.16 | 5.447 | 2.562e-08 | 1.079 | 1.534 | 0.00332 | 0.05306 | 2.31 | 16.94 | 79.77 | 0.01563 | 192.6 | 1 | 0.4577 | 0.248 | 0.248 opamp_pair_inp | 0.057 mirror_master_cascode | met |
-| fs_hot_highv_rhigh | 0.1631 | 0.04477 | 76.68 | 82.26 | 82.26 | 82.31 | 0.04321 | 0.4782 | 0.5125 | 0.0286 | 0.0286 | 8.037e-06 | 13.68 | 0.5434 | 14.16 | 7.017 | 5.86e-08 | 1.253 | 1.482 | 0.02815 | 0.06274 | **5.336** | 16.6 | 79.77 | 0.04321 | 204.7 | 1 | 0.4577 | 0.269 | 0.238 bias_mirror_diode | 0.063 mirror_master_cascode | psrr s1m_pct_v 5.336 against <= 5 |
-| ff_hot_lowv_rlow | 0.05587 | -0.003473 | 75.53 | 76 | 75.87 | 76.18 | 0.01621 | 0.4814 | 0.5162 | 0.04711 | 0.04711 | 1.022e-06 | 12.76 | 0.2464 | 4.126 | 5.379 | 6.207e-08 | 0.9837 | 1.382 | 0.004594 | 0.07677 | 2.751 | 19.28 | 79.1 | 0.01621 | 193.6 | 1 | 0.4217 | 0.298 | 0.298 opamp_pair_inn | 0.078 mirror_output_095 | met |
-| ss_hot_lowv_rlow | 0.03616 | 0.02398 | 76.35 | 76.16 | 76.05 | 76.33 | 0.01506 | 0.4815 | 0.5163 | 0.0334 | 0.0334 | 1.919e-06 | 12.84 | 0.1542 | 0.1566 | 5.176 | 1.79e-07 | 0.7873 | 1.258 | 0.003346 | 0.04971 | 2.16 | 18.96 | 79.89 | 0.01506 | 191.6 | 1 | 0.4272 | 0.403 | 0.201 opamp_tail | 0.105 mirror_output_095 | met |
-| ss_cold_highv_rhigh | 0.05582 | 0.04368 | 77.14 | 83.13 | 83.18 | 83.14 | 0.002909 | 0.4836 | 0.5187 | 0.03754 | 0.03755 | 2.632e-08 | 13.43 | 0.3963 | 0.2 | 6.131 | 3.168e-08 | 0.5142 | 1.44 | 0.002971 | 0.08971 | **5.403** | **21.87** | 80.51 | 0.002909 | 236.5 | 1 | 0.4013 | 0.620 | 0.459 opamp_load_diode | 0.088 mirror_master | psrr s1m_pct_v 5.403 against <= 5; psrr peak_pct_v 21.87 against <= 20 |
+| crossing | dc err_pct | dc vos_mv | loop gain_db | loop pm_deg | loop pm0_deg | loop pm15_deg | rtrim track_pct | rtrim step_min_pct | rtrim step_max_pct | compliance dev_pct | mirror dev_pct | power_up overshoot_pct | power_up settle_us | enable idd_off_ua | enable iout_off_na | enable on_us | enable overshoot_pct | enable off_us | isolation peak_pct | isolation late_pct | psrr s1k_pct_v | psrr s1m_pct_v | psrr peak_pct_v | opamp gain_db | follower margin_mv | bias_alone ratio | enable_alone switch_frac | pair margin V | least margin V, op-amp, bias, follower | least margin V | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf_cold_lowv_rlow | 0.02671 | 0.01538 | 76.78 | 77.81 | 77.76 | 77.92 | 0.03148 | 0.487 | 0.5227 | 0.03308 | 0.03307 | 1.422e-08 | 13.09 | 0.1505 | 0.1943 | 4.762 | 1.229e-08 | 0.4998 | 1.036 | 0.002494 | 0.07025 | 1.983 | **22.21** | 79.67 | 228 | 1 | 0.3535 | 0.648 | 0.179 opamp_tail | 0.096 mirror_output_095 | psrr peak_pct_v 22.21 against <= 20 |
+| sf_cold_lowv_rhigh | 0.009035 | 0.02267 | 76.29 | 82.46 | 82.46 | 82.5 | 0.002331 | 0.4835 | 0.5187 | 0.04399 | 0.044 | 2.282e-08 | 14.49 | 0.1505 | 0.1975 | 6.152 | 2.225e-08 | 0.556 | 1.037 | 0.004542 | 0.1071 | **6.058** | **24.07** | 79.66 | 237 | 1 | 0.3535 | 0.659 | 0.238 opamp_tail | 0.083 mirror_output_095 | psrr s1m_pct_v 6.058 against <= 5; psrr peak_pct_v 24.07 against <= 20 |
+| sf_cold_highv_rlow | 0.0005067 | 0.009668 | 77.54 | 78.51 | 78.5 | 78.58 | 0.03148 | 0.487 | 0.5226 | 0.03048 | 0.03048 | 4.315e-09 | 12.02 | 0.3932 | 0.2845 | 4.699 | 4.237e-09 | 0.3886 | 1.592 | 0.00148 | 0.07426 | 1.938 | **21.06** | 80.18 | 228 | 1 | 0.3758 | 0.705 | 0.424 opamp_load_diode | 0.098 mirror_master | psrr peak_pct_v 21.06 against <= 20 |
+| sf_cold_highv_rhigh | 0.04671 | 0.01954 | 76.9 | 83.22 | 83.26 | 83.23 | 0.002331 | 0.4835 | 0.5187 | 0.04057 | 0.04057 | 1.534e-08 | 13.27 | 0.3932 | 0.2884 | 6.135 | 1.451e-08 | 0.4782 | 1.421 | 0.003246 | 0.09816 | **5.739** | **22.79** | 80.28 | 237 | 1 | 0.3758 | 0.716 | 0.414 opamp_load_diode | 0.086 mirror_master | psrr s1m_pct_v 5.739 against <= 5; psrr peak_pct_v 22.79 against <= 20 |
+| sf_hot_lowv_rlow | 0.0267 | 0.002056 | 76.86 | 76.47 | 76.37 | 76.63 | 0.01563 | 0.4814 | 0.5162 | 0.03308 | 0.03307 | 3.008e-06 | 12.68 | 0.1588 | 0.08525 | 5.125 | 1.599e-07 | 0.7775 | 1.255 | 0.00348 | 0.05037 | 2.404 | 19.7 | 80.05 | 192.7 | 1 | 0.3962 | 0.500 | 0.179 opamp_tail | 0.102 mirror_output_095 | met |
+| sf_hot_lowv_rhigh | 0.06656 | 0.01769 | 76.89 | 82.2 | 82.19 | 82.26 | 0.04321 | 0.4782 | 0.5125 | 0.0356 | 0.0356 | 3.645e-06 | 14.03 | 0.1588 | 0.08525 | 6.616 | 1.001e-07 | 0.8681 | 1.252 | 0.0139 | 0.07648 | **5.658** | 19.43 | 80.09 | 204.7 | 1 | 0.3962 | 0.519 | 0.279 opamp_tail | 0.091 mirror_output_095 | psrr s1m_pct_v 5.658 against <= 5 |
+| sf_hot_highv_rlow | 0.04596 | -0.005057 | 78.08 | 76.89 | 76.82 | 77.03 | 0.01563 | 0.4814 | 0.5162 | 0.02248 | 0.02248 | 3.902e-06 | 12.13 | 0.3434 | 0.1031 | 5.115 | 2.42e-08 | 0.6806 | 1.688 | 0.002694 | 0.0529 | 2.169 | 18.61 | 80.83 | 192.7 | 1 | 0.4108 | 0.556 | 0.329 opamp_load_out | 0.105 mirror_master | met |
+| sf_hot_highv_rhigh | 0.09264 | 0.01463 | 77.7 | 82.73 | 82.75 | 82.77 | 0.04321 | 0.4782 | 0.5125 | 0.02863 | 0.02865 | 8.058e-06 | 13.28 | 0.3434 | 0.1031 | 6.642 | 3.583e-08 | 0.825 | 1.564 | 0.01623 | 0.06765 | **5.323** | 18.35 | 80.82 | 204.7 | 1 | 0.4108 | 0.576 | 0.316 opamp_load_diode | 0.094 mirror_master | psrr s1m_pct_v 5.323 against <= 5 |
+| fs_cold_lowv_rlow | 0.003128 | 0.03922 | 75.75 | 76.79 | 76.7 | 76.93 | 0.03148 | 0.487 | 0.5227 | 0.03782 | 0.03781 | 8.153e-09 | 13.49 | 0.2033 | 0.05101 | 5.109 | 1.193e-08 | 0.6616 | 1.218 | 0.001816 | 0.08749 | 2.225 | **21.45** | 78.7 | 228.1 | 1 | 0.4097 | 0.346 | 0.339 opamp_tail | 0.078 mirror_output_095 | psrr peak_pct_v 21.45 against <= 20 |
+| fs_cold_lowv_rhigh | 0.04645 | 0.04876 | 75.74 | 82.09 | 82.09 | 82.15 | 0.00233 | 0.4835 | 0.5187 | 0.04485 | 0.04486 | 2.388e-08 | 14.99 | 0.2033 | 0.05101 | 6.602 | 1.657e-08 | 0.7015 | 1.064 | 0.004457 | 0.1104 | **6.208** | **22.4** | 78.78 | 237 | 1 | 0.4097 | 0.359 | 0.359 opamp_pair_inp | 0.069 mirror_output_095 | psrr s1m_pct_v 6.208 against <= 5; psrr peak_pct_v 22.4 against <= 20 |
+| fs_cold_highv_rlow | 0.03152 | 0.03643 | 77.25 | 77.36 | 77.31 | 77.47 | 0.03148 | 0.487 | 0.5227 | 0.03117 | 0.03116 | 1.348e-08 | 12.38 | 0.4787 | 0.06836 | 4.992 | 1.572e-08 | 0.5851 | 1.507 | 0.001942 | 0.07186 | 2.184 | **20.22** | 80 | 228.1 | 1 | 0.4222 | 0.398 | 0.398 opamp_pair_inp | 0.081 mirror_master | psrr peak_pct_v 20.22 against <= 20 |
+| fs_cold_highv_rhigh | 0.08197 | 0.04654 | 76.84 | 82.75 | 82.78 | 82.78 | 0.00233 | 0.4835 | 0.5187 | 0.03932 | 0.03932 | 1.828e-08 | 13.73 | 0.4787 | 0.06836 | 6.518 | 1.633e-08 | 0.6601 | 1.401 | 0.005316 | 0.08851 | **5.827** | **21.09** | 79.98 | 237 | 1 | 0.4222 | 0.410 | 0.410 opamp_pair_inp | 0.073 mirror_master | psrr s1m_pct_v 5.827 against <= 5; psrr peak_pct_v 21.09 against <= 20 |
+| fs_hot_lowv_rlow | 0.08907 | 0.02668 | 73.01 | 75.69 | 75.55 | 75.88 | 0.01563 | 0.4814 | 0.5162 | 0.05087 | 0.05087 | 8.967e-07 | 12.99 | 0.3307 | 13.89 | 5.475 | 1.094e-07 | 1.146 | 1.433 | 0.004467 | 0.06823 | 2.431 | 17.98 | 77.56 | 192.6 | 1 | 0.4525 | 0.195 | 0.195 opamp_pair_inp | 0.059 mirror_master_cascode | met |
+| fs_hot_lowv_rhigh | 0.1383 | 0.05023 | 74.53 | 81.8 | 81.77 | 81.87 | 0.04321 | 0.4782 | 0.5125 | 0.04301 | 0.04301 | 2.879e-06 | 14.44 | 0.3307 | 13.89 | 7.047 | 1.786e-07 | 1.254 | 1.26 | 0.02441 | 0.07786 | **5.661** | 17.66 | 77.67 | 204.7 | 1 | 0.4525 | 0.216 | 0.216 opamp_pair_inp | 0.066 mirror_master_cascode | psrr s1m_pct_v 5.661 against <= 5 |
+| fs_hot_highv_rlow | 0.1101 | 0.02186 | 76.46 | 75.99 | 75.88 | 76.15 | 0.01563 | 0.4814 | 0.5162 | 0.02341 | 0.02342 | 1.404e-06 | 12.38 | 0.5434 | 14.16 | 5.447 | 2.562e-08 | 1.079 | 1.534 | 0.00332 | 0.05306 | 2.31 | 16.94 | 79.77 | 192.6 | 1 | 0.4577 | 0.248 | 0.248 opamp_pair_inp | 0.057 mirror_master_cascode | met |
+| fs_hot_highv_rhigh | 0.1631 | 0.04477 | 76.68 | 82.26 | 82.26 | 82.31 | 0.04321 | 0.4782 | 0.5125 | 0.0286 | 0.0286 | 8.037e-06 | 13.68 | 0.5434 | 14.16 | 7.017 | 5.86e-08 | 1.253 | 1.482 | 0.02815 | 0.06274 | **5.336** | 16.6 | 79.77 | 204.7 | 1 | 0.4577 | 0.269 | 0.238 bias_mirror_diode | 0.063 mirror_master_cascode | psrr s1m_pct_v 5.336 against <= 5 |
+| ff_hot_lowv_rlow | 0.05587 | -0.003473 | 75.53 | 76 | 75.87 | 76.18 | 0.01621 | 0.4814 | 0.5162 | 0.04711 | 0.04711 | 1.022e-06 | 12.76 | 0.2464 | 4.126 | 5.379 | 6.207e-08 | 0.9837 | 1.382 | 0.004594 | 0.07677 | 2.751 | 19.28 | 79.1 | 193.6 | 1 | 0.4217 | 0.298 | 0.298 opamp_pair_inn | 0.078 mirror_output_095 | met |
+| ss_hot_lowv_rlow | 0.03616 | 0.02398 | 76.35 | 76.16 | 76.05 | 76.33 | 0.01506 | 0.4815 | 0.5163 | 0.0334 | 0.0334 | 1.919e-06 | 12.84 | 0.1542 | 0.1566 | 5.176 | 1.79e-07 | 0.7873 | 1.258 | 0.003346 | 0.04971 | 2.16 | 18.96 | 79.89 | 191.6 | 1 | 0.4272 | 0.403 | 0.201 opamp_tail | 0.105 mirror_output_095 | met |
+| ss_cold_highv_rhigh | 0.05582 | 0.04368 | 77.14 | 83.13 | 83.18 | 83.14 | 0.002909 | 0.4836 | 0.5187 | 0.03754 | 0.03755 | 2.632e-08 | 13.43 | 0.3963 | 0.2 | 6.131 | 3.168e-08 | 0.5142 | 1.44 | 0.002971 | 0.08971 | **5.403** | **21.87** | 80.51 | 236.5 | 1 | 0.4013 | 0.620 | 0.459 opamp_load_diode | 0.088 mirror_master | psrr s1m_pct_v 5.403 against <= 5; psrr peak_pct_v 21.87 against <= 20 |
 
 6 of 19 crossings met every check
 
@@ -69,7 +69,7 @@ coupling of `signoff/pending` and stay listed there. Every other figure is
 met at every crossing. The least margin is the mirror's master cascode,
 57 mV at fs_hot_highv_rlow, the pair keeps 0.195 V (fs_hot_lowv_rlow) and
 the op-amp's tail 0.179 V (sf_cold_lowv_rlow). The trim string stays within
-0.043% of the replica at code 8 in the IP and alone, with steps of 0.478 to
+0.043% of the replica at code 8, with steps of 0.478 to
 0.523%, and the phase margin is at least 75.6 deg at every code checked. The
 op-amp alone keeps 77.6 dB, the follower 192 mV of V_DS margin, the bias
 core starts at every crossing, and the enable buffer switches at 0.353 to
