@@ -23,7 +23,7 @@ endif
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: all sim test signoff model plots headroom crossings montecarlo layout logic flow clean
+.PHONY: all sim test signoff model plots headroom crossings montecarlo edges layout logic flow clean
 
 all: test signoff
 
@@ -32,16 +32,16 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/pip install -q -r requirements.txt
 	touch $@
 
-sim: $(PACKAGES) $(GDS)
+sim: $(PACKAGES) $(GDS) build/logic/akb_trim.spice
 	$(RUN) signoff sim $(CONFIG) power_up --corner $(CORNER)
 
-model: $(PACKAGES) $(GDS)
+model: $(PACKAGES) $(GDS) build/logic/akb_trim.spice
 	$(RUN) signoff sim $(CONFIG) model --corner $(CORNER) -j 1
 
 test: $(PACKAGES)
 	$(RUN) python3 -m pytest -q tests
 
-signoff: $(PACKAGES) $(GDS)
+signoff: $(PACKAGES) $(GDS) build/logic/akb_trim.spice
 	$(RUN) signoff run $(CONFIG)
 
 clean:
@@ -62,33 +62,32 @@ layout:
 	rm -f $(GDS)
 	$(MAKE) $(GDS)
 
-# The trim register's Icarus benches, and the SPICE of the flow's gate netlist
+# The trim register's Icarus benches, and the SPICE of the flow's routed netlist.
+# The routed netlist orders its ports by itself, so the subcircuit's order is
+# given here.
 logic:
 	$(PYTHON) logic/run_benches.py
 
-TRIM_PORTS := CLK RST_N LOAD $(foreach bit,0 1 2 3,CODE$(bit)) \
+TRIM_PORTS := CLK RST_N EN LOAD $(foreach bit,0 1 2 3,CODE$(bit)) \
 	$(foreach bit,0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15,SEL$(bit))
 
-build/logic/akb_trim.spice: build/logic/akb_trim.v logic/gate2spice.py
-	$(PYTHON) logic/gate2spice.py $< $@ --top akb_trim --ports "$(TRIM_PORTS)"
+build/logic/akb_trim.spice: build/logic/akb_trim.v logic/netlist2spice.py
+	$(PYTHON) logic/netlist2spice.py $< $@ --top akb_trim --ports "$(TRIM_PORTS)"
 
 # The trim register through the stock OpenROAD flow (logic/flow.py), which
-# starts every run afresh. The IP's gate netlist is the flow's own synthesis:
-# --synth runs that step alone.
+# starts every run afresh. The IP's gate netlist is the flow's routed one,
+# which logic/flow.py copies to build/logic/akb_trim.v.
 TRIM_SOURCES := logic/akb_trim.sv logic/flow.py logic/flow/config.mk \
-	logic/flow/constraint.sdc logic/flow/tie_padding.tcl
+	logic/flow/constraint.sdc logic/flow/tie_padding.tcl logic/flow/clock_gate.tcl
 TRIM_GDS := build/logic/flow/results/sky130hd/akb_trim/base/6_final.gds
 
 flow:
 	python3 logic/flow.py
 
-$(TRIM_GDS): $(TRIM_SOURCES)
+build/logic/akb_trim.v $(TRIM_GDS) &: $(TRIM_SOURCES)
 	python3 logic/flow.py
 
-build/logic/akb_trim.v: $(TRIM_SOURCES)
-	python3 logic/flow.py --synth
-
-plots: $(PACKAGES) $(GDS) $(TRIM_GDS)
+plots: $(PACKAGES) $(GDS) $(TRIM_GDS) build/logic/akb_trim.spice
 	$(RUN) signoff sim $(CONFIG) power_up --corner tt
 	$(RUN) signoff sim $(CONFIG) loop --corner fs_hot_lowv
 	$(RUN) signoff sim $(CONFIG) compliance --corner ss_cold_rlow
@@ -153,3 +152,18 @@ montecarlo: $(PACKAGES) $(MONTECARLO_GDS)
 		echo $$? > build/montecarlo/dc_$$corner.rc; \
 	done
 	$(RUN) python3 montecarlo/compare.py
+
+# The trim register alone with ever slower CLK edges, outside CI, at every
+# locked corner. Every corner goes on after a failure; the table fails on any
+# run that did not finish.
+EDGES_CORNERS := tt ss_cold ss_cold_rlow ff_hot fs_hot_lowv
+
+edges: $(PACKAGES) build/logic/akb_trim.spice
+	rm -rf build/edges
+	mkdir -p build/edges
+	for corner in $(EDGES_CORNERS); do \
+		$(RUN) signoff sim logic/edges.toml edges --corner $$corner --out build/edges/$$corner -j 1 \
+			> build/edges/$$corner.log 2>&1; \
+		echo $$? > build/edges/$$corner.rc; \
+	done
+	$(RUN) python3 benches/edges_table.py build/edges $(EDGES_CORNERS)

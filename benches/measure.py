@@ -159,6 +159,8 @@ def power_up_figures(table, window=5e-6):
 
     figures = {"err_pct": error, "settle_us": settle * 1e6, "iq_ua": quiescent * 1e6,
                "overshoot_pct": peak_over_final(time, outputs, finals, time[0])}
+    figures["sel_wrong"] = float(sel_wrong(time, column(table, "v(vdd)"), sel_lines(table),
+                                           [(time[-1] - window, time[-1], RESET_CODE)]))
     for k, final in enumerate(finals):
         figures[f"out{k}_ua"] = final * 1e6
     figures["replica_ua"] = reference * 1e6
@@ -245,6 +247,104 @@ def enable_figures(table, window=2e-6, guard=0.2e-6):
         "overshoot_pct": peak_over_final(time, outputs, finals, rise),
         "off_us": 1e6 * off_time(time, outputs, on_values, fall, rise),
         "vbc_off_v": before(column(table, "vbc"), rise),
+        "sel_wrong": float(sel_wrong(time, column(table, "v(vdd)"), sel_lines(table), [
+            (fall - guard - window, fall - guard, RESET_CODE), (rise - guard - window, rise - guard, RESET_CODE),
+            (time[-1] - window, time[-1], RESET_CODE)])),
+    }
+
+
+# SEL lines of the trim register, at the string's pins
+
+RESET_CODE = 8
+
+
+def sel_lines(table):
+    return np.array([column(table, f"v(xdut.sel{bit})") for bit in range(16)])
+
+
+def sel_wrong(time, supply, lines, windows, low=0.1, high=0.9):
+    """Windows (start, stop, code) in which SEL is not exactly the expected
+    one-hot code: that line above high and every other below low, as
+    fractions of VDD, at every sample."""
+    wrong = 0
+    for start, stop, code in windows:
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError("too few samples in a SEL window")
+        levels = lines[:, inside] / supply[inside]
+        expected = np.arange(16) == code
+        right = np.all(levels[expected] > high) and np.all(levels[~expected] < low)
+        wrong += 0 if right else 1
+    return wrong
+
+
+def code_on_pins(table, at=-1):
+    """The code that CODE0 to CODE3 carry at sample at."""
+    supply = column(table, "v(vdd)")[at]
+    return sum(1 << bit for bit in range(4) if column(table, f"v(code{bit})")[at] > 0.5 * supply)
+
+
+def rising_edges(time, signal, level):
+    above = signal > level
+    return time[1:][above[1:] & ~above[:-1]]
+
+
+def bursts(edges, gap=100e-9, least=10):
+    """Groups of at least least edges with no more than gap between neighbours."""
+    groups, group = [], []
+    for edge in edges:
+        if group and edge - group[-1] > gap:
+            groups.append(group)
+            group = []
+        group.append(edge)
+    groups.append(group)
+    return [(group[0], group[-1]) for group in groups if len(group) >= least]
+
+
+# clock
+
+def burst_windows(time, clock, supply):
+    """(start, stop) of each burst of CLK pulses, to one period after its last rising edge."""
+    edges = rising_edges(time, clock, 0.5 * np.max(supply))
+    windows = []
+    for first, last in bursts(edges):
+        inside = edges[(edges >= first) & (edges <= last)]
+        windows.append((first, last + float(np.median(np.diff(inside)))))
+    return windows
+
+
+def clock_figures(table, window=1e-6, guard=0.2e-6):
+    """The outputs' largest deviation while CLK runs with EN high, against
+    their mean just before, and the supply current while it runs with EN low."""
+    time = column(table, "scale")
+    supply = column(table, "v(vdd)")
+    outputs = output_currents(table)
+    fall, rise = enable_edges(time, column(table, "v(en)"))
+    found = burst_windows(time, column(table, "v(clk)"), supply)
+    on = [burst for burst in found if burst[1] < fall]
+    off = [burst for burst in found if fall < burst[0] and burst[1] < rise]
+    if len(on) != 1 or len(off) != 1:
+        raise MeasureError("the run needs one burst of CLK with EN high and one with EN low")
+    (on_start, on_stop), (off_start, off_stop) = on[0], off[0]
+    if on_start - window - guard < time[0] or time[-1] - rise < 2 * window:
+        raise MeasureError("a phase of the run is shorter than its window")
+
+    deviation = 0.0
+    running = (time >= on_start) & (time <= on_stop)
+    for current in outputs:
+        before = window_between(time, current, on_start - guard - window, on_start - guard)
+        deviation = max(deviation, 100.0 * float(np.max(np.abs(current[running] / before - 1.0))))
+
+    drawn = -column(table, "i(vdd)")
+    code = code_on_pins(table)
+    windows = [(on_start - guard - window, on_start - guard, code), (on_start, on_stop, code),
+               (off_start, off_stop, code), (time[-1] - window, time[-1], code)]
+    return {
+        "dev_pct": deviation,
+        "idd_off_ua": 1e6 * window_between(time, drawn, off_start, off_stop),
+        "idd_off_idle_ua": 1e6 * window_between(time, drawn, off_start - guard - window, off_start - guard),
+        "code": float(code),
+        "sel_wrong": float(sel_wrong(time, supply, sel_lines(table), windows)),
     }
 
 
@@ -565,6 +665,8 @@ def figures(bench, folder):
         return power_up_figures(read_table(path("power_up.txt")))
     if bench == "enable":
         return enable_figures(read_table(path("enable.txt")))
+    if bench == "clock":
+        return clock_figures(read_table(path("clock.txt")))
     if bench == "bias_start":
         return bias_start_figures(read_table(path("bias_op.txt")), read_table(path("bias_tran.txt")))
     if bench == "compliance":

@@ -26,8 +26,9 @@ FIRST_EXTRA = 10e-6
 PERIOD = 5e-6
 SETUP = 0.2e-6
 WINDOW = 1e-6
-EDGE = 1e-9
+EDGE = 2e-9
 CLOCK_HIGH = 10e-9
+SOURCE_OHMS = 200
 
 
 def pwl(points):
@@ -46,6 +47,14 @@ def steps_at(starts, values, initial, lead):
     return points
 
 
+def driven(node, source):
+    """A register input driven through the source resistance."""
+    return [f"V{node} {node}_drive 0 {source}", f"R{node} {node}_drive {node} {SOURCE_OHMS}"]
+
+
+SEL = " ".join(f"v(xdut.sel{bit})" for bit in range(16))
+
+
 def deck(phases, vdd, vref, table):
     """phases: (code, tap voltage) loaded one after the other. The first
     phase is given longer, because it starts from the reset code."""
@@ -57,7 +66,7 @@ def deck(phases, vdd, vref, table):
     sources = [f"Vtap tap 0 {pwl(steps_at(starts, taps, taps[0], SETUP))}"]
     for bit in range(4):
         levels = [vdd if (code >> bit) & 1 else 0.0 for code in codes]
-        sources.append(f"Vcode{bit} code{bit} 0 {pwl(steps_at(starts, levels, 0.0, SETUP))}")
+        sources += driven(f"code{bit}", pwl(steps_at(starts, levels, 0.0, SETUP)))
     load, clock = [(0.0, 0.0)], [(0.0, 0.0)]
     for start in [ARMING_EDGE] + starts:
         clock += [(start, 0.0), (start + EDGE, vdd), (start + EDGE + CLOCK_HIGH, vdd),
@@ -65,9 +74,9 @@ def deck(phases, vdd, vref, table):
     for start in starts:
         load += [(start - SETUP / 2, 0.0), (start - SETUP / 2 + EDGE, vdd),
                  (start + SETUP / 2, vdd), (start + SETUP / 2 + EDGE, 0.0)]
-    sources.append(f"Vload load 0 {pwl(load)}")
-    sources.append(f"Vclk clk 0 {pwl(clock)}")
-    sources.append(f"Vrst rst_n 0 {pwl([(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + EDGE, vdd)])}")
+    sources += driven("load", pwl(load))
+    sources += driven("clk", pwl(clock))
+    sources += driven("rst_n", pwl([(0.0, 0.0), (RESET_RELEASE, 0.0), (RESET_RELEASE + EDGE, vdd)]))
 
     lines = [
         "akabiastree trim: codes loaded one after the other",
@@ -85,37 +94,41 @@ def deck(phases, vdd, vref, table):
         *[f"Vo{k} out{k} 0 0.6\nCl{k} out{k} 0 1p" for k in range(4)],
         f"Vrep rep 0 {vref:.6g}",
         "Xrep rep 0 akb_rset",
-        ".options method=gear",
+        "* The flip-flops lose their state on a 2 ns edge at the default reltol.",
+        ".options method=gear reltol=1e-4",
         ".control",
         "set wr_vecnames",
         "set wr_singlescale",
-        "save i(vo0) i(vo1) i(vo2) i(vo3) i(vrep)",
+        f"save v(vdd) i(vo0) i(vo1) i(vo2) i(vo3) i(vrep) {SEL}",
         f"tran 10n {stop:.6g} 0 50n",
-        f"wrdata {table} i(vo0) i(vo1) i(vo2) i(vo3) i(vrep)",
+        f"wrdata {table} i(vo0) i(vo1) i(vo2) i(vo3) i(vrep) v(vdd) {SEL}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n", starts
 
 
-def settled_currents(table, starts):
+def settled_currents(table, starts, codes):
     """Each phase's four output currents and the replica's, from the last
-    window before the next change, and the largest drift between the
-    window's two halves in %."""
+    window before the next change, the largest drift between the window's
+    two halves in %, and the count of windows in which SEL is not exactly
+    the phase's code."""
     time = measure.column(table, "scale")
     outputs = measure.output_currents(table)
     replica = measure.replica_current(table)
-    rows, drift = [], 0.0
-    for start, after in zip(starts, starts[1:] + [starts[-1] + PERIOD]):
+    rows, drift, windows = [], 0.0, []
+    for start, after, code in zip(starts, starts[1:] + [starts[-1] + PERIOD], codes):
         end = after - SETUP - 0.1e-6
         begin, middle = end - WINDOW, end - WINDOW / 2
+        windows.append((begin, end, code))
         row = [measure.window_between(time, signal, begin, end) for signal in (*outputs, replica)]
         for signal in outputs:
             first = measure.window_between(time, signal, begin, middle)
             second = measure.window_between(time, signal, middle, end)
             drift = max(drift, 100.0 * abs(second / first - 1.0))
         rows.append(row)
-    return np.array(rows), drift
+    wrong = measure.sel_wrong(time, measure.column(table, "v(vdd)"), measure.sel_lines(table), windows)
+    return np.array(rows), drift, wrong
 
 
 def simulate(folder, name, phases, vdd, vref):
@@ -123,7 +136,7 @@ def simulate(folder, name, phases, vdd, vref):
     table = Path(folder) / f"{name}.txt"
     table.unlink(missing_ok=True)
     spice.run(text, folder, name, minutes=20)
-    return settled_currents(measure.read_table(str(table)), starts)
+    return settled_currents(measure.read_table(str(table)), starts, [code for code, _ in phases])
 
 
 def sweep_figures(rows):
@@ -151,20 +164,21 @@ def main():
         vdd = float(spice.environment("SIGNOFF_VDD"))
         vref = float(spice.environment("SIGNOFF_VREF"))
 
-        rows, drift = simulate(folder, "trim_codes", [(code, vref) for code in range(CODES)], vdd, vref)
+        rows, drift, wrong = simulate(folder, "trim_codes", [(code, vref) for code in range(CODES)], vdd, vref)
         np.savetxt(Path(folder) / "trim_currents.txt", np.column_stack([np.arange(CODES), rows]),
                    header="code out0 out1 out2 out3 replica (A)")
         results = sweep_figures(rows)
 
         codes = [pick(rows, error) for error in TAP_ERRORS]
         phases = [(code, vref * (1.0 + error)) for code, error in zip(codes, TAP_ERRORS)]
-        trimmed, drift_again = simulate(folder, "trim_check", phases, vdd, vref)
+        trimmed, drift_again, wrong_again = simulate(folder, "trim_check", phases, vdd, vref)
         residuals = 100.0 * np.abs(trimmed[:, 0] / trimmed[:, 4] - 1.0)
         for label, code, residual in zip(("low", "nominal", "high"), codes, residuals):
             results[f"code_{label}"] = float(code)
             results[f"residual_{label}_pct"] = float(residual)
         results["residual_pct"] = float(np.max(residuals))
         results["drift_pct"] = max(drift, drift_again)
+        results["sel_wrong"] = float(wrong + wrong_again)
     except (ModelError, measure.MeasureError, OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -5,8 +5,8 @@
 corner=$1
 out=build/crossings/$corner
 mkdir -p "$out"
-for bench in dc loop rtrim compliance headroom power_up enable isolation psrr \
-    mirror opamp follower bias_alone enable_alone; do
+for bench in dc loop rtrim compliance headroom power_up enable clock trim_reset \
+    isolation psrr mirror opamp follower bias_alone enable_alone; do
     netlist=
     case $bench in
         mirror) config=crossings/akb_mirror_crossings.toml ;;

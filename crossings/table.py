@@ -28,11 +28,19 @@ CHECKS = [
     ("dev_pct", "mirror", lambda value: value <= 1.0, "<= 1"),
     ("overshoot_pct", "power_up", lambda value: value <= 10.0, "<= 10"),
     ("settle_us", "power_up", lambda value: value <= 20.0, "<= 20"),
+    ("sel_wrong", "power_up", lambda value: value == 0, "0"),
     ("idd_off_ua", "enable", lambda value: value <= 1.0, "<= 1"),
     ("iout_off_na", "enable", lambda value: value <= 20.0, "<= 20"),
     ("on_us", "enable", lambda value: value <= 20.0, "<= 20"),
     ("overshoot_pct", "enable", lambda value: value <= 10.0, "<= 10"),
     ("off_us", "enable", lambda value: value <= 5.0, "<= 5"),
+    ("sel_wrong", "enable", lambda value: value == 0, "0"),
+    ("dev_pct", "clock", lambda value: value <= 0.1, "<= 0.1"),
+    ("idd_off_ua", "clock", lambda value: value <= 1.0, "<= 1"),
+    ("sel_wrong", "clock", lambda value: value == 0, "0"),
+    ("not_one_hot", "trim_reset", lambda value: value == 0, "0"),
+    ("unloaded", "trim_reset", lambda value: value == 0, "0"),
+    ("sel_wrong", "trim_reset", lambda value: value == 0, "0"),
     ("peak_pct", "isolation", lambda value: value <= 2.0, "<= 2"),
     ("late_pct", "isolation", lambda value: value <= 0.1, "<= 0.1"),
     ("s1k_pct_v", "psrr", lambda value: value <= 0.2, "<= 0.2"),
@@ -43,8 +51,8 @@ CHECKS = [
     ("ratio", "bias_alone", lambda value: 0.99 <= value <= 1.01, "0.99 to 1.01"),
     ("switch_frac", "enable_alone", lambda value: 0.35 <= value <= 0.65, "0.35 to 0.65"),
 ]
-BENCHES = ["dc", "loop", "rtrim", "compliance", "mirror", "headroom", "power_up", "enable", "isolation", "psrr",
-           "opamp", "follower", "bias_alone", "enable_alone"]
+BENCHES = ["dc", "loop", "rtrim", "compliance", "mirror", "headroom", "power_up", "enable", "clock", "trim_reset",
+           "isolation", "psrr", "opamp", "follower", "bias_alone", "enable_alone"]
 
 
 def corners():

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Print a datasheet table (reStructuredText) from runs left under build/:
-`headroom` from `make headroom`; `model`, `enable`, `lanes`, `trim` and `codes`
-from `signoff run signoff/akabiastree.toml`."""
+`headroom` from `make headroom`; `model`, `enable`, `lanes`, `trim`, `codes`
+and `register` from `signoff run signoff/akabiastree.toml`."""
 
 import sys
 from pathlib import Path
@@ -90,6 +90,38 @@ TRIM = [
 ]
 
 
+# row label, (bench, figure) pairs, scale, format
+REGISTER = [
+    ("outputs' largest deviation while CLK runs at 50 MHz, EN high (%, row 0.1)", (("clock", "dev_pct"),),
+     1.0, "{:.1e}"),
+    ("supply current with EN low, CLK at 50 MHz and stopped (uA, row 1)",
+     (("clock", "idd_off_ua"), ("clock", "idd_off_idle_ua")), 1.0, "{:.3f}"),
+    ("windows with SEL not the loaded code: power_up, enable, trim, trim_reset, clock (rows 0)",
+     (("power_up", "sel_wrong"), ("enable", "sel_wrong"), ("trim", "sel_wrong"), ("trim_reset", "sel_wrong"),
+      ("clock", "sel_wrong")), 1.0, "{:.0f}"),
+]
+
+# where each bench of the signoff run leaves its printed figures
+BENCH_LOGS = {"trim": "command.log", "trim_reset": "run.log"}
+
+
+def register_table():
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    for label, figures, scale, form in REGISTER:
+        lines.append(f"   * - {label}")
+        for corner in CORNERS:
+            cells = []
+            for bench, name in figures:
+                log = BENCH_LOGS.get(bench, "post.log")
+                values = measure.read_printed(ROOT / f"build/signoff/akabiastree/spec/{bench}/{corner}/{log}")
+                if name not in values:
+                    raise measure.MeasureError(f"{bench} at {corner} printed no {name}")
+                cells.append(form.format(scale * values[name]))
+            lines.append("     - " + ", ".join(cells))
+    return "\n".join(lines)
+
+
 def signoff_logs(*benches):
     return lambda corner: [f"build/signoff/akabiastree/spec/{bench}/{corner}/post.log" for bench in benches]
 
@@ -128,15 +160,15 @@ def printed(paths):
 
 
 def main(argv):
-    if argv == ["codes"]:
+    if argv in (["codes"], ["register"]):
         try:
-            print(codes_table())
+            print(codes_table() if argv == ["codes"] else register_table())
         except (OSError, ValueError, measure.MeasureError) as error:
             print(f"tables.py: {error}", file=sys.stderr)
             return 1
         return 0
     if len(argv) != 1 or argv[0] not in TABLES:
-        print(f"usage: tables.py {'|'.join(TABLES)}|codes", file=sys.stderr)
+        print(f"usage: tables.py {'|'.join(TABLES)}|codes|register", file=sys.stderr)
         return 2
     heading, rows, log = TABLES[argv[0]]
     try:

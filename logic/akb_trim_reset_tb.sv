@@ -15,6 +15,7 @@ module akb_trim_reset_tb;
   akb_trim dut (
     .CLK   (clock),
     .RST_N (reset_n),
+    .EN    (1'b1),
     .LOAD  (load),
     .CODE  (code),
     .SEL   (sel)

@@ -9,6 +9,7 @@ module akb_trim_tb;
 
   logic        clock = 1'b0;
   logic        reset_n;
+  logic        enable = 1'b1;
   logic        load = 1'b0;
   logic [3:0]  code = 4'd0;
   wire  [15:0] sel;
@@ -24,6 +25,7 @@ module akb_trim_tb;
   akb_trim dut (
     .CLK   (clock),
     .RST_N (reset_n),
+    .EN    (enable),
     .LOAD  (load),
     .CODE  (code),
     .SEL   (sel)
@@ -67,13 +69,26 @@ module akb_trim_tb;
   endtask
 
   // The first edge after reset arms the register and loads nothing
-  task automatic clock_rise();
+  task automatic register_edge();
     if (reset_n === 1'b1) begin
       if (armed && load === 1'b1)
         expected_code = code;
       armed = 1'b1;
     end
+  endtask
+
+  // CLK reaches the register only with EN high, and EN rising with CLK high
+  // is an edge as well
+  task automatic clock_rise();
+    if (enable === 1'b1)
+      register_edge();
     clock = 1'b1;
+  endtask
+
+  task automatic enable_rise();
+    if (clock === 1'b1)
+      register_edge();
+    enable = 1'b1;
   endtask
 
   // One 20 ns period (50 MHz), inputs changing with the falling edge. Every
@@ -227,6 +242,40 @@ module akb_trim_tb;
     #10;
   endtask
 
+  // EN low stops the clock: CLK runs on with LOAD toggling and CODE moving,
+  // and SEL keeps its code. LOAD is low around both EN edges, which come with
+  // CLK low or, when clock_high is set, with CLK high.
+  task automatic enable_low(int value, bit clock_high);
+    cycle(1'b1, 4'(value), "load before EN falls");
+    load = 1'b0;
+    #4;
+    if (!clock_high)
+      enable = 1'b0;
+    #6 clock_rise();
+    #4;
+    if (clock_high)
+      enable = 1'b0;
+    #2 check("EN fallen, LOAD low");
+    #4 clock = 1'b0;
+
+    for (int count = 0; count < 24; count++)
+      cycle(1'(count % 3 != 2), other_code(value), "EN low, CLK and LOAD running");
+
+    load = 1'b0;
+    code = other_code(value);
+    #4;
+    if (!clock_high)
+      enable_rise();
+    #6 clock_rise();
+    #4;
+    if (clock_high)
+      enable_rise();
+    #2 check("EN risen, LOAD low");
+    #4 clock = 1'b0;
+    cycle(1'b1, other_code(value), "first load after EN rises");
+    cycle(1'b0, random_code(), "edge with LOAD low after EN rises");
+  endtask
+
   // Random LOAD and CODE every cycle; one cycle in 32 also has a reset pulse
   // placed clear of the rising edge (10 ns) and of the checks (8 and 17 ns).
   task automatic random_cycles();
@@ -276,6 +325,8 @@ module akb_trim_tb;
     end
     for (int value = 0; value < 16; value++)
       stopped_clock(value);
+    for (int value = 0; value < 16; value++)
+      enable_low(value, value[0]);
     random_cycles();
     stopped_clock(11);
 

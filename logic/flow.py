@@ -64,6 +64,28 @@ report_worst_slack -min -digits 4
 puts "figure slew_violations [sta::max_slew_violation_count]"
 puts "figure capacitance_violations [sta::max_capacitance_violation_count]"
 puts "figure fanout_violations [sta::max_fanout_violation_count]"
+
+# Setup and hold of LOAD and CODE at their pins. With an input delay of 0 the
+# setup time is the period less the worst max slack and the hold time the
+# negated worst min slack, derates and uncertainties included, which errs on
+# the safe side.
+set inputs [get_ports {{LOAD CODE[*]}}]
+set_input_delay -clock CLK 0.0 $inputs
+report_checks -from $inputs -path_delay max -digits 3
+report_checks -from $inputs -path_delay min -digits 3
+puts "figure period [get_property [get_clocks CLK] period]"
+foreach delay {{max min}} {{
+  set worst ""
+  foreach path [find_timing_paths -from $inputs -path_delay $delay -group_path_count 100] {{
+    set slack [get_property $path slack]
+    if {{$worst eq "" || $slack < $worst}} {{
+      set worst $slack
+    }}
+  }}
+  if {{$worst ne ""}} {{
+    puts "figure input_slack_$delay $worst"
+  }}
+}}
 """
 
 LAYOUT_SCRIPT = """\
@@ -90,6 +112,17 @@ puts "figure cells_total $total"
 puts "figure cell_area_um2 [format %.1f $area]"
 puts "figure area_um2 [format %.1f [expr {{double([$die dx]) * [$die dy] / $dbu / $dbu}}]]"
 puts "figure antenna_violations [check_antennas -verbose]"
+"""
+
+
+# Every load of the CLK port's net, which must be the clock gate's A pin alone
+CLOCK_GATE_SCRIPT = """\
+read_db {odb}
+set net [[[ord::get_db_block] findBTerm CLK] getNet]
+foreach iterm [$net getITerms] {{
+  set inst [$iterm getInst]
+  puts "figure clock_load [$inst getName] [[$inst getMaster] getName] [[$iterm getMTerm] getName]"
+}}
 """
 
 
@@ -177,10 +210,13 @@ def timing(corner, liberty):
 
     electrical = sum(number(text, rf"^figure {kind}_violations (\S+)", f"{kind} violations")
                      for kind in ("slew", "capacitance", "fanout"))
+    period = number(text, r"^figure period (\S+)", "clock period")
     return {
         f"setup_slack_{corner}_ns": number(text, r"^worst slack max (\S+)", "setup slack"),
         f"hold_slack_{corner}_ns": number(text, r"^worst slack min (\S+)", "hold slack"),
         f"electrical_violations_{corner}": electrical,
+        f"setup_load_code_{corner}_ns": period - number(text, r"^figure input_slack_max (\S+)", "input setup slack"),
+        f"hold_load_code_{corner}_ns": -number(text, r"^figure input_slack_min (\S+)", "input hold slack"),
     }
 
 
@@ -217,39 +253,32 @@ def gds_drc():
     return {"gds_drc_violations": number(text, r"^figure gds_drc_violations (\S+)", "magic DRC count")}
 
 
-def copy_netlist(netlist=NETLIST):
-    netlist.parent.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(need(RESULTS / "1_2_yosys.v"), netlist)
+def clock_gate():
+    text = openroad("clock_gate", CLOCK_GATE_SCRIPT.format(odb=need(RESULTS / "6_final.odb")))
+    loads = re.findall(r"^figure clock_load (\S+) (\S+) (\S+)$", text, re.MULTILINE)
+    if len(loads) != 1 or loads[0][0] != "clock_gate" or loads[0][2] != "A" \
+            or not re.fullmatch(r"sky130_fd_sc_hd__and2_\d+", loads[0][1]):
+        found = ", ".join("/".join(load) for load in loads) or "nothing"
+        raise FlowError(f"the CLK port reaches {found}, not the A pin of clock_gate (an and2) alone")
 
 
-def synthesis_only(work, netlist):
-    """The flow's synthesis alone in a work folder of its own, for the logic
-    bench, which must not touch a flow run going on beside it."""
-    global WORK, RESULTS
+def use_work(work):
+    global WORK, RESULTS, REPORTS, LOGS
     WORK = work.resolve()
     RESULTS = WORK / "results" / "sky130hd" / "akb_trim" / "base"
-    shutil.rmtree(WORK, ignore_errors=True)
-    WORK.mkdir(parents=True)
-    run_flow("synth")
-    copy_netlist(netlist)
+    REPORTS = WORK / "reports" / "sky130hd" / "akb_trim" / "base"
+    LOGS = WORK / "logs" / "sky130hd" / "akb_trim" / "base"
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--synth", action="store_true",
-                        help="run only synthesis and copy its netlist to build/logic/akb_trim.v")
-    parser.add_argument("--work", type=Path, help="with --synth: work folder in place of build/logic/flow")
-    parser.add_argument("--netlist", type=Path, help="with --synth: where to copy the netlist")
+    parser.add_argument("--work", type=Path, default=WORK, help="work folder in place of build/logic/flow")
+    parser.add_argument("--netlist", type=Path, default=NETLIST,
+                        help="where the routed netlist is copied, in place of build/logic/akb_trim.v")
+    parser.add_argument("--netlist-only", action="store_true",
+                        help="stop once the routed netlist is copied, without timing and DRC")
     arguments = parser.parse_args()
-    if (arguments.work or arguments.netlist) and not arguments.synth:
-        parser.error("--work and --netlist go with --synth")
-    if arguments.work:
-        try:
-            synthesis_only(arguments.work, (arguments.netlist or NETLIST).resolve())
-        except FlowError as error:
-            print(f"flow: {error}", file=sys.stderr)
-            return 1
-        return 0
+    use_work(arguments.work)
     start = time.monotonic()
 
     # Every run starts from nothing, because the flow's make does not follow
@@ -257,23 +286,26 @@ def main():
     shutil.rmtree(WORK, ignore_errors=True)
     WORK.mkdir(parents=True)
 
+    # The routed netlist is copied only after every check that can stop the
+    # run, so that a failed run leaves no new netlist behind.
     try:
-        if arguments.synth:
-            run_flow("synth")
-            copy_netlist()
-            return 0
         run_flow("finish")
         need(RESULTS / "6_final.gds")
-        copy_netlist()
+        clock_gate()
         figures = {}
-        for corner, liberty in CORNERS.items():
-            figures.update(timing(corner, liberty))
-        figures.update(layout())
-        figures.update(gds_drc())
+        if not arguments.netlist_only:
+            for corner, liberty in CORNERS.items():
+                figures.update(timing(corner, liberty))
+            figures.update(layout())
+            figures.update(gds_drc())
+        arguments.netlist.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(need(RESULTS / "6_final.v"), arguments.netlist)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
 
+    if arguments.netlist_only:
+        return 0
     figures["wall_s"] = time.monotonic() - start
     for name, value in figures.items():
         print(f"{name} = {value:g}")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs the trim register's Icarus benches on the RTL and on a gate netlist."""
+"""Runs the trim register's Icarus benches on the RTL and on the routed gate netlist."""
 
 import argparse
 import os
@@ -42,16 +42,16 @@ def counts(log, names):
     return found
 
 
-def synthesize(folder):
-    # The flow's own synthesis, again on every run, so that the gate runs
-    # judge the netlist that the IP simulates and a patched RTL is never
-    # judged by an older one.
+def route(folder):
+    # The whole flow, again on every run and in a folder of its own, so that
+    # the gate runs judge the routed netlist that the IP simulates and a
+    # patched RTL is never judged by an older one.
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "akb_trim.v"
-    run([sys.executable, "logic/flow.py", "--synth", "--work", str(folder / "flow"), "--netlist", str(netlist)],
-        folder / "synthesis.log")
+    run([sys.executable, "logic/flow.py", "--work", str(folder / "flow"), "--netlist", str(netlist), "--netlist-only"],
+        folder / "flow.log")
     if not netlist.is_file() or "sky130_fd_sc_hd__" not in netlist.read_text():
-        raise BenchError(f"the flow's synthesis left no gate netlist of kit cells at {netlist}")
+        raise BenchError(f"the flow left no routed netlist of kit cells at {netlist}")
     return netlist
 
 
@@ -70,7 +70,7 @@ def run_benches(folder, design, defines=()):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", help="gate netlist to run instead of a fresh synthesis of the RTL")
+    parser.add_argument("--netlist", help="gate netlist to run instead of a fresh flow run on the RTL")
     parser.add_argument("--rtl-only", action="store_true", help="leave out the gate-level runs")
     arguments = parser.parse_args()
 
@@ -81,26 +81,28 @@ def main():
             raise BenchError(f"missing tool: {' '.join(missing)}")
         if not RTL.is_file():
             raise BenchError(f"no {RTL}; run from the project's root")
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root or not os.path.isdir(os.path.join(pdk_root, MODELS)):
+            raise BenchError("PDK_ROOT is not set or holds no sky130_fd_sc_hd Verilog models")
+
+        # The kit's functional models, for the RTL's clock gate as well, with
+        # a 1 ns clock-to-output on every kit flop
+        models = Path(pdk_root) / MODELS
+        cells = [models / "primitives.v", models / "sky130_fd_sc_hd.v"]
+        defines = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"]
 
         shutil.rmtree(OUT, ignore_errors=True)
         OUT.mkdir(parents=True)
-        figures = run_benches(OUT / "rtl", [RTL])
+        figures = run_benches(OUT / "rtl", cells + [RTL], defines)
 
         if not arguments.rtl_only:
-            pdk_root = os.environ.get("PDK_ROOT")
-            if not pdk_root or not os.path.isdir(os.path.join(pdk_root, MODELS)):
-                raise BenchError("PDK_ROOT is not set or holds no sky130_fd_sc_hd Verilog models")
-            models = Path(pdk_root) / MODELS
             if arguments.netlist:
                 netlist = Path(arguments.netlist)
                 if not netlist.is_file():
                     raise BenchError(f"no gate netlist at {netlist}")
             else:
-                netlist = synthesize(OUT / "gate")
-
-            # The kit's functional models, with a 1 ns clock-to-output on every flop
-            gate = run_benches(OUT / "gate", [models / "primitives.v", models / "sky130_fd_sc_hd.v", netlist],
-                               ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"])
+                netlist = route(OUT / "gate")
+            gate = run_benches(OUT / "gate", cells + [netlist], defines)
             figures.update({f"gate_{name}": value for name, value in gate.items()})
     except (BenchError, OSError) as error:
         print(f"logic benches: {error}", file=sys.stderr)

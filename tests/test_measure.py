@@ -102,6 +102,63 @@ def test_dc_dead_replica_fails():
         measure.dc_figures(dc_table([20e-6] * 4, reference=0.0))
 
 
+# SEL lines
+
+def add_sel(table, code=8, vdd=1.8):
+    """A steady one-hot SEL at code, and the supply it is judged against."""
+    time = table["scale"]
+    table["v(vdd)"] = vdd * np.ones_like(time)
+    for bit in range(16):
+        table[f"v(xdut.sel{bit})"] = (vdd if bit == code else 0.0) * np.ones_like(time)
+    return table
+
+
+def sel_case(code=8):
+    table = add_sel({"scale": np.linspace(0, 10e-6, 1001)}, code)
+    return table["scale"], table["v(vdd)"], measure.sel_lines(table)
+
+
+def test_sel_right_code_reads_no_wrong_window():
+    time, supply, lines = sel_case(5)
+    windows = [(1e-6, 2e-6, 5), (8e-6, 10e-6, 5)]
+    assert measure.sel_wrong(time, supply, lines, windows) == 0
+
+
+@pytest.mark.parametrize("code", [0, 15])
+def test_sel_other_code_is_wrong_at_both_ends(code):
+    time, supply, lines = sel_case(code)
+    assert measure.sel_wrong(time, supply, lines, [(1e-6, 2e-6, 8), (3e-6, 4e-6, code)]) == 1
+
+
+@pytest.mark.parametrize("bit", [0, 15])
+def test_sel_second_high_bit_or_half_level_is_wrong(bit):
+    time, supply, lines = sel_case(8)
+    lines[bit, 150:160] = supply[150:160]
+    assert measure.sel_wrong(time, supply, lines, [(1e-6, 2e-6, 8), (3e-6, 4e-6, 8)]) == 1
+    time, supply, lines = sel_case(8)
+    lines[8, 350] = 0.5 * supply[350]
+    assert measure.sel_wrong(time, supply, lines, [(1e-6, 2e-6, 8), (3e-6, 4e-6, 8)]) == 1
+
+
+def test_sel_glitch_outside_the_windows_is_not_counted():
+    time, supply, lines = sel_case(8)
+    lines[:, 500] = 0.0
+    assert measure.sel_wrong(time, supply, lines, [(1e-6, 2e-6, 8), (6e-6, 7e-6, 8)]) == 0
+
+
+def test_sel_empty_window_fails():
+    time, supply, lines = sel_case(8)
+    with pytest.raises(MeasureError):
+        measure.sel_wrong(time, supply, lines, [(20e-6, 21e-6, 8)])
+
+
+def test_sel_missing_line_fails():
+    table = add_sel({"scale": np.linspace(0, 1e-6, 11)})
+    del table["v(xdut.sel15)"]
+    with pytest.raises(MeasureError):
+        measure.sel_lines(table)
+
+
 # power_up
 
 def power_up_table(tau, quiescent=50e-6, dead=None, reference=20e-6, length=60e-6):
@@ -117,7 +174,7 @@ def power_up_table(tau, quiescent=50e-6, dead=None, reference=20e-6, length=60e-
     table = {"scale": time, "i(vrep)": -reference * np.ones_like(time), "i(vdd)": -supply}
     for k in range(4):
         table[f"i(vo{k})"] = currents[k]
-    return table
+    return add_sel(table)
 
 
 def test_settle_known_answer():
@@ -127,6 +184,12 @@ def test_settle_known_answer():
     assert figures["err_pct"] < 0.01
     assert figures["out2_ua"] == pytest.approx(20.0, rel=1e-6)
     assert figures["replica_ua"] == pytest.approx(20.0)
+    assert figures["sel_wrong"] == 0
+
+
+def test_power_up_lost_reset_code_is_counted():
+    table = add_sel(power_up_table([1e-6] * 4), code=0)
+    assert measure.power_up_figures(table)["sel_wrong"] == 1
 
 
 def test_settle_worst_in_both_orders():
@@ -193,7 +256,7 @@ def enable_table(tau_on=(1e-6,) * 4, tau_off=(0.2e-6,) * 4, leak=(1e-9, 2e-9, 3e
     supply += np.where((time >= fall) & (time < rise), idle - sum(leak), quiescent)
     table["i(vdd)"] = -supply
     table["vbc"] = np.where((time >= fall + 1e-6) & (time < rise), 0.02, 0.5)
-    return table
+    return add_sel(table)
 
 
 def test_enable_known_answer():
@@ -204,6 +267,15 @@ def test_enable_known_answer():
     assert figures["off_us"] == pytest.approx(0.5 * math.log(100), abs=0.02)
     assert figures["overshoot_pct"] == pytest.approx(0.0, abs=1e-3)
     assert figures["vbc_off_v"] == pytest.approx(0.02, rel=1e-6)
+    assert figures["sel_wrong"] == 0
+
+
+def test_enable_code_loaded_with_en_low_is_counted():
+    table = enable_table()
+    late = table["scale"] > 15e-6
+    table["v(xdut.sel3)"] = np.where(late, 1.8, 0.0)
+    table["v(xdut.sel8)"] = np.where(late, 0.0, 1.8)
+    assert measure.enable_figures(table)["sel_wrong"] == 2
 
 
 def test_enable_without_cascode_bias_vector_fails():
@@ -251,6 +323,57 @@ def test_enable_starting_low_fails():
     with pytest.raises(MeasureError):
         measure.enable_figures(table)
 
+
+
+# clock
+
+def clock_table(jump=0.0, idle=0.3e-6, burst_off=0.1e-6, code=5, count=50):
+    """EN falls at 32 us and rises at 52 us; bursts of 50 MHz from 30 us and 45 us."""
+    time = np.linspace(0, 60e-6, 600001)
+    vdd = 1.8
+    enable = np.where((time >= 32e-6) & (time < 52e-6), 0.0, vdd)
+    phase = np.zeros_like(time, dtype=bool)
+    for start in (30e-6, 45e-6):
+        inside = (time >= start) & (time < start + count * 20e-9)
+        phase |= inside & (((time - start) % 20e-9) < 10e-9)
+    clock = np.where(phase, vdd, 0.0)
+    table = {"scale": time, "v(en)": enable, "v(clk)": clock}
+    on = (time < 32e-6) | (time >= 53e-6)
+    for k in range(4):
+        current = np.where(on, 20e-6, 1e-9)
+        if k == 2:
+            current = current * (1 + jump * ((time >= 30.5e-6) & (time < 30.6e-6)))
+        table[f"i(vo{k})"] = current
+    off_burst = (time >= 45e-6) & (time < 46e-6)
+    table["i(vdd)"] = -np.where(on, 140e-6, idle + burst_off * off_burst)
+    for bit in range(4):
+        table[f"v(code{bit})"] = np.full_like(time, vdd if (code >> bit) & 1 else 0.0)
+    return add_sel(table, code)
+
+
+def test_clock_known_answer():
+    figures = measure.clock_figures(clock_table(jump=0.002))
+    assert figures["dev_pct"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["idd_off_ua"] == pytest.approx(0.4, rel=2e-3)
+    assert figures["idd_off_idle_ua"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["code"] == 5
+    assert figures["sel_wrong"] == 0
+
+
+def test_clock_quiet_outputs_read_zero():
+    assert measure.clock_figures(clock_table())["dev_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_clock_lost_code_counts_every_window():
+    table = clock_table()
+    table["v(xdut.sel5)"] = np.where(table["scale"] > 40e-6, 0.0, 1.8)
+    table["v(xdut.sel8)"] = np.where(table["scale"] > 40e-6, 1.8, 0.0)
+    assert measure.clock_figures(table)["sel_wrong"] == 2
+
+
+def test_clock_without_a_burst_fails():
+    with pytest.raises(MeasureError):
+        measure.clock_figures(clock_table(count=3))
 
 # bias_start
 

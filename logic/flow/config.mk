@@ -26,6 +26,9 @@ export PLACE_DENSITY = 0.5
 # port, which slows the SEL edges into the tap switches.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
+# The clock gate of logic/akb_trim.sv is fixed before the first repair
+export PRE_FLOORPLAN_TCL = $(FLOW_CONFIG_DIR)/clock_gate.tcl
+
 # The tie cell breaks npc.2 beside some cells, so it is padded before every
 # legalisation. The padding lives in the session, so each step sets it again.
 export PRE_DETAIL_PLACE_TCL = $(FLOW_CONFIG_DIR)/tie_padding.tcl

@@ -25,5 +25,12 @@ set_input_delay 0.0 [get_ports RST_N]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports RST_N]
 set_false_path -hold -from [get_ports RST_N]
 
+# EN gates the clock at its root and is not timed as a clocked path. LOAD is
+# held low around its edges, so a clock pulse that the gate cuts short or lets
+# through late only reloads every flip-flop with its own value. The unclocked
+# input delay gives check_setup its start.
+set_input_delay 0.0 [get_ports EN]
+set_false_path -from [get_ports EN]
+
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
