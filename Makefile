@@ -113,13 +113,14 @@ headroom: $(PACKAGES)
 # Crossings outside CI, nominal, on the extracted leaves: the whole IP's
 # benches and each drawn leaf's own, JOBS crossings at a time, each run on one
 # thread in a folder of its own. Every run goes on after a failure, and the
-# table counts a run that did not finish as a failure.
+# table counts a run that did not finish as a failure. BENCHES runs some of
+# the benches alone (BENCHES="clock trim_reset").
 JOBS ?= 6
 
 crossings: $(PACKAGES) $(GDS) build/logic/akb_trim.spice
 	rm -rf build/crossings
-	$(RUN) python3 crossings/table.py --corners | tr ' ' '\n' | $(RUN) xargs -P $(JOBS) -I CORNER sh crossings/run.sh CORNER
-	$(RUN) python3 crossings/table.py
+	$(RUN) python3 crossings/table.py --corners | tr ' ' '\n' | $(RUN) xargs -P $(JOBS) -I CORNER sh crossings/run.sh CORNER $(BENCHES)
+	$(RUN) python3 crossings/table.py $(BENCHES)
 
 # Long Monte Carlo outside CI: the model with a million draws at every corner,
 # and 300 transistor samples of the dc bench at every corner. Every run goes

@@ -3,10 +3,12 @@
 # (the headroom bench on the schematic, because it probes devices by their
 # schematic names), its exit status kept beside its log for crossings/table.py.
 corner=$1
+shift
+benches=${*:-dc loop rtrim compliance headroom power_up enable clock trim_reset \
+    isolation psrr mirror opamp follower bias_alone enable_alone}
 out=build/crossings/$corner
 mkdir -p "$out"
-for bench in dc loop rtrim compliance headroom power_up enable clock trim_reset \
-    isolation psrr mirror opamp follower bias_alone enable_alone; do
+for bench in $benches; do
     netlist=
     case $bench in
         mirror) config=crossings/akb_mirror_crossings.toml ;;

@@ -96,11 +96,13 @@ def bench_values(corner, bench):
     return printed(log)
 
 
-def row(corner):
-    runs = {bench: bench_values(corner, bench) for bench in BENCHES}
+def row(corner, benches):
+    runs = {bench: bench_values(corner, bench) for bench in benches}
     cells, failures = [], []
 
     for name, bench, holds, limit in CHECKS:
+        if bench not in benches:
+            continue
         value = (runs[bench] or {}).get(name)
         if value is None or not math.isfinite(value):
             cells.append("MISSING")
@@ -110,6 +112,10 @@ def row(corner):
         else:
             cells.append(f"**{value:.4g}**")
             failures.append(f"{bench} {name} {value:.4g} against {limit}")
+
+    if "headroom" not in benches:
+        cells.append("; ".join(failures) if failures else "met")
+        return cells, failures
 
     # the pair, the op-amp, bias and follower, then every device
     margins = {name[3:]: value for name, value in (runs["headroom"] or {}).items() if name.startswith("hd_")}
@@ -137,13 +143,21 @@ def main():
         print(" ".join(names))
         return 0
 
-    header = ["crossing"] + [f"{bench} {name}" for name, bench, _, _ in CHECKS] + [
-              "pair margin V", "least margin V, op-amp, bias, follower",
-              "least margin V", "result"]
+    # a subset of the benches, as `make crossings BENCHES="clock trim_reset"` ran them
+    benches = sys.argv[1:] or BENCHES
+    unknown = sorted(set(benches) - set(BENCHES))
+    if unknown:
+        print(f"table.py: no such bench: {' '.join(unknown)}", file=sys.stderr)
+        return 2
+
+    header = ["crossing"] + [f"{bench} {name}" for name, bench, _, _ in CHECKS if bench in benches]
+    if "headroom" in benches:
+        header += ["pair margin V", "least margin V, op-amp, bias, follower", "least margin V"]
+    header.append("result")
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     failed = 0
     for corner in names:
-        cells, failures = row(corner)
+        cells, failures = row(corner, benches)
         failed += bool(failures)
         lines.append("| " + " | ".join([corner] + cells) + " |")
     lines.append("")

@@ -9,8 +9,8 @@ A four-bit trim moves the tap of that resistor that the loop regulates, so
 the current can be set within 0.3% of VREF / R at wafer sort. Every figure on
 this page names the run that made it and the netlist it ran on. Every
 analog block is drawn (``layout/akb_*.tcl``), and its extracted netlist is
-used wherever signoff runs the whole IP. The trim register is the gate
-netlist of its synthesis, simulated as the kit's cells.
+used wherever signoff runs the whole IP. The trim register is the flow's
+routed netlist, simulated as the kit's cells.
 
 How it works
 ------------
@@ -85,10 +85,12 @@ Pins
      - bandgap tap, 0.3 V, through up to 10 kOhm of source resistance
    * - EN
      - input
-     - 1.8 V CMOS, high for on; low powers every branch down
+     - 1.8 V CMOS, high for on; low powers every branch down and stops the
+       trim clock. LOAD must be low around both edges of EN
    * - CLK
      - input
-     - 1.8 V CMOS trim clock, up to 50 MHz; it may stop once a code is loaded
+     - 1.8 V CMOS trim clock, up to 50 MHz, edges of 5 ns at most; it may
+       stop once a code is loaded
    * - RST_N
      - input
      - asynchronous trim reset, low sets code 8; the first rising CLK edge
@@ -147,7 +149,7 @@ Figures
 The worst value over the five locked corners, with its corner. "CI" is
 ``signoff run signoff/akabiastree.toml`` as CI runs it, here run on
 2026-12-26 with every analog leaf extracted from its layout and the trim
-register as its gate netlist where the register acts; "CI, akb_X" is
+register as its routed netlist where the register acts; "CI, akb_X" is
 ``signoff run signoff/akb_X.toml``, that leaf alone, extracted. Offset and
 matching take 50 fixed-seed mismatch samples at every corner.
 
@@ -463,9 +465,11 @@ Power-down
 The ``enable`` bench holds VDD steady, lets EN fall at 5 us and rise again at
 25 us with 10 ns edges, through 1 kOhm, with the outputs held at 0.6 V. The
 trim register stays powered with EN low and keeps its code. The bench holds
-its gate netlist, in reset from the start and released at 1 us, so its
-leakage is inside the supply current with EN low. Every
-figure comes from the transient: the currents with EN low are averaged over
+its routed netlist, released from reset at 1 us and armed by a CLK edge at
+2 us, so its leakage is inside the supply current with EN low. At 15 us, with
+EN low, one CLK edge comes with LOAD high and code 3 on CODE, and the stopped
+clock must not load it: SEL stays at code 8 in every window (row
+enable_sel). Every figure comes from the transient: the currents with EN low are averaged over
 the 2 us before EN rises. From the CI run of 2026-12-26, on the extracted
 leaves:
 
@@ -480,10 +484,10 @@ leaves:
      - fs_hot_lowv
    * - supply current with EN low (uA, row 1)
      - 0.274
-     - 0.158
-     - 0.158
-     - 0.468
-     - 0.331
+     - 0.159
+     - 0.159
+     - 0.474
+     - 0.333
    * - largest output current with EN low (nA, row 20)
      - 0.07
      - 0.05
@@ -498,9 +502,9 @@ leaves:
      - 0.03
    * - on time from EN rising (us, row 20)
      - 5.82
-     - 6.25
-     - 4.97
-     - 5.40
+     - 6.27
+     - 5.02
+     - 5.37
      - 5.47
    * - overshoot after EN rising (%, row 10)
      - 0.000
@@ -510,10 +514,10 @@ leaves:
      - 0.000
    * - off time from EN falling (us, row 5)
      - 0.69
-     - 0.57
+     - 0.60
      - 0.54
-     - 0.92
-     - 1.15
+     - 0.93
+     - 1.13
 
 The off time runs from EN falling until every output stays under 1% of its
 on value, and the on time from EN rising until every output stays within 1%
@@ -657,19 +661,92 @@ code in its own storage and loads it after every reset. The first rising CLK
 edge after RST_N rises arms the register and loads nothing, so a load needs
 a second edge. That edge keeps a release of RST_N that races a loading edge
 from leaving some bits loaded and others reset (design review T1, note 024).
-The flow times RST_N's release as a bound of 10 ns and not as a clocked
-input, and it times LOAD and CODE arriving 1 to 4 ns after a rising CLK edge
-at 50 MHz. Because SEL drives the tap switches directly, a load moves every
-output to its new value without passing it, and the outputs settle to 0.1%
-in about 4 us (design review).
+Because SEL drives the tap switches directly, a load moves every output to
+its new value without passing it, and the outputs settle to 0.1% in about
+4 us (design review).
 
-The register is ``logic/akb_trim.sv``, synthesised to sky130_fd_sc_hd by
-the stock OpenROAD flow (``logic/flow.py``), whose synthesis gives 50
-cells. The IP holds that gate netlist, written as SPICE by
-``logic/gate2spice.py``, on its own VDD and VSS, and the ``power_up``,
-``enable`` and ``trim`` benches simulate it. The other benches use the analog
-top with SEL held at code 8 by the kit's tie cells, because the gate netlist
-makes a transient about ten times slower. From the flow bench of the CI run:
+EN stops the register's clock at its root. CLK passes through one kit AND
+cell (``sky130_fd_sc_hd__and2_1``) with EN on the input whose transistor
+sits next to VSS, so with EN low a running CLK charges only that cell's
+input and nothing behind it switches. The register keeps its code while EN
+is low. The gate can open or close while CLK is high, which cuts a clock
+pulse short or lets a late one through. With LOAD low every flip-flop then
+reloads its own value, so LOAD must be low around both edges of EN, and EN
+is not timed against CLK.
+
+LOAD and CODE are sampled on the rising CLK edge and must be set up and held
+at the IP's pins for at least:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty corner
+     - Setup (ns)
+     - Hold (ns)
+   * - ss_n40C_1v60
+     - 1.74
+     - 0.225
+   * - ff_100C_1v95
+     - 0.519
+     - 0.144
+   * - ff_n40C_1v95
+     - 0.547
+     - 0.123
+
+The figures come from OpenSTA on the routed block with its extracted
+parasitics (the flow bench of the CI run), with LOAD and CODE timed at an
+input delay of 0. The 5% derates and the clock's uncertainty (0.2 ns for
+setup, 0.05 ns for hold) stay in. The hold time is positive because the
+clock reaches the flip-flops through the gate and its tree later than the
+data reaches their inputs. The flow itself times LOAD and CODE arriving 1
+to 4 ns after a rising CLK edge at 50 MHz, and RST_N's release as a bound of
+10 ns rather than as a clocked input.
+
+The register is ``logic/akb_trim.sv``, through the stock OpenROAD flow
+(``logic/flow.py``). Every bench that holds the register simulates the
+flow's final routed netlist (port buffers, clock tree and tie cell
+included), written as SPICE by ``logic/netlist2spice.py`` from Yosys's JSON
+and placed on the IP's VDD and VSS: ``power_up``, ``enable``, ``trim``,
+``trim_reset`` and ``clock``. The other benches use the analog top with SEL
+held at code 8 by the kit's tie cells, because the register makes a
+transient several times slower. The clocked benches use reltol = 1e-4,
+because at ngspice's default the flip-flops lost their state on a 2 ns
+clock edge (design review H1), and they drive CLK, RST_N, LOAD and CODE
+through 200 Ohm with 2 ns edges. Each checks SEL at the string's pins in
+every window that it measures (the loaded line above 0.9 VDD, every other
+below 0.1 VDD) and counts the windows in which it is not exactly the loaded
+code. The ``clock`` bench loads code 5 and runs CLK at 50 MHz for 1 us with
+EN high, then 1 us with EN low. From the CI run of 2026-12-26:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_cold_rlow
+     - ff_hot
+     - fs_hot_lowv
+   * - outputs' largest deviation while CLK runs at 50 MHz, EN high (%, row 0.1)
+     - 1.3e-05
+     - 8.3e-06
+     - 6.6e-06
+     - 2.3e-05
+     - 1.2e-05
+   * - supply current with EN low, CLK at 50 MHz and stopped (uA, row 1)
+     - 0.275, 0.275
+     - 0.160, 0.159
+     - 0.160, 0.159
+     - 0.476, 0.474
+     - 0.335, 0.333
+   * - windows with SEL not the loaded code: power_up, enable, trim, trim_reset, clock (rows 0)
+     - 0, 0, 0, 0, 0
+     - 0, 0, 0, 0, 0
+     - 0, 0, 0, 0, 0
+     - 0, 0, 0, 0, 0
+     - 0, 0, 0, 0, 0
+
+From the flow bench of the same run:
 
 .. list-table::
    :header-rows: 1
@@ -677,30 +754,126 @@ makes a transient about ten times slower. From the flow bench of the CI run:
    * - Figure
      - Value
      - Row
-   * - worst max slack, ss_n40C_1v60, 5% derate (the 10 ns bound on RST_N's release)
-     - 9.41 ns
-     - at least 0
-   * - worst hold slack, ss_n40C_1v60
-     - 0.92 ns
-     - at least 0
-   * - worst max slack, ff_100C_1v95
-     - 9.84 ns
-     - at least 0
-   * - worst hold slack, ff_100C_1v95 and ff_n40C_1v95
-     - 0.256 ns and 0.239 ns
-     - at least 0
-   * - router DRC violations, Magic DRC errors in the GDS, antenna violations
-     - 0, 0, 0
-     - 0 each
-   * - cells after synthesis, routed (without fill, tap and decap), routed in all
-     - 50, 75, 356
-     - none
-   * - cell area, block area
-     - 839.6 um2, 3600 um2
-     - none
-   * - the flow bench's wall time
-     - 144 s
-     - none
+   * - Setup slack, ss_n40C_1v60
+     - 9.40 ns
+     - flow_setup_slack_slow, >= 0
+   * - Hold slack, ss_n40C_1v60
+     - 0.775 ns
+     - flow_hold_slack_slow, >= 0
+   * - Setup slack, ff_100C_1v95
+     - 9.83 ns
+     - flow_setup_slack_fast, >= 0
+   * - Hold slack, ff_100C_1v95
+     - 0.253 ns
+     - flow_hold_slack_fast, >= 0
+   * - Setup slack, ff_n40C_1v95
+     - 9.82 ns
+     - (printed)
+   * - Hold slack, ff_n40C_1v95
+     - 0.237 ns
+     - flow_hold_slack_fast_cold, >= 0
+   * - Electrical violations, each corner
+     - 0
+     - (printed)
+   * - Routing DRC violations
+     - 0
+     - flow_drc, 0
+   * - GDS DRC violations
+     - 0
+     - flow_gds_drc, 0
+   * - Antenna violations
+     - 0
+     - flow_antenna, 0
+   * - Cells routed: netlist, antenna diode (all with fill and taps)
+     - 76, 1 (342)
+     - (printed)
+   * - Cell area
+     - 848.3 um2
+     - (printed)
+   * - Block area
+     - 3600 um2
+     - (printed)
+   * - Flow wall time
+     - 63 s
+     - (printed)
+
+CLK's edges must be 5 ns or faster. ``make edges`` (outside CI, 2026-12-26)
+runs the register alone from its routed netlist at each locked corner,
+with 50 fF on every SEL line, and for each edge time, with the same edge
+rising and falling, it loads three codes with two idle edges after each and
+checks SEL after every falling edge, 10 windows a run. Wrong windows, from
+``build/edges/results.md`` of that run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2 ns
+     - 5 ns
+     - 10 ns
+     - 20 ns
+     - 50 ns
+     - 100 ns
+     - 200 ns
+     - 500 ns
+     - 1000 ns
+   * - tt
+     - 0
+     - 0
+     - 1
+     - 1
+     - 5
+     - 8
+     - 9
+     - 9
+     - 8
+   * - ss_cold
+     - 0
+     - 0
+     - 0
+     - 7
+     - 1
+     - 1
+     - 7
+     - 3
+     - 1
+   * - ss_cold_rlow
+     - 0
+     - 0
+     - 0
+     - 7
+     - 1
+     - 1
+     - 7
+     - 3
+     - 1
+   * - ff_hot
+     - 0
+     - 0
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - fs_hot_lowv
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+
+Every failure traced shows a flip-flop changing state in one time step
+while its clock and reset pins are steady, which no flip-flop does. The
+clock gate and tree sharpen any slope, so the flip-flops see edges of about
+0.1 ns even behind a 1 us edge at the pin, and the failures are very likely
+the simulator's. No setting was found that removes them (design note 130),
+so nothing slower than 5 ns is promised.
 
 .. image:: akb_trim_layout.png
 
@@ -726,7 +899,7 @@ on the extracted leaves:
      - fs_hot_lowv
    * - step, least and largest (%, rows 0.4 and 0.6)
      - 0.476, 0.517
-     - 0.477, 0.518
+     - 0.478, 0.518
      - 0.485, 0.523
      - 0.477, 0.516
      - 0.477, 0.516
@@ -739,7 +912,7 @@ on the extracted leaves:
    * - code 0 and code 15 against code 8 (%)
      - -3.83, 3.62
      - -3.84, 3.63
-     - -3.87, 3.66
+     - -3.88, 3.66
      - -3.83, 3.61
      - -3.83, 3.61
    * - code picked for the tap 3% low, nominal, 3% high
@@ -750,7 +923,7 @@ on the extracted leaves:
      - 14, 8, 2
    * - residual after trim, tap 3% low, nominal, 3% high (%)
      - 0.046, 0.060, 0.067
-     - 0.025, 0.030, 0.026
+     - 0.025, 0.029, 0.026
      - 0.011, 0.013, 0.038
      - 0.069, 0.086, 0.097
      - 0.079, 0.095, 0.105
@@ -774,7 +947,7 @@ computes the code from the tt column:
    * - 0
      - 0.9617
      - 0.9616
-     - 0.9613
+     - 0.9612
      - 0.9617
      - 0.9617
    * - 1
@@ -1345,8 +1518,8 @@ dummy strip.
 
 .. image:: akb_rtrim_layout.png
 
-The register's 839.6 um2 of cells are placed in its 60 by 60 um block (the
-flow bench of the CI run), and its GDS stays under ``build/logic/flow``.
-The register stays its gate netlist in every analog run until the whole IP
-is one macro, and the code-8 ties (``akb_code8``) and the replica
+The register's 848.3 um2 of cells are placed in its 60 by 60 um block
+(the flow bench of the CI run), and its GDS stays under ``build/logic/flow``.
+The register stays its routed netlist, without the wiring between the blocks,
+in every analog run until the whole IP is one macro, and the code-8 ties (``akb_code8``) and the replica
 (``akb_rset``) are parts of the benches, not of the IP, so they are not drawn.

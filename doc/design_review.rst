@@ -325,8 +325,8 @@ once every analog block was drawn and extracted.
      - The trim logic's gate netlist in every whole-IP bench would cost about
        40% of CI's time.
      - medium
-     - The gate netlist (58 cells from the flow's synthesis) only where the
-       logic acts: power_up, enable and trim run the product top with the
+     - The gate netlist (58 cells from the flow's synthesis, since H3 below
+       the flow's routed netlist) only where the logic acts: power_up, enable and trim run the product top with the
        register, every other bench the analog top with SEL tied to code 8
        by the kit's conb_1 cells.
      - one timed full ``signoff run``, recorded in the README
@@ -611,6 +611,92 @@ the CI run). The phase margin rose by 0.7 deg. The
 schematics' estimated wire-load capacitors gave way to the extracted ones
 and the second stage to eight fingers, and no run separated the two. The
 supply rows moved by under 1% and stay pending with their new figures.
+
+Review of the register as routed
+--------------------------------
+
+The review of the plan for the register as routed and the macro found four
+faults that belong to the register: H1, H3, M1 and M2 below (the IDs of that
+review). Each was fixed as the plan asked, and the CI run of 2026-12-26 covers
+it at the five locked corners on the extracted leaves and the register's
+routed netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 14 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - H1
+     - The product top with its register, CLK at 500 kHz with 2 ns edges
+       through 200 Ohm, loaded code 0 and then code 15. At ff_hot the load
+       of code 0 left every SEL bit low, so the loop opened and OUT0 fell to
+       0.07 uA, and after code 15 it read 70.5 uA. At fs, -40 C, 1.62 V the
+       load left no bit set. The flip-flops lost their state on the falling
+       clock edge in ngspice at the default reltol with gear and a 50 ns
+       step limit, and no bench read the register's state.
+     - high
+     - Every deck in which the register runs (power_up, enable, trim,
+       trim_reset and the new clock deck) uses reltol = 1e-4 and drives CLK,
+       RST_N, LOAD and CODE through 200 Ohm with 2 ns edges. Each checks SEL
+       at the string's pins in every window that it measures: exactly the
+       loaded line above 0.9 VDD and every other below 0.1 VDD. The enable
+       bench also clocks a load of code 3 with EN low, which must not load.
+     - rows power_up_sel, enable_sel, trim_sel, trim_reset_sel and
+       clock_sel at every corner; fault ``sel_swapped`` (SEL8 and SEL9
+       crossed between the register and the string)
+     - Met. Every SEL-check row is 0 at every corner, so the routed
+       netlist held its code in every window of the five decks. The planted
+       swap gave power_up_sel = 1 at tt (``signoff sim ... power_up --corner
+       tt`` on the patched copy). The CI run caught the earlier SEL5 and SEL6
+       swap with clock_sel = 4 at every corner. The edge sweep of ``make
+       edges`` found that slower CLK edges lose codes in ngspice (note 130),
+       so the datasheet asks for edges of 5 ns at most.
+   * - H3
+     - The simulated register was the synthesis netlist, while the chip
+       holds the routed one, and the SPICE writer carried a Verilog
+       tokenizer and parser of its own (490 lines).
+     - low
+     - The register's SPICE is written from the flow's final routed netlist
+       (``6_final.v``): Yosys reads it and writes JSON, and
+       ``logic/netlist2spice.py`` (91 lines) orders each cell's pins from
+       the kit's cell netlists. The gate-level Icarus benches run on the
+       same routed netlist, from a flow run of their own.
+     - logic_gate_failures and logic_gate_unknowns; every clocked deck
+     - Met. The gate-level Icarus benches pass on the routed netlist with no
+       failure and no unknown, and every clocked deck simulates its 76 cells.
+       The routed GDS also holds one antenna diode, fill and taps, which the
+       macro's LVS must account for.
+   * - M1
+     - A free-running clock in the trim bench costs about 55 time points a
+       cycle, about 50 minutes a corner at 10 MHz.
+     - high
+     - The trim bench pulses CLK only around each load. The ``clock`` deck
+       runs the product top with code 5 loaded, CLK at 50 MHz for 1 us with
+       EN high and then 1 us with EN low.
+     - clock_deviation and clock_sel at every corner; the CI run's time
+     - Met. The clock bench took about 4 minutes a corner,
+       clock_deviation is 2.3e-5% at worst (ff_hot) and clock_sel 0 at every
+       corner. The whole CI run took 38 minutes on a shared machine (README).
+   * - M2
+     - With EN low and CLK running, the register's clock tree drew 2 to
+       17 uA at 10 to 50 MHz, against 1 uA for the whole IP, and the enable
+       bench held CLK low.
+     - high
+     - ``akb_trim`` takes EN and gates CLK at its root in an instantiated
+       ``sky130_fd_sc_hd__and2_1`` with EN on B, whose transistor sits next
+       to VSS. The flow keeps the cell and the CLK net untouched
+       (``logic/flow/clock_gate.tcl``), and ``logic/flow.py`` stops if the
+       CLK port reaches anything but the gate's A pin. The datasheet asks
+       that LOAD is low around EN's edges.
+     - clock_supply_off at every corner; the logic bench's EN-low case
+     - Met. With EN low the IP draws 0.476 uA at worst (ff_hot) with CLK
+       at 50 MHz, the same as with CLK stopped (0.474 uA), and the enable
+       bench's load with EN low left SEL at code 8 at every corner.
 
 Crossings
 ---------

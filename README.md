@@ -49,20 +49,29 @@ here on 2026-12-26), at the five locked corners: tt, ss_cold, ss_cold_rlow,
 ff_hot and fs_hot_lowv (fs, 85 C, 1.62 V, low R). Every analog block is
 drawn (`layout/akb_*.tcl`), and every whole-IP bench runs on the six
 extracted leaves: the Netlist column says "extracted" for those rows. The
-locked rows run with the trim at its reset code, code 8. The power_up, enable
-and trim benches hold the trim register as the gate netlist of its synthesis
-("register's gates"); the others tie SEL to code 8 with the kit's tie cells.
+locked rows run with the trim at its reset code, code 8. The power_up,
+enable, trim, trim_reset and clock benches hold the trim register as the
+flow's routed netlist ("routed register"), at reltol = 1e-4 with CLK, RST_N,
+LOAD and CODE driven through 200 Ohm with 2 ns edges, and each counts the
+windows in which SEL at the string's pins is not exactly the loaded code; the
+others tie SEL to code 8 with the kit's tie cells.
 Rows marked "project's own" are ours, beyond the locked ones.
 
 In the CI run the whole IP's `signoff run signoff/akabiastree.toml` took
-12.5 minutes on 8 cores (rows 9.1 min, faults 3.4 min), and the whole of
-`.ci/run` on a clean clone with an empty HOME 17 minutes, against CI's aim
-of 30 (2026-12-26, this machine).
+33 minutes on 8 cores (rows 16.0 min, faults 17.1 min), and the whole of
+`.ci/run` on a clean clone with an empty HOME 38 minutes, against CI's aim
+of 30 (2026-12-26, this machine, while two other jobs shared its cores). The
+faults were that long because the SEL swap's entry reran the 4-minute clock
+bench at each corner one after another; it now swaps the lines of the reset
+code, so the 45-second power_up bench catches it, which brings the faults
+back to about 4 minutes. That change was checked with `signoff run
+signoff/akabiastree.toml --only faults`, not with a whole CI run, and no
+2-core run was timed.
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
-| function_tt (power_up.err_pct) | 1.5% | 0.053% | tt | extracted, register's gates |
-| function (power_up.err_pct) | 1.5% | 0.089% | fs_hot_lowv | extracted, register's gates |
+| function_tt (power_up.err_pct) | 1.5% | 0.053% | tt | extracted, routed register |
+| function (power_up.err_pct) | 1.5% | 0.089% | fs_hot_lowv | extracted, routed register |
 | accuracy (dc.err_pct) | 1.5% | 0.089% | fs_hot_lowv | extracted |
 | offset (dc.vos_mv, mean +/- 3 sigma, 50 samples) | +/-6 mV | 2.23 mV | fs_hot_lowv | extracted |
 | matching (dc.d_pct, sigma, 50 samples) | 0.6% | 0.31% | ss_cold | extracted |
@@ -72,16 +81,19 @@ of 30 (2026-12-26, this machine).
 | phase_margin (loop.pm_deg) | 55 deg min | 75.7 deg | fs_hot_lowv | extracted |
 | phase_margin_code0, phase_margin_code15 (project's own) | 55 deg min | 75.6, 75.9 deg | fs_hot_lowv | extracted |
 | step (step.overshoot_pct) | 13% | 1.6% | ff_hot | extracted |
-| startup (power_up.settle_us) | 20 us | 14.7 us | ss_cold | extracted, register's gates |
-| power_up_overshoot (project's own) | 10% | 0.00000% | every corner | extracted, register's gates |
+| startup (power_up.settle_us) | 20 us | 14.7 us | ss_cold | extracted, routed register |
+| power_up_overshoot (project's own) | 10% | 0.00000% | every corner | extracted, routed register |
 | bias_startup (bias_start.ratio) | 0.99 to 1.01 | 1.000 | every corner | extracted (bias core) |
-| quiescent (power_up.iq_ua) | 130 uA | 79.6 uA | tt | extracted, register's gates |
-| enable_supply_off (enable.idd_off_ua, project's own) | 1 uA | 0.47 uA | ff_hot | extracted, register's gates |
-| enable_output_off (enable.iout_off_na, project's own) | 20 nA | 13.9 nA | fs_hot_lowv | extracted, register's gates |
-| enable_on_time (enable.on_us, project's own) | 20 us | 6.3 us | ss_cold | extracted, register's gates |
-| enable_overshoot (enable.overshoot_pct, project's own) | 10% | 0.00000% | every corner | extracted, register's gates |
-| enable_off_time (enable.off_us, project's own) | 5 us | 1.15 us | fs_hot_lowv | extracted, register's gates |
-| enable_cascode_hold (enable.vbc_off_v, project's own) | 0.1 V | under 1 uV | every corner | extracted, register's gates |
+| quiescent (power_up.iq_ua) | 130 uA | 79.6 uA | tt | extracted, routed register |
+| enable_supply_off (enable.idd_off_ua, project's own) | 1 uA | 0.47 uA | ff_hot | extracted, routed register |
+| enable_output_off (enable.iout_off_na, project's own) | 20 nA | 13.9 nA | fs_hot_lowv | extracted, routed register |
+| enable_on_time (enable.on_us, project's own) | 20 us | 6.3 us | ss_cold | extracted, routed register |
+| enable_overshoot (enable.overshoot_pct, project's own) | 10% | 0.00000% | every corner | extracted, routed register |
+| enable_off_time (enable.off_us, project's own) | 5 us | 1.13 us | fs_hot_lowv | extracted, routed register |
+| enable_cascode_hold (enable.vbc_off_v, project's own) | 0.1 V | under 1 uV | every corner | extracted, routed register |
+| power_up_sel, enable_sel, trim_sel, trim_reset_sel, clock_sel (SEL not the loaded code, project's own) | 0 windows | 0 | every corner | extracted, routed register |
+| clock_deviation (outputs while CLK runs at 50 MHz, EN high, project's own) | 0.1% | 0.000023% | ff_hot | extracted, routed register |
+| clock_supply_off (supply current, EN low, CLK at 50 MHz, project's own) | 1 uA | 0.476 uA | ff_hot | extracted, routed register |
 | isolation_peak (isolation.peak_pct, project's own) | 2% | 1.60% | ff_hot | extracted |
 | isolation_late (isolation.late_pct, project's own) | 0.1% | 0.0045% | fs_hot_lowv | extracted |
 | psrr_1k (psrr.s1k_pct_v, project's own) | 0.2 %/V | 0.101 %/V | ss_cold | extracted |
@@ -89,12 +101,12 @@ of 30 (2026-12-26, this machine).
 | psrr_peak (psrr.peak_pct_v, 10 Hz to 10 MHz, project's own) | 20 %/V | **23.2 %/V, pending** | ss_cold | extracted |
 | rtrim_tracking (rtrim.track_pct, project's own) | 0.1% | 0.032% | ss_cold_rlow | extracted (trim string) |
 | rtrim_step_min, rtrim_step_max (project's own) | 0.4 to 0.6% | 0.481 to 0.523% | ff_hot, ss_cold_rlow | extracted (trim string) |
-| trim_step_min, trim_step_max (trim bench, project's own) | 0.4 to 0.6% | 0.476 to 0.523% | tt, ss_cold_rlow | extracted, register's gates |
-| trim_monotonic (project's own) | 1 | 1 | every corner | extracted, register's gates |
-| trim_residual (OUT0 after trim, tap -3%, 0, +3%, project's own) | 0.3% | 0.105% | fs_hot_lowv | extracted, register's gates |
-| trim_reset_one_hot, trim_reset_loads (project's own) | 0 | 0 of 9 copies | every corner | register's gates |
-| logic_failures, logic_unknowns, logic_gate_failures, logic_gate_unknowns (project's own) | 0 | 0 | | Icarus, RTL and gates |
-| flow setup and hold slack, slow, fast and fast cold, 5% derate (project's own) | 0 ns min | 9.41 ns setup, 0.239 ns hold | ss_n40C_1v60, ff_n40C_1v95 | routed register |
+| trim_step_min, trim_step_max (trim bench, project's own) | 0.4 to 0.6% | 0.476 to 0.523% | tt, ss_cold_rlow | extracted, routed register |
+| trim_monotonic (project's own) | 1 | 1 | every corner | extracted, routed register |
+| trim_residual (OUT0 after trim, tap -3%, 0, +3%, project's own) | 0.3% | 0.105% | fs_hot_lowv | extracted, routed register |
+| trim_reset_one_hot, trim_reset_loads (project's own) | 0 | 0 of 13 releases | every corner | routed register |
+| logic_failures, logic_unknowns, logic_gate_failures, logic_gate_unknowns (project's own) | 0 | 0 | | Icarus, RTL and routed netlist |
+| flow setup and hold slack, slow, fast and fast cold, 5% derate (project's own) | 0 ns min | 9.40 ns setup, 0.237 ns hold | ss_n40C_1v60, ff_n40C_1v95 | routed register |
 | flow_drc, flow_gds_drc, flow_antenna (project's own) | 0 | 0 | | routed register |
 | offset_stretch (stretch) | +/-3 mV | 2.23 mV | fs_hot_lowv | extracted |
 | isolation_group_peak (stretch, three lanes switched together) | 2% | 5.0%, missed | fs_hot_lowv | extracted |
@@ -129,7 +141,8 @@ Every planted fault is caught:
 | start-up sense not held low with EN low (`startup_hold_left_out`) | row enable_supply_off at tt, 65.6 uA |
 | cascode hold's gate on VSS (`vbc_hold_left_out`) | rows enable_cascode_hold at tt and power_up_overshoot at ss_cold |
 | cascode hold's pull-up gate on VDD (`hold_pull_up_on_vdd`) | row enable_cascode_hold at tt |
-| the trim register reset to code 7 (`reset_code_7`) | row logic_failures (1021 failures) |
+| the trim register reset to code 7 (`reset_code_7`) | row logic_failures (1012 failures) |
+| SEL8 and SEL9 crossed between the register and the string (`sel_swapped`) | row power_up_sel |
 
 A slip in a drawn leaf's schematic is not seen by a run that reads the
 leaf's extracted netlist, so every schematic slip's entry runs its bench on
@@ -185,10 +198,17 @@ side of its reference device.
 
 The areas are bounding boxes, from each leaf's configuration, and the sum is
 the blocks alone, before the top is placed and routed. The trim register is
-the one part that stays a netlist in the analog runs: the stock OpenROAD flow
-draws it, and until the whole IP is one macro every whole-IP bench simulates
-its gate netlist from synthesis. The pictures are made from the GDS by
-`doc/plot_layout.py` (`make plots`).
+drawn by the stock OpenROAD flow, and every bench that holds it simulates the
+flow's final routed netlist (`6_final.v`, with its port buffers, clock tree
+and tie cell), which Yosys reads and writes as JSON and
+`logic/netlist2spice.py` turns into SPICE with each cell's pins in the order
+of the kit's cell netlists. The routed netlist holds no fill, tap or decap
+cells, and no antenna diode: the flow leaves every physical-only cell out of
+it, because none carries logic. The router put one antenna diode
+(`sky130_fd_sc_hd__diode_2`) on EN, which the SPICE therefore lacks. The
+macro's LVS will have to account for the fill, tap, decap and diode cells
+that its GDS holds and the SPICE does not. The pictures are made from the
+GDS by `doc/plot_layout.py` (`make plots`).
 
 ![akb_opamp layout](doc/akb_opamp_layout.png)
 
@@ -202,6 +222,7 @@ its gate netlist from synthesis. The pictures are made from the GDS by
 | RST_N | input | asynchronous, low sets code 8 (15.0 kOhm at tt, 27 C, the untrimmed design) |
 | LOAD | input | high on a rising CLK edge loads CODE |
 | CODE0 to CODE3 | input | the code, CODE0 the least significant bit |
+| EN | input | the IP's enable; low also stops the register's clock, and the code is kept. LOAD must be low around both of its edges |
 
 The register SEL is 16 flip-flops, one-hot, each driving one tap switch of
 `akb_rtrim`. The first rising CLK edge after RST_N rises arms the register
@@ -215,11 +236,12 @@ OUT0 measured again; for a tap 3% off the trim leaves at most 0.105%
 (`doc/trim_codes.png`, datasheet section Trim). The chip stores the code and
 loads it after every reset.
 
-The register is `logic/akb_trim.sv`, 50 sky130_fd_sc_hd cells after the
-stock OpenROAD flow's synthesis and 75 routed (356 with fill and taps) in a
-60 by 60 um block, with 9.41 ns of setup and 0.239 ns of hold slack at worst
-over ss_n40C_1v60, ff_100C_1v95 and ff_n40C_1v95 with a 5% derate, and no
-DRC or antenna violation (flow bench of the CI run).
+The register is `logic/akb_trim.sv`. Its clock passes through one kit AND
+cell with EN on the input nearest VSS, so a clock that keeps running while
+the IP is powered down switches nothing behind that cell. The stock OpenROAD
+flow routes it in a 60 by 60 um block, 77 cells (the routed netlist's 76 with its port buffers, clock tree and tie cell, and the antenna diode; 342 with fill and taps), with 9.40 ns of setup and 0.237 ns of hold slack at worst over ss_n40C_1v60, ff_100C_1v95 and ff_n40C_1v95 with a 5% derate and no DRC or antenna violation (flow bench of the CI run). LOAD and CODE need
+1.74 ns of setup and 0.225 ns of hold at the pins, and CLK's
+edges must be 5 ns or faster (`make edges`, datasheet section Trim).
 
 ## Sign-off
 
@@ -238,31 +260,32 @@ OpenROAD with its stock flow under `$FLOW_HOME`, and `signoff`:
 make sim     # power_up bench at tt: the four output currents and the error
 make test    # known-answer tests of the measurement code and the model
 make model   # the model's figures and parameters at tt (CORNER=ff_hot for another)
-make logic   # the trim register's Icarus benches, on the RTL and on the flow's gate netlist
+make logic   # the trim register's Icarus benches, on the RTL and on the flow's routed netlist
 make flow    # the trim register through the stock OpenROAD flow, with its slack and violations
 ```
 
 `make test` and `make sim` use numpy, scipy and pytest from the Python on the
 PATH where it has them, and otherwise make a virtual environment `.venv` from
-`requirements.txt` first. `make layout` draws every analog leaf with Magic
-into `build/layout/` (`akb_mirror`, `akb_opamp`, `akb_rtrim`, `akb_bias`,
-`akb_follower` and `akb_enable`), which the whole IP's configuration and each
-leaf's own read. The GDS files are never committed.
-`.ci/run` installs what it needs, runs `make test` and `make layout`, writes
-the register's gate netlist as SPICE (`make build/logic/akb_trim.spice`,
-which runs the flow's synthesis), and then `signoff run` on every
-configuration in `signoff/`. `make plots` and
-`make headroom` remake the datasheet's plots and headroom table, and
-`make crossings` runs the benches at the crossings outside the locked
-corners (outside CI; `crossings/results.md`).
+`requirements.txt` first. `make sim` builds what the whole IP's benches
+read before it runs: every analog leaf drawn with Magic into `build/layout/`
+(`akb_mirror`, `akb_opamp`, `akb_rtrim`, `akb_bias`, `akb_follower` and
+`akb_enable`, also `make layout`), and the trim register through the flow
+with its routed netlist as SPICE (`build/logic/akb_trim.spice`). The GDS
+files are never committed. `.ci/run` installs what it needs, runs `make
+test` and `make sim` on its fresh clone, and then `signoff run` on every
+configuration in `signoff/`. `make plots` and `make headroom` remake the
+datasheet's plots and headroom table, `make crossings` runs the benches at
+the crossings outside the locked corners (outside CI;
+`crossings/results.md`), and `make edges` sweeps the register's CLK edge at
+the locked corners (outside CI; datasheet section Trim).
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | `ip/` | one subcircuit a file: the leaf cells, `akb_core` (the loop open between SENSE and INN), the analog top `akb_analog`, the reset-code ties `akb_code8` and the product `akabiastree`; `gen_mirror.py` and `gen_rtrim.py` type out `akb_mirror.spice` and `akb_rtrim.spice` |
-| `logic/` | the trim register `akb_trim.sv`, its Icarus testbenches and their runner, the stock OpenROAD flow's configuration and script (`flow.py`), and `gate2spice.py`, which writes the flow's gate netlist as SPICE (`build/logic/akb_trim.spice`) |
-| `benches/` | ngspice decks, one for each bench of the configurations (the leaves' own are `opamp.sp`, `bias_alone.sp`, `follower.sp` and `enable_alone.sp`, and the trim string's configuration runs `rtrim.sp` as the whole IP does); `gen_headroom.py` types out `headroom.sp` |
+| `logic/` | the trim register `akb_trim.sv`, its Icarus testbenches and their runner, the stock OpenROAD flow's configuration and script (`flow.py`), `netlist2spice.py`, which writes the flow's routed netlist as SPICE (`build/logic/akb_trim.spice`) through Yosys's JSON, and `edges.toml`, the configuration of the CLK edge sweep (`make edges`) |
+| `benches/` | ngspice decks, one for each bench of the configurations (the leaves' own are `opamp.sp`, `bias_alone.sp`, `follower.sp` and `enable_alone.sp`, and the trim string's configuration runs `rtrim.sp` as the whole IP does); `gen_headroom.py` and `gen_trim_reset.py` type out `headroom.sp` and `trim_reset.sp`; `trim.py` and `edges.py` write and run their own decks |
 | `benches/measure.py` | bench figures from the decks' tables |
 | `model/` | the model of errors and noise: its equations, mismatch, noise, its block decks and the `python3 -m model` command |
 | `montecarlo/` | the long Monte Carlo's configuration and table script |
