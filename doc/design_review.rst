@@ -725,3 +725,10 @@ mirror's wiring. Every other figure is met at every crossing: the least margin i
 mirror's master cascode (57 mV at fs_hot_highv_rlow), the pair keeps
 0.195 V and the tail 0.179 V, the enable buffer switches at 0.353 to 0.458
 of VDD, and the bias core starts everywhere.
+
+With the register simulated as routed, ``make crossings JOBS=3
+BENCHES="power_up enable clock trim_reset"`` ran the four benches that hold
+it again at the 19 crossings (2026-12-26, extracted leaves), and every
+crossing met every check: no SEL window wrong, the supply current with EN
+low and CLK at 50 MHz at most 0.549 uA, the outputs' deviation while CLK runs
+at most 3.7e-5%, and the power-up settled within 15.0 us (``crossings/results.md``).

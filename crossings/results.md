@@ -76,3 +76,37 @@ core starts at every crossing, and the enable buffer switches at 0.353 to
 0.458 of VDD (sf_cold_lowv_rhigh and fs_hot_highv_rlow). The power-up
 settles within 15.0 us, an output leaks at most 14.2 nA with EN low and the
 isolation peak is at most 1.69%.
+
+## The routed register at the crossings
+
+Once the benches simulated the register's routed netlist (at reltol = 1e-4,
+with SEL checked in every window), the four benches that hold it ran again at
+every crossing with `make crossings JOBS=3 BENCHES="power_up enable clock
+trim_reset"` (nominal, 2026-12-26, on the six extracted leaves, 56 minutes
+with other jobs on the machine). The table below is crossings/table.py's
+output for those benches. The other benches did not change with the register
+and were not run again, so the table above stands for them.
+
+| crossing | power_up overshoot_pct | power_up settle_us | power_up sel_wrong | enable idd_off_ua | enable iout_off_na | enable on_us | enable overshoot_pct | enable off_us | enable sel_wrong | clock dev_pct | clock idd_off_ua | clock sel_wrong | trim_reset not_one_hot | trim_reset unloaded | trim_reset sel_wrong | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf_cold_lowv_rlow | 1.369e-08 | 13.1 | 0 | 0.1506 | 0.1946 | 4.77 | 1.29e-08 | 0.5114 | 0 | 6.45e-06 | 0.1521 | 0 | 0 | 0 | 0 | met |
+| sf_cold_lowv_rhigh | 2.448e-08 | 14.5 | 0 | 0.1507 | 0.1972 | 6.17 | 2.012e-08 | 0.5952 | 0 | 8.934e-06 | 0.1521 | 0 | 0 | 0 | 0 | met |
+| sf_cold_highv_rlow | 4.444e-09 | 12.03 | 0 | 0.3937 | 0.2851 | 4.72 | 4.194e-09 | 0.4305 | 0 | 9.62e-06 | 0.3948 | 0 | 0 | 0 | 0 | met |
+| sf_cold_highv_rhigh | 1.38e-08 | 13.3 | 0 | 0.3937 | 0.2889 | 6.12 | 1.399e-08 | 0.5139 | 0 | 1.364e-05 | 0.3949 | 0 | 0 | 0 | 0 | met |
+| sf_hot_lowv_rlow | 3.018e-06 | 12.69 | 0 | 0.1594 | 0.08525 | 5.17 | 1.678e-07 | 0.7645 | 0 | 1.443e-05 | 0.1611 | 0 | 0 | 0 | 0 | met |
+| sf_hot_lowv_rhigh | 3.603e-06 | 14.03 | 0 | 0.1594 | 0.08525 | 6.62 | 1.018e-07 | 0.8606 | 0 | 1.151e-05 | 0.1611 | 0 | 0 | 0 | 0 | met |
+| sf_hot_highv_rlow | 3.867e-06 | 12.11 | 0 | 0.3443 | 0.1031 | 5.12 | 2.351e-08 | 0.7026 | 0 | 1.412e-05 | 0.3457 | 0 | 0 | 0 | 0 | met |
+| sf_hot_highv_rhigh | 8.022e-06 | 13.32 | 0 | 0.3443 | 0.1031 | 6.62 | 3.464e-08 | 0.7902 | 0 | 2e-05 | 0.3457 | 0 | 0 | 0 | 0 | met |
+| fs_cold_lowv_rlow | 1.176e-08 | 13.46 | 0 | 0.2035 | 0.05101 | 5.12 | 1.025e-08 | 0.6491 | 0 | 5.222e-06 | 0.2046 | 0 | 0 | 0 | 0 | met |
+| fs_cold_lowv_rhigh | 1.922e-08 | 14.98 | 0 | 0.2035 | 0.05101 | 6.647 | 2.107e-08 | 0.6904 | 0 | 7.365e-06 | 0.2046 | 0 | 0 | 0 | 0 | met |
+| fs_cold_highv_rlow | 1.745e-08 | 12.38 | 0 | 0.4792 | 0.06836 | 4.97 | 1.96e-08 | 0.5543 | 0 | 2.172e-05 | 0.4792 | 0 | 0 | 0 | 0 | met |
+| fs_cold_highv_rhigh | 1.323e-08 | 13.73 | 0 | 0.4792 | 0.06836 | 6.52 | 1.14e-08 | 0.6689 | 0 | 3.106e-05 | 0.4792 | 0 | 0 | 0 | 0 | met |
+| fs_hot_lowv_rlow | 8.709e-07 | 13 | 0 | 0.3325 | 13.89 | 5.47 | 1.088e-07 | 1.131 | 0 | 1.178e-05 | 0.3348 | 0 | 0 | 0 | 0 | met |
+| fs_hot_lowv_rhigh | 2.899e-06 | 14.46 | 0 | 0.3325 | 13.89 | 7.02 | 1.942e-07 | 1.265 | 0 | 1.651e-05 | 0.3348 | 0 | 0 | 0 | 0 | met |
+| fs_hot_highv_rlow | 1.363e-06 | 12.37 | 0 | 0.5461 | 14.16 | 5.42 | 3.098e-08 | 1.094 | 0 | 2.608e-05 | 0.5493 | 0 | 0 | 0 | 0 | met |
+| fs_hot_highv_rhigh | 7.913e-06 | 13.67 | 0 | 0.5461 | 14.16 | 7.02 | 7.661e-08 | 1.241 | 0 | 3.723e-05 | 0.5493 | 0 | 0 | 0 | 0 | met |
+| ff_hot_lowv_rlow | 1e-06 | 12.77 | 0 | 0.2495 | 4.126 | 5.37 | 6.057e-08 | 1.019 | 0 | 1.035e-05 | 0.251 | 0 | 0 | 0 | 0 | met |
+| ss_hot_lowv_rlow | 1.881e-06 | 12.81 | 0 | 0.1544 | 0.1566 | 5.22 | 1.83e-07 | 0.7802 | 0 | 7.254e-06 | 0.1562 | 0 | 0 | 0 | 0 | met |
+| ss_cold_highv_rhigh | 2.47e-08 | 13.46 | 0 | 0.3967 | 0.2001 | 6.12 | 1.426e-08 | 0.4979 | 0 | 1.053e-05 | 0.3973 | 0 | 0 | 0 | 0 | met |
+
+19 of 19 crossings met every check
