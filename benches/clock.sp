@@ -34,7 +34,7 @@ Vclk_on clk_on clk_load pulse(0 {vdd} 30u 2n 2n 8n 20n 50)
 Vclk_off clk_drive clk_on pulse(0 {vdd} 45u 2n 2n 8n 20n 50)
 Rclk clk_drive clk 200
 
-Xdut vref en clk rst_n load code0 code1 code2 code3 out0 out1 out2 out3 vdd 0 akabiastree
+Xdut vref en vdd vdd vdd vdd clk rst_n load code0 code1 code2 code3 out0 out1 out2 out3 vdd 0 akabiastree
 
 Vo0 out0 0 0.6
 Vo1 out1 0 0.6

@@ -28,7 +28,7 @@ Vsel13 sel13 0 0
 Vsel14 sel14 0 0
 Vsel15 sel15 0 0
 
-Xcore vref inn sense vr en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 out0 out1 out2 out3 vdd 0 akb_core
+Xcore vref inn sense vr en vdd vdd vdd vdd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 out0 out1 out2 out3 vdd 0 akb_core
 
 * The loop stays closed at DC and SENSE keeps the INN gate as its load. Two
 * runs, one through the series source and one through the shunt current, give

@@ -578,6 +578,81 @@ def isolation_figures(table, count=4, watched=(1, 2, 3)):
     return isolation_deviation(time, currents, edges)
 
 
+# lanes
+
+def lane_phase(time, currents, edges, stop, guard):
+    """Peak and late deviation of the watched outputs over one phase of the
+    lanes bench, from its first edge until guard before stop."""
+    inside = time < stop - guard
+    return isolation_deviation(time[inside], [current[inside] for current in currents], edges)
+
+
+def lanes_figures(table, window=5e-6, guard=0.5e-6, back=20e-6):
+    """Figures of the lanes bench: LANE_EN1 off and on, then LANE_EN1 to
+    LANE_EN3 together; each off output is pulled to VSS for a while."""
+    time = column(table, "scale")
+    outputs = output_currents(table)
+    supply = -column(table, "i(vdd)")
+    # the supply ramp lifts every drive at the start; it is not a lane edge
+    start = time[0] + 20e-6
+
+    def edges_of(name, threshold):
+        return [edge for edge in switch_edges(time, column(table, name), threshold) if edge > start]
+
+    lane_one = edges_of("v(lane_en1)", 0.5 * float(np.max(column(table, "v(lane_en1)"))))
+    group = edges_of("v(lane_en2)", 0.5 * float(np.max(column(table, "v(lane_en2)"))))
+    pulls = edges_of("v(out1)", 0.3)
+    if len(lane_one) != 4 or len(group) != 2 or len(pulls) != 4:
+        raise MeasureError(f"{len(lane_one)}, {len(group)} and {len(pulls)} edges of LANE_EN1, LANE_EN2 "
+                           "and OUT1, the bench makes 4, 2 and 4")
+    fall_one, rise_one = lane_one[:2]
+    fall_group, rise_group = group
+    if not fall_one < pulls[0] < pulls[1] < rise_one < fall_group < pulls[2] < pulls[3] < rise_group:
+        raise MeasureError("the lanes bench's edges are out of order")
+
+    def before(signal, edge):
+        return window_between(time, signal, edge - guard - window, edge - guard)
+
+    one = lane_phase(time, [outputs[k] for k in (0, 2, 3)], [fall_one, pulls[0], pulls[1], rise_one],
+                     fall_group, guard)
+    three = lane_phase(time, [outputs[0]], [fall_group, pulls[2], pulls[3], rise_group], np.inf, guard)
+
+    # off outputs at 0.6 V and at VSS
+    off = [before(outputs[1], pulls[0]), before(outputs[1], pulls[1])]
+    off += [before(outputs[k], edge) for k in (1, 2, 3) for edge in pulls[2:]]
+
+    # returning lanes against their value before the next edge, or the run's end
+    returns = [(outputs[1], rise_one, fall_group)] + [(outputs[k], rise_group, time[-1] + guard) for k in (1, 2, 3)]
+    on_time = 0.0
+    peak = 0.0
+    for current, rise, stop in returns:
+        final = before(current, stop)
+        if final < 0.5 * before(current, fall_one):
+            on_time = max(on_time, stop - rise)
+            continue
+        inside = (time >= rise) & (time < stop - guard)
+        on_time = max(on_time, settle_time(time[inside], current[inside], final) - rise)
+        peak = max(peak, peak_over_final(time[inside], [current[inside]], [final], rise))
+
+    # supply current given up by the off lanes, against their output currents
+    drop_one = (before(supply, fall_one) - before(supply, pulls[0])) / before(outputs[1], fall_one)
+    drop_three = ((before(supply, fall_group) - before(supply, pulls[2]))
+                  / sum(before(outputs[k], fall_group) for k in (1, 2, 3)))
+
+    return {
+        "peak_one_pct": one["peak_pct"],
+        "late_one_pct": one["late_pct"],
+        "peak_three_pct": three["peak_pct"],
+        "late_three_pct": three["late_pct"],
+        "off_na": 1e9 * max(abs(value) for value in off),
+        "on_us": 1e6 * on_time,
+        "overshoot_pct": peak,
+        "supply_drop": min(drop_one, drop_three),
+        "idd_on_ua": 1e6 * before(supply, fall_one),
+        "idd_one_off_ua": 1e6 * before(supply, pulls[0]),
+    }
+
+
 # psrr
 
 def supply_sensitivity(frequency, current, dc_current, reference):
@@ -685,6 +760,8 @@ def figures(bench, folder):
         return isolation_figures(read_table(path("isolation.txt")))
     if bench == "isolation_group":
         return isolation_figures(read_table(path("isolation.txt")), watched=(3,))
+    if bench == "lanes":
+        return lanes_figures(read_table(path("lanes.txt")))
     if bench == "rtrim":
         return rtrim_figures(read_table(path("rtrim.txt")))
     if bench == "psrr":

@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 * enable as akb_enable drives it with EN high
 Vena ena 0 {vdd}
 
-Xdut min out0 out1 out2 out3 vdd 0 ena akb_mirror
+Xdut min out0 out1 out2 out3 vdd 0 ena vdd vdd vdd vdd akb_mirror
 
 * feed: lvt NMOS into 15 kOhm of res_high_po
 * The gate is servoed so that the resistor sits at vref at every corner, because

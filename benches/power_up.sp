@@ -29,7 +29,7 @@ Rcode2 code2_drive code2 200
 Vcode3 code3_drive 0 pwl(0 0 10u {vdd})
 Rcode3 code3_drive code3 200
 
-Xdut vref en clk rst_n load code0 code1 code2 code3 out0 out1 out2 out3 vdd 0 akabiastree
+Xdut vref en vdd vdd vdd vdd clk rst_n load code0 code1 code2 code3 out0 out1 out2 out3 vdd 0 akabiastree
 
 Vo0 out0 0 pwl(0 0 10u 0.6)
 Vo1 out1 0 pwl(0 0 10u 0.6)

@@ -90,7 +90,7 @@ def deck(phases, vdd, vref, table):
         f"Ven en_drive 0 {vdd:.6g}",
         "Ren en_drive en 1k",
         *sources,
-        "Xdut vref en clk rst_n load code0 code1 code2 code3 out0 out1 out2 out3 vdd 0 akabiastree",
+        "Xdut vref en vdd vdd vdd vdd clk rst_n load code0 code1 code2 code3 out0 out1 out2 out3 vdd 0 akabiastree",
         *[f"Vo{k} out{k} 0 0.6\nCl{k} out{k} 0 1p" for k in range(4)],
         f"Vrep rep 0 {vref:.6g}",
         "Xrep rep 0 akb_rset",

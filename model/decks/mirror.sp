@@ -5,7 +5,7 @@ akb_mirror alone, fed as in the IP
 
 Vdd vdd 0 {vdd}
 Vena ena 0 {vdd}
-Xmirror min out0 out1 out2 out3 vdd 0 ena akb_mirror
+Xmirror min out0 out1 out2 out3 vdd 0 ena vdd vdd vdd vdd akb_mirror
 
 * feed as in the IP, servoed so that the resistor sits at vref
 Vset set 0 {vref}

@@ -10,7 +10,7 @@ akb_mirror alone, seeded mismatch copies fed the reference current
 * One copy: an ideal feed into MIN and the outputs held at the same voltage
 * through their own ammeters.
 .subckt mirror_copy MIN OUT0 OUT1 OUT2 OUT3 HOLD VDD VSS
-Xmirror MIN OUT0 OUT1 OUT2 OUT3 VDD VSS VDD akb_mirror
+Xmirror MIN OUT0 OUT1 OUT2 OUT3 VDD VSS VDD VDD VDD VDD VDD akb_mirror
 Ifeed MIN VSS {feed}
 Vo0 OUT0 HOLD 0
 Vo1 OUT1 HOLD 0
