@@ -72,6 +72,11 @@ let i_supply_ua = -i(vdd) * 1e6
 let i_out0_ua = i(vo0) * 1e6
 print i_supply_ua i_out0_ua
 
+* drop of the mirror's source strap switches in mV, master and OUT0
+let strap_master_mv = (v(vdd) - v(xdut.xcore.xmirror.sm)) * 1e3
+let strap_out0_mv = (v(vdd) - v(xdut.xcore.xmirror.s0)) * 1e3
+print strap_master_mv strap_out0_mv
+
 * V_DS - V_DSAT
 """
 

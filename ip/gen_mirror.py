@@ -25,7 +25,9 @@ CAP = "sky130_fd_pr__cap_mim_m3_1"
 # Most of the gate filter's C is the 16 units' own gate capacitance, so its MIM
 # stays small. R keeps MIN's swing at 10 MHz off the output gates; at 80 um the
 # 10 MHz supply row failed, and from about 300 um up the 1 MHz figure rises again.
-GATE_RES_W, GATE_RES_L = 0.69, 250.0
+# 250 um became 190 um when each lane's charge-return dummy came onto GU_k: its
+# gate slowed the start-up at ss_cold from 14.3 to 15.5 us.
+GATE_RES_W, GATE_RES_L = 0.69, 190.0
 GATE_CAP_W, GATE_CAP_L = 10.0, 10.0
 # C holds the cascode gate against the off cascode's gate-drain kick when its
 # output is reconnected, and R keeps the kick off VBC (at 40 um the other lanes
@@ -53,9 +55,13 @@ LANE_BIAS_SWITCH_W = 2 * BIAS_SWITCH_W
 # lane buffer: kit devices as in akb_enable
 GATE_N_W, GATE_P_W, GATE_L = 1.0, 3.0, 0.5
 # lane slew: starved inverter into a MIM capacitor
-SLEW_N_W, SLEW_N_L, SLEW_N_COUNT = 0.42, 20.0, 4
-SLEW_P_W, SLEW_P_L = 0.42, 20.0
-SLEW_CAP_W, SLEW_CAP_L = 20.0, 20.0
+SLEW_N_W, SLEW_N_L = 1.0, 4.0
+SLEW_P_W, SLEW_P_L = 1.0, 4.0
+SLEW_CAP_W, SLEW_CAP_L = 16.0, 16.0
+# lane charge return: 10 units left the other outputs 0.10% off 5 us after
+# three lanes switched at ff_hot, 11 leave 0.06%
+COMP_UNITS = 11
+DET_N_W, DET_N_L = 1.0, 4.0
 # array as drawn: 9 rows of 10 slots inside a ring of dummy slots, so 11 by 12
 # slots, every one that no matched or copy unit fills a dummy
 ROWS, COLUMNS = 11, 12
@@ -146,7 +152,8 @@ def main(out):
         "* master",
         f"* {UNITS} units of {UNIT_W:g}/{UNIT_L:g} ({area:.0f} um2) for 0.3% matching, V_SG 0.98 V at ss_cold_rlow",
         *units("XMmain", "DM", UNITS, source="SM"),
-        "* always on, for the drop that an on lane's switch has",
+        "* always on, for the drop of an on lane's switch: 16 fingers of 5/0.5,",
+        "* about 2.5 mV at 20 uA",
         strap("XMstrapm", "SM", "VSS", UNITS),
         "* W and L give V_SG,C that splits V_SG,M - V_DSAT,M evenly between master and cascode at fs_hot_lowv",
         mos("XMcasm", "MIN", "VBC", "DM", "WELL", PFET, CAS_W, CAS_L, CAS_NF),
@@ -162,7 +169,8 @@ def main(out):
             capacitor(f"XCgc{k}", f"GC{k}", "VDD", CASCODE_CAP_W, CASCODE_CAP_L),
             "* same units as the master",
             *units(f"XMout{k}", f"D{k}", UNITS, gate=f"GU{k}", source=f"S{k}"),
-            "* same as the master's strap switch; the second device in series when the lane is off",
+            "* the master's strap switch; in an off lane, a second device in series",
+            "* with the cascode",
             strap(f"XMstrap{k}", f"S{k}", f"SW{k}", UNITS),
             "* same as the master cascode",
             mos(f"XMcas{k}", f"OUT{k}", f"GC{k}", f"D{k}", "WELL", PFET, CAS_W, CAS_L, CAS_NF),
@@ -172,32 +180,52 @@ def main(out):
             "* charges no node that another lane uses",
             mos(f"XMsink{k}", f"VBC{k}", "NC", "VSS", "VSS", NFET, SINK_W, SINK_L),
             mos(f"XMbias{k}", f"VBC{k}", f"VBC{k}", f"SBIAS{k}", "VDD", PFET, DIODE_W, DIODE_L),
-            "* opened by the cascode hold or by the lane's own off",
+            "* twice XMpd_bias's width, two in series: the same drop, so VBC_k sits on VBC",
             mos(f"XMpd_bias{k}", f"HBIAS{k}", "HOLD", "VDD", "VDD", PFET_SWITCH, LANE_BIAS_SWITCH_W, BIAS_SWITCH_L),
             mos(f"XMlane_bias{k}", f"SBIAS{k}", f"LOFF{k}", f"HBIAS{k}", "VDD", PFET_SWITCH, LANE_BIAS_SWITCH_W, BIAS_SWITCH_L),
-            "* VBC_k held low like VBC, so the lane's cascode is fully on when it returns",
+            "* VBC_k held low like VBC, so the lane's cascode is fully on when it returns;",
+            "* as XMhold, they only have to beat the open diode's leakage",
             mos(f"XMhold{k}", f"VBC{k}", "HOLD", "VSS", "VSS", NFET_SWITCH, SWITCH_W, SWITCH_L),
             mos(f"XMlane_hold{k}", f"VBC{k}", f"LOFF{k}", "VSS", "VSS", NFET_SWITCH, SWITCH_W, SWITCH_L),
             "",
             f"* lane {k} buffer",
-            "* LOFF_k: the lane's bias off while LANE_EN_k or EN is low",
+            "* LOFF_k high while LANE_EN_k or EN is low: akb_enable's sizes, L = 0.5 for",
+            "* low leakage at 85 C",
             mos(f"XMoff_pl{k}", f"LOFF{k}", f"LANE_EN{k}", "VDD", "VDD", PFET_SWITCH, GATE_P_W, GATE_L),
             mos(f"XMoff_pe{k}", f"LOFF{k}", "ENA", "VDD", "VDD", PFET_SWITCH, GATE_P_W, GATE_L),
             mos(f"XMoff_nl{k}", f"LOFF{k}", f"LANE_EN{k}", f"NOFF{k}", "VSS", NFET_SWITCH, 2 * GATE_N_W, GATE_L),
             mos(f"XMoff_ne{k}", f"NOFF{k}", "ENA", "VSS", "VSS", NFET_SWITCH, 2 * GATE_N_W, GATE_L),
-            "* The strap switch's gate follows LANE_EN_k alone and is slewed, so that the",
-            "* lane's drain and source move slower than its gate RCs. EN is left out",
-            "* because MIN at VDD already cuts the lane, and a slewed EN edge would slow",
-            "* the start-up.",
-            mos(f"XMslew_p{k}", f"SLP{k}", f"LANE_EN{k}", "VDD", "VDD", PFET_SWITCH, GATE_P_W, GATE_L),
-            "* long L: the slew current, about 1 uA",
-            mos(f"XMslew_pl{k}", f"SW{k}", "VSS", f"SLP{k}", "VDD", PFET_SWITCH, SLEW_P_W, SLEW_P_L),
-            *[mos(f"XMslew_nl{k}_{i}", f"SW{k}" if i == 1 else f"SLN{k}_{i - 1}", "VDD",
-                  f"SLN{k}" if i == SLEW_N_COUNT else f"SLN{k}_{i}", "VSS", NFET_SWITCH, SLEW_N_W, SLEW_N_L)
-              for i in range(1, SLEW_N_COUNT + 1)],
-            mos(f"XMslew_n{k}", f"SLN{k}", f"LANE_EN{k}", "VSS", "VSS", NFET_SWITCH, GATE_N_W, GATE_L),
-            "* to VSS, the on switch's gate then sits where the master's does",
+            "* The strap switch's gate SW_k follows LANE_EN_k alone, slewed over 1 to",
+            "* 1.5 us (10 to 90%), twice the lane's gate RC. EN is left out because MIN",
+            "* at VDD already cuts the lane, and a slewed EN edge would slow the start-up.",
+            "* limiters: about 0.8 uA each way, copied from MIN and NC so that the slew",
+            "* follows I_ref rather than the corner; at the rails, so that no node sits",
+            "* between two off devices",
+            mos(f"XMslew_pl{k}", f"SLP{k}", "MIN", "VDD", "VDD", PFET, SLEW_P_W, SLEW_P_L),
+            mos(f"XMslew_p{k}", f"SW{k}", f"LANE_EN{k}", f"SLP{k}", "VDD", PFET_SWITCH, GATE_P_W, GATE_L),
+            mos(f"XMslew_n{k}", f"SW{k}", f"LANE_EN{k}", f"SLN{k}", "VSS", NFET_SWITCH, GATE_N_W, GATE_L),
+            mos(f"XMslew_nl{k}", f"SLN{k}", "NC", "VSS", "VSS", NFET, SLEW_N_W, SLEW_N_L),
+            "* With the strap's gate about 0.85 pF. A slower SW_k leaves the charge return",
+            "* below a step against a longer turn: at 20 by 20 um three lanes moved the",
+            "* fourth 2.2% at fs_hot_lowv.",
             capacitor(f"XCslew{k}", f"SW{k}", "VSS", SLEW_CAP_W, SLEW_CAP_L),
+            "",
+            f"* lane {k} charge return",
+            "* The units' channel charge, about 1 pC, leaves or reaches GU_k in the part",
+            "* of a microsecond in which the strap switch turns, however slow SW_k is, and",
+            "* through R_gu it would move MIN and every other output by several percent.",
+            "* DET_k flips where one strap finger can no longer carry its share of I_ref,",
+            "* and COMP_k then turns on or off a dummy of the units on GU_k, which takes",
+            "* or gives back about the same charge.",
+            "* one strap finger against 3/64 of I_ref, near a finger's 1/16",
+            mos(f"XMdet_p{k}", f"DET{k}", f"SW{k}", "VDD", "VDD", STRAP, STRAP_FINGER_W, STRAP_L),
+            mos(f"XMdet_n{k}", f"DET{k}", "NC", "VSS", "VSS", NFET, DET_N_W, DET_N_L),
+            "* akb_enable's inverter",
+            mos(f"XMcomp_p{k}", f"COMP{k}", f"DET{k}", "VDD", "VDD", PFET_SWITCH, GATE_P_W, GATE_L),
+            mos(f"XMcomp_n{k}", f"COMP{k}", f"DET{k}", "VSS", "VSS", NFET_SWITCH, GATE_N_W, GATE_L),
+            f"* {COMP_UNITS} units' worth of the units' own device, so the charge tracks theirs",
+            "* at every corner (2/3 of the 16 units' channel in saturation)",
+            mos(f"XMcomp{k}", f"COMP{k}", f"GU{k}", f"COMP{k}", "VDD", PFET, UNIT_W * COMP_UNITS, UNIT_L, COMP_UNITS),
             "",
         ]
     lines += [

@@ -935,3 +935,63 @@ def test_command_line_rtrim(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert measure.main(["measure.py", "rtrim"]) == 0
     assert "track_pct = 0.05" in capsys.readouterr().out
+
+
+# lanes
+
+def lanes_table(bumps=(), leak=2e-9, tau=2e-6, on=20e-6, bias=3.75e-6, quiescent=100e-6):
+    """LANE_EN1 off from 60 to 110 us, LANE_EN1 to LANE_EN3 off from 160 to
+    210 us; an off output is pulled to VSS 20 us after its edge for 20 us.
+    Each bump is (output, time, fraction) on top of that output's current."""
+    time = np.linspace(0, 260e-6, 26001)
+    one_off = ((time >= 60e-6) & (time < 110e-6)) | ((time >= 160e-6) & (time < 210e-6))
+    group_off = (time >= 160e-6) & (time < 210e-6)
+    pulled = ((time >= 80e-6) & (time < 100e-6)) | ((time >= 180e-6) & (time < 200e-6))
+    table = {"scale": time, "v(lane_en1)": np.where(one_off, 0.0, 1.8),
+             "v(lane_en2)": np.where(group_off, 0.0, 1.8), "v(out1)": np.where(pulled, 0.0, 0.6)}
+    supply = np.full_like(time, quiescent)
+    for k in range(4):
+        off = np.zeros_like(time, dtype=bool) if k == 0 else (one_off if k == 1 else group_off)
+        rise = np.where(time >= 210e-6, 210e-6, 110e-6) if k == 1 else np.full_like(time, 210e-6)
+        back = on * (1 - np.exp(-np.clip(time - rise, 0, None) / tau))
+        returning = (time >= rise) & (time < rise + 50e-6) & (k > 0)
+        current = np.where(off, leak, np.where(returning, np.maximum(back, leak), on))
+        for output, at, fraction in bumps:
+            if output == k:
+                current = current * (1 + fraction * np.exp(-((time - at) / 0.3e-6) ** 2))
+        table[f"i(vo{k})"] = current
+        supply += current + np.where(off, 0.0, bias)
+    table["i(vdd)"] = -supply
+    return table
+
+
+def test_lanes_known_answer():
+    figures = measure.lanes_figures(lanes_table(bumps=[(0, 61e-6, 0.015), (2, 112e-6, -0.01), (0, 166e-6, 0.002),
+                                                       (0, 162e-6, 0.04)]))
+    assert figures["peak_one_pct"] == pytest.approx(1.5, rel=0.01)
+    assert figures["late_one_pct"] < 1e-3
+    assert figures["peak_three_pct"] == pytest.approx(4.0, rel=0.01)
+    assert figures["late_three_pct"] == pytest.approx(0.2, rel=0.02)
+    assert figures["off_na"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["on_us"] == pytest.approx(2e-6 * math.log(100) * 1e6, abs=0.05)
+    assert figures["overshoot_pct"] < 1e-6
+    assert figures["supply_drop"] == pytest.approx((20 + 3.75) / 20, rel=1e-3)
+
+
+def test_lanes_one_lane_late_and_overshoot():
+    figures = measure.lanes_figures(lanes_table(bumps=[(3, 67e-6, 0.003), (1, 120e-6, 0.12)]))
+    assert figures["late_one_pct"] == pytest.approx(0.3, rel=0.02)
+    assert figures["overshoot_pct"] > 5.0
+
+
+def test_lanes_lane_that_never_returns_reads_whole_window():
+    table = lanes_table()
+    table["i(vo1)"] = np.where(table["scale"] >= 110e-6, 1e-9, table["i(vo1)"])
+    assert measure.lanes_figures(table)["on_us"] >= 50.0
+
+
+def test_lanes_missing_edge_fails():
+    table = lanes_table()
+    table["v(lane_en2)"] = np.full_like(table["scale"], 1.8)
+    with pytest.raises(MeasureError):
+        measure.lanes_figures(table)
