@@ -241,9 +241,9 @@ back (`doc/notes/170-lane-channel-charge-through-min.md`).
 The lanes bench switches LANE_EN1 off and on, then LANE_EN1 to LANE_EN3
 together, with 10 ns edges and OUT0 always on; an off output is held at
 0.6 V and then pulled to VSS. On the schematic, at the five locked corners,
-the other outputs move by at most 0.66% (one lane) and 1.92% (three lanes)
+the other outputs move by at most 0.66% (one lane) and 1.93% (three lanes)
 and are within 0.054% 5 us after each edge, an off output carries at most
-0.35 nA, a returning lane is within 1% after 2.0 us at most and does not
+0.35 nA, a returning lane is within 1% after 2.1 us at most and does not
 overshoot, and the supply current falls by 1.23 times the lane's output
 current or more. The quiescent current is 98.6 uA at tt. The drawn mirror
 does not have the lane devices or pins yet, so these figures are the

@@ -53,15 +53,15 @@ the lane is off and off while it is on. The slew limiters copy I_ref (lvt
 (20 by 20 um gave 2.2% for three lanes at fs_hot_lowv).
 
 Final figures, five corners (`signoff sim signoff/akabiastree.toml lanes
---corner ... --schematic`, commit b5abb01):
+--corner ... --schematic`, commit 2ef13c6):
 
 | Corner | peak, one | late, one | peak, three | late, three | off lane | back in | overshoot | supply drop |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.56% | 0.0073% | 1.58% | 0.020% | 0.24 nA | 1.83 us | 0% | 1.24 |
-| ss_cold | 0.52% | 0.0050% | 1.52% | 0.015% | 0.17 nA | 2.03 us | 0% | 1.23 |
-| ss_cold_rlow | 0.62% | 0.0013% | 1.80% | 0.0032% | 0.17 nA | 1.54 us | 0% | 1.23 |
-| ff_hot | 0.57% | 0.018% | 1.60% | 0.054% | 0.35 nA | 1.70 us | 0% | 1.24 |
-| fs_hot_lowv | 0.66% | 0.015% | 1.92% | 0.045% | 0.34 nA | 1.68 us | 0% | 1.23 |
+| tt | 0.56% | 0.0066% | 1.60% | 0.020% | 0.24 nA | 1.83 us | 0% | 1.24 |
+| ss_cold | 0.52% | 0.0050% | 1.52% | 0.016% | 0.17 nA | 2.08 us | 0% | 1.23 |
+| ss_cold_rlow | 0.62% | 0.0012% | 1.77% | 0.0037% | 0.17 nA | 1.55 us | 0% | 1.23 |
+| ff_hot | 0.57% | 0.018% | 1.60% | 0.054% | 0.35 nA | 1.73 us | 0% | 1.24 |
+| fs_hot_lowv | 0.66% | 0.015% | 1.93% | 0.045% | 0.34 nA | 1.69 us | 0% | 1.23 |
 
 Three lanes at fs_hot_lowv keep only 4% of margin, and mismatch between the
 dummy and the units has not been run.
