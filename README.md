@@ -237,10 +237,11 @@ GU_k stays on MIN through its resistor. When the strap switch turns, the
 units' channel charge (about 1 pC) would come from MIN and move the other
 outputs by several percent, so a detector on the strap's gate turns on or
 off eleven dummy units on GU_k at that moment, and they give the charge
-back (`doc/notes/170-lane-channel-charge-through-min.md`).
+back (design note 170, "Switching a lane moves the other outputs through its
+channel charge").
 
 The lanes bench switches LANE_EN1 off and on, then LANE_EN1 to LANE_EN3
-together, with 10 ns edges and OUT0 always on; an off output is held at
+together, with 10 ns edges and OUT0 always on. An off output is held at
 0.6 V and then pulled to VSS. On the schematic, at the five locked corners,
 the other outputs move by at most 0.66% (one lane) and 1.93% (three lanes)
 and are within 0.054% 5 us after each edge, an off output carries at most
@@ -249,7 +250,8 @@ overshoot, and the supply current falls by 1.23 times the lane's output
 current or more. The quiescent current is 98.6 uA at tt. The drawn mirror
 does not have the lane devices or pins yet, so these figures are the
 schematic's, and until it is redrawn the whole IP's benches cannot read its
-extracted netlist (`doc/notes/173-drawn-mirror-without-lane-pins.md`).
+extracted netlist (design note 173, "Whole-IP benches stop at the drawn
+mirror").
 
 ## Sign-off
 

@@ -2,8 +2,8 @@
 
 With the lane slew limited by four nfet_01v8 of 0.42/20 in series, every
 whole-IP bench at ss_cold stopped before its first time step ("Transient op
-failed, timestep too small" in power_up, enable and lanes; the mirror's own
-DC bench failed the same way), while tt, ff_hot and fs_hot_lowv ran
+failed, timestep too small" in power_up, enable and lanes, and in the
+mirror's own DC bench), while tt, ff_hot and fs_hot_lowv ran
 (`signoff sim signoff/akabiastree.toml power_up --corner ss_cold
 --schematic`, commit 1288622).
 
