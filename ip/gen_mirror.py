@@ -48,7 +48,7 @@ HOLD_PULL_W, HOLD_PULL_L = 0.42, 20.0
 # source strap switches: standard V_T, the same finger in every branch, so the
 # copy's 3 fingers drop what a branch's 16 do
 STRAP = "sky130_fd_pr__pfet_01v8"
-STRAP_FINGER_W, STRAP_L = 5.0, 0.5
+STRAP_FINGER_W, STRAP_L = 10.0, 0.5
 # a lane's bias switches: two in series where VBC has one, each twice as wide,
 # so VBC_k sits where VBC does
 LANE_BIAS_SWITCH_W = 2 * BIAS_SWITCH_W
@@ -57,7 +57,7 @@ GATE_N_W, GATE_P_W, GATE_L = 1.0, 3.0, 0.5
 # lane slew: starved inverter into a MIM capacitor
 SLEW_N_W, SLEW_N_L = 1.0, 4.0
 SLEW_P_W, SLEW_P_L = 1.0, 4.0
-SLEW_CAP_W, SLEW_CAP_L = 16.0, 16.0
+SLEW_CAP_W, SLEW_CAP_L = 11.0, 11.0
 # lane charge return: 10 units left the other outputs 0.10% off 5 us after
 # three lanes switched at ff_hot, 11 leave 0.06%
 COMP_UNITS = 11
@@ -155,8 +155,8 @@ def main(out):
         "* master",
         f"* {UNITS} units of {UNIT_W:g}/{UNIT_L:g} ({area:.0f} um2) for 0.3% matching, V_SG 0.98 V at ss_cold_rlow",
         *units("XMmain", "DM", UNITS, source="SM"),
-        "* always on, for the drop of an on lane's switch: 16 fingers of 5/0.5,",
-        "* about 2.5 mV at 20 uA",
+        "* always on, for the drop of an on lane's switch: 16 fingers of 10/0.5 drop",
+        "* about 1.2 mV at 20 uA, and 5 um fingers cost 0.05% of matching",
         strap("XMstrapm", "SM", "VSS", UNITS),
         "* W and L give V_SG,C that splits V_SG,M - V_DSAT,M evenly between master and cascode at fs_hot_lowv",
         mos("XMcasm", "MIN", "VBC", "DM", "WELL", PFET, CAS_W, CAS_L, CAS_NF),
@@ -212,7 +212,7 @@ def main(out):
             mos(f"XMslew_p{k}", f"SW{k}", f"LANE_EN{k}", f"SLP{k}", "VDD", PFET_SWITCH, GATE_P_W, GATE_L),
             mos(f"XMslew_n{k}", f"SW{k}", f"LANE_EN{k}", f"SLN{k}", "VSS", NFET_SWITCH, GATE_N_W, GATE_L),
             mos(f"XMslew_nl{k}", f"SLN{k}", "NC", "VSS", "VSS", NFET, SLEW_N_W, SLEW_N_L),
-            "* With the strap's gate about 0.85 pF. A slower SW_k leaves the charge return",
+            "* With the strap's gate about 0.9 pF. A slower SW_k leaves the charge return",
             "* below a step against a longer turn: at 20 by 20 um three lanes moved the",
             "* fourth 2.2% at fs_hot_lowv.",
             capacitor(f"XCslew{k}", f"SW{k}", "VSS", SLEW_CAP_W, SLEW_CAP_L),
