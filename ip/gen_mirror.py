@@ -199,7 +199,7 @@ def main(out):
             mos(f"XMoff_nl{k}", f"LOFF{k}", f"LANE_EN{k}", f"NOFF{k}", "VSS", NFET_SWITCH, 2 * GATE_N_W, GATE_L),
             mos(f"XMoff_ne{k}", f"NOFF{k}", "ENA", "VSS", "VSS", NFET_SWITCH, 2 * GATE_N_W, GATE_L),
             "* The strap switch's gate SW_k follows LANE_EN_k alone, slewed over 1 to",
-            "* 1.5 us (10 to 90%), twice the lane's gate RC. EN is left out because MIN",
+            "* 1.3 us (10 to 90%), twice the lane's gate RC. EN is left out because MIN",
             "* at VDD already cuts the lane, and a slewed EN edge would slow the start-up.",
             "* Limiters of about 0.8 uA each way, copied from MIN and NC so that the slew",
             "* follows I_ref rather than the corner. They sit at the rails, so that no",

@@ -231,8 +231,8 @@ DRC or antenna violation (flow bench of the CI run).
 The pins go to the mirror alone. A lane is cut in its units' source by a
 standard-V_T PMOS, the strap switch, which every branch has (the master's
 and the copy's always on), so the drop is the same in every branch (about
-2.5 mV at 20 uA). Each lane has a cascode bias VBC_k of its own, held low
-with the lane off, and its strap switch's gate is slewed over 1 to 1.5 us.
+1.2 mV at 20 uA). Each lane has a cascode bias VBC_k of its own, held low
+with the lane off, and its strap switch's gate is slewed over 1 to 1.3 us.
 GU_k stays on MIN through its resistor. When the strap switch turns, the
 units' channel charge (about 1 pC) would come from MIN and move the other
 outputs by several percent, so a detector on the strap's gate turns on or
@@ -243,9 +243,9 @@ channel charge").
 The lanes bench switches LANE_EN1 off and on, then LANE_EN1 to LANE_EN3
 together, with 10 ns edges and OUT0 always on. An off output is held at
 0.6 V and then pulled to VSS. On the schematic, at the five locked corners,
-the other outputs move by at most 0.66% (one lane) and 1.93% (three lanes)
-and are within 0.054% 5 us after each edge, an off output carries at most
-0.35 nA, a returning lane is within 1% after 2.1 us at most and does not
+the other outputs move by at most 0.64% (one lane) and 1.80% (three lanes)
+and are within 0.060% 5 us after each edge, an off output carries at most
+0.43 nA, a returning lane is within 1% after 1.7 us at most and does not
 overshoot, and the supply current falls by 1.23 times the lane's output
 current or more. The quiescent current is 98.6 uA at tt. The drawn mirror
 does not have the lane devices or pins yet, so these figures are the

@@ -48,20 +48,26 @@ Through an inverter, COMP_k then drives the source and drain of eleven
 dummy units on GU_k, the units' own device at the units' own V_SG when on,
 so their channel charge tracks the units' at every corner. They are on while
 the lane is off and off while it is on. The slew limiters copy I_ref (lvt
-1/4 from MIN and NC), and SW_k's MIM is 16 by 16 um, for 1 to 1.5 us from
+1/4 from MIN and NC), and SW_k's MIM is 11 by 11 um, for 1 to 1.3 us from
 10 to 90%: a slower SW_k leaves the return a step against a longer turn
 (20 by 20 um gave 2.2% for three lanes at fs_hot_lowv).
 
+The strap switches first had fingers of 5/0.5 (2.4 mV at tt). Their mismatch
+raised the outputs' matching sigma at ss_cold from 0.280 to 0.331% (dc bench,
+50 samples, schematic), so the fingers went to 10/0.5 (1.2 mV), and SW_k's
+MIM from 16 by 16 to 11 by 11 um for the same slew. That also took three
+lanes at fs_hot_lowv from 1.93 to 1.80%.
+
 Final figures, five corners (`signoff sim signoff/akabiastree.toml lanes
---corner ... --schematic`, commit 2ef13c6):
+--corner ... --schematic`, commit 0d572d2):
 
 | Corner | peak, one | late, one | peak, three | late, three | off lane | back in | overshoot | supply drop |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.56% | 0.0066% | 1.60% | 0.020% | 0.24 nA | 1.83 us | 0% | 1.24 |
-| ss_cold | 0.52% | 0.0050% | 1.52% | 0.016% | 0.17 nA | 2.08 us | 0% | 1.23 |
-| ss_cold_rlow | 0.62% | 0.0012% | 1.77% | 0.0037% | 0.17 nA | 1.55 us | 0% | 1.23 |
-| ff_hot | 0.57% | 0.018% | 1.60% | 0.054% | 0.35 nA | 1.73 us | 0% | 1.24 |
-| fs_hot_lowv | 0.66% | 0.015% | 1.93% | 0.045% | 0.34 nA | 1.69 us | 0% | 1.23 |
+| tt | 0.56% | 0.0073% | 1.57% | 0.021% | 0.30 nA | 1.63 us | 0% | 1.24 |
+| ss_cold | 0.53% | 0.0037% | 1.51% | 0.011% | 0.23 nA | 1.64 us | 0% | 1.23 |
+| ss_cold_rlow | 0.61% | 0.00090% | 1.75% | 0.0028% | 0.22 nA | 1.29 us | 0% | 1.23 |
+| ff_hot | 0.56% | 0.020% | 1.60% | 0.060% | 0.43 nA | 1.61 us | 0% | 1.24 |
+| fs_hot_lowv | 0.64% | 0.016% | 1.80% | 0.049% | 0.41 nA | 1.62 us | 0% | 1.23 |
 
-Three lanes at fs_hot_lowv keep only 4% of margin, and mismatch between the
-dummy and the units has not been run.
+Three lanes at fs_hot_lowv keep 10% of margin, and the lanes bench has not
+been run with mismatch between the dummy and the units.

@@ -14,6 +14,6 @@ XCgu only gave 15.2 us.
 
 Fix: the GU resistors went from 250 to 190 um (90 kOhm), which brings the
 RC back to where it was. The start-up now settles in 14.4 us at ss_cold
-(power_up, schematic, commit b5abb01). The shorter resistor lets more of a
+(power_up, schematic, commits b5abb01 and 0d572d2). The shorter resistor lets more of a
 lane's kick through to MIN, which the lane figures in note 170 include, and
 the supply rows were run again at ss_cold and tt.

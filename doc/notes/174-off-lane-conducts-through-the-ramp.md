@@ -15,6 +15,6 @@ VDD) only brought the peak down to 1.34 uA, because it lags the ramp.
 Fix: while HOLD is high, which covers the supply ramp and EN low, HOLDB
 turns on a pfet_01v8 of 1/0.5 beside each lane's pull-up limiter, so an off
 lane's SW_k follows VDD at once. HOLD falls when the copy branch conducts,
-and from then on the slew is the limiters' alone. OUT1 now peaks at 67 nA in
-the same run and carries 0.08 nA once settled. A lane that is on is not
+and from then on the slew is the limiters' alone. OUT1 now peaks at 68 nA in
+the same run and carries 0.1 nA once settled. A lane that is on is not
 touched, because its LANE_EN keeps XMslew_p off.
