@@ -156,7 +156,7 @@ def main(out):
         f"* {UNITS} units of {UNIT_W:g}/{UNIT_L:g} ({area:.0f} um2) for 0.3% matching, V_SG 0.98 V at ss_cold_rlow",
         *units("XMmain", "DM", UNITS, source="SM"),
         "* always on, for the drop of an on lane's switch: 16 fingers of 10/0.5 drop",
-        "* about 1.2 mV at 20 uA, and 5 um fingers cost 0.05% of matching",
+        "* about 1.2 mV at 20 uA, half of what 5 um fingers took from the room",
         strap("XMstrapm", "SM", "VSS", UNITS),
         "* W and L give V_SG,C that splits V_SG,M - V_DSAT,M evenly between master and cascode at fs_hot_lowv",
         mos("XMcasm", "MIN", "VBC", "DM", "WELL", PFET, CAS_W, CAS_L, CAS_NF),

@@ -52,11 +52,16 @@ the lane is off and off while it is on. The slew limiters copy I_ref (lvt
 10 to 90%: a slower SW_k leaves the return a step against a longer turn
 (20 by 20 um gave 2.2% for three lanes at fs_hot_lowv).
 
-The strap switches first had fingers of 5/0.5 (2.4 mV at tt). Their mismatch
-raised the outputs' matching sigma at ss_cold from 0.280 to 0.331% (dc bench,
-50 samples, schematic), so the fingers went to 10/0.5 (1.2 mV), and SW_k's
-MIM from 16 by 16 to 11 by 11 um for the same slew. That also took three
-lanes at fs_hot_lowv from 1.93 to 1.80%.
+The strap switches first had fingers of 5/0.5, which took 2.4 mV at tt from
+the master's and outputs' room. They now have 10/0.5 (1.2 mV), and SW_k's
+MIM went from 16 by 16 to 11 by 11 um for the same slew. That also took
+three lanes at fs_hot_lowv from 1.93 to 1.80%.
+
+The outputs' matching sigma at ss_cold reads 0.333% on the schematic (dc
+bench, 50 samples), against 0.280% before the lane devices, and 0.331% with
+the 5 um fingers, so it does not come from the strap's drop. The limit is
+0.6%. The cause is not known yet. Note that the mismatch draws of the 50
+samples also differ once devices are added.
 
 Final figures, five corners (`signoff sim signoff/akabiastree.toml lanes
 --corner ... --schematic`, commit 0d572d2):
