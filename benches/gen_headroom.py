@@ -46,7 +46,7 @@ Ren en_drive en 1k
 
 * trim at its reset code
 Xcode8 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 vdd 0 akb_code8
-Xdut vref en sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 out0 out1 out2 out3 vdd 0 akb_analog
+Xdut vref en vdd vdd vdd vdd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 out0 out1 out2 out3 vdd 0 akb_analog
 
 Vo0 out0 0 0.6
 Vo1 out1 0 0.6
@@ -71,6 +71,11 @@ print v_vbp v_vg v_vr v_sense v_min v_vbc v_tail
 let i_supply_ua = -i(vdd) * 1e6
 let i_out0_ua = i(vo0) * 1e6
 print i_supply_ua i_out0_ua
+
+* drop of the mirror's source strap switches in mV, master and OUT0
+let strap_master_mv = (v(vdd) - v(xdut.xcore.xmirror.sm)) * 1e3
+let strap_out0_mv = (v(vdd) - v(xdut.xcore.xmirror.s0)) * 1e3
+print strap_master_mv strap_out0_mv
 
 * V_DS - V_DSAT
 """

@@ -143,6 +143,7 @@ Every planted fault is caught:
 | cascode hold's pull-up gate on VDD (`hold_pull_up_on_vdd`) | row enable_cascode_hold at tt |
 | the trim register reset to code 7 (`reset_code_7`) | row logic_failures (1012 failures) |
 | SEL8 and SEL9 crossed between the register and the string (`sel_swapped`) | row power_up_sel |
+| lane 1's cascode bias on the shared VBC (`lane_shared_vbc`) | row lanes_supply_drop at tt, 0.27 against 0.9, and the four rows of the other outputs (schematic) |
 
 A slip in a drawn leaf's schematic is not seen by a run that reads the
 leaf's extracted netlist, so every schematic slip's entry runs its bench on
@@ -242,6 +243,37 @@ the IP is powered down switches nothing behind that cell. The stock OpenROAD
 flow routes it in a 60 by 60 um block, 77 cells (the routed netlist's 76 with its port buffers, clock tree and tie cell, and the antenna diode; 342 with fill and taps), with 9.40 ns of setup and 0.237 ns of hold slack at worst over ss_n40C_1v60, ff_100C_1v95 and ff_n40C_1v95 with a 5% derate and no DRC or antenna violation (flow bench of the CI run). LOAD and CODE need
 1.74 ns of setup and 0.225 ns of hold at the pins, and CLK's
 edges must be 5 ns or faster (`make edges`, datasheet section Trim).
+
+## Lanes
+
+| Pin | Direction | Use |
+|---|---|---|
+| LANE_EN0 to LANE_EN3 | input | 1.8 V CMOS, high for on; lane k is on while LANE_ENk and EN are both high |
+
+The pins go to the mirror alone. A lane is cut in its units' source by a
+standard-V_T PMOS, the strap switch, which every branch has (the master's
+and the copy's always on), so the drop is the same in every branch (about
+1.2 mV at 20 uA). Each lane has a cascode bias VBC_k of its own, held low
+with the lane off, and its strap switch's gate is slewed over 1 to 1.3 us.
+GU_k stays on MIN through its resistor. When the strap switch turns, the
+units' channel charge (about 1 pC) would come from MIN and move the other
+outputs by several percent, so a detector on the strap's gate turns on or
+off eleven dummy units on GU_k at that moment, and they give the charge
+back (design note 170, "Switching a lane moves the other outputs through its
+channel charge").
+
+The lanes bench switches LANE_EN1 off and on, then LANE_EN1 to LANE_EN3
+together, with 10 ns edges and OUT0 always on. An off output is held at
+0.6 V and then pulled to VSS. On the schematic, at the five locked corners,
+the other outputs move by at most 0.64% (one lane) and 1.80% (three lanes)
+and are within 0.060% 5 us after each edge, an off output carries at most
+0.43 nA, a returning lane is within 1% after 1.7 us at most and does not
+overshoot, and the supply current falls by 1.23 times the lane's output
+current or more. The quiescent current is 98.6 uA at tt. The drawn mirror
+does not have the lane devices or pins yet, so these figures are the
+schematic's, and until it is redrawn the whole IP's benches cannot read its
+extracted netlist (design note 173, "Whole-IP benches stop at the drawn
+mirror").
 
 ## Sign-off
 
