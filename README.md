@@ -143,7 +143,7 @@ Every planted fault is caught:
 | cascode hold's pull-up gate on VDD (`hold_pull_up_on_vdd`) | row enable_cascode_hold at tt |
 | the trim register reset to code 7 (`reset_code_7`) | row logic_failures (1012 failures) |
 | SEL8 and SEL9 crossed between the register and the string (`sel_swapped`) | row power_up_sel |
-| lane 1's cascode bias on the shared VBC (`lane_shared_vbc`) | row lanes_supply_drop at tt, 0.27 against 0.9, and the four rows of the other outputs (schematic) |
+| lane 1's cascode bias on the shared VBC (`lane_shared_vbc`) | row lanes_peak_one at tt (schematic), with the other lanes' rows and lanes_supply_drop (0.27 against 0.9) |
 
 A slip in a drawn leaf's schematic is not seen by a run that reads the
 leaf's extracted netlist, so every schematic slip's entry runs its bench on
