@@ -92,6 +92,7 @@ plots: $(PACKAGES) $(GDS) $(TRIM_GDS) build/logic/akb_trim.spice
 	$(RUN) signoff sim $(CONFIG) loop --corner fs_hot_lowv
 	$(RUN) signoff sim $(CONFIG) compliance --corner ss_cold_rlow
 	$(RUN) signoff sim $(CONFIG) enable --corner ss_cold
+	$(RUN) signoff sim $(CONFIG) lanes --corner tt
 	# psrr misses its pending rows at ss_cold, so its exit status is not the
 	# plot's; doc/plots.py fails if the run left no table
 	-$(RUN) signoff sim $(CONFIG) psrr --corner ss_cold

@@ -87,6 +87,10 @@ Pins
      - input
      - 1.8 V CMOS, high for on; low powers every branch down and stops the
        trim clock. LOAD must be low around both edges of EN
+   * - LANE_EN0 to LANE_EN3
+     - input
+     - 1.8 V CMOS, high for on; OUTk runs while LANE_ENk and EN are both
+       high, and the other lanes do not notice a lane switching
    * - CLK
      - input
      - 1.8 V CMOS trim clock, up to 50 MHz, edges of 5 ns at most; it may

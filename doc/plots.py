@@ -98,6 +98,20 @@ def psrr(corner, out):
            f"OUT0 current against 1 V on VDD, {corner}, mirror extracted", out)
 
 
+def lanes(corner, out):
+    table = run_table("lanes", corner, "lanes.txt")
+    time = table["scale"] * 1e6
+    shown = time >= 40
+    figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
+    for k in range(4):
+        axis.plot(time[shown], table[f"i(vo{k})"][shown] * 1e6, label=f"OUT{k}")
+    for name, label in (("v(lane_en1)", "LANE_EN1"), ("v(lane_en2)", "LANE_EN2, 3")):
+        axis.plot(time[shown], table[name][shown] / np.max(table[name]) * 5, linestyle="--",
+                  linewidth=0.8, label=f"{label} (5 = high)")
+    finish(figure, axis, "time (us)", "output current (uA)",
+           f"Lane 1 off and on, then lanes 1 to 3, {corner}, mirror extracted", out)
+
+
 CORNERS = ("tt", "ss_cold", "ss_cold_rlow", "ff_hot", "fs_hot_lowv")
 
 
@@ -125,6 +139,7 @@ def main():
     enable("ss_cold", os.path.join(folder, "enable_ss_cold.png"))
     psrr("ss_cold", os.path.join(folder, "psrr_ss_cold.png"))
     trim(os.path.join(folder, "trim_codes.png"))
+    lanes("tt", os.path.join(folder, "lanes_tt.png"))
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ their resistors. Supply 1.62 to 1.98 V, -40 to 85 C.
  ┌─────┴──────┐ VBP ┌──────┴──────┐ VG  ┌──────────────┐ │ ┌──────────────────┐
  │  akb_bias  ├────►│  akb_opamp  ├────►│ akb_follower │ └─┤    akb_mirror    ├──► OUT0
  │ beta-mult. │     │ PMOS lvt    │     │ nfet_01v8_lvt│MIN│ cascoded lvt,    ├──► OUT1
- │ + start-up │     │ pair, Miller│     │  G   D   S   ├──►│ lane gate RCs,   ├──► OUT2
+ │ + start-up │     │ pair, Miller│     │  G   D   S   ├──►│ lane switches,   ├──► OUT2
  └─────┬──▲───┘     │ Cc + Rz     │     └──────────┬───┘   │ cascode hold     ├──► OUT3
        │  │         └─▲────▲───▲──┘                │ VR    └───▲──────────┬───┘
        │  │        INP│ INN│   │ENB                │           │ENA       │
@@ -32,7 +32,8 @@ their resistors. Supply 1.62 to 1.98 V, -40 to 85 C.
 The op-amp holds the selected tap of the trim string `akb_rtrim` at VREF, the
 follower draws VREF / R_k out of the mirror gate MIN, where R_k is the string
 from that tap to VSS, and the mirror copies that current to the four outputs.
-EN, through `akb_enable`, powers every branch down. The trim register
+EN, through `akb_enable`, powers every branch down, and LANE_EN0 to
+LANE_EN3 switch each output's lane in the mirror on its own. The trim register
 `akb_trim` (synthesised SystemVerilog, `logic/akb_trim.sv`) picks the tap:
 RST_N sets code 8, the untrimmed 15.0 kOhm, and LOAD on a rising CLK edge
 loads CODE0 to CODE3, each code raising the current by about 0.5%. The two things
