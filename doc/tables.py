@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Print a datasheet table (reStructuredText) from runs left under build/:
-`headroom` from `make headroom`; `model`, `enable`, `lanes`, `trim`, `codes`
+`headroom` from `make headroom`; `model`, `enable`, `lanes`, `lane_down`, `trim`, `codes`
 and `register` from `signoff run signoff/akabiastree.toml`."""
 
 import sys
@@ -80,6 +80,18 @@ LANES = [
     ("supply sensitivity at 100 MHz (%/V, stretch 50)", "s100m_pct_v", 1.0, "{:.1f}"),
 ]
 
+LANE_DOWN = [
+    ("other outputs' peak change, one lane switched (%, row 2)", "peak_one_pct", 1.0, "{:.2f}"),
+    ("other outputs' change from 5 us after the edge, one lane (%, row 0.1)", "late_one_pct", 1.0, "{:.4f}"),
+    ("other outputs' peak change, three lanes switched (%, row 2)", "peak_three_pct", 1.0, "{:.2f}"),
+    ("other outputs' change from 5 us after the edge, three lanes (%, row 0.1)", "late_three_pct", 1.0, "{:.4f}"),
+    ("off lane's output current, at 0.6 V or VSS (nA, row 20)", "off_na", 1.0, "{:.2f}"),
+    ("returning lane within 1% after LANE_EN rises (us, row 20)", "on_us", 1.0, "{:.2f}"),
+    ("returning lane's overshoot (%, row 10)", "overshoot_pct", 1.0, "{:.3f}"),
+    ("supply current given up over the lane's output current (row 0.9)", "supply_drop", 1.0, "{:.2f}"),
+    ("supply current, four lanes on and lane 1 off (uA)", ("idd_on_ua", "idd_one_off_ua"), 1.0, "{:.1f}"),
+]
+
 TRIM = [
     ("step, least and largest (%, rows 0.4 and 0.6)", ("step_min_pct", "step_max_pct"), 1.0, "{:.3f}"),
     ("monotonic (1 yes, row 1)", "monotonic", 1.0, "{:.0f}"),
@@ -131,6 +143,7 @@ TABLES = {
     "model": ("Figure", MODEL, lambda corner: [f"build/signoff/akabiastree/spec/model/{corner}/command.log"]),
     "enable": ("Figure", ENABLE, signoff_logs("enable")),
     "lanes": ("Figure", LANES, signoff_logs("isolation", "psrr")),
+    "lane_down": ("Figure", LANE_DOWN, signoff_logs("lanes")),
     "trim": ("Figure", TRIM, lambda corner: [f"build/signoff/akabiastree/spec/trim/{corner}/command.log"]),
 }
 
