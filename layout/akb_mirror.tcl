@@ -98,7 +98,6 @@ set contact_y [expr {$unit_width / 2.0 + 0.32}]
 set unit_half_x [expr {$unit_length / 2.0 + 0.29}]
 set unit_half_y [expr {$unit_width / 2.0 + 0.485}]
 set cascode_pitch [expr {$cascode_length + 0.29}]
-set fold_pitch [expr {$finger + 1.3 + $tap_gap}]
 set diode_half_x [expr {$diode_length / 2.0 + 0.29}]
 set diode_strip [expr {$diode_length / 2.0 + 0.145}]
 set sink_pitch [expr {$sink_length + 0.29}]
@@ -127,28 +126,24 @@ foreach length [list $gate_resistor_length $cascode_resistor_length] {
     set lane_room [expr {max($lane_room, 2 * (6.0 + ([segments $length] - 1) * $resistor_pitch) + 3.0)}]
 }
 
-# Each cascode is folded into as few rows of fingers as lets the cascode row
-# and the bias column fit under the array, or each cascode fit in its lane
-# where the lanes are wider than that anyway. An n-tap stripe runs between
-# folds, so that no p-diffusion is more than 15 um from a tap.
-set bias_room 30.0
-set folds $cascode_fingers
-for {set count 1} {$count < $cascode_fingers} {incr count} {
-    if {$cascode_fingers % $count} continue
-    set span [expr {$cascode_fingers / $count * $cascode_pitch + 0.29}]
-    if {5 * $span + 8.0 + $bias_room <= $ring_right - $ring_left - $ring_gap || $span + 2.0 <= $lane_room} {
-        set folds $count
-        break
-    }
-}
+# Each cascode is two folds of fingers with their gate rails facing each other
+# across an n-tap stripe on y = 0. The source (D) and drain (OUT) straps run
+# outside the folds, so that no strap crosses a finger and the drain strips
+# end far from the gate rails.
+set folds 2
 set fold_fingers [expr {$cascode_fingers / $folds}]
 set cascode_span [expr {$fold_fingers * $cascode_pitch + 0.29}]
-set cascode_half_y [expr {($folds - 1) * $fold_pitch / 2.0 + $finger / 2.0 + 0.485}]
-set fold_y {}
-for {set fold 0} {$fold < $folds} {incr fold} {
-    lappend fold_y [expr {($fold - ($folds - 1) / 2.0) * $fold_pitch}]
-}
-set rail_offset [expr {$finger / 2.0 + 0.32}]
+set rail_gap 0.93
+set diffusion_inner [expr {$rail_gap + 0.32}]
+set diffusion_outer [expr {$diffusion_inner + $finger}]
+set source_strap [expr {$diffusion_outer + 0.6}]
+set drain_strap [expr {$diffusion_outer + 1.4}]
+set cascode_half_y [expr {$drain_strap + 0.25}]
+
+# With gate contacts at one end only, the generator centres the cell on its
+# poly, which puts the diffusion this far off the cell's origin, away from the
+# contact row.
+set contact_shift 0.18
 
 set well_top [expr {$cascode_half_y + $ring_gap}]
 set well_bottom [expr {-$well_top}]
@@ -189,15 +184,28 @@ proc track_y {row net} {
 set ring_top [expr {[unit_y 0] + $unit_half_y + $ring_gap}]
 
 # cascode row: outputs in order, master cascode in the middle, each over its
-# lane. A lane is as wide as the widest of its cascode, its capacitors with a
-# metal4 line beside them, and its two resistors side by side.
+# lane. A lane is as wide as the widest of its cascode with a trunk on each
+# side, its capacitors with a metal4 line beside them, and its two resistors
+# side by side. OUT (MIN for the master) leaves on the left, D on the right.
 set lanes {0 1 M 2 3}
-set lane_pitch [expr {max($cascode_span + 2.0, $lane_room)}]
+set trunk_room 1.5
+set lane_pitch [expr {max($cascode_span + 2 * $trunk_room, $lane_room)}]
 set cascode_x {}
 for {set index 0} {$index < 5} {incr index} {
-    lappend cascode_x [expr {-$unit_half_x + $cascode_span / 2.0 + $index * $lane_pitch}]
+    lappend cascode_x [expr {-$unit_half_x + $trunk_room + $cascode_span / 2.0 + $index * $lane_pitch}]
 }
-set well_right [expr {[lindex $cascode_x end] + $cascode_span / 2.0 + $ring_gap}]
+# The last cascode's D trunk and the WELL drop sit right of it.
+set well_right [expr {[lindex $cascode_x end] + $cascode_span / 2.0 + 3 * $trunk_room + $ring_gap}]
+
+proc drain_trunk {x} {
+    global cascode_span trunk_room
+    return [expr {$x - $cascode_span / 2.0 - $trunk_room / 2.0}]
+}
+
+proc source_trunk {x} {
+    global cascode_span trunk_room
+    return [expr {$x + $cascode_span / 2.0 + $trunk_room / 2.0}]
+}
 set lane_half [expr {$lane_pitch / 2.0}]
 
 # bias column: PMOS ring on VDD under the array ring, NMOS ring on VSS below it
@@ -255,10 +263,10 @@ set trunk {}
 foreach index {0 1 2 3 4} lane $lanes {
     set x [lindex $cascode_x $index]
     if {$lane eq "M"} {
-        dict set trunk DM [expr {$x - 2.0}]
-        dict set trunk MIN [expr {$x + 2.0}]
+        dict set trunk DM [source_trunk $x]
+        dict set trunk MIN [drain_trunk $x]
     } else {
-        dict set trunk D$lane [expr {$x - 2.0}]
+        dict set trunk D$lane [source_trunk $x]
         dict set trunk GU$lane [expr {$x + 6.0}]
     }
 }
@@ -266,14 +274,21 @@ dict set trunk NC [expr {$sink_x - $sink_pitch / 2.0}]
 
 # Straps run on to any trunk beyond the array.
 set strap_right [expr {($columns - 1) * $pitch_x + $unit_half_x}]
+set strap_left [expr {-$unit_half_x}]
 dict for {net x} $trunk {
     set strap_right [expr {max($strap_right, $x + 0.5)}]
+    set strap_left [expr {min($strap_left, $x - 0.5)}]
 }
-set strap_left [expr {-$unit_half_x}]
 
 # device cells
 device akb_mirror_unit pfet_01v8_lvt [dict create w $unit_width l $unit_length nf 1 guard 0]
-device akb_mirror_cascode pfet_01v8_lvt [dict create w $finger l $cascode_length nf $fold_fingers guard 0]
+# The drain strips get no metal1 (viasrc 0 is the generator's name for
+# them): metal1 beside the gate poly doubled each cascode's gate-to-output
+# fringe capacitance, which carries the supply into the output.
+foreach {cell top bottom} {lower 1 0 upper 0 1} {
+    device akb_mirror_cascode_$cell pfet_01v8_lvt [dict create w $finger l $cascode_length nf $fold_fingers \
+        guard 0 topc $top botc $bottom viasrc 0]
+}
 device akb_mirror_diode pfet_01v8_lvt [dict create w $diode_width l $diode_length nf 1 guard 0]
 device akb_mirror_sink nfet_01v8_lvt [dict create w $sink_width l $sink_length nf 2 guard 0]
 device akb_mirror_bias_switch pfet_01v8 [dict create w $bias_switch_width l $bias_switch_length nf 1 guard 0]
@@ -334,26 +349,43 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 }
 
-# cascodes: in each fold, sources on the upper strap and drains on the lower one
-foreach y $fold_y {
+# li up to metal3
+proc li_stack {x y} {
+    rect li [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    stack $x $y
+}
+
+# cascodes: sources in metal1 out to the source strap, drains in li past it to
+# the drain strap, both beyond the fold's outer edge
+foreach side {-1 1} cell {lower upper} {
+    set y_cell [expr {$side * (($diffusion_inner + $diffusion_outer) / 2.0 - $contact_shift)}]
+    set y_edge [expr {$side * ($diffusion_outer - 0.1)}]
+    set y_source [expr {$side * $source_strap}]
+    set y_drain [expr {$side * $drain_strap}]
     foreach x $cascode_x {
-        place akb_mirror_cascode $x $y
-        foreach {strip_start y_strap} [list 0 [expr {$y + $finger / 4.0}] 1 [expr {$y - $finger / 4.0}]] {
-            for {set strip $strip_start} {$strip <= $fold_fingers} {incr strip 2} {
-                via1 [expr {$x + ($strip - $fold_fingers / 2.0) * $cascode_pitch}] $y_strap
+        place akb_mirror_cascode_$cell $x $y_cell
+        gate_rail [expr {$x - $cascode_span / 2.0 + 0.29}] [expr {$x + $cascode_span / 2.0 - 0.29}] [expr {$side * $rail_gap}]
+        for {set strip 0} {$strip <= $fold_fingers} {incr strip} {
+            set x_strip [expr {$x + ($strip - $fold_fingers / 2.0) * $cascode_pitch}]
+            if {$strip % 2} {
+                vertical li $x_strip $y_edge [expr {$y_drain + $side * 0.25}] 0.085
+            } else {
+                vertical m1 $x_strip $y_edge [expr {$y_source + $side * 0.15}] 0.115
             }
-            rect m2 [expr {$x - $cascode_span / 2.0 + 0.11}] [expr {$y_strap - 0.18}] \
-                [expr {$x + $cascode_span / 2.0 - 0.11}] [expr {$y_strap + 0.18}]
         }
-        gate_rail [expr {$x - $cascode_span / 2.0 + 0.29}] [expr {$x + $cascode_span / 2.0 - 0.29}] [expr {$y + $rail_offset}]
+        set x_first [expr {$x - $fold_fingers / 2.0 * $cascode_pitch}]
+        set x_last_drain [expr {$x + ($fold_fingers / 2.0 - 1) * $cascode_pitch}]
+        horizontal m1 $y_source [expr {$x_first - 0.115}] [source_trunk $x] 0.15
+        stack [source_trunk $x] $y_source
+        horizontal li $y_drain [drain_trunk $x] [expr {$x_last_drain + 0.085}] 0.25
+        li_stack [drain_trunk $x] $y_drain
     }
 }
 
-# between folds, li-only tap stripes on WELL
-foreach lower [lrange $fold_y 0 end-1] upper [lrange $fold_y 1 end] {
-    set y [expr {($lower + $upper) / 2.0}]
-    tap_line $ring_left $y $well_right $y nsd nsc 0
-}
+# tap stripe between the folds, li only, on WELL
+tap_line $ring_left 0 $well_right 0 nsd nsc 0
 
 # n-tap rings: VDD round the array and the bias PMOS, WELL round the cascodes
 tap_ring $ring_left $ring_bottom $ring_right $ring_top nsd nsc
@@ -433,15 +465,13 @@ tap_ring $bias_left $nmos_bottom $nmos_right $nmos_top psd psc
 set array_top [expr {[unit_y 1] + 3.1}]
 dict for {net x} $trunk {
     if {[string match D* $net]} {
-        set bottom [expr {[lindex $fold_y 0] + $finger / 4.0}]
-        foreach y $fold_y {via2 $x [expr {$y + $finger / 4.0}]}
+        set bottom [expr {-$source_strap}]
     } elseif {$net eq "NC"} {
         set bottom [expr {$sink_y + $sink_contact}]
         stack $x $bottom
     } elseif {$net eq "MIN"} {
         set bottom [line_y MIN]
         via2 $x $bottom
-        foreach y $fold_y {via2 $x [expr {$y - $finger / 4.0}]}
     } else {
         set bottom [expr {$via3_y - 0.2}]
     }
@@ -454,15 +484,12 @@ dict for {net x} $trunk {
 # outputs from the cascode drains, cascode gates from their rails
 foreach index {0 1 2 3 4} lane $lanes {
     set x [lindex $cascode_x $index]
-    set top [expr {[lindex $fold_y end] + $rail_offset}]
-    foreach y $fold_y {stack [expr {$x - 6.0}] [expr {$y + $rail_offset}]}
+    foreach side {-1 1} {stack [expr {$x - 6.0}] [expr {$side * $rail_gap}]}
     if {$lane eq "M"} {
-        drop VBC [expr {$x - 6.0}] $top
+        drop VBC [expr {$x - 6.0}] $rail_gap
     } else {
-        vertical m3 [expr {$x - 6.0}] [expr {$via3_y - 0.2}] $top
-        set y [expr {[lindex $fold_y end] - $finger / 4.0}]
-        foreach y_fold $fold_y {via2 [expr {$x + 2.0}] [expr {$y_fold - $finger / 4.0}]}
-        drop OUT$lane [expr {$x + 2.0}] $y
+        vertical m3 [expr {$x - 6.0}] [expr {$via3_y - 0.2}] $rail_gap
+        drop OUT$lane [drain_trunk $x] $drain_strap
     }
 }
 
