@@ -280,8 +280,16 @@ dict for {net x} $trunk {
     set strap_left [expr {min($strap_left, $x - 0.5)}]
 }
 
+# li to metal1 on a strip of li
+proc contact {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
+
 # device cells
-device akb_mirror_unit pfet_01v8_lvt [dict create w $unit_width l $unit_length nf 1 guard 0]
+# A unit's drain strip is li only, with metal1 just where its strap lands:
+# metal1 along the strip doubled the fringe capacitance to the unit's gate.
+device akb_mirror_unit pfet_01v8_lvt [dict create w $unit_width l $unit_length nf 1 guard 0 viadrn 0]
 # The drain strips get no metal1 (viasrc 0 is the generator's name for
 # them): metal1 beside the gate poly doubled each cascode's gate-to-output
 # fringe capacitance, which carries the supply into the output.
@@ -319,6 +327,7 @@ for {set row 0} {$row < $rows} {incr row} {
         set drain [dict get $drain_net $letter]
         set gate [dict get $gate_net $letter]
         place akb_mirror_unit $x $y
+        contact [expr {$x - $strip_x}] [track_y $row $drain]
         via1 [expr {$x - $strip_x}] [track_y $row $drain]
 
         # gate: metal1 from the nearer contact row over the channel to its track
@@ -349,14 +358,6 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 }
 
-# li up to metal3
-proc li_stack {x y} {
-    rect li [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect m1 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
-    stack $x $y
-}
-
 # cascodes: sources in metal1 out to the source strap, drains in li past it to
 # the drain strap, both beyond the fold's outer edge
 foreach side {-1 1} cell {lower upper} {
@@ -379,8 +380,11 @@ foreach side {-1 1} cell {lower upper} {
         set x_last_drain [expr {$x + ($fold_fingers / 2.0 - 1) * $cascode_pitch}]
         horizontal m1 $y_source [expr {$x_first - 0.115}] [source_trunk $x] 0.15
         stack [source_trunk $x] $y_source
-        horizontal li $y_drain [drain_trunk $x] [expr {$x_last_drain + 0.085}] 0.25
-        li_stack [drain_trunk $x] $y_drain
+        for {set x_strip [expr {$x_first + $cascode_pitch}]} {$x_strip < $x + $cascode_span / 2.0} {set x_strip [expr {$x_strip + 2 * $cascode_pitch}]} {
+            contact $x_strip $y_drain
+        }
+        horizontal m1 $y_drain [expr {[drain_trunk $x] - 0.19}] [expr {$x_last_drain + 0.115}] 0.15
+        stack [drain_trunk $x] $y_drain
     }
 }
 
