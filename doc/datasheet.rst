@@ -47,8 +47,8 @@ conducts whenever MIN is pulled low, so the cascode bias cannot stay off.
 
 Each output's 16 units take their gate from a node of their own (GU0 to GU3),
 fed from MIN through about 118 kOhm of res_high_po, and each output cascode
-its gate from GC0 to GC3, fed from VBC through 57 kOhm, each with a small MIM
-capacitor to VDD. No DC current flows in these resistors, so they add no
+its gate from GC0 to GC3, fed from VBC through 57 kOhm, each with a MIM
+capacitor to VDD (20 by 20 um on GU, 36 by 36 um on GC). No DC current flows in these resistors, so they add no
 error, but a lane whose output is opened or shorted no longer drags MIN and
 VBC, and with them the other lanes. The cascodes sit in an n-well of their
 own, fed from VDD through 3.8 kOhm with 12.8 pF to VSS, which keeps their drain
@@ -306,22 +306,22 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - Supply sensitivity at 1 MHz (psrr.s1m_pct_v, project row)
      - 5 %/V
-     - 5.72 %/V, missed (pending)
+     - 4.64 %/V
      - ss_cold
      - extracted
-     - CI
+     - signoff sim psrr, every corner
    * - Supply sensitivity, peak 10 Hz to 10 MHz (psrr.peak_pct_v, project row)
      - 20 %/V
-     - 23.2 %/V, missed (pending)
+     - 18.8 %/V
      - ss_cold
      - extracted
-     - CI
+     - signoff sim psrr, every corner
    * - Supply sensitivity at 100 MHz (psrr.s100m_pct_v, stretch)
      - 50 %/V (stretch)
-     - 77.3 %/V, missed
-     - tt
+     - 79.8 %/V, missed
+     - ss_cold
      - extracted
-     - CI
+     - signoff sim psrr, every corner
    * - Loop phase margin at codes 0 and 15 (loop.pm0_deg, loop.pm15_deg, project rows)
      - 55 deg
      - 75.6 and 75.9 deg
@@ -1261,13 +1261,15 @@ least device (``make crossings``, 2026-12-26, headroom on the schematic,
 Area
 ----
 
-The drawn mirror is akb_mirror.area_um2 = 55345 um2, its bounding box of
-257.0 by 215.3 um (``signoff run signoff/akb_mirror.toml``, from its LVS). It
+The drawn mirror is akb_mirror.area_um2 = 62473 um2, its bounding box of
+287.0 by 217.7 um (``signoff run signoff/akb_mirror.toml``, from its LVS). It
 holds the unit array (master, OUT0 to OUT3, copy units and dummies), in which
 each output has a pair of rows of its own, point-symmetric about the centre,
 with two master units in each, so that no output's gate or drain strap runs
-beside another output's. The array also holds the cascode row in the WELL
-n-well, the VBC diode, hold and sink devices, the MIN pull-up, and under a
+beside another output's. Each cascode is two folds of fingers with their
+gate rails facing each other across an n-tap stripe, and its source and drain
+straps outside the fingers, so that no strap runs beside or over a gate. The
+array also holds the cascode row in the WELL n-well, the VBC diode, hold and sink devices, the MIN pull-up, and under a
 routing channel one lane per output with its two res_high_po resistors (in
 segments of at most 40 um) under its GU and GC capacitors. The master's lane
 holds the well resistor, and the 80 by 80 um well capacitor sits beside the
@@ -1291,8 +1293,8 @@ corners. The areas are bounding boxes, as each configuration prints them
      - Area (um2)
      - Drawn as
    * - akb_mirror
-     - 257.0 x 215.3
-     - 55345
+     - 287.0 x 217.7
+     - 62473
      - the unit array, cascode row, lanes and well capacitor above
    * - akb_opamp
      - 165.8 x 99.9
@@ -1320,7 +1322,7 @@ corners. The areas are bounding boxes, as each configuration prints them
      - the stock OpenROAD flow (``logic/flow.py``)
    * - sum
      -
-     - 83062
+     - 90190
      - the blocks alone, before the top is placed and routed
 
 The op-amp's input pair is one row of ten 25/10 units, two dummies at the

@@ -22,16 +22,21 @@ SINK_W, SINK_L = 4.0, 4.0
 # with a local MIM capacitor to VDD; the cascodes' well filtered to VSS
 RES = "sky130_fd_pr__res_high_po"
 CAP = "sky130_fd_pr__cap_mim_m3_1"
-# Most of the gate filter's C is the 16 units' own gate capacitance, so its MIM
-# stays small. R keeps MIN's swing at 10 MHz off the output gates; at 80 um the
-# 10 MHz supply row failed, and from about 300 um up the 1 MHz figure rises again.
+# Most of the gate filter's C is the 16 units' own gate capacitance. R keeps
+# MIN's swing at 10 MHz off the output gates; at 80 um the 10 MHz supply row
+# failed, and from about 300 um up the 1 MHz figure rises again. The MIM is
+# 20 um rather than 10 to hold the gates on VDD against the drain straps that
+# the layout runs over them.
 GATE_RES_W, GATE_RES_L = 0.69, 250.0
-GATE_CAP_W, GATE_CAP_L = 10.0, 10.0
+GATE_CAP_W, GATE_CAP_L = 20.0, 20.0
 # C holds the cascode gate against the off cascode's gate-drain kick when its
 # output is reconnected, and R keeps the kick off VBC (at 40 um the other lanes
-# moved 2%). Larger C lets the gate follow VDD at 100 MHz into the output.
+# moved 2%). C must also outweigh the cascode's own gate capacitance to D, so
+# that the gate follows VDD from 1 to 10 MHz; at 30 um the extracted mirror
+# missed the 1 MHz and peak supply rows. Larger C lets the gate follow VDD at
+# 100 MHz into the output.
 CASCODE_RES_W, CASCODE_RES_L = 0.69, 120.0
-CASCODE_CAP_W, CASCODE_CAP_L = 30.0, 30.0
+CASCODE_CAP_W, CASCODE_CAP_L = 36.0, 36.0
 # Large C holds the shared well still when one cascode's channel swings; short R
 # lets the well follow VDD up to a few MHz, because a lagging well moves the
 # cascodes' sources through the body effect (the 1 MHz row).

@@ -26,8 +26,8 @@ set resistor_width 0.69
 set gate_resistor_length 250
 set cascode_resistor_length 120
 set well_resistor_length 8
-set gate_capacitor {10 10}
-set cascode_capacitor {30 30}
+set gate_capacitor {20 20}
+set cascode_capacitor {36 36}
 set well_capacitor {80 80}
 
 # A resistor longer than this is drawn as an even number of equal segments,
