@@ -270,14 +270,19 @@ foreach index {0 1 2 3 4} lane $lanes {
         dict set trunk GU$lane [expr {$x + 6.0}]
     }
 }
-dict set trunk NC [expr {$sink_x - $sink_pitch / 2.0}]
+set trunk_right [expr {max([dict get $trunk D3], [dict get $trunk GU3])}]
+dict set trunk NC [expr {$trunk_right + 0.9}]
 
-# Straps run on to any trunk beyond the array.
-set strap_right [expr {($columns - 1) * $pitch_x + $unit_half_x}]
+# Each strap runs across the array and on to its own trunk only.
+set array_right [expr {($columns - 1) * $pitch_x + $unit_half_x}]
 set strap_left [expr {-$unit_half_x}]
 dict for {net x} $trunk {
-    set strap_right [expr {max($strap_right, $x + 0.5)}]
     set strap_left [expr {min($strap_left, $x - 0.5)}]
+}
+
+proc strap_right {net} {
+    global array_right trunk
+    return [expr {max($array_right, [dict get $trunk $net] + 0.5)}]
 }
 
 # li to metal1 on a strip of li
@@ -353,7 +358,7 @@ for {set row 0} {$row < $rows} {incr row} {
                 via1 [expr {[unit_x $column] + $strip_x}] $y_strap
             }
         } else {
-            rect m2 $strap_left [expr {$y_strap - 0.18}] $strap_right [expr {$y_strap + 0.18}]
+            rect m2 $strap_left [expr {$y_strap - 0.18}] [strap_right $net] [expr {$y_strap + 0.18}]
         }
     }
 }
@@ -471,8 +476,13 @@ dict for {net x} $trunk {
     if {[string match D* $net]} {
         set bottom [expr {-$source_strap}]
     } elseif {$net eq "NC"} {
-        set bottom [expr {$sink_y + $sink_contact}]
-        stack $x $bottom
+        set bottom [expr {$ring_bottom + 1.0}]
+        set x_sink [expr {$sink_x - $sink_pitch / 2.0}]
+        via2 $x $bottom
+        horizontal m2 $bottom $x $x_sink
+        via2 $x_sink $bottom
+        vertical m3 $x_sink [expr {$sink_y + $sink_contact}] $bottom
+        stack $x_sink [expr {$sink_y + $sink_contact}]
     } elseif {$net eq "MIN"} {
         set bottom [line_y MIN]
         via2 $x $bottom
@@ -539,7 +549,7 @@ proc capacitor_half {size} {
     return [list [expr {[lindex $size 0] / 2.0 + 0.93}] [expr {[lindex $size 1] / 2.0 + 0.2}]]
 }
 
-lassign [capacitor_half $gate_capacitor] half_x half_y
+lassign [capacitor_half $cascode_capacitor] half_x half_y
 set y_mesh [expr {$cap_top - $half_y}]
 foreach index {0 1 2 3 4} lane $lanes {
     set x [lindex $cascode_x $index]
@@ -568,29 +578,41 @@ foreach index {0 1 2 3 4} lane $lanes {
     foreach terminal [list $min $gu $vbc $gc] {stack $terminal $head_y}
     drop MIN $min $head_y
     drop VBC $vbc $head_y
-    via3 $gu $via3_y
     via3 $gc $via3_y
 
-    # GU capacitor up to its trunk in metal4, clear of the bottom plate's contact
-    # strip that the generator draws in metal4 along the capacitor's right side
-    lassign [capacitor_half $gate_capacitor] half_x half_y
-    set y_gu [expr {$cap_top - $half_y}]
-    place akb_mirror_gate_capacitor $x $y_gu
-    vertical m4 $x $y_gu [expr {$via3_y + 0.3}] 0.3
-    rect m4 [expr {$x - 0.3}] [expr {$via3_y - 0.3}] [expr {$gu + 0.165}] [expr {$via3_y + 0.3}]
-
-    # GC capacitor below it, round the left side of the GU capacitor in metal4
+    # GC capacitor over the resistors, its top plate round its left side in
+    # metal4, clear of the bottom plate's contact strip that the generator draws
+    # in metal4 along the capacitor's right side
     set gap_x [expr {$x - $lane_half}]
-    set y_bridge [expr {$y_gu - $half_y}]
     lassign [capacitor_half $cascode_capacitor] half_x half_y
-    set y_gc [expr {$y_bridge - 2.0 - $half_y}]
+    set y_gc [expr {$cap_top - $half_y}]
     place akb_mirror_cascode_capacitor $x $y_gc
     rect m4 $gap_x [expr {$y_gc - 0.5}] $x [expr {$y_gc + 0.5}]
     vertical m4 $gap_x $y_gc [expr {$via3_y + 0.3}] 0.3
     rect m4 [expr {$gap_x - 0.3}] [expr {$via3_y - 0.3}] [expr {$gc + 0.165}] [expr {$via3_y + 0.3}]
+}
 
-    # bottom plates on VDD
-    rect m3 [expr {$x - 1.0}] [expr {$y_gc + $half_y}] [expr {$x + 1.0}] $y_bridge
+# GU capacitors over the array, each left of its own GU trunk and on the tap
+# stripe above map row 4. The top plate reaches the trunk in metal4 above the
+# capacitor, and the bottom plate takes VDD from the tap stripe under its
+# contact strip. The MIM's bottom plate keeps 1.2 um to other metal3.
+lassign [capacitor_half $gate_capacitor] half_x half_y
+set y_gu [expr {([unit_y 4] + [unit_y 3]) / 2.0}]
+set gu_offset [expr {$half_x + 1.2 + 0.4}]
+foreach lane {0 1 2 3} {
+    set x_trunk [dict get $trunk GU$lane]
+    set x [expr {$x_trunk - $gu_offset}]
+    place akb_mirror_gate_capacitor $x $y_gu
+    set x_plate [expr {$x - 0.73}]
+    set y_link [expr {$y_gu + $half_y + 1.0}]
+    vertical m4 $x_plate $y_gu $y_link 0.3
+    horizontal m4 $y_link $x_plate [expr {$x_trunk + 0.165}] 0.3
+    via3 $x_trunk $y_link
+    set x_vdd [expr {$x + $half_x - 0.7}]
+    if {$x_vdd > $ring_right} {
+        horizontal m1 $y_gu $ring_right [expr {$x_vdd + 0.2}] 0.145
+    }
+    stack $x_vdd $y_gu
 }
 
 # VDD mesh across the bottom plates, fed from the bias PMOS ring
@@ -598,20 +620,26 @@ stack $bias_left [expr {$pmos_bottom + 1.0}]
 vertical m3 $bias_left $y_mesh [expr {$pmos_bottom + 1.0}]
 rect m3 [lindex $cascode_x 0] [expr {$y_mesh - 1.0}] [expr {$bias_left + 0.2}] [expr {$y_mesh + 1.0}]
 
-# well capacitor under the bias column: WELL up to the channel, VSS up to the NMOS ring
+# Well capacitor right of the array, over the bias column: WELL down to the
+# channel in metal4, and its bottom plate on VSS down to the NMOS ring. The
+# HOLD pull-up's gate takes VSS from the bottom plate.
 lassign [capacitor_half $well_capacitor] half_x half_y
-set x_well_cap [expr {$bias_left + 1.5 + $half_x}]
-set y_well_cap [expr {$cap_top - $half_y}]
+set x_well_cap [expr {[dict get $trunk NC] + 0.2 + 1.2 + $half_x}]
+set y_well_cap [expr {$ring_bottom + 2.6 + $half_y}]
+if {$y_well_cap + $half_y > $ring_top} {error "well capacitor taller than the array"}
+foreach x [list $well_cap_drop [expr {$bias_left + 1.0}] $pull_x] {
+    if {$x < $x_well_cap - $half_x + 2.0 || $x > $x_well_cap + $half_x - 2.0} {error "well capacitor misses a drop"}
+}
 place akb_mirror_well_capacitor $x_well_cap $y_well_cap
-if {$x_well_cap + $half_x - 1.7 < $pull_x} {error "well capacitor too narrow to reach the HOLD pull-up's gate drop"}
-vertical m4 $well_cap_drop $y_well_cap [expr {$via3_y + 0.165}] 0.3
+vertical m4 $well_cap_drop $y_well_cap [expr {$via3_y - 0.3}] 0.3
 via3 $well_cap_drop $via3_y
 drop WELL $well_cap_drop $via3_y
-via2 $sink_x $nmos_bottom
-vertical m3 $sink_x [expr {$y_well_cap + $half_y - 0.5}] $nmos_bottom
+set x [expr {$bias_left + 1.0}]
+stack $x $nmos_top
+vertical m3 $x $nmos_top [expr {$y_well_cap - $half_y + 0.5}]
 set y_gate [expr {$pmos_y - $hold_pull_width / 2.0 - 0.32}]
 stack $pull_x $y_gate
-vertical m3 $pull_x [expr {$y_well_cap + $half_y - 0.5}] $y_gate
+vertical m3 $pull_x $y_gate [expr {$y_well_cap - $half_y + 0.5}]
 
 # Channel lines run from the ports on their left ends to their last drop
 # only, so that an output's line passes under no lane right of its own. The
