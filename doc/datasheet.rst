@@ -48,11 +48,14 @@ conducts whenever MIN is pulled low, so the cascode bias cannot stay off.
 Each output's 16 units take their gate from a node of their own (GU0 to GU3),
 fed from MIN through about 118 kOhm of res_high_po, and each output cascode
 its gate from GC0 to GC3, fed from VBC through 57 kOhm, each with a MIM
-capacitor to VDD (20 by 20 um on GU, 36 by 36 um on GC). No DC current flows in these resistors, so they add no
-error, but a lane whose output is opened or shorted no longer drags MIN and
-VBC, and with them the other lanes. The cascodes sit in an n-well of their
-own, fed from VDD through 3.8 kOhm with 12.8 pF to VSS, which keeps their drain
-junctions from coupling the supply into the outputs at high frequency.
+capacitor to VDD (20 by 20 um on GU, 37 by 37 um on GC). No DC current
+flows in these resistors, so they add no error, but a lane whose output is
+opened or shorted no longer drags MIN and VBC, and with them the other lanes.
+The GC capacitor must also outweigh the cascode's own gate capacitance to its
+source, so that the cascode gate follows VDD up to 10 MHz. The cascodes sit
+in an n-well of their own, fed from VDD through about 3.6 kOhm (7.5 um of
+res_high_po) with 12.8 pF to VSS, which keeps their drain junctions from
+coupling the supply into the outputs at high frequency.
 
 A cascode hold keeps the mirror out of a state in which its cascodes are off.
 While the copy branch carries no current, a weak pull-up holds the node HOLD
@@ -306,20 +309,20 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - Supply sensitivity at 1 MHz (psrr.s1m_pct_v, project row)
      - 5 %/V
-     - 4.64 %/V
+     - 4.48 %/V
      - ss_cold
      - extracted
      - signoff sim psrr, every corner
    * - Supply sensitivity, peak 10 Hz to 10 MHz (psrr.peak_pct_v, project row)
      - 20 %/V
-     - 18.8 %/V
+     - 18.3 %/V
      - ss_cold
      - extracted
      - signoff sim psrr, every corner
    * - Supply sensitivity at 100 MHz (psrr.s100m_pct_v, stretch)
      - 50 %/V (stretch)
-     - 79.8 %/V, missed
-     - ss_cold
+     - 75.8 %/V, missed
+     - tt
      - extracted
      - signoff sim psrr, every corner
    * - Loop phase margin at codes 0 and 15 (loop.pm0_deg, loop.pm15_deg, project rows)
@@ -1261,20 +1264,22 @@ least device (``make crossings``, 2026-12-26, headroom on the schematic,
 Area
 ----
 
-The drawn mirror is akb_mirror.area_um2 = 62473 um2, its bounding box of
-287.0 by 217.7 um (``signoff run signoff/akb_mirror.toml``, from its LVS). It
+The drawn mirror is akb_mirror.area_um2 = 49559 um2, its bounding box of
+283.8 by 174.7 um (``signoff run signoff/akb_mirror.toml``, from its LVS). It
 holds the unit array (master, OUT0 to OUT3, copy units and dummies), in which
 each output has a pair of rows of its own, point-symmetric about the centre,
 with two master units in each, so that no output's gate or drain strap runs
-beside another output's. Each cascode is two folds of fingers with their
-gate rails facing each other across an n-tap stripe, and its source and drain
-straps outside the fingers, so that no strap runs beside or over a gate. The
-array also holds the cascode row in the WELL n-well, the VBC diode, hold and sink devices, the MIN pull-up, and under a
-routing channel one lane per output with its two res_high_po resistors (in
-segments of at most 40 um) under its GU and GC capacitors. The master's lane
-holds the well resistor, and the 80 by 80 um well capacitor sits beside the
-lanes, which take a third of the area. It is clean in KLayout's DRC deck and
-Magic's full rules, and its LVS matches.
+beside another output's. The four GU capacitors sit over the array, each
+beside its own GU trunk. Below the array is the cascode row in the WELL
+n-well. Each cascode is two folds of fingers with their gate rails facing
+each other across an n-tap stripe, and its source and drain straps outside
+the fingers, so that no strap runs beside or over a gate. The VBC diode,
+hold and sink devices and the MIN pull-up sit right of the cascodes, with the
+80 by 80 um well capacitor above them, beside the array. Under a routing
+channel each output has a lane with its two res_high_po resistors (in
+segments of at most 40 um) under its GC capacitor, and the master's lane
+holds the well resistor. It is clean in KLayout's DRC deck and Magic's full
+rules, and its LVS matches.
 
 .. image:: akb_mirror_layout.png
 
@@ -1293,9 +1298,9 @@ corners. The areas are bounding boxes, as each configuration prints them
      - Area (um2)
      - Drawn as
    * - akb_mirror
-     - 287.0 x 217.7
-     - 62473
-     - the unit array, cascode row, lanes and well capacitor above
+     - 283.8 x 174.7
+     - 49559
+     - the unit array with the GU capacitors over it, cascode row, lanes, well capacitor beside the array
    * - akb_opamp
      - 165.8 x 99.9
      - 16567
@@ -1322,7 +1327,7 @@ corners. The areas are bounding boxes, as each configuration prints them
      - the stock OpenROAD flow (``logic/flow.py``)
    * - sum
      -
-     - 90190
+     - 77276
      - the blocks alone, before the top is placed and routed
 
 The op-amp's input pair is one row of ten 25/10 units, two dummies at the

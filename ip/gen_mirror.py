@@ -36,11 +36,12 @@ GATE_CAP_W, GATE_CAP_L = 20.0, 20.0
 # missed the 1 MHz and peak supply rows. Larger C lets the gate follow VDD at
 # 100 MHz into the output.
 CASCODE_RES_W, CASCODE_RES_L = 0.69, 120.0
-CASCODE_CAP_W, CASCODE_CAP_L = 36.0, 36.0
+CASCODE_CAP_W, CASCODE_CAP_L = 37.0, 37.0
 # Large C holds the shared well still when one cascode's channel swings; short R
 # lets the well follow VDD up to a few MHz, because a lagging well moves the
-# cascodes' sources through the body effect (the 1 MHz row).
-WELL_RES_W, WELL_RES_L = 0.69, 8.0
+# cascodes' sources through the body effect (the 1 MHz row). Shorter R raises
+# the peak, so R and the GC capacitor are set together.
+WELL_RES_W, WELL_RES_L = 0.69, 7.5
 WELL_CAP_W, WELL_CAP_L = 80.0, 80.0
 # power-down switches
 PFET_SWITCH = "sky130_fd_pr__pfet_01v8"

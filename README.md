@@ -85,8 +85,8 @@ of 30 (2026-12-26, this machine).
 | isolation_peak (isolation.peak_pct, project's own) | 2% | 1.60% | ff_hot | extracted |
 | isolation_late (isolation.late_pct, project's own) | 0.1% | 0.0045% | fs_hot_lowv | extracted |
 | psrr_1k (psrr.s1k_pct_v, project's own) | 0.2 %/V | 0.101 %/V | ss_cold | extracted |
-| psrr_1m (psrr.s1m_pct_v, project's own) | 5 %/V | 4.64 %/V | ss_cold | extracted |
-| psrr_peak (psrr.peak_pct_v, 10 Hz to 10 MHz, project's own) | 20 %/V | 18.8 %/V | ss_cold | extracted |
+| psrr_1m (psrr.s1m_pct_v, project's own) | 5 %/V | 4.48 %/V | ss_cold | extracted |
+| psrr_peak (psrr.peak_pct_v, 10 Hz to 10 MHz, project's own) | 20 %/V | 18.3 %/V | ss_cold | extracted |
 | rtrim_tracking (rtrim.track_pct, project's own) | 0.1% | 0.032% | ss_cold_rlow | extracted (trim string) |
 | rtrim_step_min, rtrim_step_max (project's own) | 0.4 to 0.6% | 0.481 to 0.523% | ff_hot, ss_cold_rlow | extracted (trim string) |
 | trim_step_min, trim_step_max (trim bench, project's own) | 0.4 to 0.6% | 0.476 to 0.523% | tt, ss_cold_rlow | extracted, register's gates |
@@ -98,7 +98,7 @@ of 30 (2026-12-26, this machine).
 | flow_drc, flow_gds_drc, flow_antenna (project's own) | 0 | 0 | | routed register |
 | offset_stretch (stretch) | +/-3 mV | 2.23 mV | fs_hot_lowv | extracted |
 | isolation_group_peak (stretch, three lanes switched together) | 2% | 5.0%, missed | fs_hot_lowv | extracted |
-| psrr_100m (stretch) | 50 %/V | 79.8 %/V, missed | ss_cold | extracted |
+| psrr_100m (stretch) | 50 %/V | 75.8 %/V, missed | tt | extracted |
 | model_agreement (model.agree_pct) | 0.3% | 0.00066% | fs_hot_lowv | model against extracted |
 | model_yield (stretch, 100,000 draws) | none | 99.997% | ss_cold | model |
 | model_noise (stretch, 10 Hz to 100 MHz, an estimate) | none | 23.6 nA rms | fs_hot_lowv | model, .noise on the extracted leaves |
@@ -110,7 +110,7 @@ and its area. Every one of them ends in `SIGNOFF PASS`.
 
 | Leaf row (configuration) | Limit | Worst | Corner | Area |
 |---|---|---|---|---|
-| mirror_compliance (akb_mirror, mirror.dev_pct) | 1% | 0.051% | fs_hot_lowv | 62473 um2 |
+| mirror_compliance (akb_mirror, mirror.dev_pct) | 1% | 0.051% | fs_hot_lowv | 49559 um2 |
 | opamp_gain (akb_opamp, open loop, the follower's gate as load) | 60 dB min | 77.6 dB | fs_hot_lowv | 16567 um2 |
 | rtrim_alone_tracking (akb_rtrim, code 8 against the replica) | 0.1% | 0.032% | ss_cold_rlow | 5200 um2 |
 | bias_alone_startup (akb_bias, the op-amp's eight bias units as load) | 0.99 to 1.01 | 1.000 | every corner | 2204 um2 |
@@ -153,11 +153,13 @@ as simulated from their SPICE netlists.
 
 The supply sensitivity at 1 MHz and its peak were missed at ss_cold on the
 extracted leaves until the mirror's cascode row was redrawn with its straps
-outside the fingers and the lane capacitors were enlarged to 36 by 36 um (GC)
-and 20 by 20 um (GU) (`doc/notes/180-cascode-row-straps-outside-the-fingers.md`
-to `doc/notes/183-larger-lane-capacitors.md`). The psrr rows in the table
+outside the fingers and the lane capacitors were enlarged to 37 by 37 um (GC)
+and 20 by 20 um (GU), with a 7.5 um well resistor
+(`doc/notes/180-cascode-row-straps-outside-the-fingers.md` to
+`doc/notes/185-supply-rows-at-the-crossings.md`). The psrr rows in the table
 above come from `signoff sim` runs of the psrr bench at the five locked
-corners on that drawing, and `signoff/pending` is empty.
+corners on that drawing, and `signoff/pending` is empty. The same bench meets
+both rows at the thirteen crossings where they were missed before.
 
 ## Layout
 
@@ -173,14 +175,14 @@ side of its reference device.
 
 | Block | Area (um2) |
 |---|---|
-| akb_mirror | 62473 |
+| akb_mirror | 49559 |
 | akb_opamp | 16567 |
 | akb_rtrim | 5200 |
 | akb_bias | 2204 |
 | akb_enable | 99 |
 | akb_follower | 47 |
 | akb_trim (the flow's routed block) | 3600 |
-| sum | 90190 |
+| sum | 77276 |
 
 The areas are bounding boxes, from each leaf's configuration, and the sum is
 the blocks alone, before the top is placed and routed. The trim register is

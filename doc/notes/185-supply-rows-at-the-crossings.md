@@ -1,0 +1,48 @@
+# Supply rows at the crossings (design review H2)
+
+Design review H2 found the supply rows missed at crossings outside the
+locked corners as well. With the drawing of note 184, the 1 MHz row still
+missed at one of them: 5.07 %/V at fs, -40 C, 1.62 V, high R, against 5
+(`signoff sim crossings/akabiastree_crossings.toml psrr --corner
+fs_cold_lowv_rhigh`, run build/runs/v5x_psrr_fs_cold_lowv_rhigh), and read
+4.93 at sf, -40 C, 1.62 V, high R. The peak row was met there, at 18.1 and
+18.9 %/V.
+
+By hand on those decks (build/explore), the GC capacitor and the well
+resistor trade the two rows against each other: a larger GC capacitor lowers
+both but raises the 100 MHz figure, and a shorter well resistor lowers the
+1 MHz figure and raises the peak. We took 37 by 37 um for the GC capacitors
+and 7.5 um for the well resistor, which keeps the locked corners' 100 MHz
+figure under the 77 %/V of the design before note 180. This is a change of
+the schematic's values only, in ip/gen_mirror.py and the layout script.
+
+| Corner or crossing | psrr_1m | psrr_peak | psrr_100m |
+|---|---|---|---|
+| ss_cold | 4.48 | 18.3 | 75.2 |
+| tt | 3.14 | 16.0 | 75.8 |
+| ff_hot | 1.99 | 14.7 | 65.3 |
+| fs_hot_lowv | 1.92 | 14.7 | 67.1 |
+| ss_cold_rlow | 1.48 | 15.1 | 53.4 |
+| fs, -40 C, 1.62 V, high R | 4.87 | 18.0 | 78.6 |
+| sf, -40 C, 1.62 V, high R | 4.75 | 18.9 | 72.9 |
+| fs, -40 C, 1.98 V, high R | 4.53 | 16.9 | 78.0 |
+| sf, -40 C, 1.98 V, high R | 4.44 | 17.8 | 72.1 |
+| ss, -40 C, 1.98 V, high R | 4.18 | 17.2 | 74.5 |
+| sf, 85 C, 1.62 V, high R | 4.54 | 16.2 | 108 |
+| sf, 85 C, 1.98 V, high R | 4.22 | 15.4 | 107 |
+| fs, 85 C, 1.62 V, high R | 4.53 | 14.9 | 104 |
+| fs, 85 C, 1.98 V, high R | 4.23 | 14.3 | 103 |
+| sf, -40 C, 1.62 V, low R | 1.49 | 17.2 | 39.6 |
+| sf, -40 C, 1.98 V, low R | 1.33 | 16.2 | 38.7 |
+| fs, -40 C, 1.62 V, low R | 1.65 | 16.9 | 46.2 |
+| fs, -40 C, 1.98 V, low R | 1.55 | 15.8 | 45.5 |
+
+Figures in %/V from `signoff sim signoff/akabiastree.toml psrr --corner C`
+for the locked corners and `signoff sim crossings/akabiastree_crossings.toml
+psrr --corner C` for the crossings (runs build/runs/v6_psrr_C and
+v6x_psrr_C). These are the thirteen crossings where crossings/results.md
+had a supply row missed; the other crossings were not run again, and
+crossings/results.md itself was not remade. Both rows are met at all of
+them, with 0.13 %/V to spare at 1 MHz and 1.1 %/V at the peak. The 100 MHz
+figure is not a row at the crossings, and reads over 100 %/V at the hot,
+high R ones.
