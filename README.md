@@ -52,7 +52,11 @@ extracted leaves: the Netlist column says "extracted" for those rows. The
 locked rows run with the trim at its reset code, code 8. The power_up, enable
 and trim benches hold the trim register as the gate netlist of its synthesis
 ("register's gates"); the others tie SEL to code 8 with the kit's tie cells.
-Rows marked "project's own" are ours, beyond the locked ones.
+Rows marked "project's own" are ours, beyond the locked ones. After the
+mirror was redrawn (notes 180 to 185), the psrr, isolation, startup,
+enable_on_time and enable_off_time rows were remade from `signoff sim` runs
+of their benches at the locked corners, and the mirror's area from its own
+configuration; the other rows are still those of the CI run.
 
 In the CI run the whole IP's `signoff run signoff/akabiastree.toml` took
 12.5 minutes on 8 cores (rows 9.1 min, faults 3.4 min), and the whole of
@@ -72,18 +76,18 @@ of 30 (2026-12-26, this machine).
 | phase_margin (loop.pm_deg) | 55 deg min | 75.7 deg | fs_hot_lowv | extracted |
 | phase_margin_code0, phase_margin_code15 (project's own) | 55 deg min | 75.6, 75.9 deg | fs_hot_lowv | extracted |
 | step (step.overshoot_pct) | 13% | 1.6% | ff_hot | extracted |
-| startup (power_up.settle_us) | 20 us | 14.7 us | ss_cold | extracted, register's gates |
+| startup (power_up.settle_us) | 20 us | 15.5 us | ss_cold | extracted, register's gates |
 | power_up_overshoot (project's own) | 10% | 0.00000% | every corner | extracted, register's gates |
 | bias_startup (bias_start.ratio) | 0.99 to 1.01 | 1.000 | every corner | extracted (bias core) |
 | quiescent (power_up.iq_ua) | 130 uA | 79.6 uA | tt | extracted, register's gates |
 | enable_supply_off (enable.idd_off_ua, project's own) | 1 uA | 0.47 uA | ff_hot | extracted, register's gates |
 | enable_output_off (enable.iout_off_na, project's own) | 20 nA | 13.9 nA | fs_hot_lowv | extracted, register's gates |
-| enable_on_time (enable.on_us, project's own) | 20 us | 6.3 us | ss_cold | extracted, register's gates |
+| enable_on_time (enable.on_us, project's own) | 20 us | 7.1 us | ss_cold | extracted, register's gates |
 | enable_overshoot (enable.overshoot_pct, project's own) | 10% | 0.00000% | every corner | extracted, register's gates |
-| enable_off_time (enable.off_us, project's own) | 5 us | 1.15 us | fs_hot_lowv | extracted, register's gates |
+| enable_off_time (enable.off_us, project's own) | 5 us | 1.23 us | fs_hot_lowv | extracted, register's gates |
 | enable_cascode_hold (enable.vbc_off_v, project's own) | 0.1 V | under 1 uV | every corner | extracted, register's gates |
-| isolation_peak (isolation.peak_pct, project's own) | 2% | 1.60% | ff_hot | extracted |
-| isolation_late (isolation.late_pct, project's own) | 0.1% | 0.0045% | fs_hot_lowv | extracted |
+| isolation_peak (isolation.peak_pct, project's own) | 2% | 1.64% | ff_hot | extracted |
+| isolation_late (isolation.late_pct, project's own) | 0.1% | 0.0104% | tt | extracted |
 | psrr_1k (psrr.s1k_pct_v, project's own) | 0.2 %/V | 0.101 %/V | ss_cold | extracted |
 | psrr_1m (psrr.s1m_pct_v, project's own) | 5 %/V | 4.48 %/V | ss_cold | extracted |
 | psrr_peak (psrr.peak_pct_v, 10 Hz to 10 MHz, project's own) | 20 %/V | 18.3 %/V | ss_cold | extracted |

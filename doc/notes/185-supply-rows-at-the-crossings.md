@@ -46,3 +46,24 @@ crossings/results.md itself was not remade. Both rows are met at all of
 them, with 0.13 %/V to spare at 1 MHz and 1.1 %/V at the peak. The 100 MHz
 figure is not a row at the crossings, and reads over 100 %/V at the hot,
 high R ones.
+
+## The other rows on this drawing
+
+The larger lane capacitors slow the lanes' gates a little. Each row below
+was run with `signoff sim signoff/akabiastree.toml BENCH --corner C` on this
+drawing (runs build/runs/v6_BENCH_C) and on the drawing and schematic from
+before note 180 (build/runs/base_BENCH_C), at the corner where it is worst.
+
+| Row | Corner | Before note 180 | Now | Limit |
+|---|---|---|---|---|
+| startup | ss_cold | 14.7 us | 15.5 us | 20 us |
+| enable_on_time | ss_cold | 6.27 us | 7.07 us | 20 us |
+| enable_off_time | fs_hot_lowv | 1.13 us | 1.23 us | 5 us |
+| isolation_peak | tt | 1.40% | 1.45% | 2% |
+| isolation_late | tt | 0.0029% | 0.0104% | 0.1% |
+
+isolation ran at all five locked corners (peak at most 1.64% at ff_hot, late
+at most 0.0104% at tt), and dc at tt and fs_hot_lowv, power_up at ss_cold
+and tt, enable at ss_cold and fs_hot_lowv, loop at fs_hot_lowv (75.7 deg),
+step at ff_hot (1.6%) and compliance at fs_hot_lowv (0.051%), all met.
+`signoff run signoff/akb_mirror.toml` ends in SIGNOFF PASS.
