@@ -110,18 +110,15 @@ set bias_switch_strip [expr {$bias_switch_length / 2.0 + 0.145}]
 set resistor_pitch [expr {$resistor_width + 0.48}]
 
 # floor plan: cascode row centred on y = 0 in the WELL n-well, the array above
-# it in the VDD n-well, the bias devices to the right of the cascodes, then the
-# routing channel and the lanes of resistors and capacitors below
+# it in the VDD n-well, the bias devices to the right of the cascodes with the
+# well capacitor above them, then the routing channel and the lanes below
 set rows [llength $placement]
 set columns [llength [lindex $placement 0]]
 set ring_left [expr {-$unit_half_x - $ring_gap}]
 set ring_right [expr {($columns - 1) * $pitch_x + $unit_half_x + $ring_gap}]
 
-# lane width that the capacitors and resistors need (see the cascode row below)
-set lane_room 0.0
-foreach size [list $gate_capacitor $cascode_capacitor] {
-    set lane_room [expr {max($lane_room, [lindex $size 0] + 1.86 + 2.75)}]
-}
+# lane width that the GC capacitor and the resistors need (see the cascode row below)
+set lane_room [expr {[lindex $cascode_capacitor 0] + 1.86 + 2.75}]
 foreach length [list $gate_resistor_length $cascode_resistor_length] {
     set lane_room [expr {max($lane_room, 2 * (6.0 + ([segments $length] - 1) * $resistor_pitch) + 3.0)}]
 }
@@ -185,7 +182,7 @@ set ring_top [expr {[unit_y 0] + $unit_half_y + $ring_gap}]
 
 # cascode row: outputs in order, master cascode in the middle, each over its
 # lane. A lane is as wide as the widest of its cascode with a trunk on each
-# side, its capacitors with a metal4 line beside them, and its two resistors
+# side, its GC capacitor with a metal4 line beside it, and its two resistors
 # side by side. OUT (MIN for the master) leaves on the left, D on the right.
 set lanes {0 1 M 2 3}
 set trunk_room 1.5
@@ -209,10 +206,7 @@ proc source_trunk {x} {
 set lane_half [expr {$lane_pitch / 2.0}]
 
 # bias column: PMOS ring on VDD under the array ring, NMOS ring on VSS below it
-set bias_left [expr {$well_right + $well_gap}]
-foreach size [list $gate_capacitor $cascode_capacitor] {
-    set bias_left [expr {max($bias_left, [lindex $cascode_x end] + [lindex $size 0] / 2.0 + 0.93 + 1.7)}]
-}
+set bias_left [expr {max($well_right + $well_gap, [lindex $cascode_x end] + [lindex $cascode_capacitor 0] / 2.0 + 0.93 + 1.7)}]
 set pmos_half [expr {$bias_switch_width / 2.0 + 0.485 + $ring_gap}]
 set pmos_y [expr {$ring_bottom - $pmos_half}]
 set pmos_bottom [expr {$ring_bottom - 2 * $pmos_half}]
@@ -516,8 +510,8 @@ set x [expr {$well_right - 1.5}]
 stack $x $well_bottom
 drop WELL $x $well_bottom
 
-# lanes: each output's two resistors under its cascode with the two
-# capacitors over them; the master's lane holds the well resistor
+# lanes: each output's two resistors under its cascode with its GC capacitor
+# over them; the master's lane holds the well resistor
 
 # A resistor of equal segments at pitch, joined at alternate ends. Strip 0 is
 # the first terminal, the last strip the second, both at the top head, except
@@ -620,7 +614,7 @@ stack $bias_left [expr {$pmos_bottom + 1.0}]
 vertical m3 $bias_left $y_mesh [expr {$pmos_bottom + 1.0}]
 rect m3 [lindex $cascode_x 0] [expr {$y_mesh - 1.0}] [expr {$bias_left + 0.2}] [expr {$y_mesh + 1.0}]
 
-# Well capacitor right of the array, over the bias column: WELL down to the
+# Well capacitor right of the array, above the bias column: WELL down to the
 # channel in metal4, and its bottom plate on VSS down to the NMOS ring. The
 # HOLD pull-up's gate takes VSS from the bottom plate.
 lassign [capacitor_half $well_capacitor] half_x half_y
