@@ -53,11 +53,11 @@ locked rows run with the trim at its reset code, code 8. The power_up, enable
 and trim benches hold the trim register as the gate netlist of its synthesis
 ("register's gates"); the others tie SEL to code 8 with the kit's tie cells.
 Rows marked "project's own" are ours, beyond the locked ones. After the
-mirror was redrawn (notes 180 to 185), the psrr and isolation rows were
-remade from `signoff sim` runs of their benches at all five locked corners,
-startup, enable_on_time and enable_off_time from runs at the corners named,
-and the mirror's area from its own configuration; the other rows are still
-those of the CI run.
+mirror was redrawn (notes 180 to 185), the psrr, isolation, startup,
+enable_on_time and enable_off_time rows were remade from `signoff sim` runs
+of the psrr, isolation, power_up and enable benches at all five locked
+corners, and the mirror's area from its own configuration; the other rows
+are still those of the CI run.
 
 In the CI run the whole IP's `signoff run signoff/akabiastree.toml` took
 12.5 minutes on 8 cores (rows 9.1 min, faults 3.4 min), and the whole of

@@ -62,8 +62,9 @@ before note 180 (build/runs/base_BENCH_C), at the corner where it is worst.
 | isolation_peak | tt | 1.40% | 1.45% | 2% |
 | isolation_late | tt | 0.0029% | 0.0104% | 0.1% |
 
-isolation ran at all five locked corners (peak at most 1.64% at ff_hot, late
-at most 0.0104% at tt), and dc at tt and fs_hot_lowv, power_up at ss_cold
-and tt, enable at ss_cold and fs_hot_lowv, loop at fs_hot_lowv (75.7 deg),
-step at ff_hot (1.6%) and compliance at fs_hot_lowv (0.051%), all met.
-`signoff run signoff/akb_mirror.toml` ends in SIGNOFF PASS.
+isolation, power_up and enable ran at all five locked corners (isolation
+peak at most 1.64% at ff_hot, late at most 0.0104% at tt), dc at tt,
+ss_cold and fs_hot_lowv (matching sigma at most 0.33% at ss_cold), loop at
+fs_hot_lowv (75.7 deg), step at ff_hot (1.6%) and compliance at fs_hot_lowv
+and ss_cold_rlow (at most 0.051%), all met. `signoff run
+signoff/akb_mirror.toml` ends in SIGNOFF PASS.
