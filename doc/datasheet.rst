@@ -53,7 +53,7 @@ flows in these resistors, so they add no error, but a lane whose output is
 opened or shorted no longer drags MIN and VBC, and with them the other lanes.
 The GC capacitor must also outweigh the cascode's own gate capacitance to its
 source, so that the cascode gate follows VDD up to 10 MHz. The cascodes sit
-in an n-well of their own, fed from VDD through about 3.6 kOhm (7.5 um of
+in an n-well of their own, fed from VDD through about 3.4 kOhm (7 um of
 res_high_po) with 12.8 pF to VSS, which keeps their drain junctions from
 coupling the supply into the outputs at high frequency.
 
@@ -225,10 +225,10 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - Settling after a 10 us supply ramp (power_up.settle_us)
      - 20 us
-     - 14.7 us
+     - 15.5 us
      - ss_cold
      - extracted
-     - CI
+     - signoff sim power_up, every corner
    * - Output overshoot from the supply ramp (power_up.overshoot_pct, project row)
      - 10%
      - 0.00000%
@@ -261,10 +261,10 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - On time from EN rising (enable.on_us, project row)
      - 20 us
-     - 6.3 us
+     - 7.1 us
      - ss_cold
      - extracted
-     - CI
+     - signoff sim enable, every corner
    * - Overshoot after EN rising (enable.overshoot_pct, project row)
      - 10%
      - 0.00000%
@@ -273,10 +273,10 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - Off time from EN falling (enable.off_us, project row)
      - 5 us
-     - 1.15 us
+     - 1.23 us
      - fs_hot_lowv
      - extracted
-     - CI
+     - signoff sim enable, every corner
    * - VBC with EN low (enable.vbc_off_v, project row)
      - 0.1 V
      - 0.00 V
@@ -285,16 +285,16 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - Other lanes' peak change, one lane switched (isolation.peak_pct, project row)
      - 2%
-     - 1.60%
+     - 1.63%
      - ff_hot
      - extracted
-     - CI
+     - signoff sim isolation, every corner
    * - Other lanes' change from 5 us after each edge (isolation.late_pct, project row)
      - 0.1%
-     - 0.0045%
-     - fs_hot_lowv
+     - 0.0104%
+     - tt
      - extracted
-     - CI
+     - signoff sim isolation, every corner
    * - OUT3's peak change, three lanes switched (isolation_group.peak_pct, stretch)
      - 2% (stretch)
      - 5.0%, missed
@@ -309,19 +309,19 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - Supply sensitivity at 1 MHz (psrr.s1m_pct_v, project row)
      - 5 %/V
-     - 4.48 %/V
+     - 4.41 %/V
      - ss_cold
      - extracted
      - signoff sim psrr, every corner
    * - Supply sensitivity, peak 10 Hz to 10 MHz (psrr.peak_pct_v, project row)
      - 20 %/V
-     - 18.3 %/V
+     - 18.5 %/V
      - ss_cold
      - extracted
      - signoff sim psrr, every corner
    * - Supply sensitivity at 100 MHz (psrr.s100m_pct_v, stretch)
      - 50 %/V (stretch)
-     - 75.8 %/V, missed
+     - 75.6 %/V, missed
      - tt
      - extracted
      - signoff sim psrr, every corner

@@ -41,7 +41,7 @@ CASCODE_CAP_W, CASCODE_CAP_L = 37.0, 37.0
 # lets the well follow VDD up to a few MHz, because a lagging well moves the
 # cascodes' sources through the body effect (the 1 MHz row). Shorter R raises
 # the peak, so R and the GC capacitor are set together.
-WELL_RES_W, WELL_RES_L = 0.69, 7.5
+WELL_RES_W, WELL_RES_L = 0.69, 7.0
 WELL_CAP_W, WELL_CAP_L = 80.0, 80.0
 # power-down switches
 PFET_SWITCH = "sky130_fd_pr__pfet_01v8"

@@ -25,7 +25,7 @@ set hold_pull_length 20
 set resistor_width 0.69
 set gate_resistor_length 250
 set cascode_resistor_length 120
-set well_resistor_length 7.5
+set well_resistor_length 7.0
 set gate_capacitor {20 20}
 set cascode_capacitor {37 37}
 set well_capacitor {80 80}

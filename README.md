@@ -87,11 +87,11 @@ of 30 (2026-12-26, this machine).
 | enable_overshoot (enable.overshoot_pct, project's own) | 10% | 0.00000% | every corner | extracted, register's gates |
 | enable_off_time (enable.off_us, project's own) | 5 us | 1.23 us | fs_hot_lowv | extracted, register's gates |
 | enable_cascode_hold (enable.vbc_off_v, project's own) | 0.1 V | under 1 uV | every corner | extracted, register's gates |
-| isolation_peak (isolation.peak_pct, project's own) | 2% | 1.64% | ff_hot | extracted |
+| isolation_peak (isolation.peak_pct, project's own) | 2% | 1.63% | ff_hot | extracted |
 | isolation_late (isolation.late_pct, project's own) | 0.1% | 0.0104% | tt | extracted |
 | psrr_1k (psrr.s1k_pct_v, project's own) | 0.2 %/V | 0.101 %/V | ss_cold | extracted |
-| psrr_1m (psrr.s1m_pct_v, project's own) | 5 %/V | 4.48 %/V | ss_cold | extracted |
-| psrr_peak (psrr.peak_pct_v, 10 Hz to 10 MHz, project's own) | 20 %/V | 18.3 %/V | ss_cold | extracted |
+| psrr_1m (psrr.s1m_pct_v, project's own) | 5 %/V | 4.41 %/V | ss_cold | extracted |
+| psrr_peak (psrr.peak_pct_v, 10 Hz to 10 MHz, project's own) | 20 %/V | 18.5 %/V | ss_cold | extracted |
 | rtrim_tracking (rtrim.track_pct, project's own) | 0.1% | 0.032% | ss_cold_rlow | extracted (trim string) |
 | rtrim_step_min, rtrim_step_max (project's own) | 0.4 to 0.6% | 0.481 to 0.523% | ff_hot, ss_cold_rlow | extracted (trim string) |
 | trim_step_min, trim_step_max (trim bench, project's own) | 0.4 to 0.6% | 0.476 to 0.523% | tt, ss_cold_rlow | extracted, register's gates |
@@ -103,7 +103,7 @@ of 30 (2026-12-26, this machine).
 | flow_drc, flow_gds_drc, flow_antenna (project's own) | 0 | 0 | | routed register |
 | offset_stretch (stretch) | +/-3 mV | 2.23 mV | fs_hot_lowv | extracted |
 | isolation_group_peak (stretch, three lanes switched together) | 2% | 5.0%, missed | fs_hot_lowv | extracted |
-| psrr_100m (stretch) | 50 %/V | 75.8 %/V, missed | tt | extracted |
+| psrr_100m (stretch) | 50 %/V | 75.6 %/V, missed | tt | extracted |
 | model_agreement (model.agree_pct) | 0.3% | 0.00066% | fs_hot_lowv | model against extracted |
 | model_yield (stretch, 100,000 draws) | none | 99.997% | ss_cold | model |
 | model_noise (stretch, 10 Hz to 100 MHz, an estimate) | none | 23.6 nA rms | fs_hot_lowv | model, .noise on the extracted leaves |
@@ -159,7 +159,7 @@ as simulated from their SPICE netlists.
 The supply sensitivity at 1 MHz and its peak were missed at ss_cold on the
 extracted leaves until the mirror's cascode row was redrawn with its straps
 outside the fingers and the lane capacitors were enlarged to 37 by 37 um (GC)
-and 20 by 20 um (GU), with a 7.5 um well resistor
+and 20 by 20 um (GU), with a 7 um well resistor
 (`doc/notes/180-cascode-row-straps-outside-the-fingers.md` to
 `doc/notes/185-supply-rows-at-the-crossings.md`). The psrr rows in the table
 above come from `signoff sim` runs of the psrr bench at the five locked
