@@ -47,12 +47,15 @@ conducts whenever MIN is pulled low, so the cascode bias cannot stay off.
 
 Each output's 16 units take their gate from a node of their own (GU0 to GU3),
 fed from MIN through about 118 kOhm of res_high_po, and each output cascode
-its gate from GC0 to GC3, fed from VBC through 57 kOhm, each with a small MIM
-capacitor to VDD. No DC current flows in these resistors, so they add no
-error, but a lane whose output is opened or shorted no longer drags MIN and
-VBC, and with them the other lanes. The cascodes sit in an n-well of their
-own, fed from VDD through 3.8 kOhm with 12.8 pF to VSS, which keeps their drain
-junctions from coupling the supply into the outputs at high frequency.
+its gate from GC0 to GC3, fed from VBC through 57 kOhm, each with a MIM
+capacitor to VDD (20 by 20 um on GU, 37 by 37 um on GC). No DC current
+flows in these resistors, so they add no error, but a lane whose output is
+opened or shorted no longer drags MIN and VBC, and with them the other lanes.
+The GC capacitor must also outweigh the cascode's own gate capacitance to its
+source, so that the cascode gate follows VDD up to 10 MHz. The cascodes sit
+in an n-well of their own, fed from VDD through about 3.4 kOhm (7 um of
+res_high_po) with 12.8 pF to VSS, which keeps their drain junctions from
+coupling the supply into the outputs at high frequency.
 
 A cascode hold keeps the mirror out of a state in which its cascodes are off.
 While the copy branch carries no current, a weak pull-up holds the node HOLD
@@ -228,10 +231,10 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - Settling after a 10 us supply ramp (power_up.settle_us)
      - 20 us
-     - 14.7 us
+     - 15.5 us
      - ss_cold
      - extracted
-     - CI
+     - signoff sim power_up, every corner
    * - Output overshoot from the supply ramp (power_up.overshoot_pct, project row)
      - 10%
      - 0.00000%
@@ -264,10 +267,10 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - On time from EN rising (enable.on_us, project row)
      - 20 us
-     - 6.3 us
+     - 7.1 us
      - ss_cold
      - extracted
-     - CI
+     - signoff sim enable, every corner
    * - Overshoot after EN rising (enable.overshoot_pct, project row)
      - 10%
      - 0.00000%
@@ -276,10 +279,10 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - Off time from EN falling (enable.off_us, project row)
      - 5 us
-     - 1.15 us
+     - 1.23 us
      - fs_hot_lowv
      - extracted
-     - CI
+     - signoff sim enable, every corner
    * - VBC with EN low (enable.vbc_off_v, project row)
      - 0.1 V
      - 0.00 V
@@ -288,16 +291,16 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - Other lanes' peak change, one lane switched (isolation.peak_pct, project row)
      - 2%
-     - 1.60%
+     - 1.63%
      - ff_hot
      - extracted
-     - CI
+     - signoff sim isolation, every corner
    * - Other lanes' change from 5 us after each edge (isolation.late_pct, project row)
      - 0.1%
-     - 0.0045%
-     - fs_hot_lowv
+     - 0.0104%
+     - tt
      - extracted
-     - CI
+     - signoff sim isolation, every corner
    * - OUT3's peak change, three lanes switched (isolation_group.peak_pct, stretch)
      - 2% (stretch)
      - 5.0%, missed
@@ -312,22 +315,22 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - Supply sensitivity at 1 MHz (psrr.s1m_pct_v, project row)
      - 5 %/V
-     - 5.72 %/V, missed (pending)
+     - 4.41 %/V
      - ss_cold
      - extracted
-     - CI
+     - signoff sim psrr, every corner
    * - Supply sensitivity, peak 10 Hz to 10 MHz (psrr.peak_pct_v, project row)
      - 20 %/V
-     - 23.2 %/V, missed (pending)
+     - 18.5 %/V
      - ss_cold
      - extracted
-     - CI
+     - signoff sim psrr, every corner
    * - Supply sensitivity at 100 MHz (psrr.s100m_pct_v, stretch)
      - 50 %/V (stretch)
-     - 77.3 %/V, missed
+     - 75.6 %/V, missed
      - tt
      - extracted
-     - CI
+     - signoff sim psrr, every corner
    * - Loop phase margin at codes 0 and 15 (loop.pm0_deg, loop.pm15_deg, project rows)
      - 55 deg
      - 75.6 and 75.9 deg
@@ -1438,18 +1441,22 @@ least device (``make crossings``, 2026-12-26, headroom on the schematic,
 Area
 ----
 
-The drawn mirror is akb_mirror.area_um2 = 55345 um2, its bounding box of
-257.0 by 215.3 um (``signoff run signoff/akb_mirror.toml``, from its LVS). It
+The drawn mirror is akb_mirror.area_um2 = 49559 um2, its bounding box of
+283.8 by 174.7 um (``signoff run signoff/akb_mirror.toml``, from its LVS). It
 holds the unit array (master, OUT0 to OUT3, copy units and dummies), in which
 each output has a pair of rows of its own, point-symmetric about the centre,
 with two master units in each, so that no output's gate or drain strap runs
-beside another output's. The array also holds the cascode row in the WELL
-n-well, the VBC diode, hold and sink devices, the MIN pull-up, and under a
-routing channel one lane per output with its two res_high_po resistors (in
-segments of at most 40 um) under its GU and GC capacitors. The master's lane
-holds the well resistor, and the 80 by 80 um well capacitor sits beside the
-lanes, which take a third of the area. It is clean in KLayout's DRC deck and
-Magic's full rules, and its LVS matches.
+beside another output's. The four GU capacitors sit over the array, each
+beside its own GU trunk. Below the array is the cascode row in the WELL
+n-well. Each cascode is two folds of fingers with their gate rails facing
+each other across an n-tap stripe, and its source and drain straps outside
+the fingers, so that no strap runs beside or over a gate. The VBC diode,
+hold and sink devices and the MIN pull-up sit right of the cascodes, with the
+80 by 80 um well capacitor above them, beside the array. Under a routing
+channel each output has a lane with its two res_high_po resistors (in
+segments of at most 40 um) under its GC capacitor, and the master's lane
+holds the well resistor. It is clean in KLayout's DRC deck and Magic's full
+rules, and its LVS matches.
 
 .. image:: akb_mirror_layout.png
 
@@ -1468,9 +1475,9 @@ corners. The areas are bounding boxes, as each configuration prints them
      - Area (um2)
      - Drawn as
    * - akb_mirror
-     - 257.0 x 215.3
-     - 55345
-     - the unit array, cascode row, lanes and well capacitor above
+     - 283.8 x 174.7
+     - 49559
+     - the unit array with the GU capacitors over it, cascode row, lanes, well capacitor beside the array
    * - akb_opamp
      - 165.8 x 99.9
      - 16567
@@ -1497,7 +1504,7 @@ corners. The areas are bounding boxes, as each configuration prints them
      - the stock OpenROAD flow (``logic/flow.py``)
    * - sum
      -
-     - 83062
+     - 77276
      - the blocks alone, before the top is placed and routed
 
 The op-amp's input pair is one row of ten 25/10 units, two dummies at the

@@ -25,9 +25,9 @@ set hold_pull_length 20
 set resistor_width 0.69
 set gate_resistor_length 250
 set cascode_resistor_length 120
-set well_resistor_length 8
-set gate_capacitor {10 10}
-set cascode_capacitor {30 30}
+set well_resistor_length 7.0
+set gate_capacitor {20 20}
+set cascode_capacitor {37 37}
 set well_capacitor {80 80}
 
 # A resistor longer than this is drawn as an even number of equal segments,
@@ -98,7 +98,6 @@ set contact_y [expr {$unit_width / 2.0 + 0.32}]
 set unit_half_x [expr {$unit_length / 2.0 + 0.29}]
 set unit_half_y [expr {$unit_width / 2.0 + 0.485}]
 set cascode_pitch [expr {$cascode_length + 0.29}]
-set fold_pitch [expr {$finger + 1.3 + $tap_gap}]
 set diode_half_x [expr {$diode_length / 2.0 + 0.29}]
 set diode_strip [expr {$diode_length / 2.0 + 0.145}]
 set sink_pitch [expr {$sink_length + 0.29}]
@@ -111,44 +110,37 @@ set bias_switch_strip [expr {$bias_switch_length / 2.0 + 0.145}]
 set resistor_pitch [expr {$resistor_width + 0.48}]
 
 # floor plan: cascode row centred on y = 0 in the WELL n-well, the array above
-# it in the VDD n-well, the bias devices to the right of the cascodes, then the
-# routing channel and the lanes of resistors and capacitors below
+# it in the VDD n-well, the bias devices to the right of the cascodes with the
+# well capacitor above them, then the routing channel and the lanes below
 set rows [llength $placement]
 set columns [llength [lindex $placement 0]]
 set ring_left [expr {-$unit_half_x - $ring_gap}]
 set ring_right [expr {($columns - 1) * $pitch_x + $unit_half_x + $ring_gap}]
 
-# lane width that the capacitors and resistors need (see the cascode row below)
-set lane_room 0.0
-foreach size [list $gate_capacitor $cascode_capacitor] {
-    set lane_room [expr {max($lane_room, [lindex $size 0] + 1.86 + 2.75)}]
-}
+# lane width that the GC capacitor and the resistors need (see the cascode row below)
+set lane_room [expr {[lindex $cascode_capacitor 0] + 1.86 + 2.75}]
 foreach length [list $gate_resistor_length $cascode_resistor_length] {
     set lane_room [expr {max($lane_room, 2 * (6.0 + ([segments $length] - 1) * $resistor_pitch) + 3.0)}]
 }
 
-# Each cascode is folded into as few rows of fingers as lets the cascode row
-# and the bias column fit under the array, or each cascode fit in its lane
-# where the lanes are wider than that anyway. An n-tap stripe runs between
-# folds, so that no p-diffusion is more than 15 um from a tap.
-set bias_room 30.0
-set folds $cascode_fingers
-for {set count 1} {$count < $cascode_fingers} {incr count} {
-    if {$cascode_fingers % $count} continue
-    set span [expr {$cascode_fingers / $count * $cascode_pitch + 0.29}]
-    if {5 * $span + 8.0 + $bias_room <= $ring_right - $ring_left - $ring_gap || $span + 2.0 <= $lane_room} {
-        set folds $count
-        break
-    }
-}
+# Each cascode is two folds of fingers with their gate rails facing each other
+# across an n-tap stripe on y = 0. The source (D) and drain (OUT) straps run
+# outside the folds, so that no strap crosses a finger and the drain strips
+# end far from the gate rails.
+set folds 2
 set fold_fingers [expr {$cascode_fingers / $folds}]
 set cascode_span [expr {$fold_fingers * $cascode_pitch + 0.29}]
-set cascode_half_y [expr {($folds - 1) * $fold_pitch / 2.0 + $finger / 2.0 + 0.485}]
-set fold_y {}
-for {set fold 0} {$fold < $folds} {incr fold} {
-    lappend fold_y [expr {($fold - ($folds - 1) / 2.0) * $fold_pitch}]
-}
-set rail_offset [expr {$finger / 2.0 + 0.32}]
+set rail_gap 0.93
+set diffusion_inner [expr {$rail_gap + 0.32}]
+set diffusion_outer [expr {$diffusion_inner + $finger}]
+set source_strap [expr {$diffusion_outer + 0.6}]
+set drain_strap [expr {$diffusion_outer + 1.4}]
+set cascode_half_y [expr {$drain_strap + 0.25}]
+
+# With gate contacts at one end only, the generator centres the cell on its
+# poly, which puts the diffusion this far off the cell's origin, away from the
+# contact row.
+set contact_shift 0.18
 
 set well_top [expr {$cascode_half_y + $ring_gap}]
 set well_bottom [expr {-$well_top}]
@@ -189,22 +181,32 @@ proc track_y {row net} {
 set ring_top [expr {[unit_y 0] + $unit_half_y + $ring_gap}]
 
 # cascode row: outputs in order, master cascode in the middle, each over its
-# lane. A lane is as wide as the widest of its cascode, its capacitors with a
-# metal4 line beside them, and its two resistors side by side.
+# lane. A lane is as wide as the widest of its cascode with a trunk on each
+# side, its GC capacitor with a metal4 line beside it, and its two resistors
+# side by side. OUT (MIN for the master) leaves on the left, D on the right.
 set lanes {0 1 M 2 3}
-set lane_pitch [expr {max($cascode_span + 2.0, $lane_room)}]
+set trunk_room 1.5
+set lane_pitch [expr {max($cascode_span + 2 * $trunk_room, $lane_room)}]
 set cascode_x {}
 for {set index 0} {$index < 5} {incr index} {
-    lappend cascode_x [expr {-$unit_half_x + $cascode_span / 2.0 + $index * $lane_pitch}]
+    lappend cascode_x [expr {-$unit_half_x + $trunk_room + $cascode_span / 2.0 + $index * $lane_pitch}]
 }
-set well_right [expr {[lindex $cascode_x end] + $cascode_span / 2.0 + $ring_gap}]
+# The last cascode's D trunk and the WELL drop sit right of it.
+set well_right [expr {[lindex $cascode_x end] + $cascode_span / 2.0 + 3 * $trunk_room + $ring_gap}]
+
+proc drain_trunk {x} {
+    global cascode_span trunk_room
+    return [expr {$x - $cascode_span / 2.0 - $trunk_room / 2.0}]
+}
+
+proc source_trunk {x} {
+    global cascode_span trunk_room
+    return [expr {$x + $cascode_span / 2.0 + $trunk_room / 2.0}]
+}
 set lane_half [expr {$lane_pitch / 2.0}]
 
 # bias column: PMOS ring on VDD under the array ring, NMOS ring on VSS below it
-set bias_left [expr {$well_right + $well_gap}]
-foreach size [list $gate_capacitor $cascode_capacitor] {
-    set bias_left [expr {max($bias_left, [lindex $cascode_x end] + [lindex $size 0] / 2.0 + 0.93 + 1.7)}]
-}
+set bias_left [expr {max($well_right + $well_gap, [lindex $cascode_x end] + [lindex $cascode_capacitor 0] / 2.0 + 0.93 + 1.7)}]
 set pmos_half [expr {$bias_switch_width / 2.0 + 0.485 + $ring_gap}]
 set pmos_y [expr {$ring_bottom - $pmos_half}]
 set pmos_bottom [expr {$ring_bottom - 2 * $pmos_half}]
@@ -255,25 +257,45 @@ set trunk {}
 foreach index {0 1 2 3 4} lane $lanes {
     set x [lindex $cascode_x $index]
     if {$lane eq "M"} {
-        dict set trunk DM [expr {$x - 2.0}]
-        dict set trunk MIN [expr {$x + 2.0}]
+        dict set trunk DM [source_trunk $x]
+        dict set trunk MIN [drain_trunk $x]
     } else {
-        dict set trunk D$lane [expr {$x - 2.0}]
+        dict set trunk D$lane [source_trunk $x]
         dict set trunk GU$lane [expr {$x + 6.0}]
     }
 }
-dict set trunk NC [expr {$sink_x - $sink_pitch / 2.0}]
+set trunk_right [expr {max([dict get $trunk D3], [dict get $trunk GU3])}]
+dict set trunk NC [expr {$trunk_right + 0.9}]
 
-# Straps run on to any trunk beyond the array.
-set strap_right [expr {($columns - 1) * $pitch_x + $unit_half_x}]
-dict for {net x} $trunk {
-    set strap_right [expr {max($strap_right, $x + 0.5)}]
-}
+# Each strap runs across the array and on to its own trunk only.
+set array_right [expr {($columns - 1) * $pitch_x + $unit_half_x}]
 set strap_left [expr {-$unit_half_x}]
+dict for {net x} $trunk {
+    set strap_left [expr {min($strap_left, $x - 0.5)}]
+}
+
+proc strap_right {net} {
+    global array_right trunk
+    return [expr {max($array_right, [dict get $trunk $net] + 0.5)}]
+}
+
+# li to metal1 on a strip of li
+proc contact {x y} {
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
 
 # device cells
-device akb_mirror_unit pfet_01v8_lvt [dict create w $unit_width l $unit_length nf 1 guard 0]
-device akb_mirror_cascode pfet_01v8_lvt [dict create w $finger l $cascode_length nf $fold_fingers guard 0]
+# A unit's drain strip is li only, with metal1 just where its strap lands:
+# metal1 along the strip doubled the fringe capacitance to the unit's gate.
+device akb_mirror_unit pfet_01v8_lvt [dict create w $unit_width l $unit_length nf 1 guard 0 viadrn 0]
+# The drain strips get no metal1 (viasrc 0 is the generator's name for
+# them): metal1 beside the gate poly doubled each cascode's gate-to-output
+# fringe capacitance, which carries the supply into the output.
+foreach {cell top bottom} {lower 1 0 upper 0 1} {
+    device akb_mirror_cascode_$cell pfet_01v8_lvt [dict create w $finger l $cascode_length nf $fold_fingers \
+        guard 0 topc $top botc $bottom viasrc 0]
+}
 device akb_mirror_diode pfet_01v8_lvt [dict create w $diode_width l $diode_length nf 1 guard 0]
 device akb_mirror_sink nfet_01v8_lvt [dict create w $sink_width l $sink_length nf 2 guard 0]
 device akb_mirror_bias_switch pfet_01v8 [dict create w $bias_switch_width l $bias_switch_length nf 1 guard 0]
@@ -304,6 +326,7 @@ for {set row 0} {$row < $rows} {incr row} {
         set drain [dict get $drain_net $letter]
         set gate [dict get $gate_net $letter]
         place akb_mirror_unit $x $y
+        contact [expr {$x - $strip_x}] [track_y $row $drain]
         via1 [expr {$x - $strip_x}] [track_y $row $drain]
 
         # gate: metal1 from the nearer contact row over the channel to its track
@@ -329,31 +352,43 @@ for {set row 0} {$row < $rows} {incr row} {
                 via1 [expr {[unit_x $column] + $strip_x}] $y_strap
             }
         } else {
-            rect m2 $strap_left [expr {$y_strap - 0.18}] $strap_right [expr {$y_strap + 0.18}]
+            rect m2 $strap_left [expr {$y_strap - 0.18}] [strap_right $net] [expr {$y_strap + 0.18}]
         }
     }
 }
 
-# cascodes: in each fold, sources on the upper strap and drains on the lower one
-foreach y $fold_y {
+# cascodes: sources in metal1 out to the source strap, drains in li past it to
+# the drain strap, both beyond the fold's outer edge
+foreach side {-1 1} cell {lower upper} {
+    set y_cell [expr {$side * (($diffusion_inner + $diffusion_outer) / 2.0 - $contact_shift)}]
+    set y_edge [expr {$side * ($diffusion_outer - 0.1)}]
+    set y_source [expr {$side * $source_strap}]
+    set y_drain [expr {$side * $drain_strap}]
     foreach x $cascode_x {
-        place akb_mirror_cascode $x $y
-        foreach {strip_start y_strap} [list 0 [expr {$y + $finger / 4.0}] 1 [expr {$y - $finger / 4.0}]] {
-            for {set strip $strip_start} {$strip <= $fold_fingers} {incr strip 2} {
-                via1 [expr {$x + ($strip - $fold_fingers / 2.0) * $cascode_pitch}] $y_strap
+        place akb_mirror_cascode_$cell $x $y_cell
+        gate_rail [expr {$x - $cascode_span / 2.0 + 0.29}] [expr {$x + $cascode_span / 2.0 - 0.29}] [expr {$side * $rail_gap}]
+        for {set strip 0} {$strip <= $fold_fingers} {incr strip} {
+            set x_strip [expr {$x + ($strip - $fold_fingers / 2.0) * $cascode_pitch}]
+            if {$strip % 2} {
+                vertical li $x_strip $y_edge [expr {$y_drain + $side * 0.25}] 0.085
+            } else {
+                vertical m1 $x_strip $y_edge [expr {$y_source + $side * 0.15}] 0.115
             }
-            rect m2 [expr {$x - $cascode_span / 2.0 + 0.11}] [expr {$y_strap - 0.18}] \
-                [expr {$x + $cascode_span / 2.0 - 0.11}] [expr {$y_strap + 0.18}]
         }
-        gate_rail [expr {$x - $cascode_span / 2.0 + 0.29}] [expr {$x + $cascode_span / 2.0 - 0.29}] [expr {$y + $rail_offset}]
+        set x_first [expr {$x - $fold_fingers / 2.0 * $cascode_pitch}]
+        set x_last_drain [expr {$x + ($fold_fingers / 2.0 - 1) * $cascode_pitch}]
+        horizontal m1 $y_source [expr {$x_first - 0.115}] [source_trunk $x] 0.15
+        stack [source_trunk $x] $y_source
+        for {set x_strip [expr {$x_first + $cascode_pitch}]} {$x_strip < $x + $cascode_span / 2.0} {set x_strip [expr {$x_strip + 2 * $cascode_pitch}]} {
+            contact $x_strip $y_drain
+        }
+        horizontal m1 $y_drain [expr {[drain_trunk $x] - 0.19}] [expr {$x_last_drain + 0.115}] 0.15
+        stack [drain_trunk $x] $y_drain
     }
 }
 
-# between folds, li-only tap stripes on WELL
-foreach lower [lrange $fold_y 0 end-1] upper [lrange $fold_y 1 end] {
-    set y [expr {($lower + $upper) / 2.0}]
-    tap_line $ring_left $y $well_right $y nsd nsc 0
-}
+# tap stripe between the folds, li only, on WELL
+tap_line $ring_left 0 $well_right 0 nsd nsc 0
 
 # n-tap rings: VDD round the array and the bias PMOS, WELL round the cascodes
 tap_ring $ring_left $ring_bottom $ring_right $ring_top nsd nsc
@@ -433,15 +468,18 @@ tap_ring $bias_left $nmos_bottom $nmos_right $nmos_top psd psc
 set array_top [expr {[unit_y 1] + 3.1}]
 dict for {net x} $trunk {
     if {[string match D* $net]} {
-        set bottom [expr {[lindex $fold_y 0] + $finger / 4.0}]
-        foreach y $fold_y {via2 $x [expr {$y + $finger / 4.0}]}
+        set bottom [expr {-$source_strap}]
     } elseif {$net eq "NC"} {
-        set bottom [expr {$sink_y + $sink_contact}]
-        stack $x $bottom
+        set bottom [expr {$ring_bottom + 1.0}]
+        set x_sink [expr {$sink_x - $sink_pitch / 2.0}]
+        via2 $x $bottom
+        horizontal m2 $bottom $x $x_sink
+        via2 $x_sink $bottom
+        vertical m3 $x_sink [expr {$sink_y + $sink_contact}] $bottom
+        stack $x_sink [expr {$sink_y + $sink_contact}]
     } elseif {$net eq "MIN"} {
         set bottom [line_y MIN]
         via2 $x $bottom
-        foreach y $fold_y {via2 $x [expr {$y - $finger / 4.0}]}
     } else {
         set bottom [expr {$via3_y - 0.2}]
     }
@@ -454,15 +492,12 @@ dict for {net x} $trunk {
 # outputs from the cascode drains, cascode gates from their rails
 foreach index {0 1 2 3 4} lane $lanes {
     set x [lindex $cascode_x $index]
-    set top [expr {[lindex $fold_y end] + $rail_offset}]
-    foreach y $fold_y {stack [expr {$x - 6.0}] [expr {$y + $rail_offset}]}
+    foreach side {-1 1} {stack [expr {$x - 6.0}] [expr {$side * $rail_gap}]}
     if {$lane eq "M"} {
-        drop VBC [expr {$x - 6.0}] $top
+        drop VBC [expr {$x - 6.0}] $rail_gap
     } else {
-        vertical m3 [expr {$x - 6.0}] [expr {$via3_y - 0.2}] $top
-        set y [expr {[lindex $fold_y end] - $finger / 4.0}]
-        foreach y_fold $fold_y {via2 [expr {$x + 2.0}] [expr {$y_fold - $finger / 4.0}]}
-        drop OUT$lane [expr {$x + 2.0}] $y
+        vertical m3 [expr {$x - 6.0}] [expr {$via3_y - 0.2}] $rail_gap
+        drop OUT$lane [drain_trunk $x] $drain_strap
     }
 }
 
@@ -475,8 +510,8 @@ set x [expr {$well_right - 1.5}]
 stack $x $well_bottom
 drop WELL $x $well_bottom
 
-# lanes: each output's two resistors under its cascode with the two
-# capacitors over them; the master's lane holds the well resistor
+# lanes: each output's two resistors under its cascode with its GC capacitor
+# over them; the master's lane holds the well resistor
 
 # A resistor of equal segments at pitch, joined at alternate ends. Strip 0 is
 # the first terminal, the last strip the second, both at the top head, except
@@ -508,7 +543,7 @@ proc capacitor_half {size} {
     return [list [expr {[lindex $size 0] / 2.0 + 0.93}] [expr {[lindex $size 1] / 2.0 + 0.2}]]
 }
 
-lassign [capacitor_half $gate_capacitor] half_x half_y
+lassign [capacitor_half $cascode_capacitor] half_x half_y
 set y_mesh [expr {$cap_top - $half_y}]
 foreach index {0 1 2 3 4} lane $lanes {
     set x [lindex $cascode_x $index]
@@ -537,29 +572,41 @@ foreach index {0 1 2 3 4} lane $lanes {
     foreach terminal [list $min $gu $vbc $gc] {stack $terminal $head_y}
     drop MIN $min $head_y
     drop VBC $vbc $head_y
-    via3 $gu $via3_y
     via3 $gc $via3_y
 
-    # GU capacitor up to its trunk in metal4, clear of the bottom plate's contact
-    # strip that the generator draws in metal4 along the capacitor's right side
-    lassign [capacitor_half $gate_capacitor] half_x half_y
-    set y_gu [expr {$cap_top - $half_y}]
-    place akb_mirror_gate_capacitor $x $y_gu
-    vertical m4 $x $y_gu [expr {$via3_y + 0.3}] 0.3
-    rect m4 [expr {$x - 0.3}] [expr {$via3_y - 0.3}] [expr {$gu + 0.165}] [expr {$via3_y + 0.3}]
-
-    # GC capacitor below it, round the left side of the GU capacitor in metal4
+    # GC capacitor over the resistors, its top plate round its left side in
+    # metal4, clear of the bottom plate's contact strip that the generator draws
+    # in metal4 along the capacitor's right side
     set gap_x [expr {$x - $lane_half}]
-    set y_bridge [expr {$y_gu - $half_y}]
     lassign [capacitor_half $cascode_capacitor] half_x half_y
-    set y_gc [expr {$y_bridge - 2.0 - $half_y}]
+    set y_gc [expr {$cap_top - $half_y}]
     place akb_mirror_cascode_capacitor $x $y_gc
     rect m4 $gap_x [expr {$y_gc - 0.5}] $x [expr {$y_gc + 0.5}]
     vertical m4 $gap_x $y_gc [expr {$via3_y + 0.3}] 0.3
     rect m4 [expr {$gap_x - 0.3}] [expr {$via3_y - 0.3}] [expr {$gc + 0.165}] [expr {$via3_y + 0.3}]
+}
 
-    # bottom plates on VDD
-    rect m3 [expr {$x - 1.0}] [expr {$y_gc + $half_y}] [expr {$x + 1.0}] $y_bridge
+# GU capacitors over the array, each left of its own GU trunk and on the tap
+# stripe above map row 4. The top plate reaches the trunk in metal4 above the
+# capacitor, and the bottom plate takes VDD from the tap stripe under its
+# contact strip. The MIM's bottom plate keeps 1.2 um to other metal3.
+lassign [capacitor_half $gate_capacitor] half_x half_y
+set y_gu [expr {([unit_y 4] + [unit_y 3]) / 2.0}]
+set gu_offset [expr {$half_x + 1.2 + 0.4}]
+foreach lane {0 1 2 3} {
+    set x_trunk [dict get $trunk GU$lane]
+    set x [expr {$x_trunk - $gu_offset}]
+    place akb_mirror_gate_capacitor $x $y_gu
+    set x_plate [expr {$x - 0.73}]
+    set y_link [expr {$y_gu + $half_y + 1.0}]
+    vertical m4 $x_plate $y_gu $y_link 0.3
+    horizontal m4 $y_link $x_plate [expr {$x_trunk + 0.165}] 0.3
+    via3 $x_trunk $y_link
+    set x_vdd [expr {$x + $half_x - 0.7}]
+    if {$x_vdd > $ring_right} {
+        horizontal m1 $y_gu $ring_right [expr {$x_vdd + 0.2}] 0.145
+    }
+    stack $x_vdd $y_gu
 }
 
 # VDD mesh across the bottom plates, fed from the bias PMOS ring
@@ -567,20 +614,26 @@ stack $bias_left [expr {$pmos_bottom + 1.0}]
 vertical m3 $bias_left $y_mesh [expr {$pmos_bottom + 1.0}]
 rect m3 [lindex $cascode_x 0] [expr {$y_mesh - 1.0}] [expr {$bias_left + 0.2}] [expr {$y_mesh + 1.0}]
 
-# well capacitor under the bias column: WELL up to the channel, VSS up to the NMOS ring
+# Well capacitor right of the array, above the bias column: WELL down to the
+# channel in metal4, and its bottom plate on VSS down to the NMOS ring. The
+# HOLD pull-up's gate takes VSS from the bottom plate.
 lassign [capacitor_half $well_capacitor] half_x half_y
-set x_well_cap [expr {$bias_left + 1.5 + $half_x}]
-set y_well_cap [expr {$cap_top - $half_y}]
+set x_well_cap [expr {[dict get $trunk NC] + 0.2 + 1.2 + $half_x}]
+set y_well_cap [expr {$ring_bottom + 2.6 + $half_y}]
+if {$y_well_cap + $half_y > $ring_top} {error "well capacitor taller than the array"}
+foreach x [list $well_cap_drop [expr {$bias_left + 1.0}] $pull_x] {
+    if {$x < $x_well_cap - $half_x + 2.0 || $x > $x_well_cap + $half_x - 2.0} {error "well capacitor misses a drop"}
+}
 place akb_mirror_well_capacitor $x_well_cap $y_well_cap
-if {$x_well_cap + $half_x - 1.7 < $pull_x} {error "well capacitor too narrow to reach the HOLD pull-up's gate drop"}
-vertical m4 $well_cap_drop $y_well_cap [expr {$via3_y + 0.165}] 0.3
+vertical m4 $well_cap_drop $y_well_cap [expr {$via3_y - 0.3}] 0.3
 via3 $well_cap_drop $via3_y
 drop WELL $well_cap_drop $via3_y
-via2 $sink_x $nmos_bottom
-vertical m3 $sink_x [expr {$y_well_cap + $half_y - 0.5}] $nmos_bottom
+set x [expr {$bias_left + 1.0}]
+stack $x $nmos_top
+vertical m3 $x $nmos_top [expr {$y_well_cap - $half_y + 0.5}]
 set y_gate [expr {$pmos_y - $hold_pull_width / 2.0 - 0.32}]
 stack $pull_x $y_gate
-vertical m3 $pull_x [expr {$y_well_cap + $half_y - 0.5}] $y_gate
+vertical m3 $pull_x $y_gate [expr {$y_well_cap - $half_y + 0.5}]
 
 # Channel lines run from the ports on their left ends to their last drop
 # only, so that an output's line passes under no lane right of its own. The
