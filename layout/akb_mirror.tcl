@@ -21,9 +21,17 @@ set bias_switch_length 0.5
 set hold_pull_width 0.42
 set hold_pull_length 20
 
+# strap switches (finger width, length, fingers) and the lanes' dummy of the units
+set strap_finger 10
+set strap_length 0.5
+set strap_fingers 16
+set copy_strap_fingers 3
+set comp_units 11
+set slew_capacitor {11 11}
+
 # lane isolation: res_high_po lengths at one width, MIM sides (w l)
 set resistor_width 0.69
-set gate_resistor_length 250
+set gate_resistor_length 165
 set cascode_resistor_length 120
 set well_resistor_length 7.0
 set gate_capacitor {20 20}
@@ -55,14 +63,16 @@ set placement {
 }
 set drain_net {M DM 0 D0 1 D1 2 D2 3 D3 C NC X VDD}
 set gate_net {M MIN 0 GU0 1 GU1 2 GU2 3 GU3 C MIN X VDD}
+set source_net {M SM 0 S0 1 S1 2 S2 3 S3 C SC X VDD}
 
 # metal2 tracks over each unit row, bottom first. GU and D are the gate and
 # drain of the row's own output. The output's gate track is the lowest and MIN
 # the highest, so that no gate riser from a contact row crosses another strap.
-# VDD takes the sources on its own track. The drain straps keep two empty
-# tracks to every side, so that they pass no gate strap and no shield closer
-# than 1.2 um. NC, in the copy row, shares the output drain's track.
-set track {GU 0 VDD 1 D 4 NC 4 DM 7 MIN 11}
+# The sources take the two tracks that keep 1.2 um from the drain straps: the
+# master's SM shares track 1 with the VDD of the dummies at the row ends, and
+# the output's own S (SC in the copy row) is under MIN. NC, in the copy row,
+# shares the output drain's track.
+set track {GU 0 VDD 1 SM 1 D 4 NC 4 DM 7 S 10 MIN 11}
 set track_count 12
 set track_pitch 0.52
 
@@ -166,6 +176,7 @@ proc track_slot {net} {
     global track
     if {[string match GU? $net]} {return [dict get $track GU]}
     if {[regexp {^D[0-3]$} $net]} {return [dict get $track D]}
+    if {[regexp {^S[0-3C]$} $net]} {return [dict get $track S]}
     return [dict get $track $net]
 }
 
@@ -252,16 +263,23 @@ proc drop {net x y0} {
     if {![dict exists $line_end $net] || [dict get $line_end $net] < $x} {dict set line_end $net $x}
 }
 
-# trunks from the array: net, x, lowest landing
+# trunks from the array: net, x, lowest landing. The source trunks rise to the
+# strap switches above the array, and VBC_k comes down beside them from the
+# lane's bias above the array to its cascode gate resistor.
 set trunk {}
+set vbc_line {}
 foreach index {0 1 2 3 4} lane $lanes {
     set x [lindex $cascode_x $index]
     if {$lane eq "M"} {
         dict set trunk DM [source_trunk $x]
         dict set trunk MIN [drain_trunk $x]
+        dict set trunk SM [expr {$x + 10.0}]
+        dict set trunk SC [expr {$x - 9.0}]
     } else {
         dict set trunk D$lane [source_trunk $x]
         dict set trunk GU$lane [expr {$x + 6.0}]
+        dict set trunk S$lane [expr {$x + 10.0}]
+        dict set vbc_line $lane [expr {$x + 8.0}]
     }
 }
 set trunk_right [expr {max([dict get $trunk D3], [dict get $trunk GU3])}]
@@ -312,6 +330,53 @@ foreach {name size} [list gate $gate_capacitor cascode $cascode_capacitor well $
     device akb_mirror_${name}_capacitor cap_mim_m3_1 [dict create w [lindex $size 0] l [lindex $size 1]]
 }
 
+# lane devices: strap switches, the charge-return dummies, the slew capacitors
+# and the small devices of each lane, named by model, width and length
+device akb_mirror_strap pfet_01v8 [dict create w $strap_finger l $strap_length nf $strap_fingers guard 0 topc 1 botc 0]
+device akb_mirror_copy_strap pfet_01v8 [dict create w $strap_finger l $strap_length nf $copy_strap_fingers guard 0 topc 1 botc 0]
+device akb_mirror_comp pfet_01v8_lvt [dict create w $unit_width l $unit_length nf $comp_units guard 0 topc 1 botc 0]
+device akb_mirror_slew_capacitor cap_mim_m3_1 [dict create w [lindex $slew_capacitor 0] l [lindex $slew_capacitor 1]]
+
+# name model width length gate source drain, PMOS of each lane first, then NMOS
+set lane_pmos {
+    off_pl pfet_01v8 3 0.5 LANE_EN VDD LOFF
+    off_pe pfet_01v8 3 0.5 ENA VDD LOFF
+    pd_bias pfet_01v8 8 0.5 HOLD VDD HBIAS
+    lane_bias pfet_01v8 8 0.5 LOFF HBIAS SBIAS
+    bias pfet_01v8_lvt 1.05 2 VBC SBIAS VBC
+    slew_pl pfet_01v8_lvt 1 4 MIN VDD SLP
+    slew_pu pfet_01v8 1 0.5 HOLDB VDD SLP
+    slew_p pfet_01v8 3 0.5 LANE_EN SLP SW
+    det_p pfet_01v8 10 0.5 SW VDD DET
+    comp_p pfet_01v8 3 0.5 DET VDD COMP
+}
+set lane_nmos {
+    sink nfet_01v8_lvt 4 4 NC VSS VBC
+    hold nfet_01v8 1 0.5 HOLD VSS VBC
+    lane_hold nfet_01v8 1 0.5 LOFF VSS VBC
+    off_ne nfet_01v8 2 0.5 ENA VSS NOFF
+    off_nl nfet_01v8 2 0.5 LANE_EN NOFF LOFF
+    slew_nl nfet_01v8_lvt 1 4 NC VSS SLN
+    slew_n nfet_01v8 1 0.5 LANE_EN SLN SW
+    det_n nfet_01v8_lvt 1 4 NC VSS DET
+    comp_n nfet_01v8 1 0.5 DET VSS COMP
+}
+set holdb_pmos {holdb_p pfet_01v8 3 0.5 HOLD VDD HOLDB}
+set holdb_nmos {holdb_n nfet_01v8 1 0.5 HOLD VSS HOLDB}
+set small_cells {}
+proc small_cell {model width length} {
+    global small_cells
+    set cell akb_mirror_[string map {. p} ${model}_${width}_${length}]
+    if {$cell ni $small_cells} {
+        device $cell $model [dict create w $width l $length nf 1 guard 0 topc 1 botc 0]
+        lappend small_cells $cell
+    }
+    return $cell
+}
+foreach list [list $lane_pmos $lane_nmos $holdb_pmos $holdb_nmos] {
+    foreach {name model width length gate source drain} $list {small_cell $model $width $length}
+}
+
 load akb_mirror
 
 # matched array
@@ -325,9 +390,11 @@ for {set row 0} {$row < $rows} {incr row} {
         set letter [lindex $letters $column]
         set drain [dict get $drain_net $letter]
         set gate [dict get $gate_net $letter]
+        set source [dict get $source_net $letter]
         place akb_mirror_unit $x $y
         contact [expr {$x - $strip_x}] [track_y $row $drain]
         via1 [expr {$x - $strip_x}] [track_y $row $drain]
+        via1 [expr {$x + $strip_x}] [track_y $row $source]
 
         # gate: metal1 from the nearer contact row over the channel to its track
         set y_track [track_y $row $gate]
@@ -335,22 +402,30 @@ for {set row 0} {$row < $rows} {incr row} {
         vertical m1 $x $y_track $y_rail 0.18
         via1 $x $y_track
 
-        foreach net [list $drain $gate] {
+        foreach net [list $drain $gate $source] {
             if {$net ni $nets} {lappend nets $net}
         }
     }
     dict set row_nets $row $nets
 
-    # one metal2 strap a net; VDD ends on the ring and takes every source strip
+    # one metal2 strap a net; VDD ends on the ring, and where SM shares its
+    # track it only reaches the dummies at the row ends
     foreach net $nets {
         set y_strap [track_y $row $net]
         if {$net eq "VDD"} {
-            rect m2 $ring_left [expr {$y_strap - 0.18}] $ring_right [expr {$y_strap + 0.18}]
+            if {"SM" in $nets} {
+                set x_split [expr {$pitch_x / 2.0}]
+                rect m2 $ring_left [expr {$y_strap - 0.18}] [expr {$x_split - 0.1}] [expr {$y_strap + 0.18}]
+                rect m2 [expr {[unit_x [expr {$columns - 1}]] - $x_split + 0.1}] [expr {$y_strap - 0.18}] $ring_right [expr {$y_strap + 0.18}]
+            } else {
+                rect m2 $ring_left [expr {$y_strap - 0.18}] $ring_right [expr {$y_strap + 0.18}]
+            }
             via1 $ring_left $y_strap
             via1 $ring_right $y_strap
-            for {set column 0} {$column < $columns} {incr column} {
-                via1 [expr {[unit_x $column] + $strip_x}] $y_strap
-            }
+        } elseif {$net eq "SM"} {
+            set x_split [expr {$pitch_x / 2.0}]
+            rect m2 [expr {$x_split + 0.1}] [expr {$y_strap - 0.18}] \
+                [expr {[unit_x [expr {$columns - 1}]] - $x_split - 0.1}] [expr {$y_strap + 0.18}]
         } else {
             rect m2 $strap_left [expr {$y_strap - 0.18}] [strap_right $net] [expr {$y_strap + 0.18}]
         }
@@ -467,6 +542,7 @@ tap_ring $bias_left $nmos_bottom $nmos_right $nmos_top psd psc
 # metal3 trunks from the array straps down to the cascodes, the sink pair and the channel
 set array_top [expr {[unit_y 1] + 3.1}]
 dict for {net x} $trunk {
+    if {[string match S* $net]} continue
     if {[string match D* $net]} {
         set bottom [expr {-$source_strap}]
     } elseif {$net eq "NC"} {
@@ -569,9 +645,16 @@ foreach index {0 1 2 3 4} lane $lanes {
         [expr {$x + 6.0 + ([segments $gate_resistor_length] - 1) * $resistor_pitch}] -1] min - gu
     lassign [resistor akb_mirror_cascode_resistor $cascode_resistor_length \
         [expr {$x - 6.0 - ([segments $cascode_resistor_length] - 1) * $resistor_pitch}] 1] vbc - gc
-    foreach terminal [list $min $gu $vbc $gc] {stack $terminal $head_y}
+    foreach terminal [list $min $gu $gc] {stack $terminal $head_y}
+    via1 $vbc $head_y
     drop MIN $min $head_y
-    drop VBC $vbc $head_y
+
+    # VBC_k from its line beside the trunks, in metal2 above the resistor heads
+    set x_line [dict get $vbc_line $lane]
+    set y_jog [expr {$lane_top - 0.5}]
+    via2 $x_line $y_jog
+    horizontal m2 $y_jog $vbc $x_line 0.15
+    vertical m2 $vbc $head_y $y_jog 0.15
     via3 $gc $via3_y
 
     # GC capacitor over the resistors, its top plate round its left side in
@@ -653,6 +736,362 @@ rect m3 [expr {$x - 0.2}] [expr {$ring_bottom - 0.2}] $ring_left [expr {$ring_bo
 stack $ring_left $ring_bottom
 foreach net $shields {via2 $x [line_y $net]}
 
+# lane devices above the array
+# Strap row: each branch's strap switch sits over its own source trunk, its VDD
+# strips run down to the array ring, its S strips join on a metal2 bar, and its
+# gates on a metal1 bar that rises in metal3 to the logic.
+set strap_pitch [expr {$strap_length + 0.29}]
+set strap_bottom [expr {$ring_top + 1.3}]
+set strap_y [expr {$strap_bottom + $strap_finger / 2.0 + 0.18}]
+set strap_bar [expr {$strap_y - 0.18}]
+set strap_gate [expr {$strap_bottom + $strap_finger + 0.32}]
+set strap_right [expr {[dict get $trunk S3] + 8.0}]
+
+proc strap_switch {cell fingers x} {
+    global strap_y strap_pitch strap_bottom strap_bar strap_gate ring_top
+    place $cell $x $strap_y
+    set odd {}
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set x_strip [expr {$x + ($strip - $fingers / 2.0) * $strap_pitch}]
+        if {$strip % 2} {
+            via1 $x_strip $strap_bar
+            lappend odd $x_strip
+        } else {
+            vertical m1 $x_strip $ring_top [expr {$strap_bottom + 0.3}] 0.115
+        }
+    }
+    horizontal m2 $strap_bar [expr {[lindex $odd 0] - 0.15}] [expr {[lindex $odd end] + 0.15}] 0.2
+    via2 $x $strap_bar
+    set reach [expr {($fingers - 1) / 2.0 * $strap_pitch + 0.23}]
+    horizontal m1 $strap_gate [expr {$x - $reach}] [expr {$x + $reach}] 0.115
+    stack $x $strap_gate
+}
+
+set strap_gate_net {}
+foreach lane {0 1 2 3} {
+    strap_switch akb_mirror_strap $strap_fingers [dict get $trunk S$lane]
+    dict set strap_gate_net [dict get $trunk S$lane] SW$lane
+}
+strap_switch akb_mirror_strap $strap_fingers [dict get $trunk SM]
+strap_switch akb_mirror_copy_strap $copy_strap_fingers [dict get $trunk SC]
+dict set strap_gate_net [dict get $trunk SM] VSS
+dict set strap_gate_net [dict get $trunk SC] VSS
+tap_line $ring_right $ring_top $strap_right $ring_top nsd nsc
+rect nwell [expr {$ring_left - 0.4}] [expr {$ring_top - 0.4}] [expr {$strap_right + 0.4}] [expr {$strap_gate + 0.5}]
+
+# source trunks from the rows up to the strap bars
+foreach net {S0 S1 S2 S3 SM SC} {
+    set x [dict get $trunk $net]
+    set bottom $strap_bar
+    dict for {row nets} $row_nets {
+        if {$net in $nets} {
+            via2 $x [track_y $row $net]
+            set bottom [expr {min($bottom, [track_y $row $net])}]
+        }
+    }
+    vertical m3 $x $bottom $strap_bar
+}
+
+# Slew capacitors right of the strap row, over the well capacitor: bottom
+# plates on VSS joined to the well capacitor's, top plates (SW_k) up in metal4
+lassign [capacitor_half $slew_capacitor] half_x half_y
+set slew_x {}
+set slew_y [expr {$ring_top + 1.5 + $half_y}]
+set x [expr {$x_well_cap - [lindex [capacitor_half $well_capacitor] 0] + 8.8 + $half_x}]
+foreach lane {0 1 2 3} {
+    place akb_mirror_slew_capacitor $x $slew_y
+    rect m3 [expr {$x - 1.0}] [expr {$y_well_cap + [lindex [capacitor_half $well_capacitor] 1] - 0.5}] \
+        [expr {$x + 1.0}] [expr {$slew_y - $half_y + 0.5}]
+    lappend slew_x $x
+    set x [expr {$x + 2 * $half_x + 1.7}]
+}
+set slew_via [expr {$slew_y + $half_y + 1.6}]
+
+# HOLD from the bias column, in metal2 under the well capacitor
+set hold_x [expr {$pull_x - $pull_strip}]
+set hold_top [expr {$ring_top + 0.8}]
+set hold_riser [expr {$x - 2 * $half_x - 1.7 + $half_x + 9.0}]
+via2 $hold_x $hold_y
+vertical m2 $hold_x $hold_y $hold_top 0.15
+horizontal m2 $hold_top $hold_x $hold_riser 0.15
+via2 $hold_riser $hold_top
+
+# lane logic: one row of small devices, PMOS and NMOS of each lane side by
+# side, gates up to a gate channel and sources and drains down to a channel
+# under the row; a net in both channels changes over on a metal3 riser
+set globals {VDD VSS HOLD HOLDB ENA MIN NC}
+proc lane_net {net lane} {
+    global globals
+    if {$net in $globals} {return $net}
+    return $net$lane
+}
+
+set logic {}
+set sections {}
+set x_cursor -4.0
+foreach lane {0 1 2 3} {
+    foreach kind {P N} {
+        if {$kind eq "P"} {set list $lane_pmos} else {set list $lane_nmos}
+        if {$lane == 0} {
+            if {$kind eq "P"} {set list [concat $holdb_pmos $list]} else {set list [concat $holdb_nmos $list]}
+        }
+        set x0 $x_cursor
+        set x_cursor [expr {$x_cursor + 1.0}]
+        set tallest 0
+        foreach {name model width length gate source drain} $list {
+            set half [expr {$length / 2.0 + 0.47}]
+            set x [expr {$x_cursor + $half}]
+            lappend logic [list [small_cell $model $width $length] $x $kind $width $length \
+                [lane_net $gate $lane] [lane_net $source $lane] [lane_net $drain $lane]]
+            set x_cursor [expr {$x + $half + 0.5}]
+            set tallest [expr {max($tallest, $width)}]
+        }
+        lappend sections [list $kind $x0 [expr {$x_cursor - 0.5}] $tallest]
+        set x_cursor [expr {$x_cursor + 2.5}]
+    }
+}
+
+# terminals in each channel: net, x
+set sd_terms {}
+set gate_terms {}
+proc add_term {name net x} {
+    upvar #0 $name terms
+    dict lappend terms $net $x
+}
+foreach device $logic {
+    lassign $device cell x kind width length gate source drain
+    set offset [expr {$length / 2.0 + 0.145}]
+    add_term sd_terms $source [expr {$x - $offset}]
+    add_term sd_terms $drain [expr {$x + $offset}]
+    add_term gate_terms $gate $x
+}
+foreach section $sections {
+    lassign $section kind x0
+    add_term sd_terms [expr {$kind eq "P" ? "VDD" : "VSS"}] [expr {$x0 + 0.3}]
+}
+
+# metal3 lines through the logic, kept apart
+set used_m3 {}
+proc free_x {x {low -1e9} {high 1e9}} {
+    global used_m3
+    for {set step 0} {$step < 400} {incr step} {
+        foreach candidate [list [expr {$x + $step * 0.1}] [expr {$x - $step * 0.1}]] {
+            set candidate [on_grid $candidate]
+            if {$candidate < $low || $candidate > $high} continue
+            set clear 1
+            foreach used $used_m3 {
+                if {abs($candidate - $used) < 0.9} {set clear 0; break}
+            }
+            if {$clear} {
+                lappend used_m3 $candidate
+                return $candidate
+            }
+        }
+    }
+    error "no free metal3 column near $x"
+}
+
+# ENA rises left of the GU0 capacitor's plate
+set ena_x [expr {$channel_left - 3.3}]
+foreach lane {0 1 2 3} {
+    lappend used_m3 [dict get $trunk GU$lane] [dict get $vbc_line $lane]
+    add_term sd_terms VBC$lane [dict get $vbc_line $lane]
+}
+dict for {x net} $strap_gate_net {
+    lappend used_m3 $x
+    add_term sd_terms $net $x
+}
+foreach x $slew_x lane {0 1 2 3} {
+    lappend used_m3 [expr {$x - 3.0}]
+    add_term sd_terms SW$lane [expr {$x - 3.0}]
+}
+set vss_x [expr {[lindex $slew_x 0] + 4.0}]
+lappend used_m3 $vss_x $hold_riser $ena_x [dict get $trunk MIN] [dict get $trunk NC]
+add_term sd_terms VSS $vss_x
+add_term sd_terms VDD $ring_left
+add_term gate_terms MIN [dict get $trunk MIN]
+add_term gate_terms NC [dict get $trunk NC]
+add_term gate_terms HOLD $hold_riser
+add_term gate_terms ENA $ena_x
+
+# dummy columns: each lane's dummy in two rows of two, over the logic
+set comp_half [expr {$comp_units / 2.0 * ($unit_length + 0.29)}]
+set comp_left [expr {$ring_left + 3.4 + $comp_half}]
+set comp_right [expr {$comp_left + 2 * $comp_half + 7.0}]
+set comp_x [dict create 0 $comp_left 1 $comp_left 2 $comp_right 3 $comp_right]
+set comp_row {0 0 1 1 2 1 3 0}
+
+set changeover {}
+set comp_riser {}
+set pin_x {}
+foreach lane {0 1 2 3} {
+    set centre [dict get $comp_x $lane]
+    set x [free_x [lindex [dict get $sd_terms COMP$lane] 0] [expr {$centre - $comp_half + 1.0}] [expr {$centre + $comp_half - 1.0}]]
+    dict set comp_riser $lane $x
+    add_term sd_terms COMP$lane $x
+    set x [free_x [lindex [dict get $gate_terms LANE_EN$lane] 0]]
+    dict set pin_x $lane $x
+    add_term gate_terms LANE_EN$lane $x
+}
+dict for {net xs} $sd_terms {
+    if {![dict exists $gate_terms $net]} continue
+    set x [free_x [lindex $xs 0]]
+    dict set changeover $net $x
+    add_term sd_terms $net $x
+    add_term gate_terms $net $x
+}
+
+# tracks by left edge, a net a track segment
+proc assign_tracks {terms} {
+    set spans {}
+    dict for {net xs} $terms {
+        lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set ends {}
+    set result {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net x0 x1
+        set index 0
+        while {$index < [llength $ends] && [lindex $ends $index] > $x0 - 1.2} {incr index}
+        if {$index == [llength $ends]} {lappend ends $x1} else {lset ends $index $x1}
+        dict set result $net $index
+    }
+    return [list $result [llength $ends]]
+}
+lassign [assign_tracks $sd_terms] sd_track sd_count
+lassign [assign_tracks $gate_terms] gate_track gate_count
+set channel_pitch 0.7
+set sd_floor [expr {max($slew_via + 1.2, $strap_gate + 1.5)}]
+set logic_y [expr {$sd_floor + ($sd_count - 1) * $channel_pitch + 1.8}]
+set tallest_all 10.0
+proc sd_y {net} {
+    global sd_track logic_y channel_pitch
+    return [expr {$logic_y - 1.8 - [dict get $sd_track $net] * $channel_pitch}]
+}
+proc gate_y {net} {
+    global gate_track logic_y channel_pitch tallest_all
+    return [expr {$logic_y + $tallest_all + 1.2 + [dict get $gate_track $net] * $channel_pitch}]
+}
+
+# devices and their risers
+foreach device $logic {
+    lassign $device cell x kind width length gate source drain
+    set shift [expr {$kind eq "P" ? 0.18 : 0.155}]
+    place $cell $x [expr {$logic_y + $width / 2.0 + $shift}]
+    set offset [expr {$length / 2.0 + 0.145}]
+    foreach net [list $source $drain] x_strip [list [expr {$x - $offset}] [expr {$x + $offset}]] {
+        vertical m1 $x_strip [sd_y $net] [expr {$logic_y + 0.3}] 0.115
+        via1 $x_strip [sd_y $net]
+    }
+    vertical m1 $x [expr {$logic_y + $width + 0.3}] [gate_y $gate] 0.115
+    via1 $x [gate_y $gate]
+}
+
+# taps under each section, n-well over the PMOS
+set tap_y [expr {$logic_y - 0.9}]
+foreach section $sections {
+    lassign $section kind x0 x1 tallest
+    if {$kind eq "P"} {
+        tap_line $x0 $tap_y $x1 $tap_y nsd nsc 0
+        rect nwell [expr {$x0 - 0.3}] [expr {$tap_y - 0.5}] [expr {$x1 + 0.3}] [expr {$logic_y + $tallest + 0.7}]
+        set net VDD
+    } else {
+        tap_line $x0 $tap_y $x1 $tap_y psd psc 0
+        set net VSS
+    }
+    contact [expr {$x0 + 0.3}] $tap_y
+    vertical m1 [expr {$x0 + 0.3}] [sd_y $net] $tap_y 0.115
+    via1 [expr {$x0 + 0.3}] [sd_y $net]
+}
+
+# channel tracks
+dict for {net xs} $sd_terms {
+    horizontal m2 [sd_y $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] 0.2
+}
+dict for {net xs} $gate_terms {
+    horizontal m2 [gate_y $net] [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] 0.2
+}
+dict for {net x} $changeover {
+    via2 $x [sd_y $net]
+    via2 $x [gate_y $net]
+    vertical m3 $x [sd_y $net] [gate_y $net]
+}
+
+# lines from below into the channels
+foreach lane {0 1 2 3} {
+    set x [dict get $vbc_line $lane]
+    vertical m3 $x [expr {$lane_top - 0.5}] [sd_y VBC$lane]
+    via2 $x [sd_y VBC$lane]
+}
+dict for {x net} $strap_gate_net {
+    vertical m3 $x $strap_gate [sd_y $net]
+    via2 $x [sd_y $net]
+}
+foreach x $slew_x lane {0 1 2 3} {
+    set x_tap [expr {$x - 3.0}]
+    vertical m4 $x_tap $slew_y [expr {$slew_via + 0.3}] 0.3
+    via3 $x_tap $slew_via
+    vertical m3 $x_tap $slew_via [sd_y SW$lane]
+    via2 $x_tap [sd_y SW$lane]
+}
+vertical m3 $vss_x [expr {$slew_y + $half_y - 0.5}] [sd_y VSS]
+via2 $vss_x [sd_y VSS]
+foreach net {MIN NC} {
+    set x [dict get $trunk $net]
+    vertical m3 $x $array_top [gate_y $net]
+    via2 $x [gate_y $net]
+}
+vertical m3 $hold_riser $hold_top [gate_y HOLD]
+via2 $hold_riser [gate_y HOLD]
+set y [line_y ENA]
+rect m2 [expr {$ena_x - 0.2}] [expr {$y - 0.2}] [expr {$channel_left + 0.5}] [expr {$y + 0.2}]
+via2 $ena_x $y
+vertical m3 $ena_x $y [gate_y ENA]
+via2 $ena_x [gate_y ENA]
+
+# dummy rows over the gate channel: gates joined on a metal1 bar at the top,
+# sources and drains on one at the bottom, an n-tap under each row
+set y [expr {[tcl::mathfunc::max {*}[lmap net [dict keys $gate_terms] {gate_y $net}]] + 1.2}]
+set comp_rows {}
+foreach row {0 1} {
+    set tap [expr {$y + 0.5}]
+    set bottom [expr {$tap + 1.3}]
+    tap_line $ring_left $tap [expr {$comp_right + $comp_half + 0.5}] $tap nsd nsc
+    dict set comp_rows $row [list [expr {$bottom - 0.45}] [expr {$bottom + $unit_width + 0.32}]]
+    set y [expr {$bottom + $unit_width + 1.0 - 0.5}]
+    if {$row == 0} {set nwell_bottom [expr {$tap - 0.5}]}
+}
+set comp_top [expr {$y + 0.5 + 0.5}]
+rect nwell [expr {$ring_left - 0.4}] $nwell_bottom [expr {$comp_right + $comp_half + 0.9}] [expr {$comp_top - 0.4}]
+vertical m1 $ring_left $ring_top [lindex [dict get $comp_rows 1] 0] 0.145
+via1 $ring_left [sd_y VDD]
+
+foreach lane {0 1 2 3} {
+    set x [dict get $comp_x $lane]
+    lassign [dict get $comp_rows [dict get $comp_row $lane]] y_bar y_gate
+    set bottom [expr {$y_bar + 0.45}]
+    place akb_mirror_comp $x [expr {$bottom + $unit_width / 2.0 + 0.18}]
+    for {set strip 0} {$strip <= $comp_units} {incr strip} {
+        vertical m1 [expr {$x + ($strip - $comp_units / 2.0) * ($unit_length + 0.29)}] $y_bar [expr {$bottom + 0.3}] 0.115
+    }
+    horizontal m1 $y_bar [expr {$x - $comp_half - 0.115}] [expr {$x + $comp_half + 0.115}] 0.15
+    horizontal m1 $y_gate [expr {$x - $comp_half + 0.29}] [expr {$x + $comp_half - 0.29}] 0.115
+
+    # GU_k on to the dummy's gates, COMP_k up from the channel
+    set x_gu [dict get $trunk GU$lane]
+    vertical m3 $x_gu $array_top $y_gate
+    stack $x_gu $y_gate
+    set x_comp [dict get $comp_riser $lane]
+    via2 $x_comp [sd_y COMP$lane]
+    vertical m3 $x_comp [sd_y COMP$lane] $y_bar
+    stack $x_comp $y_bar
+
+    # lane pin on the top edge
+    set x_pin [dict get $pin_x $lane]
+    via2 $x_pin [gate_y LANE_EN$lane]
+    vertical m3 $x_pin [gate_y LANE_EN$lane] $comp_top
+}
+
 # ports
 set index 1
 foreach net {MIN OUT0 OUT1 OUT2 OUT3} {
@@ -668,6 +1107,10 @@ rect m1 [expr {$x - 0.5}] [expr {$nmos_bottom - 0.6}] [expr {$x + 0.5}] $nmos_bo
 label_port VSS metal1 $x [expr {$nmos_bottom - 0.4}] $index
 incr index
 label_port ENA metal2 [expr {$channel_left + 0.3}] [line_y ENA] $index
+foreach lane {0 1 2 3} {
+    incr index
+    label_port LANE_EN$lane metal3 [dict get $pin_x $lane] [expr {$comp_top - 0.2}] $index
+}
 
 file mkdir [file dirname $output_file]
 gds write $output_file
