@@ -1508,7 +1508,7 @@ corners. The areas are bounding boxes, as each configuration prints them
      - the stock OpenROAD flow (``logic/flow.py``)
    * - sum
      -
-     - 77276
+     - 93734
      - the blocks alone, before the top is placed and routed
 
 The op-amp's input pair is one row of ten 25/10 units, two dummies at the
