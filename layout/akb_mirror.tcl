@@ -68,11 +68,13 @@ set source_net {M SM 0 S0 1 S1 2 S2 3 S3 C SC X VDD}
 # metal2 tracks over each unit row, bottom first. GU and D are the gate and
 # drain of the row's own output. The output's gate track is the lowest and MIN
 # the highest, so that no gate riser from a contact row crosses another strap.
-# The sources take the two tracks that keep 1.2 um from the drain straps: the
-# master's SM shares track 1 with the VDD of the dummies at the row ends, and
-# the output's own S (SC in the copy row) is under MIN. NC, in the copy row,
-# shares the output drain's track.
-set track {GU 0 VDD 1 SM 1 D 4 NC 4 DM 7 S 10 MIN 11}
+# The sources take the two tracks that keep 1.2 um from the drain straps. The
+# output's own S shares track 1 with the VDD of the dummies at the row ends,
+# beside its own gate strap, and the master's SM (SC in the copy row) is
+# under MIN. S moves with its lane's switch, and on the track beside MIN it
+# put 36 fF from each S_k onto MIN, which tripled a lane's kick on the other
+# outputs. NC, in the copy row, shares the output drain's track.
+set track {GU 0 VDD 1 S 1 D 4 NC 4 DM 7 SM 10 SC 10 MIN 11}
 set track_count 12
 set track_pitch 0.52
 
@@ -176,7 +178,7 @@ proc track_slot {net} {
     global track
     if {[string match GU? $net]} {return [dict get $track GU]}
     if {[regexp {^D[0-3]$} $net]} {return [dict get $track D]}
-    if {[regexp {^S[0-3C]$} $net]} {return [dict get $track S]}
+    if {[regexp {^S[0-3]$} $net]} {return [dict get $track S]}
     return [dict get $track $net]
 }
 
@@ -282,6 +284,18 @@ foreach index {0 1 2 3 4} lane $lanes {
         dict set vbc_line $lane [expr {$x + 8.0}]
     }
 }
+
+# Each strap switch sits over its source trunk. S shares its track with the
+# dummies' VDD at the row ends, so the trunks of the outputs right of the
+# master rise inside the array, between DM and the GU2 capacitor, and jog to
+# their switches in metal2 on free tracks of the top dummy row.
+set strap_x {}
+foreach net {S0 S1 S2 S3 SM SC} {dict set strap_x $net [dict get $trunk $net]}
+set source_jog {}
+foreach net {S2 S3} offset {3.0 6.0} slot {6 9} {
+    dict set trunk $net [expr {[dict get $trunk DM] + $offset}]
+    dict set source_jog $net $slot
+}
 set trunk_right [expr {max([dict get $trunk D3], [dict get $trunk GU3])}]
 dict set trunk NC [expr {$trunk_right + 0.9}]
 
@@ -337,7 +351,11 @@ device akb_mirror_copy_strap pfet_01v8 [dict create w $strap_finger l $strap_len
 device akb_mirror_comp pfet_01v8_lvt [dict create w $unit_width l $unit_length nf $comp_units guard 0 topc 1 botc 0]
 device akb_mirror_slew_capacitor cap_mim_m3_1 [dict create w [lindex $slew_capacitor 0] l [lindex $slew_capacitor 1]]
 
-# name model width length gate source drain, PMOS of each lane first, then NMOS
+# name model width length gate source drain, PMOS of each lane first, then NMOS.
+# The detector and its inverter meet where the two sections do, and the
+# inverter's gates face down, so that DET stays in the lower channel. DET is
+# pulled down by about 1 uA, and its wiring sets when the dummy turns: with
+# 20 fF of it three lanes' kick rose from 1.5% to 2.6% at tt.
 set lane_pmos {
     off_pl pfet_01v8 3 0.5 LANE_EN VDD LOFF
     off_pe pfet_01v8 3 0.5 ENA VDD LOFF
@@ -351,15 +369,15 @@ set lane_pmos {
     comp_p pfet_01v8 3 0.5 DET VDD COMP
 }
 set lane_nmos {
-    sink nfet_01v8_lvt 4 4 NC VSS VBC
-    hold nfet_01v8 1 0.5 HOLD VSS VBC
-    lane_hold nfet_01v8 1 0.5 LOFF VSS VBC
-    off_ne nfet_01v8 2 0.5 ENA VSS NOFF
-    off_nl nfet_01v8 2 0.5 LANE_EN NOFF LOFF
-    slew_nl nfet_01v8_lvt 1 4 NC VSS SLN
-    slew_n nfet_01v8 1 0.5 LANE_EN SLN SW
-    det_n nfet_01v8_lvt 1 4 NC VSS DET
     comp_n nfet_01v8 1 0.5 DET VSS COMP
+    det_n nfet_01v8_lvt 1 4 NC DET VSS
+    slew_n nfet_01v8 1 0.5 LANE_EN SW SLN
+    slew_nl nfet_01v8_lvt 1 4 NC SLN VSS
+    off_nl nfet_01v8 2 0.5 LANE_EN LOFF NOFF
+    off_ne nfet_01v8 2 0.5 ENA NOFF VSS
+    lane_hold nfet_01v8 1 0.5 LOFF VSS VBC
+    hold nfet_01v8 1 0.5 HOLD VSS VBC
+    sink nfet_01v8_lvt 4 4 NC VSS VBC
 }
 set holdb_pmos {holdb_p pfet_01v8 3 0.5 HOLD VDD HOLDB}
 set holdb_nmos {holdb_n nfet_01v8 1 0.5 HOLD VSS HOLDB}
@@ -373,8 +391,24 @@ proc small_cell {model width length} {
     }
     return $cell
 }
+set gates_down {comp_p comp_n}
+proc small_cell_down {model width length} {
+    global small_cells
+    set cell akb_mirror_[string map {. p} ${model}_${width}_${length}]_down
+    if {$cell ni $small_cells} {
+        device $cell $model [dict create w $width l $length nf 1 guard 0 topc 0 botc 1]
+        lappend small_cells $cell
+    }
+    return $cell
+}
 foreach list [list $lane_pmos $lane_nmos $holdb_pmos $holdb_nmos] {
-    foreach {name model width length gate source drain} $list {small_cell $model $width $length}
+    foreach {name model width length gate source drain} $list {
+        if {$name in $gates_down} {
+            small_cell_down $model $width $length
+        } else {
+            small_cell $model $width $length
+        }
+    }
 }
 
 load akb_mirror
@@ -412,8 +446,9 @@ for {set row 0} {$row < $rows} {incr row} {
     # track it only reaches the dummies at the row ends
     foreach net $nets {
         set y_strap [track_y $row $net]
+        set lane_source [lsearch -inline -regexp $nets {^S[0-3]$}]
         if {$net eq "VDD"} {
-            if {"SM" in $nets} {
+            if {$lane_source ne ""} {
                 set x_split [expr {$pitch_x / 2.0}]
                 rect m2 $ring_left [expr {$y_strap - 0.18}] [expr {$x_split - 0.1}] [expr {$y_strap + 0.18}]
                 rect m2 [expr {[unit_x [expr {$columns - 1}]] - $x_split + 0.1}] [expr {$y_strap - 0.18}] $ring_right [expr {$y_strap + 0.18}]
@@ -422,7 +457,7 @@ for {set row 0} {$row < $rows} {incr row} {
             }
             via1 $ring_left $y_strap
             via1 $ring_right $y_strap
-        } elseif {$net eq "SM"} {
+        } elseif {$net eq $lane_source} {
             set x_split [expr {$pitch_x / 2.0}]
             rect m2 [expr {$x_split + 0.1}] [expr {$y_strap - 0.18}] \
                 [expr {[unit_x [expr {$columns - 1}]] - $x_split - 0.1}] [expr {$y_strap + 0.18}]
@@ -745,7 +780,7 @@ set strap_bottom [expr {$ring_top + 1.3}]
 set strap_y [expr {$strap_bottom + $strap_finger / 2.0 + 0.18}]
 set strap_bar [expr {$strap_y - 0.18}]
 set strap_gate [expr {$strap_bottom + $strap_finger + 0.32}]
-set strap_right [expr {[dict get $trunk S3] + 8.0}]
+set strap_right [expr {[dict get $strap_x S3] + 8.0}]
 
 proc strap_switch {cell fingers x} {
     global strap_y strap_pitch strap_bottom strap_bar strap_gate ring_top
@@ -769,13 +804,13 @@ proc strap_switch {cell fingers x} {
 
 set strap_gate_net {}
 foreach lane {0 1 2 3} {
-    strap_switch akb_mirror_strap $strap_fingers [dict get $trunk S$lane]
-    dict set strap_gate_net [dict get $trunk S$lane] SW$lane
+    strap_switch akb_mirror_strap $strap_fingers [dict get $strap_x S$lane]
+    dict set strap_gate_net [dict get $strap_x S$lane] SW$lane
 }
-strap_switch akb_mirror_strap $strap_fingers [dict get $trunk SM]
-strap_switch akb_mirror_copy_strap $copy_strap_fingers [dict get $trunk SC]
-dict set strap_gate_net [dict get $trunk SM] VSS
-dict set strap_gate_net [dict get $trunk SC] VSS
+strap_switch akb_mirror_strap $strap_fingers [dict get $strap_x SM]
+strap_switch akb_mirror_copy_strap $copy_strap_fingers [dict get $strap_x SC]
+dict set strap_gate_net [dict get $strap_x SM] VSS
+dict set strap_gate_net [dict get $strap_x SC] VSS
 tap_line $ring_right $ring_top $strap_right $ring_top nsd nsc
 rect nwell [expr {$ring_left - 0.4}] [expr {$ring_top - 0.4}] [expr {$strap_right + 0.4}] [expr {$strap_gate + 0.5}]
 
@@ -789,28 +824,40 @@ foreach net {S0 S1 S2 S3 SM SC} {
             set bottom [expr {min($bottom, [track_y $row $net])}]
         }
     }
-    vertical m3 $x $bottom $strap_bar
+    set x_strap [dict get $strap_x $net]
+    if {$x_strap != $x} {
+        set y_jog [slot_y 0 [dict get $source_jog $net]]
+        vertical m3 $x $bottom $y_jog
+        via2 $x $y_jog
+        horizontal m2 $y_jog $x $x_strap 0.2
+        via2 $x_strap $y_jog
+        vertical m3 $x_strap $y_jog $strap_bar
+    } else {
+        vertical m3 $x $bottom $strap_bar
+    }
 }
 
-# Slew capacitors right of the strap row, over the well capacitor: bottom
-# plates on VSS joined to the well capacitor's, top plates (SW_k) up in metal4
+# Slew capacitors in the strap row between the metal3 lines, each near its
+# own lane's logic: bottom plates (VSS) and top plates (SW_k, in metal4) up
+# to the channel. SW_k's wiring slows its slew, and at the far right of the
+# row it took three lanes' kick up by 0.2% at tt.
 lassign [capacitor_half $slew_capacitor] half_x half_y
-set slew_x {}
 set slew_y [expr {$ring_top + 1.5 + $half_y}]
-set x [expr {$x_well_cap - [lindex [capacitor_half $well_capacitor] 0] + 8.8 + $half_x}]
-foreach lane {0 1 2 3} {
+set x_pair [expr {[dict get $strap_x SM] + 1.4 + $half_x}]
+set slew_x [list \
+    [expr {([dict get $strap_x S0] + [dict get $trunk GU1]) / 2.0}] \
+    $x_pair [expr {$x_pair + 2 * $half_x + 1.7}] \
+    [expr {([dict get $strap_x S2] + [dict get $trunk GU3]) / 2.0}]]
+foreach x $slew_x {
     place akb_mirror_slew_capacitor $x $slew_y
-    rect m3 [expr {$x - 1.0}] [expr {$y_well_cap + [lindex [capacitor_half $well_capacitor] 1] - 0.5}] \
-        [expr {$x + 1.0}] [expr {$slew_y - $half_y + 0.5}]
-    lappend slew_x $x
-    set x [expr {$x + 2 * $half_x + 1.7}]
 }
 set slew_via [expr {$slew_y + $half_y + 1.6}]
 
 # HOLD from the bias column, in metal2 under the well capacitor
 set hold_x [expr {$pull_x - $pull_strip}]
 set hold_top [expr {$ring_top + 0.8}]
-set hold_riser [expr {$x - 2 * $half_x - 1.7 + $half_x + 9.0}]
+set hold_riser [expr {$x_well_cap + [lindex [capacitor_half $well_capacitor] 0] - 8.0}]
+set well_vss [expr {$x_well_cap + 10.0}]
 via2 $hold_x $hold_y
 vertical m2 $hold_x $hold_y $hold_top 0.15
 horizontal m2 $hold_top $hold_x $hold_riser 0.15
@@ -833,7 +880,7 @@ foreach lane {0 1 2 3} {
     foreach kind {P N} {
         if {$kind eq "P"} {set list $lane_pmos} else {set list $lane_nmos}
         if {$lane == 0} {
-            if {$kind eq "P"} {set list [concat $holdb_pmos $list]} else {set list [concat $holdb_nmos $list]}
+            if {$kind eq "P"} {set list [concat $holdb_pmos $list]} else {set list [concat $list $holdb_nmos]}
         }
         set x0 $x_cursor
         set x_cursor [expr {$x_cursor + 1.0}]
@@ -841,8 +888,10 @@ foreach lane {0 1 2 3} {
         foreach {name model width length gate source drain} $list {
             set half [expr {$length / 2.0 + 0.47}]
             set x [expr {$x_cursor + $half}]
-            lappend logic [list [small_cell $model $width $length] $x $kind $width $length \
-                [lane_net $gate $lane] [lane_net $source $lane] [lane_net $drain $lane]]
+            set down [expr {$name in $gates_down}]
+            set cell [expr {$down ? [small_cell_down $model $width $length] : [small_cell $model $width $length]}]
+            lappend logic [list $cell $x $kind $width $length \
+                [lane_net $gate $lane] [lane_net $source $lane] [lane_net $drain $lane] $down]
             set x_cursor [expr {$x + $half + 0.5}]
             set tallest [expr {max($tallest, $width)}]
         }
@@ -859,11 +908,17 @@ proc add_term {name net x} {
     dict lappend terms $net $x
 }
 foreach device $logic {
-    lassign $device cell x kind width length gate source drain
+    lassign $device cell x kind width length gate source drain down
     set offset [expr {$length / 2.0 + 0.145}]
-    add_term sd_terms $source [expr {$x - $offset}]
-    add_term sd_terms $drain [expr {$x + $offset}]
-    add_term gate_terms $gate $x
+    if {$down} {
+        add_term gate_terms $source [expr {$x - $offset}]
+        add_term gate_terms $drain [expr {$x + $offset}]
+        add_term sd_terms $gate $x
+    } else {
+        add_term sd_terms $source [expr {$x - $offset}]
+        add_term sd_terms $drain [expr {$x + $offset}]
+        add_term gate_terms $gate $x
+    }
 }
 foreach section $sections {
     lassign $section kind x0
@@ -905,9 +960,12 @@ foreach x $slew_x lane {0 1 2 3} {
     lappend used_m3 [expr {$x - 3.0}]
     add_term sd_terms SW$lane [expr {$x - 3.0}]
 }
-set vss_x [expr {[lindex $slew_x 0] + 4.0}]
-lappend used_m3 $vss_x $hold_riser $ena_x [dict get $trunk MIN] [dict get $trunk NC]
-add_term sd_terms VSS $vss_x
+foreach x $slew_x {
+    lappend used_m3 [expr {$x + 4.0}]
+    add_term sd_terms VSS [expr {$x + 4.0}]
+}
+lappend used_m3 $well_vss $hold_riser $ena_x [dict get $trunk MIN] [dict get $trunk NC]
+add_term sd_terms VSS $well_vss
 add_term sd_terms VDD $ring_left
 add_term gate_terms MIN [dict get $trunk MIN]
 add_term gate_terms NC [dict get $trunk NC]
@@ -926,9 +984,9 @@ set comp_riser {}
 set pin_x {}
 foreach lane {0 1 2 3} {
     set centre [dict get $comp_x $lane]
-    set x [free_x [lindex [dict get $sd_terms COMP$lane] 0] [expr {$centre - $comp_half + 1.0}] [expr {$centre + $comp_half - 1.0}]]
+    set x [free_x [lindex [dict get $gate_terms COMP$lane] 0] [expr {$centre - $comp_half + 1.0}] [expr {$centre + $comp_half - 1.0}]]
     dict set comp_riser $lane $x
-    add_term sd_terms COMP$lane $x
+    add_term gate_terms COMP$lane $x
     set x [free_x [lindex [dict get $gate_terms LANE_EN$lane] 0]]
     dict set pin_x $lane $x
     add_term gate_terms LANE_EN$lane $x
@@ -975,10 +1033,20 @@ proc gate_y {net} {
 
 # devices and their risers
 foreach device $logic {
-    lassign $device cell x kind width length gate source drain
+    lassign $device cell x kind width length gate source drain down
     set shift [expr {$kind eq "P" ? 0.18 : 0.155}]
-    place $cell $x [expr {$logic_y + $width / 2.0 + $shift}]
     set offset [expr {$length / 2.0 + 0.145}]
+    if {$down} {
+        place $cell $x [expr {$logic_y + $width / 2.0 - $shift}]
+        foreach net [list $source $drain] x_strip [list [expr {$x - $offset}] [expr {$x + $offset}]] {
+            vertical m1 $x_strip [expr {$logic_y + $width - 0.3}] [gate_y $net] 0.115
+            via1 $x_strip [gate_y $net]
+        }
+        vertical m1 $x [sd_y $gate] [expr {$logic_y - 0.3}] 0.115
+        via1 $x [sd_y $gate]
+        continue
+    }
+    place $cell $x [expr {$logic_y + $width / 2.0 + $shift}]
     foreach net [list $source $drain] x_strip [list [expr {$x - $offset}] [expr {$x + $offset}]] {
         vertical m1 $x_strip [sd_y $net] [expr {$logic_y + 0.3}] 0.115
         via1 $x_strip [sd_y $net]
@@ -1034,8 +1102,12 @@ foreach x $slew_x lane {0 1 2 3} {
     vertical m3 $x_tap $slew_via [sd_y SW$lane]
     via2 $x_tap [sd_y SW$lane]
 }
-vertical m3 $vss_x [expr {$slew_y + $half_y - 0.5}] [sd_y VSS]
-via2 $vss_x [sd_y VSS]
+foreach x $slew_x {
+    vertical m3 [expr {$x + 4.0}] [expr {$slew_y + $half_y - 0.5}] [sd_y VSS]
+    via2 [expr {$x + 4.0}] [sd_y VSS]
+}
+vertical m3 $well_vss [expr {$y_well_cap + [lindex [capacitor_half $well_capacitor] 1] - 0.5}] [sd_y VSS]
+via2 $well_vss [sd_y VSS]
 foreach net {MIN NC} {
     set x [dict get $trunk $net]
     vertical m3 $x $array_top [gate_y $net]
@@ -1082,8 +1154,8 @@ foreach lane {0 1 2 3} {
     vertical m3 $x_gu $array_top $y_gate
     stack $x_gu $y_gate
     set x_comp [dict get $comp_riser $lane]
-    via2 $x_comp [sd_y COMP$lane]
-    vertical m3 $x_comp [sd_y COMP$lane] $y_bar
+    via2 $x_comp [gate_y COMP$lane]
+    vertical m3 $x_comp [gate_y COMP$lane] $y_bar
     stack $x_comp $y_bar
 
     # lane pin on the top edge
