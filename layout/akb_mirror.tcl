@@ -352,10 +352,11 @@ device akb_mirror_comp pfet_01v8_lvt [dict create w $unit_width l $unit_length n
 device akb_mirror_slew_capacitor cap_mim_m3_1 [dict create w [lindex $slew_capacitor 0] l [lindex $slew_capacitor 1]]
 
 # name model width length gate source drain, PMOS of each lane first, then NMOS.
-# The detector and its inverter meet where the two sections do, and the
-# inverter's gates face down, so that DET stays in the lower channel. DET is
-# pulled down by about 1 uA, and its wiring sets when the dummy turns: with
-# 20 fF of it three lanes' kick rose from 1.5% to 2.6% at tt.
+# The detector and its inverter meet where the two sections do, with the
+# inverter's gates facing down, and DET joins them on a short metal1 line
+# under the row instead of a channel track. DET is pulled down by about 1 uA,
+# and its wiring sets when the dummy turns: with 20 fF of it three lanes'
+# kick rose from 1.5% to 2.6% at tt, and 7 fF still left 2.2% at fs_hot_lowv.
 set lane_pmos {
     off_pl pfet_01v8 3 0.5 LANE_EN VDD LOFF
     off_pe pfet_01v8 3 0.5 ENA VDD LOFF
@@ -903,8 +904,10 @@ foreach lane {0 1 2 3} {
 # terminals in each channel: net, x
 set sd_terms {}
 set gate_terms {}
+# DET is wired under the row, outside the channels
 proc add_term {name net x} {
     upvar #0 $name terms
+    if {[string match DET* $net]} return
     dict lappend terms $net $x
 }
 foreach device $logic {
@@ -1032,6 +1035,8 @@ proc gate_y {net} {
 }
 
 # devices and their risers
+set det_y [expr {$logic_y - 0.3}]
+set det_line {}
 foreach device $logic {
     lassign $device cell x kind width length gate source drain down
     set shift [expr {$kind eq "P" ? 0.18 : 0.155}]
@@ -1042,17 +1047,30 @@ foreach device $logic {
             vertical m1 $x_strip [expr {$logic_y + $width - 0.3}] [gate_y $net] 0.115
             via1 $x_strip [gate_y $net]
         }
-        vertical m1 $x [sd_y $gate] [expr {$logic_y - 0.3}] 0.115
-        via1 $x [sd_y $gate]
+        if {[string match DET* $gate]} {
+            dict lappend det_line $gate $x
+        } else {
+            vertical m1 $x [sd_y $gate] [expr {$logic_y - 0.3}] 0.115
+            via1 $x [sd_y $gate]
+        }
         continue
     }
     place $cell $x [expr {$logic_y + $width / 2.0 + $shift}]
     foreach net [list $source $drain] x_strip [list [expr {$x - $offset}] [expr {$x + $offset}]] {
+        if {[string match DET* $net]} {
+            vertical m1 $x_strip $det_y [expr {$logic_y + 0.3}] 0.115
+            dict lappend det_line $net $x_strip
+            continue
+        }
         vertical m1 $x_strip [sd_y $net] [expr {$logic_y + 0.3}] 0.115
         via1 $x_strip [sd_y $net]
     }
     vertical m1 $x [expr {$logic_y + $width + 0.3}] [gate_y $gate] 0.115
     via1 $x [gate_y $gate]
+}
+
+dict for {net xs} $det_line {
+    horizontal m1 $det_y [expr {[tcl::mathfunc::min {*}$xs] - 0.115}] [expr {[tcl::mathfunc::max {*}$xs] + 0.115}] 0.115
 }
 
 # taps under each section, n-well over the PMOS
