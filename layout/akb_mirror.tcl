@@ -393,6 +393,9 @@ proc small_cell {model width length} {
     return $cell
 }
 set gates_down {comp_p comp_n}
+# the detector's DET strip in li only, without the strip's metal1 beside VDD's
+device akb_mirror_detector pfet_01v8 [dict create w 10 l 0.5 nf 1 guard 0 topc 1 botc 0 viasrc 0]
+lappend small_cells akb_mirror_detector
 proc small_cell_down {model width length} {
     global small_cells
     set cell akb_mirror_[string map {. p} ${model}_${width}_${length}]_down
@@ -891,6 +894,7 @@ foreach lane {0 1 2 3} {
             set x [expr {$x_cursor + $half}]
             set down [expr {$name in $gates_down}]
             set cell [expr {$down ? [small_cell_down $model $width $length] : [small_cell $model $width $length]}]
+            if {$name eq "det_p"} {set cell akb_mirror_detector}
             lappend logic [list $cell $x $kind $width $length \
                 [lane_net $gate $lane] [lane_net $source $lane] [lane_net $drain $lane] $down]
             set x_cursor [expr {$x + $half + 0.5}]
@@ -1058,6 +1062,7 @@ foreach device $logic {
     place $cell $x [expr {$logic_y + $width / 2.0 + $shift}]
     foreach net [list $source $drain] x_strip [list [expr {$x - $offset}] [expr {$x + $offset}]] {
         if {[string match DET* $net]} {
+            if {$cell eq "akb_mirror_detector"} {contact $x_strip [expr {$logic_y + 0.25}]}
             vertical m1 $x_strip $det_y [expr {$logic_y + 0.3}] 0.115
             dict lappend det_line $net $x_strip
             continue
