@@ -1441,8 +1441,8 @@ least device (``make crossings``, 2026-12-26, headroom on the schematic,
 Area
 ----
 
-The drawn mirror is akb_mirror.area_um2 = 66017 um2, its bounding box of
-283.8 by 232.7 um (``signoff run signoff/akb_mirror.toml``, from its LVS). It
+The drawn mirror is akb_mirror.area_um2 = 65620 um2, its bounding box of
+283.8 by 231.3 um (``signoff run signoff/akb_mirror.toml``, from its LVS). It
 holds the unit array (master, OUT0 to OUT3, copy units and dummies), in which
 each output has a pair of rows of its own, point-symmetric about the centre,
 with two master units in each, so that no output's gate or drain strap runs
@@ -1456,8 +1456,8 @@ hold and sink devices and the MIN pull-up sit right of the cascodes, with the
 channel each output has a lane with its two res_high_po resistors (in
 segments of at most 40 um) under its GC capacitor, and the master's lane
 holds the well resistor. The lane devices sit in a band above the array: the
-strap switches over their source trunks, the slew capacitors over the well
-capacitor, one row of each lane's small devices between two routing
+strap switches over their source trunks with the slew capacitors between
+them, one row of each lane's small devices between two routing
 channels, and the four charge-return dummies on top, with the LANE_EN pins
 on the top edge (note 186). It is clean in KLayout's DRC deck and Magic's
 full rules, and its LVS matches.
@@ -1479,8 +1479,8 @@ corners. The areas are bounding boxes, as each configuration prints them
      - Area (um2)
      - Drawn as
    * - akb_mirror
-     - 283.8 x 232.7
-     - 66017
+     - 283.8 x 231.3
+     - 65620
      - the unit array with the GU capacitors over it, cascode row, lanes, well capacitor beside the array, lane devices above the array
    * - akb_opamp
      - 165.8 x 99.9
@@ -1508,7 +1508,7 @@ corners. The areas are bounding boxes, as each configuration prints them
      - the stock OpenROAD flow (``logic/flow.py``)
    * - sum
      -
-     - 93734
+     - 93337
      - the blocks alone, before the top is placed and routed
 
 The op-amp's input pair is one row of ten 25/10 units, two dummies at the

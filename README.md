@@ -123,7 +123,7 @@ and its area. Every one of them ends in `SIGNOFF PASS`.
 
 | Leaf row (configuration) | Limit | Worst | Corner | Area |
 |---|---|---|---|---|
-| mirror_compliance (akb_mirror, mirror.dev_pct) | 1% | 0.052% | fs_hot_lowv | 66017 um2 |
+| mirror_compliance (akb_mirror, mirror.dev_pct) | 1% | 0.052% | fs_hot_lowv | 65620 um2 |
 | opamp_gain (akb_opamp, open loop, the follower's gate as load) | 60 dB min | 77.6 dB | fs_hot_lowv | 16567 um2 |
 | rtrim_alone_tracking (akb_rtrim, code 8 against the replica) | 0.1% | 0.032% | ss_cold_rlow | 5200 um2 |
 | bias_alone_startup (akb_bias, the op-amp's eight bias units as load) | 0.99 to 1.01 | 1.000 | every corner | 2204 um2 |
@@ -190,14 +190,14 @@ side of its reference device.
 
 | Block | Area (um2) |
 |---|---|
-| akb_mirror | 66017 |
+| akb_mirror | 65620 |
 | akb_opamp | 16567 |
 | akb_rtrim | 5200 |
 | akb_bias | 2204 |
 | akb_enable | 99 |
 | akb_follower | 47 |
 | akb_trim (the flow's routed block) | 3600 |
-| sum | 93734 |
+| sum | 93337 |
 
 The areas are bounding boxes, from each leaf's configuration, and the sum is
 the blocks alone, before the top is placed and routed. The trim register is
