@@ -9,11 +9,15 @@ of the room that notes 172 and 183 kept for it.
 A scratch copy of the whole IP's configuration that reads the mirror's
 schematic and every other leaf's extracted netlist settles in 14.63 us, so
 the 0.25 us come from the mirror's wiring, not from the lane devices
-themselves. The wiring was not split further. We think GU_k is the part
-that counts, because its RC sets the start-up (note 172) and its trunk now
-runs on up past the array to the dummy, about 60 um more metal3 a lane. The GU resistors were not
-shortened. At fs_hot_lowv three lanes' kick keeps only 3.5% of its limit
-(note 187), and a shorter resistor lets more of it through to MIN.
+themselves. By hand on the ss_cold deck (design runs in build/explore, not
+sign-off runs), taking out every wiring capacitor on GU0 to GU3 brings it
+back to 14.63 us, so GU_k's wiring is the cause: its RC sets the start-up
+(note 172), and the GU trunks now run on past the array to the dummies.
+
+The GU resistors were not shortened. By hand, 159 um (26.5 um segments)
+settles in 14.78 us, and 153 um, which would bring the start-up back to
+about 14.68 us, takes three lanes' kick at fs_hot_lowv from 1.93% to 2.13%,
+over its 2% limit (note 187).
 
 The supply rows at ss_cold moved as well:
 
