@@ -5,7 +5,7 @@
 corner=$1
 shift
 benches=${*:-dc loop rtrim compliance headroom power_up enable clock trim_reset \
-    isolation psrr mirror opamp follower bias_alone enable_alone}
+    isolation psrr lanes standby mirror opamp follower bias_alone enable_alone}
 out=build/crossings/$corner
 mkdir -p "$out"
 for bench in $benches; do

@@ -46,13 +46,23 @@ CHECKS = [
     ("s1k_pct_v", "psrr", lambda value: value <= 0.2, "<= 0.2"),
     ("s1m_pct_v", "psrr", lambda value: value <= 5.0, "<= 5"),
     ("peak_pct_v", "psrr", lambda value: value <= 20.0, "<= 20"),
+    ("peak_one_pct", "lanes", lambda value: value <= 2.0, "<= 2"),
+    ("late_one_pct", "lanes", lambda value: value <= 0.1, "<= 0.1"),
+    ("peak_three_pct", "lanes", lambda value: value <= 2.0, "<= 2"),
+    ("late_three_pct", "lanes", lambda value: value <= 0.1, "<= 0.1"),
+    ("off_na", "lanes", lambda value: value <= 20.0, "<= 20"),
+    ("on_us", "lanes", lambda value: value <= 20.0, "<= 20"),
+    ("overshoot_pct", "lanes", lambda value: value <= 10.0, "<= 10"),
+    ("supply_drop", "lanes", lambda value: value >= 0.9, ">= 0.9"),
+    ("idd_standby_on_ua", "standby", lambda value: value <= 1.0, "<= 1"),
+    ("idd_standby_off_ua", "standby", lambda value: value <= 1.0, "<= 1"),
     ("gain_db", "opamp", lambda value: value >= 60.0, ">= 60"),
     ("margin_mv", "follower", lambda value: value >= 100.0, ">= 100"),
     ("ratio", "bias_alone", lambda value: 0.99 <= value <= 1.01, "0.99 to 1.01"),
     ("switch_frac", "enable_alone", lambda value: 0.35 <= value <= 0.65, "0.35 to 0.65"),
 ]
 BENCHES = ["dc", "loop", "rtrim", "compliance", "mirror", "headroom", "power_up", "enable", "clock", "trim_reset",
-           "isolation", "psrr", "opamp", "follower", "bias_alone", "enable_alone"]
+           "isolation", "psrr", "lanes", "standby", "opamp", "follower", "bias_alone", "enable_alone"]
 
 
 def corners():

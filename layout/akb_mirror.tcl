@@ -366,12 +366,14 @@ set lane_pmos {
     slew_pl pfet_01v8_lvt 1 4 MIN VDD SLP
     slew_pu pfet_01v8 1 0.5 HOLDB VDD SLP
     slew_p pfet_01v8 3 0.5 LANE_EN SLP SW
+    comp_pu pfet_01v8 1 0.5 HOLDB VDD COMP
     det_p pfet_01v8 10 0.5 SW VDD DET
     comp_p pfet_01v8 3 0.5 DET VDD COMP
 }
 set lane_nmos {
-    comp_n nfet_01v8 1 0.5 DET VSS COMP
+    comp_n nfet_01v8 1 0.5 DET CNS COMP
     det_n nfet_01v8_lvt 1 4 NC DET VSS
+    comp_cut nfet_01v8 10 0.5 HOLDB VSS CNS
     slew_n nfet_01v8 1 0.5 LANE_EN SW SLN
     slew_nl nfet_01v8_lvt 1 4 NC SLN VSS
     off_nl nfet_01v8 2 0.5 LANE_EN LOFF NOFF
