@@ -612,6 +612,48 @@ moves by up to 5.0% at fs_hot_lowv and 4.8% at ff_hot (``isolation_group`` bench
 
 .. image:: psrr_ss_cold.png
 
+Power-down of one lane
+----------------------
+
+LANE_EN0 to LANE_EN3 switch each output's lane in the mirror on its own, so
+a transceiver that runs one or two lanes leaves the others off. Lane k runs
+while LANE_ENk and EN are both high, and EN low still powers everything down.
+
+Every branch of the mirror (the master, the copy and each lane) has a
+standard-V_T PMOS of 160/0.5 in its units' source strap, which drops about
+1.2 mV at 20 uA, so the branches still match. In a lane that is off, this
+strap switch is open, which puts a second, low-leakage device in series
+with the lvt cascode, and the lane's own cascode bias VBC_k is held low. The
+master's cascode keeps VBC, so nothing a lane does charges a node that
+another lane uses. GU_k stays on MIN through the lane's resistor and draws
+nothing.
+
+The strap switch's gate is slewed over 1 to 1.3 us by a current-starved
+inverter with limiters copied from the reference current. Whatever the slew,
+the units' channel charge (about 1 pC) leaves or reaches GU_k in the part of
+a microsecond in which the switch turns, and through the lane's resistor it
+would move MIN and with it every other output by several percent. A
+detector, one strap finger against 3/64 of the reference current, flips at
+that moment, and an inverter then turns a dummy of eleven units on GU_k on
+or off, which gives the charge back. Because the dummy is the units' own
+device, the charge tracks over corners. With EN low the inverter is held
+with its output high, so the detector, whose two devices are then both off,
+draws nothing.
+
+The ``lanes`` bench switches LANE_EN1 off at 60 us and on at 110 us, then
+LANE_EN1 to LANE_EN3 together off at 160 us and on at 210 us, with 10 ns
+edges and OUT0 always on. An off output is held at 0.6 V and then pulled to
+VSS for 20 us. From the CI run of @CIDATE17@, on the extracted leaves:
+
+@LANEDOWN@
+
+The ``standby`` bench takes the operating point with EN low, every lane
+enabled and then every lane disabled, because the enable bench's 20 us with
+EN low are too short for a node between two off devices to settle. Both
+figures are at most @STANDBY@ uA at every corner (rows of 1 uA).
+
+.. image:: lanes_tt.png
+
 Trim
 ----
 

@@ -698,6 +698,120 @@ routed netlist.
        at 50 MHz, the same as with CLK stopped (0.474 uA), and the enable
        bench's load with EN low left SEL at code 8 at every corner.
 
+Review of one lane powered down
+-------------------------------
+
+The review of the plan for the lane power-down found four faults in its
+first idea, switching a lane off at its cascode alone (L1 to L4), and one
+in the supply rows (H2). Each was fixed as the plan asked, and the CI run of
+@CIDATE17@ covers them at the five locked corners on the extracted leaves,
+with every lane device drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 14 14
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result
+   * - L1
+     - One lane switched off at its cascode alone: the lvt cascode at
+       V_SG = 0 leaks 47 to 163 nA into the off output at ff_hot and
+       fs_hot_lowv.
+     - high
+     - A standard-V_T PMOS, the strap switch, in the units' source strap of
+       every branch (160/0.5 in 16 fingers for the master and each lane,
+       30/0.5 for the copy), off in an off lane.
+     - lanes_output_off at every corner
+     - @L1@
+   * - L2
+     - The lane's cascode-gate capacitor, precharged to VDD while the lane
+       is off, dumps into the shared VBC when the lane returns, and the
+       other lanes move by 2.3 to 4.6%.
+     - high
+     - Each lane has a cascode bias VBC_k of its own (a diode, a copy of the
+       NC sink and their switches), held low with the lane off. The master
+       cascode keeps VBC.
+     - lanes_peak_one and lanes_late_one at every corner; fault
+       ``lane_shared_vbc``
+     - @L2@
+   * - L3
+     - The returning lane's drain kick, held on its own gates by the lane's
+       RC, overshoots it by 12.2 to 15.3%.
+     - medium
+     - The strap switch's gate is slewed over 1 to 1.3 us. Slewing alone did
+       not spread the units' channel charge (note 170), so a detector on the
+       strap's gate turns a dummy of eleven units on GU_k on or off at the
+       moment the units turn, and the dummy gives the charge back.
+     - lanes_overshoot and lanes_on_time at every corner
+     - @L3@
+   * - L4
+     - Three lanes switched on one edge move the fourth by 16 to 30% and
+       leave it 0.4 to 1.7% off 5 us later.
+     - high
+     - The per-lane cascode bias, the slew and the charge return of L2 and
+       L3.
+     - lanes_peak_three and lanes_late_three at every corner
+     - @L4@
+   * - H2
+     - The supply rows missed at ss_cold (5.72 and 23.2 %/V) and at two
+       crossings.
+     - medium
+     - The cascode row redrawn with its straps outside the fingers (note 180),
+       unit drains in li (note 182), larger lane capacitors (notes 183 and
+       185) and a shorter well resistor.
+     - psrr_1m and psrr_peak at every corner, and ``make crossings``
+     - @H2@
+
+The lane circuit as built adds a charge return that the plan did not have,
+so the changed plan went to a review of its own, given only the
+specification and the changed plan, with its own transistor emulation of
+the mirror from the kit's devices. It found the four faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Result
+   * - R1
+     - Three lanes switched off on one edge leave OUT0 0.137% off 5 us later
+       at ff, 85 C, 1.98 V and 0.157% at fs, 85 C, 1.98 V, against 0.1%, in
+       the emulation: the eleven-unit dummy leaves a few percent of the
+       units' charge unmatched when hot.
+     - high
+     - Suggested: a twelve-unit dummy (0.045% in the emulation).
+     - @R1@
+   * - R2
+     - With EN low both detector devices are off and DET_k floats. In the
+       emulation the inverter behind it drew 23 to 66 uA a lane.
+     - high
+     - The inverter became a NAND with HOLDB, which holds COMP_k high and
+       cuts its pull-down with EN low (note 175); a new ``standby`` bench
+       takes the operating point with EN low and every lane enabled, then
+       disabled, with rows of 1 uA at every corner.
+     - @R2@
+   * - R3
+     - The changed plan gave the dummy's state with the lane off as "COMP_k
+       low". COMP_k is high then, and a dummy built to the text would double
+       the kick (4.0% at tt with no dummy at all, in the emulation).
+     - low
+     - A slip of the plan's text: the circuit has COMP_k high and the dummy
+       on while the lane is off.
+     - No change to the circuit; the lanes rows are met.
+   * - R4
+     - The quiescent budget of 105 uA leaves out the four detectors' sinks,
+       about 0.94 uA each.
+     - low
+     - Counted: the quiescent row's figure is the whole supply current.
+     - @R4@
+
 Crossings
 ---------
 

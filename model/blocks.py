@@ -19,11 +19,14 @@ TARGET_STEP = 0.01
 FEED_STEP = 1.01
 SERVO_TOLERANCE = 1e-3
 
-# Mismatch copies of a block, all in one ngspice run with a fixed seed of its
-# own. Expanding the kit's devices grows faster than the copy count, so 40
-# mirrors take about half a minute and 200 op-amps about ten seconds.
+# Mismatch copies of a block, each run with a fixed seed of its own. Expanding
+# the kit's devices grows faster than the copy count, so 200 op-amps take about
+# ten seconds in one run. The drawn mirror with its lane devices needs about
+# 9 GB for 40 copies in one run, so its copies go in runs of 10, each seeded
+# from the next number.
 OPAMP_COPIES = 200
 MIRROR_COPIES = 40
+MIRROR_BATCH = 10
 OPAMP_SEED = 11
 MIRROR_SEED = 12
 
@@ -189,6 +192,15 @@ def opamp_offsets(folder, here, vbp, target, copies=OPAMP_COPIES, seed=OPAMP_SEE
 
 def mirror_copies(folder, mirror, copies=MIRROR_COPIES, seed=MIRROR_SEED):
     """Each copy's four I_OUTk / I_feed - 1 at the nominal feed."""
+    errors = []
+    for batch, first in enumerate(range(0, copies, MIRROR_BATCH)):
+        count = min(MIRROR_BATCH, copies - first)
+        suffix = f"_{batch}" if batch else ""
+        errors += mirror_batch(folder, mirror, count, seed + batch, "model_mirror_mismatch" + suffix)
+    return errors
+
+
+def mirror_batch(folder, mirror, copies, seed, name):
     lines = []
     for k in range(copies):
         lines.append(f"X{k} min{k} out{k}_0 out{k}_1 out{k}_2 out{k}_3 hold vdd 0 mirror_copy")
@@ -201,7 +213,7 @@ def mirror_copies(folder, mirror, copies=MIRROR_COPIES, seed=MIRROR_SEED):
         prints += [f"let min{k} = v(min{k})", f"print min{k} {' '.join(outputs)}"]
     text = spice.deck_file("mirror_mismatch", seed=seed, feed=spice_text(mirror.feed),
                            hold=spice_text(OUTPUT_HOLD), copies="\n".join(lines), prints="\n".join(prints))
-    output = spice.run(text, folder, "model_mirror_mismatch")
+    output = spice.run(text, folder, name)
     seeded(output, seed, "mirror copies")
     names = [f"min{k}" for k in range(copies)] + [f"copy{k}_{j}" for k in range(copies) for j in range(4)]
     found = spice.values(output, names)
