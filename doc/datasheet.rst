@@ -171,13 +171,13 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - Run
    * - Output current error, after power-up (power_up.err_pct)
      - 1.5%
-     - 0.089%
+     - 0.086%
      - fs_hot_lowv
      - extracted
      - CI
    * - Output current error, outputs at 0.6 V (dc.err_pct)
      - 1.5%
-     - 0.089%
+     - 0.086%
      - fs_hot_lowv
      - extracted
      - CI
@@ -189,19 +189,19 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - OUT0 against OUT3, one sigma, 50 samples (dc.d_pct)
      - 0.6%
-     - 0.31%
+     - 0.32%
      - ss_cold
      - extracted
      - CI
    * - Compliance, 0.2 to 0.95 V (compliance.dev_pct)
      - 1%
-     - 0.051%
+     - 0.052%
      - fs_hot_lowv
      - extracted
      - CI
    * - Compliance at 85 C, 1.62 V, low R (project row)
      - 1%
-     - 0.047%
+     - 0.048%
      - ff devices
      - extracted
      - CI
@@ -231,10 +231,10 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - Settling after a 10 us supply ramp (power_up.settle_us)
      - 20 us
-     - 15.5 us
+     - 14.9 us
      - ss_cold
      - extracted
-     - signoff sim power_up, every corner
+     - CI
    * - Output overshoot from the supply ramp (power_up.overshoot_pct, project row)
      - 10%
      - 0.00000%
@@ -249,13 +249,13 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - Quiescent current less the outputs (power_up.iq_ua)
      - 130 uA at tt
-     - 79.6 uA
+     - 98.6 uA
      - tt
      - extracted
      - CI
    * - Supply current with EN low (enable.idd_off_ua, project row)
      - 1 uA
-     - 0.47 uA
+     - 0.48 uA
      - ff_hot
      - extracted
      - CI
@@ -267,10 +267,10 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - On time from EN rising (enable.on_us, project row)
      - 20 us
-     - 7.1 us
+     - 6.4 us
      - ss_cold
      - extracted
-     - signoff sim enable, every corner
+     - CI
    * - Overshoot after EN rising (enable.overshoot_pct, project row)
      - 10%
      - 0.00000%
@@ -279,10 +279,10 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - Off time from EN falling (enable.off_us, project row)
      - 5 us
-     - 1.23 us
+     - 1.38 us
      - fs_hot_lowv
      - extracted
-     - signoff sim enable, every corner
+     - CI
    * - VBC with EN low (enable.vbc_off_v, project row)
      - 0.1 V
      - 0.00 V
@@ -291,49 +291,85 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - Other lanes' peak change, one lane switched (isolation.peak_pct, project row)
      - 2%
-     - 1.63%
+     - 1.58%
      - ff_hot
      - extracted
-     - signoff sim isolation, every corner
+     - CI
    * - Other lanes' change from 5 us after each edge (isolation.late_pct, project row)
      - 0.1%
-     - 0.0104%
-     - tt
+     - 0.036%
+     - fs_hot_lowv
      - extracted
-     - signoff sim isolation, every corner
+     - CI
    * - OUT3's peak change, three lanes switched (isolation_group.peak_pct, stretch)
      - 2% (stretch)
-     - 5.0%, missed
-     - fs_hot_lowv
+     - 4.4%, missed
+     - ff_hot
      - extracted
      - CI
    * - Supply sensitivity at 1 kHz (psrr.s1k_pct_v, project row)
      - 0.2 %/V
-     - 0.101 %/V
+     - 0.102 %/V
      - ss_cold
      - extracted
      - CI
    * - Supply sensitivity at 1 MHz (psrr.s1m_pct_v, project row)
      - 5 %/V
-     - 4.41 %/V
+     - 3.18 %/V
      - ss_cold
      - extracted
-     - signoff sim psrr, every corner
+     - CI
    * - Supply sensitivity, peak 10 Hz to 10 MHz (psrr.peak_pct_v, project row)
      - 20 %/V
-     - 18.5 %/V
+     - 19.3 %/V
      - ss_cold
      - extracted
-     - signoff sim psrr, every corner
+     - CI
    * - Supply sensitivity at 100 MHz (psrr.s100m_pct_v, stretch)
      - 50 %/V (stretch)
-     - 75.6 %/V, missed
-     - tt
+     - 94.6 %/V, missed
+     - ss_cold
      - extracted
-     - signoff sim psrr, every corner
+     - CI
+   * - Other outputs' peak change, one and three lanes switched (lanes.peak_one_pct, lanes.peak_three_pct, project rows)
+     - 2%
+     - 0.96%, 1.94%
+     - tt, fs_hot_lowv
+     - extracted
+     - CI
+   * - Other outputs' change from 5 us after each lane edge, one and three lanes (lanes, project rows)
+     - 0.1%
+     - 0.027%, 0.078%
+     - ff_hot
+     - extracted
+     - CI
+   * - Off lane's output current at 0.6 V and at VSS (lanes.off_na, project row)
+     - 20 nA
+     - 0.76 nA
+     - ff_hot
+     - extracted
+     - CI
+   * - Returning lane within 1%, and its overshoot (lanes.on_us, lanes.overshoot_pct, project rows)
+     - 20 us, 10%
+     - 1.69 us, 0.00000%
+     - ss_cold, every corner
+     - extracted
+     - CI
+   * - Supply current given up over the lane's output current (lanes.supply_drop, project row)
+     - 0.9 min
+     - 1.23
+     - ss_cold_rlow
+     - extracted
+     - CI
+   * - Supply current with EN low at the operating point, lanes enabled and disabled (standby, project rows)
+     - 1 uA
+     - 0.46, 0.44 uA
+     - ff_hot
+     - extracted
+     - CI
    * - Loop phase margin at codes 0 and 15 (loop.pm0_deg, loop.pm15_deg, project rows)
      - 55 deg
-     - 75.6 and 75.9 deg
+     - 75.5, 75.9 deg
      - fs_hot_lowv
      - extracted
      - CI
@@ -363,7 +399,7 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - OUT0 after trim, tap 3% low, nominal or 3% high (trim.residual_pct, project row)
      - 0.3%
-     - 0.105%
+     - 0.101%
      - fs_hot_lowv
      - extracted, register's gates
      - CI
@@ -393,19 +429,19 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - CI
    * - Model against transistors, worst output (model.agree_pct)
      - 0.3%
-     - 0.00066%
-     - fs_hot_lowv
+     - 0.018%
+     - tt
      - model
      - CI
    * - Model yield, 100,000 draws (model.yield_pct)
      - none (stretch)
-     - 99.997%
+     - 99.747%
      - ss_cold
      - model
      - CI
    * - Output current noise, 10 Hz to 100 MHz, an estimate (model.noise_na_rms)
      - none (stretch)
-     - 23.6 nA rms
+     - 23.9 nA rms
      - fs_hot_lowv
      - model (.noise, extracted)
      - CI
@@ -490,11 +526,11 @@ leaves:
      - ff_hot
      - fs_hot_lowv
    * - supply current with EN low (uA, row 1)
-     - 0.274
-     - 0.159
-     - 0.159
-     - 0.474
-     - 0.333
+     - 0.277
+     - 0.161
+     - 0.161
+     - 0.478
+     - 0.337
    * - largest output current with EN low (nA, row 20)
      - 0.07
      - 0.05
@@ -502,17 +538,17 @@ leaves:
      - 4.22
      - 13.89
    * - VBC with EN low (uV, row 100 mV)
+     - -0.08
      - -0.06
+     - -0.06
+     - -0.07
      - -0.04
-     - -0.04
-     - -0.01
-     - 0.03
    * - on time from EN rising (us, row 20)
      - 5.82
-     - 6.27
-     - 5.02
+     - 6.42
+     - 5.12
+     - 5.32
      - 5.37
-     - 5.47
    * - overshoot after EN rising (%, row 10)
      - 0.000
      - 0.000
@@ -520,11 +556,11 @@ leaves:
      - 0.000
      - 0.000
    * - off time from EN falling (us, row 5)
-     - 0.69
-     - 0.60
-     - 0.54
-     - 0.93
-     - 1.13
+     - 0.65
+     - 0.58
+     - 0.59
+     - 1.03
+     - 1.38
 
 The off time runs from EN falling until every output stays under 1% of its
 on value, and the on time from EN rising until every output stays within 1%
@@ -564,40 +600,40 @@ at 150 us, with 10 ns edges, and watches OUT1 to OUT3. The ``psrr`` bench puts
      - fs_hot_lowv
    * - isolation, peak change of the other lanes (%, row 2)
      - 1.40
-     - 0.87
-     - 0.95
-     - 1.60
-     - 1.43
+     - 0.83
+     - 0.72
+     - 1.58
+     - 1.19
    * - isolation, change from 5 us after each edge (%, row 0.1)
-     - 0.0029
-     - 0.0042
-     - 0.0042
-     - 0.0034
-     - 0.0045
+     - 0.0352
+     - 0.0275
+     - 0.0090
+     - 0.0335
+     - 0.0359
    * - supply sensitivity at 1 kHz (%/V, row 0.2)
-     - 0.077
-     - 0.101
+     - 0.079
+     - 0.102
      - 0.070
-     - 0.062
+     - 0.064
      - 0.068
    * - supply sensitivity at 1 MHz (%/V, row 5)
-     - 3.99
-     - 5.72
-     - 2.07
-     - 2.59
-     - 2.43
+     - 2.03
+     - 3.18
+     - 1.25
+     - 1.11
+     - 0.85
    * - supply sensitivity, peak 10 Hz to 10 MHz (%/V, row 20)
-     - 20.0
-     - 23.2
+     - 16.7
      - 19.3
-     - 18.2
-     - 18.0
+     - 16.4
+     - 15.3
+     - 15.2
    * - supply sensitivity at 100 MHz (%/V, stretch 50)
-     - 77.3
-     - 77.0
-     - 49.0
-     - 65.7
-     - 68.1
+     - 89.1
+     - 94.6
+     - 69.7
+     - 76.0
+     - 79.2
 
 The peak change is the largest change of OUT1 to OUT3 from their settled
 currents after the first edge, and the late change the largest from 5 us
@@ -608,7 +644,7 @@ through the gate RCs. At 100 MHz the cascodes' drain junctions set a floor.
 
 The isolation figures hold for one lane switching at a time. Lanes that
 switch together add their kicks: with OUT0 to OUT2 switched at once, OUT3
-moves by up to 5.0% at fs_hot_lowv and 4.8% at ff_hot (``isolation_group`` bench, a printed row).
+moves by up to 4.4% at ff_hot (``isolation_group`` bench, a printed row).
 
 .. image:: psrr_ss_cold.png
 
@@ -643,14 +679,76 @@ draws nothing.
 The ``lanes`` bench switches LANE_EN1 off at 60 us and on at 110 us, then
 LANE_EN1 to LANE_EN3 together off at 160 us and on at 210 us, with 10 ns
 edges and OUT0 always on. An off output is held at 0.6 V and then pulled to
-VSS for 20 us. From the CI run of @CIDATE17@, on the extracted leaves:
+VSS for 20 us. From the CI run of 2026-12-26, on the extracted leaves:
 
-@LANEDOWN@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_cold_rlow
+     - ff_hot
+     - fs_hot_lowv
+   * - other outputs' peak change, one lane switched (%, row 2)
+     - 0.96
+     - 0.80
+     - 0.70
+     - 0.70
+     - 0.71
+   * - other outputs' change from 5 us after the edge, one lane (%, row 0.1)
+     - 0.0126
+     - 0.0065
+     - 0.0049
+     - 0.0265
+     - 0.0227
+   * - other outputs' peak change, three lanes switched (%, row 2)
+     - 1.81
+     - 1.65
+     - 1.86
+     - 1.75
+     - 1.94
+   * - other outputs' change from 5 us after the edge, three lanes (%, row 0.1)
+     - 0.0380
+     - 0.0180
+     - 0.0137
+     - 0.0776
+     - 0.0683
+   * - off lane's output current, at 0.6 V or VSS (nA, row 20)
+     - 0.58
+     - 0.49
+     - 0.47
+     - 0.76
+     - 0.73
+   * - returning lane within 1% after LANE_EN rises (us, row 20)
+     - 1.62
+     - 1.69
+     - 1.36
+     - 1.59
+     - 1.48
+   * - returning lane's overshoot (%, row 10)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0.000
+   * - supply current given up over the lane's output current (row 0.9)
+     - 1.24
+     - 1.23
+     - 1.23
+     - 1.24
+     - 1.23
+   * - supply current, four lanes on and lane 1 off (uA)
+     - 178.6, 153.9
+     - 148.3, 125.9
+     - 204.8, 174.9
+     - 222.7, 194.7
+     - 221.3, 193.2
 
 The ``standby`` bench takes the operating point with EN low, every lane
 enabled and then every lane disabled, because the enable bench's 20 us with
 EN low are too short for a node between two off devices to settle. Both
-figures are at most @STANDBY@ uA at every corner (rows of 1 uA).
+figures are at most 0.46 uA at every corner (rows of 1 uA).
 
 .. image:: lanes_tt.png
 
@@ -777,17 +875,17 @@ EN high, then 1 us with EN low. From the CI run of 2026-12-26:
      - ff_hot
      - fs_hot_lowv
    * - outputs' largest deviation while CLK runs at 50 MHz, EN high (%, row 0.1)
-     - 1.3e-05
-     - 8.3e-06
-     - 6.6e-06
-     - 2.3e-05
-     - 1.2e-05
+     - 2.8e-06
+     - 9.5e-07
+     - 7.6e-07
+     - 6.2e-06
+     - 3.1e-06
    * - supply current with EN low, CLK at 50 MHz and stopped (uA, row 1)
-     - 0.275, 0.275
-     - 0.160, 0.159
-     - 0.160, 0.159
-     - 0.476, 0.474
-     - 0.335, 0.333
+     - 0.280, 0.279
+     - 0.164, 0.163
+     - 0.164, 0.163
+     - 0.482, 0.481
+     - 0.341, 0.339
    * - windows with SEL not the loaded code: power_up, enable, trim, trim_reset, clock (rows 0)
      - 0, 0, 0, 0, 0
      - 0, 0, 0, 0, 0
@@ -971,11 +1069,11 @@ on the extracted leaves:
      - 14, 8, 2
      - 14, 8, 2
    * - residual after trim, tap 3% low, nominal, 3% high (%)
-     - 0.046, 0.060, 0.067
-     - 0.025, 0.029, 0.026
-     - 0.011, 0.013, 0.038
-     - 0.069, 0.086, 0.097
-     - 0.079, 0.095, 0.105
+     - 0.043, 0.057, 0.063
+     - 0.019, 0.023, 0.020
+     - 0.005, 0.019, 0.044
+     - 0.066, 0.083, 0.094
+     - 0.075, 0.092, 0.101
 
 .. image:: trim_codes.png
 
@@ -1203,27 +1301,27 @@ leaves (the table is ``python3 doc/tables.py model`` over that run):
      - ff_hot
      - fs_hot_lowv
    * - agree_pct, model against transistors (%)
-     - 4.3e-04
+     - 1.8e-02
      - 5.0e-04
      - 4.8e-04
      - 3.8e-04
      - 6.6e-04
    * - yield_pct, 100,000 draws (%)
-     - 100.000
-     - 99.997
-     - 99.998
+     - 99.991
+     - 99.747
+     - 99.953
      - 100.000
      - 100.000
    * - noise_na_rms, 10 Hz to 100 MHz, estimate (nA)
-     - 19.8
-     - 16.2
-     - 17.9
-     - 23.3
-     - 23.6
+     - 20.0
+     - 16.4
+     - 18.0
+     - 23.5
+     - 23.9
    * - op-amp DC gain A
      - 10371
      - 9065
-     - 9550
+     - 9549
      - 10652
      - 6585
    * - op-amp output at balanced inputs V_G0 (V)
@@ -1251,21 +1349,21 @@ leaves (the table is ``python3 doc/tables.py model`` over that run):
      - 13.31
      - 13.21
    * - mirror copy error, worst output (%)
-     - 0.035
-     - 0.009
+     - 0.015
      - 0.003
-     - 0.066
+     - -0.002
      - 0.064
+     - 0.061
    * - output conductance, worst output (nS)
-     - -16.3
-     - -19.4
-     - -19.4
-     - -15.4
-     - -16.5
+     - -18.6
+     - -19.7
+     - -19.7
+     - -15.6
+     - -16.8
    * - gm/I of the mirror unit (1/V)
-     - 6.2
-     - 7.9
-     - 7.1
+     - 6.1
+     - 7.8
+     - 7.0
      - 5.1
      - 4.9
    * - sigma of the op-amp offset (mV)
@@ -1275,29 +1373,29 @@ leaves (the table is ``python3 doc/tables.py model`` over that run):
      - 0.607
      - 0.621
    * - sigma of one output's own array, of the master (%)
-     - 0.144, 0.147
-     - 0.195, 0.198
-     - 0.172, 0.175
-     - 0.114, 0.115
-     - 0.107, 0.109
+     - 0.194, 0.218
+     - 0.262, 0.293
+     - 0.221, 0.247
+     - 0.156, 0.175
+     - 0.147, 0.163
    * - sigma of one output against the master (%)
-     - 0.206
-     - 0.278
-     - 0.245
-     - 0.162
-     - 0.153
+     - 0.291
+     - 0.393
+     - 0.332
+     - 0.235
+     - 0.219
    * - sigma of OUT0 - OUT3 (%)
-     - 0.204
-     - 0.276
-     - 0.244
-     - 0.161
-     - 0.152
+     - 0.274
+     - 0.371
+     - 0.313
+     - 0.221
+     - 0.208
    * - sigma of one output's error (%)
-     - 0.287
-     - 0.341
-     - 0.316
-     - 0.259
-     - 0.257
+     - 0.354
+     - 0.440
+     - 0.387
+     - 0.310
+     - 0.301
    * - trim string at code 8 against the replica (%)
      - -0.0103
      - 0.0029
@@ -1312,16 +1410,16 @@ leaves (the table is ``python3 doc/tables.py model`` over that run):
      - 0.481, 0.516
    * - yield after trim, tap within +-3% (%)
      - 100.000
-     - 100.000
-     - 100.000
+     - 99.945
+     - 99.997
      - 100.000
      - 100.000
    * - worst OUT0 error after trim, tap within +-3% (%)
-     - 0.364
-     - 0.686
-     - 0.559
-     - 0.257
-     - 0.257
+     - 0.743
+     - 1.172
+     - 0.926
+     - 0.467
+     - 0.396
 
 .. image:: noise_tt.png
 

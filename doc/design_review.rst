@@ -704,7 +704,7 @@ Review of one lane powered down
 The review of the plan for the lane power-down found four faults in its
 first idea, switching a lane off at its cascode alone (L1 to L4), and one
 in the supply rows (H2). Each was fixed as the plan asked, and the CI run of
-@CIDATE17@ covers them at the five locked corners on the extracted leaves,
+2026-12-26 covers them at the five locked corners on the extracted leaves,
 with every lane device drawn.
 
 .. list-table::
@@ -726,7 +726,8 @@ with every lane device drawn.
        every branch (160/0.5 in 16 fingers for the master and each lane,
        30/0.5 for the copy), off in an off lane.
      - lanes_output_off at every corner
-     - @L1@
+     - Met. The off lane's output carries at most 0.76 nA (ff_hot), at
+       0.6 V and at VSS.
    * - L2
      - The lane's cascode-gate capacitor, precharged to VDD while the lane
        is off, dumps into the shared VBC when the lane returns, and the
@@ -737,7 +738,10 @@ with every lane device drawn.
        cascode keeps VBC.
      - lanes_peak_one and lanes_late_one at every corner; fault
        ``lane_shared_vbc``
-     - @L2@
+     - Met. The other outputs move by at most 0.96% (tt) and are within
+       0.027% 5 us after each edge. With lane 1's bias on the shared VBC
+       (the planted fault) they moved by 4.86% at tt on the patched
+       schematic, and the CI run's fault entry saw lanes_peak_one missed.
    * - L3
      - The returning lane's drain kick, held on its own gates by the lane's
        RC, overshoots it by 12.2 to 15.3%.
@@ -747,7 +751,8 @@ with every lane device drawn.
        strap's gate turns a dummy of eleven units on GU_k on or off at the
        moment the units turn, and the dummy gives the charge back.
      - lanes_overshoot and lanes_on_time at every corner
-     - @L3@
+     - Met. The returning lane is within 1% after 1.69 us at most and
+       does not overshoot.
    * - L4
      - Three lanes switched on one edge move the fourth by 16 to 30% and
        leave it 0.4 to 1.7% off 5 us later.
@@ -755,7 +760,8 @@ with every lane device drawn.
      - The per-lane cascode bias, the slew and the charge return of L2 and
        L3.
      - lanes_peak_three and lanes_late_three at every corner
-     - @L4@
+     - Met at the locked corners: 1.94% peak (fs_hot_lowv) and 0.078%
+       5 us later (ff_hot). Missed by a little at four crossings (R1 below).
    * - H2
      - The supply rows missed at ss_cold (5.72 and 23.2 %/V) and at two
        crossings.
@@ -764,7 +770,8 @@ with every lane device drawn.
        unit drains in li (note 182), larger lane capacitors (notes 183 and
        185) and a shorter well resistor.
      - psrr_1m and psrr_peak at every corner, and ``make crossings``
-     - @H2@
+     - Met: 3.18 %/V at 1 MHz and 19.3 %/V at the peak at ss_cold, and
+       met at every crossing. The 100 MHz stretch figure rose to 94.6 %/V.
 
 The lane circuit as built adds a charge return that the plan did not have,
 so the changed plan went to a review of its own, given only the
@@ -787,7 +794,10 @@ the mirror from the kit's devices. It found the four faults below.
        units' charge unmatched when hot.
      - high
      - Suggested: a twelve-unit dummy (0.045% in the emulation).
-     - @R1@
+     - Confirmed at crossings, not at the locked corners (ff_hot 0.078%):
+       0.119% at fs, 85 C, 1.98 V, high R and 0.112% at 1.62 V, and the peak
+       at 2.10% and 2.02% at two others. The twelve-unit dummy has not been
+       tried yet, and the four misses are listed in ``signoff/pending``.
    * - R2
      - With EN low both detector devices are off and DET_k floats. In the
        emulation the inverter behind it drew 23 to 66 uA a lane.
@@ -796,7 +806,10 @@ the mirror from the kit's devices. It found the four faults below.
        cuts its pull-down with EN low (note 175); a new ``standby`` bench
        takes the operating point with EN low and every lane enabled, then
        disabled, with rows of 1 uA at every corner.
-     - @R2@
+     - Confirmed on the mirror's schematic: 3.54 uA with every lane
+       disabled at sf, -40 C, 1.98 V, low R, DET0 at 0.645 V. With the NAND
+       the standby rows read at most 0.46 uA at the locked corners and
+       0.54 uA at the crossings.
    * - R3
      - The changed plan gave the dummy's state with the lane off as "COMP_k
        low". COMP_k is high then, and a dummy built to the text would double
@@ -810,7 +823,8 @@ the mirror from the kit's devices. It found the four faults below.
        about 0.94 uA each.
      - low
      - Counted: the quiescent row's figure is the whole supply current.
-     - @R4@
+     - The quiescent row reads 98.6 uA at tt with every lane on, the
+       detectors' sinks included, against 105 uA in the budget.
 
 Crossings
 ---------
@@ -846,3 +860,14 @@ it again at the 19 crossings (2026-12-26, extracted leaves), and every
 crossing met every check: no SEL window wrong, the supply current with EN
 low and CLK at 50 MHz at most 0.549 uA, the outputs' deviation while CLK runs
 at most 3.7e-5%, and the power-up settled within 15.0 us (``crossings/results.md``).
+
+With the mirror redrawn and its lane devices drawn, ``make crossings JOBS=3
+BENCHES="psrr lanes standby"`` ran the supply, lanes and standby benches at
+the 19 crossings (2026-12-26, extracted leaves). The supply rows are met at
+every crossing (at most 3.66 %/V at 1 MHz and 19.9 %/V at the peak), which
+closes H2, and the standby current is at most 0.54 uA. Four crossings miss a
+three-lane row: the peak at ss, 85 C, 1.62 V, low R (2.10%) and at fs,
+-40 C, 1.98 V, high R (2.02%), and the change 5 us after the edge at fs,
+85 C, high R (0.119% at 1.98 V and 0.112% at 1.62 V), as R1 predicted. They
+stay listed in ``signoff/pending``. The other benches were not run again on
+this drawing.

@@ -105,9 +105,11 @@ def lanes(corner, out):
     figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
     for k in range(4):
         axis.plot(time[shown], table[f"i(vo{k})"][shown] * 1e6, label=f"OUT{k}")
-    for name, label in (("v(lane_en1)", "LANE_EN1"), ("v(lane_en2)", "LANE_EN2, 3")):
-        axis.plot(time[shown], table[name][shown] / np.max(table[name]) * 5, linestyle="--",
-                  linewidth=0.8, label=f"{label} (5 = high)")
+    for name, label, high in (("v(lane_en1)", "LANE_EN1", 6), ("v(lane_en2)", "LANE_EN2, 3", 4)):
+        axis.plot(time[shown], table[name][shown] / np.max(table[name]) * high, linestyle="--",
+                  linewidth=0.8, label=f"{label} ({high} = high)")
+    # the held outputs' 10 ns steps charge their 1 pF with spikes of 70 uA
+    axis.set_ylim(-2, 25)
     finish(figure, axis, "time (us)", "output current (uA)",
            f"Lane 1 off and on, then lanes 1 to 3, {corner}, mirror extracted", out)
 

@@ -59,62 +59,66 @@ others tie SEL to code 8 with the kit's tie cells.
 Rows marked "project's own" are ours, beyond the locked ones.
 
 In the CI run the whole IP's `signoff run signoff/akabiastree.toml` took
-33 minutes on 8 cores (rows 16.0 min, faults 17.1 min), and the whole of
-`.ci/run` on a clean clone with an empty HOME 38 minutes, against CI's aim
-of 30 (2026-12-26, this machine, while two other jobs shared its cores). The
-faults were that long because the SEL swap's entry reran the 4-minute clock
-bench at each corner one after another; it now swaps the lines of the reset
-code, so the 45-second power_up bench catches it, which brings the faults
-back to about 4 minutes. That change was checked with `signoff run
-signoff/akabiastree.toml --only faults`, not with a whole CI run, and no
-2-core run was timed.
+about 25 minutes on 8 cores (rows 19.6 min, faults 4.3 min), and the whole of
+`.ci/run` on a clean clone with an empty HOME 34.5 minutes, against CI's
+aim of 30 (2026-12-26, this machine, with two single-thread runs of ours
+beside it for its first ten minutes). CI misses its 30-minute aim by 4.5
+minutes. The run used 10,270 s of CPU time (`/usr/bin/time`), so a 2-core
+machine needs at least 86 minutes for it; that bound is worked out from the
+CPU time and was not run.
 
 | Row | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
-| function_tt (power_up.err_pct) | 1.5% | 0.053% | tt | extracted, routed register |
-| function (power_up.err_pct) | 1.5% | 0.089% | fs_hot_lowv | extracted, routed register |
-| accuracy (dc.err_pct) | 1.5% | 0.089% | fs_hot_lowv | extracted |
+| function_tt (power_up.err_pct) | 1.5% | 0.050% | tt | extracted, routed register |
+| function (power_up.err_pct) | 1.5% | 0.086% | fs_hot_lowv | extracted, routed register |
+| accuracy (dc.err_pct) | 1.5% | 0.086% | fs_hot_lowv | extracted |
 | offset (dc.vos_mv, mean +/- 3 sigma, 50 samples) | +/-6 mV | 2.23 mV | fs_hot_lowv | extracted |
-| matching (dc.d_pct, sigma, 50 samples) | 0.6% | 0.31% | ss_cold | extracted |
+| matching (dc.d_pct, sigma, 50 samples) | 0.6% | 0.32% | ss_cold | extracted |
 | compliance (compliance.dev_pct) | 1% | 0.051% | fs_hot_lowv | extracted |
-| compliance_hot_low_supply (project's own) | 1% | 0.047% | ff, 85 C, 1.62 V | extracted |
+| compliance_hot_low_supply (project's own) | 1% | 0.048% | ff, 85 C, 1.62 V | extracted |
 | loop_gain (loop.gain_db, project's own) | 60 dB min | 73.0 dB | fs_hot_lowv | extracted |
 | phase_margin (loop.pm_deg) | 55 deg min | 75.7 deg | fs_hot_lowv | extracted |
 | phase_margin_code0, phase_margin_code15 (project's own) | 55 deg min | 75.6, 75.9 deg | fs_hot_lowv | extracted |
 | step (step.overshoot_pct) | 13% | 1.6% | ff_hot | extracted |
-| startup (power_up.settle_us) | 20 us | 14.7 us | ss_cold | extracted, routed register |
+| startup (power_up.settle_us) | 20 us | 14.9 us | ss_cold | extracted, routed register |
 | power_up_overshoot (project's own) | 10% | 0.00000% | every corner | extracted, routed register |
 | bias_startup (bias_start.ratio) | 0.99 to 1.01 | 1.000 | every corner | extracted (bias core) |
-| quiescent (power_up.iq_ua) | 130 uA | 79.6 uA | tt | extracted, routed register |
-| enable_supply_off (enable.idd_off_ua, project's own) | 1 uA | 0.47 uA | ff_hot | extracted, routed register |
+| quiescent (power_up.iq_ua, every lane on) | 130 uA | 98.6 uA | tt | extracted, routed register |
+| enable_supply_off (enable.idd_off_ua, project's own) | 1 uA | 0.48 uA | ff_hot | extracted, routed register |
 | enable_output_off (enable.iout_off_na, project's own) | 20 nA | 13.9 nA | fs_hot_lowv | extracted, routed register |
-| enable_on_time (enable.on_us, project's own) | 20 us | 6.3 us | ss_cold | extracted, routed register |
+| enable_on_time (enable.on_us, project's own) | 20 us | 6.4 us | ss_cold | extracted, routed register |
 | enable_overshoot (enable.overshoot_pct, project's own) | 10% | 0.00000% | every corner | extracted, routed register |
-| enable_off_time (enable.off_us, project's own) | 5 us | 1.13 us | fs_hot_lowv | extracted, routed register |
+| enable_off_time (enable.off_us, project's own) | 5 us | 1.38 us | fs_hot_lowv | extracted, routed register |
 | enable_cascode_hold (enable.vbc_off_v, project's own) | 0.1 V | under 1 uV | every corner | extracted, routed register |
 | power_up_sel, enable_sel, trim_sel, trim_reset_sel, clock_sel (SEL not the loaded code, project's own) | 0 windows | 0 | every corner | extracted, routed register |
-| clock_deviation (outputs while CLK runs at 50 MHz, EN high, project's own) | 0.1% | 0.000023% | ff_hot | extracted, routed register |
-| clock_supply_off (supply current, EN low, CLK at 50 MHz, project's own) | 1 uA | 0.476 uA | ff_hot | extracted, routed register |
-| isolation_peak (isolation.peak_pct, project's own) | 2% | 1.60% | ff_hot | extracted |
-| isolation_late (isolation.late_pct, project's own) | 0.1% | 0.0045% | fs_hot_lowv | extracted |
-| psrr_1k (psrr.s1k_pct_v, project's own) | 0.2 %/V | 0.101 %/V | ss_cold | extracted |
-| psrr_1m (psrr.s1m_pct_v, project's own) | 5 %/V | 4.41 %/V | ss_cold | extracted |
-| psrr_peak (psrr.peak_pct_v, 10 Hz to 10 MHz, project's own) | 20 %/V | 18.5 %/V | ss_cold | extracted |
+| clock_deviation (outputs while CLK runs at 50 MHz, EN high, project's own) | 0.1% | 0.0000062% | ff_hot | extracted, routed register |
+| clock_supply_off (supply current, EN low, CLK at 50 MHz, project's own) | 1 uA | 0.482 uA | ff_hot | extracted, routed register |
+| isolation_peak (isolation.peak_pct, project's own) | 2% | 1.58% | ff_hot | extracted |
+| isolation_late (isolation.late_pct, project's own) | 0.1% | 0.036% | fs_hot_lowv | extracted |
+| psrr_1k (psrr.s1k_pct_v, project's own) | 0.2 %/V | 0.102 %/V | ss_cold | extracted |
+| psrr_1m (psrr.s1m_pct_v, project's own) | 5 %/V | 3.18 %/V | ss_cold | extracted |
+| psrr_peak (psrr.peak_pct_v, 10 Hz to 10 MHz, project's own) | 20 %/V | 19.3 %/V | ss_cold | extracted |
+| lanes_peak_one, lanes_peak_three (other outputs' peak, one and three lanes switched, project's own) | 2% | 0.96%, 1.94% | tt, fs_hot_lowv | extracted |
+| lanes_late_one, lanes_late_three (other outputs 5 us after each edge, project's own) | 0.1% | 0.027%, 0.078% | ff_hot | extracted |
+| lanes_output_off (off lane's output at 0.6 V and at VSS, project's own) | 20 nA | 0.76 nA | ff_hot | extracted |
+| lanes_on_time, lanes_overshoot (returning lane, project's own) | 20 us, 10% | 1.69 us, 0.00000% | ss_cold, every corner | extracted |
+| lanes_supply_drop (supply current given up over the lane's output current, project's own) | 0.9 min | 1.23 | ss_cold_rlow | extracted |
+| standby_lanes_on, standby_lanes_off (supply current with EN low at the operating point, project's own) | 1 uA | 0.46, 0.44 uA | ff_hot | extracted |
 | rtrim_tracking (rtrim.track_pct, project's own) | 0.1% | 0.032% | ss_cold_rlow | extracted (trim string) |
 | rtrim_step_min, rtrim_step_max (project's own) | 0.4 to 0.6% | 0.481 to 0.523% | ff_hot, ss_cold_rlow | extracted (trim string) |
 | trim_step_min, trim_step_max (trim bench, project's own) | 0.4 to 0.6% | 0.476 to 0.523% | tt, ss_cold_rlow | extracted, routed register |
 | trim_monotonic (project's own) | 1 | 1 | every corner | extracted, routed register |
-| trim_residual (OUT0 after trim, tap -3%, 0, +3%, project's own) | 0.3% | 0.105% | fs_hot_lowv | extracted, routed register |
+| trim_residual (OUT0 after trim, tap -3%, 0, +3%, project's own) | 0.3% | 0.101% | fs_hot_lowv | extracted, routed register |
 | trim_reset_one_hot, trim_reset_loads (project's own) | 0 | 0 of 13 releases | every corner | routed register |
 | logic_failures, logic_unknowns, logic_gate_failures, logic_gate_unknowns (project's own) | 0 | 0 | | Icarus, RTL and routed netlist |
 | flow setup and hold slack, slow, fast and fast cold, 5% derate (project's own) | 0 ns min | 9.40 ns setup, 0.237 ns hold | ss_n40C_1v60, ff_n40C_1v95 | routed register |
 | flow_drc, flow_gds_drc, flow_antenna (project's own) | 0 | 0 | | routed register |
 | offset_stretch (stretch) | +/-3 mV | 2.23 mV | fs_hot_lowv | extracted |
-| isolation_group_peak (stretch, three lanes switched together) | 2% | 5.0%, missed | fs_hot_lowv | extracted |
-| psrr_100m (stretch) | 50 %/V | 75.6 %/V, missed | tt | extracted |
-| model_agreement (model.agree_pct) | 0.3% | 0.00066% | fs_hot_lowv | model against extracted |
-| model_yield (stretch, 100,000 draws) | none | 99.997% | ss_cold | model |
-| model_noise (stretch, 10 Hz to 100 MHz, an estimate) | none | 23.6 nA rms | fs_hot_lowv | model, .noise on the extracted leaves |
+| isolation_group_peak (stretch, three outputs opened together) | 2% | 4.4%, missed | ff_hot | extracted |
+| psrr_100m (stretch) | 50 %/V | 94.6 %/V, missed | ss_cold | extracted |
+| model_agreement (model.agree_pct) | 0.3% | 0.018% | tt | model against extracted |
+| model_yield (stretch, 100,000 draws) | none | 99.747% | ss_cold | model |
+| model_noise (stretch, 10 Hz to 100 MHz, an estimate) | none | 23.9 nA rms | fs_hot_lowv | model, .noise on the extracted leaves |
 
 Each drawn leaf has a configuration of its own (`signoff/akb_*.toml`), kind
 analog: DRC in KLayout's deck and Magic's full rules, LVS, extraction, one
@@ -140,7 +144,7 @@ Every planted fault is caught:
 | start-up injector without its drain in the schematic (`no_startup`) | row bias_startup at tt, 2.5e-5 against 0.99 |
 | the INP units typed 2.5/1 for 25/10 (`pair_zero_dropped`) | the model's yield at tt (`tests/faults/model_yield.py`, 0% against 99%) and the row offset at tt (-58 mV) |
 | start-up sense not held low with EN low (`startup_hold_left_out`) | row enable_supply_off at tt, 65.6 uA |
-| cascode hold's gate on VSS (`vbc_hold_left_out`) | rows enable_cascode_hold at tt and power_up_overshoot at ss_cold |
+| cascode hold's gate on VSS (`vbc_hold_left_out`) | row enable_cascode_hold at tt; its second entry, power_up_overshoot at ss_cold, no longer misses since each lane has its own held cascode bias, and is listed in `signoff/pending` |
 | cascode hold's pull-up gate on VDD (`hold_pull_up_on_vdd`) | row enable_cascode_hold at tt |
 | the trim register reset to code 7 (`reset_code_7`) | row logic_failures (1012 failures) |
 | SEL8 and SEL9 crossed between the register and the string (`sel_swapped`) | row power_up_sel |
@@ -161,7 +165,7 @@ loop's equations. Its figures and the long Monte Carlo are in the datasheet
 and in `doc/montecarlo.rst`.
 The model also takes each trim code's resistance from a deck of the string
 alone and prints the yield after the wafer-sort trim for a tap error spread
-over +-3% (100% at every corner). signoff's own output still labels the
+over +-3% (99.945% at ss_cold and at least 99.997% elsewhere). signoff's own output still labels the
 whole-IP rows "on the schematic", because the trim register and the benches'
 code-8 ties and replica have no layout; its notes name exactly those three
 as simulated from their SPICE netlists.
@@ -171,10 +175,16 @@ extracted leaves until the mirror's cascode row was redrawn with its straps
 outside the fingers and the lane capacitors were enlarged to 37 by 37 um (GC)
 and 20 by 20 um (GU), with a 7 um well resistor
 (`doc/notes/180-cascode-row-straps-outside-the-fingers.md` to
-`doc/notes/185-supply-rows-at-the-crossings.md`). The psrr rows in the table
-above come from `signoff sim` runs of the psrr bench at the five locked
-corners on that drawing, and `signoff/pending` is empty. The same bench meets
-both rows at the thirteen crossings where they were missed before.
+`doc/notes/185-supply-rows-at-the-crossings.md`). Both rows are now met at
+every locked corner in the CI run and at every crossing outside it.
+
+What is not met is listed, with its reason and best figure, in
+`signoff/pending`, which CI prints: the ramp entry of the VBC-hold fault,
+which the lanes' own cascode biases no longer let through to the outputs
+(the same slip is still caught by enable_cascode_hold), the three-lane rows
+at four crossings, and the start-up's room at ss_cold, 14.88 us against
+14.68 us before the lane devices were drawn (the locked 20 us is met,
+`doc/notes/188-start-up-and-supply-rows-with-the-lanes-drawn.md`).
 
 ## Layout
 
@@ -264,18 +274,34 @@ off eleven dummy units on GU_k at that moment, and they give the charge
 back (design note 170, "Switching a lane moves the other outputs through its
 channel charge").
 
+With EN low the detector's two devices are both off, so its inverter is a
+NAND with HOLDB that holds COMP_k high and draws nothing (design note 175,
+"The lane detector floats with EN low").
+
 The lanes bench switches LANE_EN1 off and on, then LANE_EN1 to LANE_EN3
 together, with 10 ns edges and OUT0 always on. An off output is held at
-0.6 V and then pulled to VSS. On the schematic, at the five locked corners,
-the other outputs move by at most 0.64% (one lane) and 1.80% (three lanes)
-and are within 0.060% 5 us after each edge, an off output carries at most
-0.43 nA, a returning lane is within 1% after 1.7 us at most and does not
-overshoot, and the supply current falls by 1.23 times the lane's output
-current or more. The quiescent current is 98.6 uA at tt. The drawn mirror
-does not have the lane devices or pins yet, so these figures are the
-schematic's, and until it is redrawn the whole IP's benches cannot read its
-extracted netlist (design note 173, "Whole-IP benches stop at the drawn
-mirror").
+0.6 V and then pulled to VSS. In the CI run (extracted leaves, every lane
+device drawn), at the five locked corners, the other outputs move by at most
+0.96% (one lane) and 1.94% (three lanes) and are within
+0.078% 5 us after each edge, an off output carries at most 0.76 nA, a
+returning lane is within 1% after 1.69 us at most and does not overshoot,
+and the supply current falls by 1.23 times the lane's output current or
+more. The quiescent current is 98.6 uA at tt with every lane on. The
+standby bench takes the operating point with EN low, every lane enabled and
+then disabled, and reads at most 0.46 uA. Outside CI, at the crossings, the
+three-lane rows miss by a little at four of them (at most 2.10% and 0.119%,
+`crossings/results.md`), which `signoff/pending` lists.
+
+With lane 1 held off from the start, scratch copies of the power_up and
+enable decks (LANE_EN1 tied low, mirror on its schematic before the redraw,
+`signoff sim ... --schematic`) gave the other outputs 0.050% of error and a
+settling time of 12.82 us at tt (14.38 us at ss_cold), with 93.8 uA of
+quiescent current at tt. OUT1 peaks at 68 nA during the supply ramp and ends
+at 0.1 nA. In the enable deck every figure stayed as with all lanes on, and
+OUT1 showed a spike of 200 nA on EN's falling edge (31 nA at ss_cold) that
+does not last.
+
+![lanes at tt](doc/lanes_tt.png)
 
 ## Sign-off
 

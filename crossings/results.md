@@ -110,3 +110,46 @@ and were not run again, so the table above stands for them.
 | ss_cold_highv_rhigh | 2.47e-08 | 13.46 | 0 | 0.3967 | 0.2001 | 6.12 | 1.426e-08 | 0.4979 | 0 | 1.053e-05 | 0.3973 | 0 | 0 | 0 | 0 | met |
 
 19 of 19 crossings met every check
+
+## Lane power-down and the supply rows at the crossings
+
+Once the mirror was redrawn with its lane devices, the supply rows, the
+lanes bench and the standby bench ran at every crossing with `make crossings
+JOBS=3 BENCHES="psrr lanes standby"` (nominal, 2026-12-26, on the six
+extracted leaves, 13 minutes). The table below is crossings/table.py's output
+for those benches. The other benches were not run again on this drawing: a
+whole run with JOBS=4 was stopped after 38 of its 304 runs to leave the cores
+to CI, so the tables above stand for them with the mirror as it was drawn
+before.
+
+The supply rows are met at every crossing now, at most 3.66 %/V at 1 MHz
+(fs, 85 C, 1.62 V, high R) and 19.9 %/V at the peak (sf, -40 C, 1.62 V, high
+R). The standby current is at most 0.54 uA. Four crossings miss a lanes row
+by a little: three lanes' peak at ss, 85 C, 1.62 V, low R (2.10%) and at fs,
+-40 C, 1.98 V, high R (2.02%), and three lanes' late change at fs, 85 C, high
+R, at 1.98 V (0.119%) and 1.62 V (0.112%). They are listed in
+signoff/pending.
+
+| crossing | psrr s1k_pct_v | psrr s1m_pct_v | psrr peak_pct_v | lanes peak_one_pct | lanes late_one_pct | lanes peak_three_pct | lanes late_three_pct | lanes off_na | lanes on_us | lanes overshoot_pct | lanes supply_drop | standby idd_standby_on_ua | standby idd_standby_off_ua | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf_cold_lowv_rlow | 0.06737 | 1.38 | 18.27 | 0.7614 | 0.0054 | 1.72 | 0.01453 | 0.6349 | 1.194 | 4.892e-09 | 1.232 | 0.1484 | 0.1484 | met |
+| sf_cold_lowv_rhigh | 0.1049 | 3.408 | 19.9 | 0.6638 | 0.007215 | 1.599 | 0.0186 | 0.6544 | 1.465 | 8.272e-09 | 1.235 | 0.1484 | 0.1484 | met |
+| sf_cold_highv_rlow | 0.07845 | 1.276 | 17.24 | 0.9835 | 0.006024 | 1.859 | 0.01626 | 0.7163 | 1.394 | 4.225e-09 | 1.239 | 0.3901 | 0.3901 | met |
+| sf_cold_highv_rhigh | 0.1023 | 3.352 | 18.79 | 1.015 | 0.007004 | 1.866 | 0.01867 | 0.7439 | 1.703 | 7.702e-09 | 1.242 | 0.3901 | 0.3901 | met |
+| sf_hot_lowv_rlow | 0.0505 | 0.732 | 16.29 | 0.6875 | 0.01497 | 1.86 | 0.04457 | 0.7269 | 1.316 | 8.838e-09 | 1.234 | 0.1556 | 0.1553 | met |
+| sf_hot_lowv_rhigh | 0.07661 | 3.532 | 16.76 | 0.72 | 0.02287 | 1.672 | 0.06819 | 0.7563 | 1.515 | 5.874e-09 | 1.236 | 0.1556 | 0.1553 | met |
+| sf_hot_highv_rlow | 0.05519 | 0.8672 | 15.38 | 0.8086 | 0.01787 | 1.848 | 0.05335 | 0.7624 | 1.519 | 2.271e-09 | 1.239 | 0.3389 | 0.3386 | met |
+| sf_hot_highv_rhigh | 0.06979 | 3.372 | 16.1 | 0.8651 | 0.02434 | 1.86 | 0.0685 | 0.8027 | 1.776 | 8.185e-09 | 1.241 | 0.3389 | 0.3386 | met |
+| fs_cold_lowv_rlow | 0.08561 | 0.7551 | 17.86 | 0.8209 | 0.005303 | 1.951 | 0.01578 | 0.4183 | 1.489 | 3.993e-09 | 1.231 | 0.2018 | 0.2017 | met |
+| fs_cold_lowv_rhigh | 0.1091 | 3.624 | 18.74 | 0.8501 | 0.01147 | 1.752 | 0.03257 | 0.4299 | 1.84 | 5.427e-09 | 1.234 | 0.2018 | 0.2017 | met |
+| fs_cold_highv_rlow | 0.07504 | 1.002 | 16.78 | 0.7559 | 0.006066 | 1.952 | 0.01826 | 0.4433 | 1.647 | 5.705e-09 | 1.238 | 0.4764 | 0.4764 | met |
+| fs_cold_highv_rhigh | 0.09157 | 3.475 | 17.69 | 1.139 | 0.01376 | **2.015** | 0.03846 | 0.4595 | 2.06 | 8.545e-09 | 1.241 | 0.4764 | 0.4764 | lanes peak_three_pct 2.015 against <= 2 |
+| fs_hot_lowv_rlow | 0.06837 | 0.8479 | 15.24 | 0.7121 | 0.02273 | 1.944 | 0.06834 | 0.7338 | 1.484 | 4.394e-09 | 1.233 | 0.3296 | 0.2714 | met |
+| fs_hot_lowv_rhigh | 0.07803 | 3.663 | 15.57 | 0.771 | 0.03679 | 1.956 | **0.1122** | 0.7652 | 1.749 | 7.242e-09 | 1.235 | 0.3296 | 0.2714 | lanes late_three_pct 0.1122 against <= 0.1 |
+| fs_hot_highv_rlow | 0.05502 | 0.9506 | 14.4 | 0.8747 | 0.02758 | 1.943 | 0.08279 | 0.7681 | 1.673 | 5.342e-09 | 1.238 | 0.5411 | 0.4816 | met |
+| fs_hot_highv_rhigh | 0.06452 | 3.472 | 14.96 | 0.9727 | 0.03966 | 1.936 | **0.1188** | 0.8105 | 2.018 | 6.032e-09 | 1.24 | 0.5411 | 0.4816 | lanes late_three_pct 0.1188 against <= 0.1 |
+| ff_hot_lowv_rlow | 0.07519 | 1.026 | 16.15 | 0.6459 | 0.0215 | 1.841 | 0.06402 | 0.7264 | 1.406 | 7.532e-09 | 1.238 | 0.2424 | 0.2249 | met |
+| ss_hot_lowv_rlow | 0.05063 | 0.6187 | 15.83 | 0.7723 | 0.01513 | **2.099** | 0.04558 | 0.7316 | 1.361 | 4.116e-09 | 1.23 | 0.1525 | 0.152 | lanes peak_three_pct 2.099 against <= 2 |
+| ss_cold_highv_rhigh | 0.09415 | 3.136 | 18.19 | 1.026 | 0.008542 | 1.934 | 0.02233 | 0.6842 | 1.934 | 9.162e-09 | 1.237 | 0.3936 | 0.3936 | met |
+
+15 of 19 crossings met every check
