@@ -153,3 +153,34 @@ signoff/pending.
 | ss_cold_highv_rhigh | 0.09415 | 3.136 | 18.19 | 1.026 | 0.008542 | 1.934 | 0.02233 | 0.6842 | 1.934 | 9.162e-09 | 1.237 | 0.3936 | 0.3936 | met |
 
 15 of 19 crossings met every check
+
+The mirror's own bench and the isolation, power_up and enable benches then
+ran at every crossing on the same drawing with `make crossings JOBS=6
+BENCHES="mirror isolation power_up enable"` (2026-12-26, 25 minutes). One
+crossing misses: the isolation bench's late change at fs, 85 C, 1.98 V, high
+R reads 0.1004% against 0.1%, which signoff/pending lists. The power-up
+settles within 14.98 us at every crossing.
+
+| crossing | mirror dev_pct | power_up overshoot_pct | power_up settle_us | power_up sel_wrong | enable idd_off_ua | enable iout_off_na | enable on_us | enable overshoot_pct | enable off_us | enable sel_wrong | isolation peak_pct | isolation late_pct | result |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf_cold_lowv_rlow | 0.03364 | 1.57e-08 | 13.2 | 0 | 0.1532 | 0.1848 | 4.87 | 9.624e-09 | 0.5672 | 0 | 1.021 | 0.007422 | met |
+| sf_cold_lowv_rhigh | 0.0446 | 1.031e-08 | 14.7 | 0 | 0.1532 | 0.1879 | 6.42 | 1.235e-08 | 0.5641 | 0 | 1.067 | 0.02498 | met |
+| sf_cold_highv_rlow | 0.03084 | 1.183e-08 | 12.11 | 0 | 0.3964 | 0.2754 | 4.77 | 1.154e-08 | 0.3746 | 0 | 1.587 | 0.007476 | met |
+| sf_cold_highv_rhigh | 0.04097 | 6.985e-09 | 13.5 | 0 | 0.3964 | 0.2803 | 6.27 | 6.856e-09 | 0.4448 | 0 | 1.39 | 0.02527 | met |
+| sf_hot_lowv_rlow | 0.03357 | 3.085e-09 | 12.79 | 0 | 0.1631 | 0.08555 | 5.17 | 4.513e-09 | 0.7484 | 0 | 1.229 | 0.02126 | met |
+| sf_hot_lowv_rhigh | 0.03605 | 1.181e-08 | 14.26 | 0 | 0.1631 | 0.08555 | 6.77 | 6.282e-09 | 0.8479 | 0 | 1.255 | 0.06349 | met |
+| sf_hot_highv_rlow | 0.02275 | 6.302e-09 | 12.16 | 0 | 0.3483 | 0.1034 | 5.17 | 4.317e-09 | 0.6513 | 0 | 1.673 | 0.0216 | met |
+| sf_hot_highv_rhigh | 0.02892 | 9.472e-09 | 13.47 | 0 | 0.3483 | 0.1034 | 6.72 | 1.018e-08 | 0.7712 | 0 | 1.505 | 0.06447 | met |
+| fs_cold_lowv_rlow | 0.03838 | 1.119e-08 | 13.41 | 0 | 0.2058 | 0.05121 | 5.07 | 6.973e-09 | 0.6168 | 0 | 0.9024 | 0.01553 | met |
+| fs_cold_lowv_rhigh | 0.0454 | 9.624e-09 | 14.98 | 0 | 0.2057 | 0.05121 | 6.62 | 1.217e-08 | 0.6543 | 0 | 0.7735 | 0.04917 | met |
+| fs_cold_highv_rlow | 0.03152 | 1.143e-08 | 12.33 | 0 | 0.4816 | 0.06856 | 4.92 | 7.522e-09 | 0.4884 | 0 | 1.503 | 0.0151 | met |
+| fs_cold_highv_rhigh | 0.03967 | 1.141e-08 | 13.78 | 0 | 0.4816 | 0.06856 | 6.47 | 8.567e-09 | 0.6798 | 0 | 1.368 | 0.05016 | met |
+| fs_hot_lowv_rlow | 0.05151 | 1.241e-08 | 12.98 | 0 | 0.337 | 13.89 | 5.37 | 1.256e-08 | 1.381 | 0 | 1.192 | 0.03591 | met |
+| fs_hot_lowv_rhigh | 0.04346 | 1.487e-08 | 14.46 | 0 | 0.337 | 13.89 | 6.97 | 1.716e-08 | 1.584 | 0 | 1.133 | 0.09926 | met |
+| fs_hot_highv_rlow | 0.02368 | 1.329e-08 | 12.37 | 0 | 0.5509 | 14.16 | 5.32 | 1.244e-08 | 1.236 | 0 | 1.525 | 0.03623 | met |
+| fs_hot_highv_rhigh | 0.02888 | 1.249e-08 | 13.72 | 0 | 0.5509 | 14.16 | 6.92 | 1.285e-08 | 1.409 | 0 | 1.421 | **0.1004** | isolation late_pct 0.1004 against <= 0.1 |
+| ff_hot_lowv_rlow | 0.04774 | 6.775e-09 | 12.77 | 0 | 0.2537 | 4.126 | 5.32 | 8.083e-09 | 0.9716 | 0 | 1.197 | 0.03286 | met |
+| ss_hot_lowv_rlow | 0.03388 | 8.361e-09 | 12.91 | 0 | 0.1577 | 0.1569 | 5.22 | 8.015e-09 | 0.8041 | 0 | 1.094 | 0.02249 | met |
+| ss_cold_highv_rhigh | 0.03789 | 1.19e-08 | 13.61 | 0 | 0.3991 | 0.189 | 6.27 | 8.365e-09 | 0.4645 | 0 | 1.409 | 0.02785 | met |
+
+18 of 19 crossings met every check
