@@ -4,8 +4,7 @@
 # schematic names), its exit status kept beside its log for crossings/table.py.
 corner=$1
 shift
-benches=${*:-dc loop rtrim compliance headroom power_up enable clock trim_reset \
-    isolation psrr lanes standby mirror opamp follower bias_alone enable_alone}
+benches=${*:-$(python3 crossings/table.py --benches)}
 out=build/crossings/$corner
 mkdir -p "$out"
 for bench in $benches; do

@@ -152,6 +152,9 @@ def main():
     if sys.argv[1:] == ["--corners"]:
         print(" ".join(names))
         return 0
+    if sys.argv[1:] == ["--benches"]:
+        print(" ".join(BENCHES))
+        return 0
 
     # a subset of the benches, as `make crossings BENCHES="clock trim_reset"` ran them
     benches = sys.argv[1:] or BENCHES

@@ -200,7 +200,7 @@ def mirror_copies(folder, mirror, copies=MIRROR_COPIES, seed=MIRROR_SEED):
     return errors
 
 
-def mirror_batch(folder, mirror, copies, seed, name):
+def mirror_batch(folder, mirror, copies, seed, run_name):
     lines = []
     for k in range(copies):
         lines.append(f"X{k} min{k} out{k}_0 out{k}_1 out{k}_2 out{k}_3 hold vdd 0 mirror_copy")
@@ -213,7 +213,7 @@ def mirror_batch(folder, mirror, copies, seed, name):
         prints += [f"let min{k} = v(min{k})", f"print min{k} {' '.join(outputs)}"]
     text = spice.deck_file("mirror_mismatch", seed=seed, feed=spice_text(mirror.feed),
                            hold=spice_text(OUTPUT_HOLD), copies="\n".join(lines), prints="\n".join(prints))
-    output = spice.run(text, folder, name)
+    output = spice.run(text, folder, run_name)
     seeded(output, seed, "mirror copies")
     names = [f"min{k}" for k in range(copies)] + [f"copy{k}_{j}" for k in range(copies) for j in range(4)]
     found = spice.values(output, names)
