@@ -101,7 +101,10 @@ Pins
    * - RST_N
      - input
      - asynchronous trim reset, low sets code 8; the first rising CLK edge
-       after it rises arms the register and loads nothing
+       after it rises arms the register and loads nothing. Hold low while VDD
+       rises, and tie low if the trim is not used. With RST_N high at
+       power-up the register wakes in no defined state, which can select two
+       taps or none
    * - LOAD
      - input
      - high on a rising CLK edge loads CODE into the trim register
@@ -143,7 +146,9 @@ Operating conditions
        0.453 VDD at the locked corners, a DC sweep of the extracted buffer,
        CI, akb_enable); may rise with the supply or later
    * - Supply rise time
-     - 1 us or more from 0 to VDD
+     - 1 us or more from 0 to VDD. The power_up figures are from a 10 us
+       ramp. On a slower ramp the outputs can pass their final value while
+       VDD is still below 1.62 V
 
 The locked corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap
 high), ss_cold_rlow (the same with res low), ff_hot (1.98 V, 85 C, res and cap
@@ -235,7 +240,7 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - ss_cold
      - extracted
      - CI
-   * - Output overshoot from the supply ramp (power_up.overshoot_pct, project row)
+   * - Output overshoot from the 10 us supply ramp (power_up.overshoot_pct, project row). On a slower ramp the outputs can pass their final value while VDD is still below 1.62 V
      - 10%
      - 0.00000%
      - every corner
@@ -307,25 +312,25 @@ matching take 50 fixed-seed mismatch samples at every corner.
      - ff_hot
      - extracted
      - CI
-   * - Supply sensitivity at 1 kHz (psrr.s1k_pct_v, project row)
+   * - OUT0's supply sensitivity at 1 kHz (psrr.s1k_pct_v, project row)
      - 0.2 %/V
      - 0.102 %/V
      - ss_cold
      - extracted
      - CI
-   * - Supply sensitivity at 1 MHz (psrr.s1m_pct_v, project row)
+   * - OUT0's supply sensitivity at 1 MHz (psrr.s1m_pct_v, project row)
      - 5 %/V
      - 3.18 %/V
      - ss_cold
      - extracted
      - CI
-   * - Supply sensitivity, peak 10 Hz to 10 MHz (psrr.peak_pct_v, project row)
+   * - OUT0's supply sensitivity, peak 10 Hz to 10 MHz (psrr.peak_pct_v, project row). OUT1 to OUT3 couple more of the supply, and at ss_cold their peak misses the 20 %/V row
      - 20 %/V
      - 19.3 %/V
      - ss_cold
      - extracted
      - CI
-   * - Supply sensitivity at 100 MHz (psrr.s100m_pct_v, stretch)
+   * - OUT0's supply sensitivity at 100 MHz (psrr.s100m_pct_v, stretch)
      - 50 %/V (stretch)
      - 94.6 %/V, missed
      - ss_cold
@@ -487,9 +492,13 @@ and its DC gain between 73.0 dB (fs_hot_lowv) and 77.4 dB (ff_hot). The
 step figure fell from 2.8% to 1.8% with the trim, and to 1.6% on the
 extracted leaves. The bench takes VR's overshoot from its value at the
 detected down-edge, and with INN behind the tap switch VREF's edge kicks VR
-less before that instant. From the supply ramp, with EN rising with it, the
-outputs rise from below without overshoot and stay within 1% from 13.1 us at
-tt.
+less before that instant. From the 10 us supply ramp, with EN rising with
+it, the outputs rise from below without overshoot and stay within 1% from
+13.1 us at tt. On a slower ramp the outputs can pass their final value while
+VDD is still below 1.62 V. Near the bottom of the supply the master and its
+cascode run out of headroom before the outputs do, so the outputs copy more
+than the master carries, and a 10 us ramp passes through that range too fast
+for it to show.
 
 .. image:: power_up_tt.png
 
@@ -586,8 +595,8 @@ A lane's bias input is a diode-connected nfet_01v8_lvt (8/1, about 0.65 V at
 ``isolation`` bench opens OUT0's lane at 60 us (the output then rises to VDD
 through its 1 pF), closes it at 90 us, shorts OUT0 at 120 us and releases it
 at 150 us, with 10 ns edges, and watches OUT1 to OUT3. The ``psrr`` bench puts
-1 V of AC on VDD with the outputs held at 0.6 V. From the CI run of
-2026-12-26, on the extracted leaves:
+1 V of AC on VDD with the outputs held at 0.6 V and measures OUT0. From the
+CI run of 2026-12-26, on the extracted leaves:
 
 .. list-table::
    :header-rows: 1
@@ -610,25 +619,25 @@ at 150 us, with 10 ns edges, and watches OUT1 to OUT3. The ``psrr`` bench puts
      - 0.0090
      - 0.0335
      - 0.0359
-   * - supply sensitivity at 1 kHz (%/V, row 0.2)
+   * - OUT0's supply sensitivity at 1 kHz (%/V, row 0.2)
      - 0.079
      - 0.102
      - 0.070
      - 0.064
      - 0.068
-   * - supply sensitivity at 1 MHz (%/V, row 5)
+   * - OUT0's supply sensitivity at 1 MHz (%/V, row 5)
      - 2.03
      - 3.18
      - 1.25
      - 1.11
      - 0.85
-   * - supply sensitivity, peak 10 Hz to 10 MHz (%/V, row 20)
+   * - OUT0's supply sensitivity, peak 10 Hz to 10 MHz (%/V, row 20)
      - 16.7
      - 19.3
      - 16.4
      - 15.3
      - 15.2
-   * - supply sensitivity at 100 MHz (%/V, stretch 50)
+   * - OUT0's supply sensitivity at 100 MHz (%/V, stretch 50)
      - 89.1
      - 94.6
      - 69.7
@@ -637,10 +646,12 @@ at 150 us, with 10 ns edges, and watches OUT1 to OUT3. The ``psrr`` bench puts
 
 The peak change is the largest change of OUT1 to OUT3 from their settled
 currents after the first edge, and the late change the largest from 5 us
-after each edge until the next. The sensitivity is |i_ac| / I_dc of OUT0 for
-1 V on VDD. It rises with frequency and peaks at the top of the 10 Hz to
-10 MHz band at every corner, where MIN's swing reaches the output gates
-through the gate RCs. At 100 MHz the cascodes' drain junctions set a floor.
+after each edge until the next. The sensitivity is that of OUT0,
+``|i_ac| / I_dc`` for 1 V on VDD. OUT1 to OUT3 couple more of the supply, and at ss_cold
+their peak misses the 20 %/V row. OUT0's sensitivity rises with frequency
+and peaks at the top of the 10 Hz to 10 MHz band at every corner, where
+MIN's swing reaches the output gates through the gate RCs. At 100 MHz the
+cascodes' drain junctions set a floor.
 
 The isolation figures hold for one lane switching at a time. Lanes that
 switch together add their kicks: with OUT0 to OUT2 switched at once, OUT3
@@ -803,10 +814,13 @@ Register and pins
      - selects tap k when SEL bit k is set; every bit is a flip-flop, so the
        taps change together on one CLK edge
 
-The register holds no code over a power cycle. The chip keeps the trimmed
-code in its own storage and loads it after every reset. The first rising CLK
-edge after RST_N rises arms the register and loads nothing, so a load needs
-a second edge. That edge keeps a release of RST_N that races a loading edge
+The register holds no code over a power cycle. RST_N must be held low while
+VDD rises, and tied low if the trim is not used. With RST_N high at power-up
+the register wakes in no defined state, which can select two taps or none,
+and with no tap selected the op-amp's inverting input is left open. The chip
+keeps the trimmed code in its own storage and loads it after every reset.
+The first rising CLK edge after RST_N rises arms the register and loads
+nothing, so a load needs a second edge. That edge keeps a release of RST_N that races a loading edge
 from leaving some bits loaded and others reset (design review T1, note 024).
 Because SEL drives the tap switches directly, a load moves every output to
 its new value without passing it, and the outputs settle to 0.1% in about

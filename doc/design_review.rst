@@ -705,7 +705,7 @@ The review of the plan for the lane power-down found four faults in its
 first idea, switching a lane off at its cascode alone (L1 to L4), and one
 in the supply rows (H2). Each was fixed as the plan asked, and the CI run of
 2026-12-26 covers them at the five locked corners on the extracted leaves,
-with every lane device drawn.
+with every lane device drawn. D1 was found later, in the documents.
 
 .. list-table::
    :header-rows: 1
@@ -770,8 +770,15 @@ with every lane device drawn.
        unit drains in li (note 182), larger lane capacitors (notes 183 and
        185) and a shorter well resistor.
      - psrr_1m and psrr_peak at every corner, and ``make crossings``
-     - Met: 3.18 %/V at 1 MHz and 19.3 %/V at the peak at ss_cold, and
-       met at every crossing. The 100 MHz stretch figure rose to 94.6 %/V.
+     - Met on OUT0: 3.18 %/V at 1 MHz and 19.3 %/V at the peak at ss_cold,
+       and met at every crossing. The 100 MHz stretch figure rose to 94.6 %/V.
+   * - D1
+     - The documents gave OUT0's supply figures as the IP's, claimed no
+       overshoot on any supply ramp, and left RST_N free at power-up.
+     - low
+     - Datasheet and README narrowed, no circuit change.
+     - ``signoff/pending``
+     - OUT1 to OUT3's peak at ss_cold is listed.
 
 The lane circuit as built adds a charge return that the plan did not have,
 so the changed plan went to a review of its own, given only the
@@ -863,9 +870,9 @@ at most 3.7e-5%, and the power-up settled within 15.0 us (``crossings/results.md
 
 With the mirror redrawn and its lane devices drawn, ``make crossings JOBS=3
 BENCHES="psrr lanes standby"`` ran the supply, lanes and standby benches at
-the 19 crossings (2026-12-26, extracted leaves). The supply rows are met at
-every crossing (at most 3.66 %/V at 1 MHz and 19.9 %/V at the peak), which
-closes H2, and the standby current is at most 0.54 uA. Four crossings miss a
+the 19 crossings (2026-12-26, extracted leaves). The supply rows are met on
+OUT0 at every crossing (at most 3.66 %/V at 1 MHz and 19.9 %/V at the
+peak), which closes H2, and the standby current is at most 0.54 uA. Four crossings miss a
 three-lane row: the peak at ss, 85 C, 1.62 V, low R (2.10%) and at fs,
 -40 C, 1.98 V, high R (2.02%), and the change 5 us after the edge at fs,
 85 C, high R (0.119% at 1.98 V and 0.112% at 1.62 V), as R1 predicted. They

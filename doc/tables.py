@@ -74,10 +74,10 @@ ENABLE = [
 LANES = [
     ("isolation, peak change of the other lanes (%, row 2)", "peak_pct", 1.0, "{:.2f}"),
     ("isolation, change from 5 us after each edge (%, row 0.1)", "late_pct", 1.0, "{:.4f}"),
-    ("supply sensitivity at 1 kHz (%/V, row 0.2)", "s1k_pct_v", 1.0, "{:.3f}"),
-    ("supply sensitivity at 1 MHz (%/V, row 5)", "s1m_pct_v", 1.0, "{:.2f}"),
-    ("supply sensitivity, peak 10 Hz to 10 MHz (%/V, row 20)", "peak_pct_v", 1.0, "{:.1f}"),
-    ("supply sensitivity at 100 MHz (%/V, stretch 50)", "s100m_pct_v", 1.0, "{:.1f}"),
+    ("OUT0's supply sensitivity at 1 kHz (%/V, row 0.2)", "s1k_pct_v", 1.0, "{:.3f}"),
+    ("OUT0's supply sensitivity at 1 MHz (%/V, row 5)", "s1m_pct_v", 1.0, "{:.2f}"),
+    ("OUT0's supply sensitivity, peak 10 Hz to 10 MHz (%/V, row 20)", "peak_pct_v", 1.0, "{:.1f}"),
+    ("OUT0's supply sensitivity at 100 MHz (%/V, stretch 50)", "s100m_pct_v", 1.0, "{:.1f}"),
 ]
 
 LANE_DOWN = [

@@ -81,7 +81,7 @@ CPU time and was not run.
 | phase_margin_code0, phase_margin_code15 (project's own) | 55 deg min | 75.6, 75.9 deg | fs_hot_lowv | extracted |
 | step (step.overshoot_pct) | 13% | 1.6% | ff_hot | extracted |
 | startup (power_up.settle_us) | 20 us | 14.9 us | ss_cold | extracted, routed register |
-| power_up_overshoot (project's own) | 10% | 0.00000% | every corner | extracted, routed register |
+| power_up_overshoot (10 us ramp; on a slower ramp the outputs can pass their final value while VDD is still below 1.62 V, project's own) | 10% | 0.00000% | every corner | extracted, routed register |
 | bias_startup (bias_start.ratio) | 0.99 to 1.01 | 1.000 | every corner | extracted (bias core) |
 | quiescent (power_up.iq_ua, every lane on) | 130 uA | 98.6 uA | tt | extracted, routed register |
 | enable_supply_off (enable.idd_off_ua, project's own) | 1 uA | 0.48 uA | ff_hot | extracted, routed register |
@@ -95,9 +95,9 @@ CPU time and was not run.
 | clock_supply_off (supply current, EN low, CLK at 50 MHz, project's own) | 1 uA | 0.482 uA | ff_hot | extracted, routed register |
 | isolation_peak (isolation.peak_pct, project's own) | 2% | 1.58% | ff_hot | extracted |
 | isolation_late (isolation.late_pct, project's own) | 0.1% | 0.036% | fs_hot_lowv | extracted |
-| psrr_1k (psrr.s1k_pct_v, project's own) | 0.2 %/V | 0.102 %/V | ss_cold | extracted |
-| psrr_1m (psrr.s1m_pct_v, project's own) | 5 %/V | 3.18 %/V | ss_cold | extracted |
-| psrr_peak (psrr.peak_pct_v, 10 Hz to 10 MHz, project's own) | 20 %/V | 19.3 %/V | ss_cold | extracted |
+| psrr_1k (psrr.s1k_pct_v, OUT0, project's own) | 0.2 %/V | 0.102 %/V | ss_cold | extracted |
+| psrr_1m (psrr.s1m_pct_v, OUT0, project's own) | 5 %/V | 3.18 %/V | ss_cold | extracted |
+| psrr_peak (psrr.peak_pct_v, OUT0, 10 Hz to 10 MHz; OUT1 to OUT3 couple more of the supply and miss it at ss_cold, project's own) | 20 %/V | 19.3 %/V | ss_cold | extracted |
 | lanes_peak_one, lanes_peak_three (other outputs' peak, one and three lanes switched, project's own) | 2% | 0.96%, 1.94% | tt, fs_hot_lowv | extracted |
 | lanes_late_one, lanes_late_three (other outputs 5 us after each edge, project's own) | 0.1% | 0.027%, 0.078% | ff_hot | extracted |
 | lanes_output_off (off lane's output at 0.6 V and at VSS, project's own) | 20 nA | 0.76 nA | ff_hot | extracted |
@@ -115,7 +115,7 @@ CPU time and was not run.
 | flow_drc, flow_gds_drc, flow_antenna (project's own) | 0 | 0 | | routed register |
 | offset_stretch (stretch) | +/-3 mV | 2.23 mV | fs_hot_lowv | extracted |
 | isolation_group_peak (stretch, three outputs opened together) | 2% | 4.4%, missed | ff_hot | extracted |
-| psrr_100m (stretch) | 50 %/V | 94.6 %/V, missed | ss_cold | extracted |
+| psrr_100m (OUT0, stretch) | 50 %/V | 94.6 %/V, missed | ss_cold | extracted |
 | model_agreement (model.agree_pct) | 0.3% | 0.018% | tt | model against extracted |
 | model_yield (stretch, 100,000 draws) | none | 99.747% | ss_cold | model |
 | model_noise (stretch, 10 Hz to 100 MHz, an estimate) | none | 23.9 nA rms | fs_hot_lowv | model, .noise on the extracted leaves |
@@ -175,14 +175,18 @@ extracted leaves until the mirror's cascode row was redrawn with its straps
 outside the fingers and the lane capacitors were enlarged to 37 by 37 um (GC)
 and 20 by 20 um (GU), with a 7 um well resistor
 (`doc/notes/180-cascode-row-straps-outside-the-fingers.md` to
-`doc/notes/185-supply-rows-at-the-crossings.md`). Both rows are now met at
-every locked corner in the CI run and at every crossing outside it.
+`doc/notes/185-supply-rows-at-the-crossings.md`). The psrr bench measures
+OUT0 alone, and for OUT0 both rows are now met at every locked corner in the
+CI run and at every crossing outside it. OUT1 to OUT3 couple more of the
+supply, and at ss_cold their peak misses the 20 %/V row.
 
-What is not met is listed, with its reason and best figure, in
-`signoff/pending`, which CI prints: the ramp entry of the VBC-hold fault,
-which the lanes' own cascode biases no longer let through to the outputs
-(the same slip is still caught by enable_cascode_hold), the three-lane rows
-at four crossings, and the start-up's room at ss_cold, 14.88 us against
+What is not met is listed in `signoff/pending`, which CI prints, with its
+reason and, where a run of the project gives one, its best figure: the ramp
+entry of the VBC-hold fault, which the lanes' own cascode biases no longer
+let through to the outputs (the same slip is still caught by
+enable_cascode_hold), the three-lane rows at four crossings, the late
+isolation figure at one crossing, the supply sensitivity's peak on OUT1 to
+OUT3 at ss_cold, and the start-up's room at ss_cold, 14.88 us against
 14.68 us before the lane devices were drawn (the locked 20 us is met,
 `doc/notes/188-start-up-and-supply-rows-with-the-lanes-drawn.md`).
 
@@ -232,7 +236,7 @@ GDS by `doc/plot_layout.py` (`make plots`).
 | Pin | Direction | Use |
 |---|---|---|
 | CLK | input | trim clock, up to 50 MHz; it may stop once a code is loaded |
-| RST_N | input | asynchronous, low sets code 8 (15.0 kOhm at tt, 27 C, the untrimmed design) |
+| RST_N | input | asynchronous, low sets code 8 (15.0 kOhm at tt, 27 C, the untrimmed design). Hold low while VDD rises, and tie low if the trim is not used. With RST_N high at power-up the register wakes in no defined state, which can select two taps or none |
 | LOAD | input | high on a rising CLK edge loads CODE |
 | CODE0 to CODE3 | input | the code, CODE0 the least significant bit |
 | EN | input | the IP's enable; low also stops the register's clock, and the code is kept. LOAD must be low around both of its edges |
