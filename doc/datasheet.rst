@@ -495,10 +495,7 @@ detected down-edge, and with INN behind the tap switch VREF's edge kicks VR
 less before that instant. From the 10 us supply ramp, with EN rising with
 it, the outputs rise from below without overshoot and stay within 1% from
 13.1 us at tt. On a slower ramp the outputs can pass their final value while
-VDD is still below 1.62 V. Near the bottom of the supply the master and its
-cascode run out of headroom before the outputs do, so the outputs copy more
-than the master carries, and a 10 us ramp passes through that range too fast
-for it to show.
+VDD is still below 1.62 V.
 
 .. image:: power_up_tt.png
 
@@ -647,11 +644,11 @@ CI run of 2026-12-26, on the extracted leaves:
 The peak change is the largest change of OUT1 to OUT3 from their settled
 currents after the first edge, and the late change the largest from 5 us
 after each edge until the next. The sensitivity is that of OUT0,
-``|i_ac| / I_dc`` for 1 V on VDD. OUT1 to OUT3 couple more of the supply, and at ss_cold
-their peak misses the 20 %/V row. OUT0's sensitivity rises with frequency
-and peaks at the top of the 10 Hz to 10 MHz band at every corner, where
-MIN's swing reaches the output gates through the gate RCs. At 100 MHz the
-cascodes' drain junctions set a floor.
+``|i_ac| / I_dc`` for 1 V on VDD. OUT1 to OUT3 couple more of the supply,
+and at ss_cold their peak misses the 20 %/V row. OUT0's sensitivity rises
+with frequency and peaks at the top of the 10 Hz to 10 MHz band at every
+corner, where MIN's swing reaches the output gates through the gate RCs. At
+100 MHz the cascodes' drain junctions set a floor.
 
 The isolation figures hold for one lane switching at a time. Lanes that
 switch together add their kicks: with OUT0 to OUT2 switched at once, OUT3
@@ -820,8 +817,9 @@ the register wakes in no defined state, which can select two taps or none,
 and with no tap selected the op-amp's inverting input is left open. The chip
 keeps the trimmed code in its own storage and loads it after every reset.
 The first rising CLK edge after RST_N rises arms the register and loads
-nothing, so a load needs a second edge. That edge keeps a release of RST_N that races a loading edge
-from leaving some bits loaded and others reset (design review T1, note 024).
+nothing, so a load needs a second edge. That edge keeps a release of RST_N
+that races a loading edge from leaving some bits loaded and others reset
+(design review T1, note 024).
 Because SEL drives the tap switches directly, a load moves every output to
 its new value without passing it, and the outputs settle to 0.1% in about
 4 us (design review).

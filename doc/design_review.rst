@@ -872,9 +872,9 @@ With the mirror redrawn and its lane devices drawn, ``make crossings JOBS=3
 BENCHES="psrr lanes standby"`` ran the supply, lanes and standby benches at
 the 19 crossings (2026-12-26, extracted leaves). The supply rows are met on
 OUT0 at every crossing (at most 3.66 %/V at 1 MHz and 19.9 %/V at the
-peak), which closes H2, and the standby current is at most 0.54 uA. Four crossings miss a
-three-lane row: the peak at ss, 85 C, 1.62 V, low R (2.10%) and at fs,
--40 C, 1.98 V, high R (2.02%), and the change 5 us after the edge at fs,
-85 C, high R (0.119% at 1.98 V and 0.112% at 1.62 V), as R1 predicted. They
-stay listed in ``signoff/pending``. The other benches were not run again on
-this drawing.
+peak), which closes H2, and the standby current is at most 0.54 uA. Four
+crossings miss a three-lane row: the peak at ss, 85 C, 1.62 V, low R
+(2.10%) and at fs, -40 C, 1.98 V, high R (2.02%), and the change 5 us after
+the edge at fs, 85 C, high R (0.119% at 1.98 V and 0.112% at 1.62 V), as
+R1 predicted. They stay listed in ``signoff/pending``. The other benches were
+not run again on this drawing.
